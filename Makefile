@@ -1,0 +1,53 @@
+# ----------------------------------------------------------------------------
+# Makefile    builds and tests the uvring cell library
+# ----------------------------------------------------------------------------
+
+PYTHON_EXE ?= python3
+KLAYOUT    ?= klayout
+KIT        := $(PDK_ROOT)/ihp-sg13g2
+CELLS      := uvr_inv_x1 uvr_fill1
+SOURCES    := $(wildcard uvring/*.py) $(wildcard tech/*.csv)
+VENV       := build/venv
+PYTEST     := pytest==8.3.4
+
+.PHONY: all gds lef views test check clean kit
+
+all: gds lef
+
+kit:
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
+	@test -d "$(KIT)" || { echo "no ihp-sg13g2 under PDK_ROOT ($(PDK_ROOT))" >&2; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Layout and abstracts
+# ----------------------------------------------------------------------------
+
+gds: $(CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds: cells/%.cdl $(SOURCES) | kit
+	KLAYOUT_PATH=$(KIT)/libs.tech/klayout $(KLAYOUT) -zz -r uvring/build.py -rd cells_to_build=$* -rd out=build/gds
+
+lef: build/lef/uvr_site.lef
+
+build/lef/uvr_site.lef: $(CELLS:%=build/gds/%.gds)
+	$(PYTHON_EXE) -m uvring.lef --gds build/gds --out build/lef $(CELLS)
+
+views: lef
+	cp build/lef/*.lef lef/
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+
+$(VENV)/bin/python:
+	$(PYTHON_EXE) -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check $(PYTEST)
+
+test: all $(VENV)/bin/python
+	$(VENV)/bin/python -m pytest -q tests
+
+check: test
+	signoff run signoff/uvring.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,88 @@
+=======================
+uvring design review
+=======================
+
+1. Findings
+===========
+
+The library architecture was reviewed before any cell was drawn, and the findings R1 to R11 of that review are tracked here with the state of this project. R12 and R13 come from the cases of a second review of the plan, and R14 was found while drawing uvr_inv_x1. Where the covering test belongs to a later part of the work, the row says so and signoff/pending keeps the item open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - R1
+     - PMOS band contact rows 2.38 um apart with no side contacts; the uvr_inv_x1 PMOS reached 1.03 to 1.07 um from every contact, so every central cell failed tap.reach.
+     - high
+     - PMOS devices are tiled with a contacted tap column beside every two-finger tile. The template's worst PMOS reach is 0.94 to 0.96 um (uvring cell template, section 4).
+     - The hardening deck's tap.reach tests and the tap-island fault on uvr_clkbuf_x16. Both are later parts and stand in signoff/pending (deck:hardening, fault:tap_island_deleted).
+   * - R2
+     - NMOS band with contact rows at y = 0.08 and 2.06 left 0.994 um, and 1.009 to 1.014 um under an output crossing.
+     - medium
+     - NMOS band of 0.80 um, which gives 0.94 um under a whole strap and 0.96 um under one crossing (uvring cell template, section 4).
+     - The hardening deck on every cell, uvr_inv_x8 having the most crossings. The deck and the cell are later parts (deck:hardening, cell:uvr_inv_x8).
+   * - R3
+     - A 0.44 um gate contact row put the gate pad 0.14 to 0.17 um from source and drain Metal1, and strap pieces of 0.080 um2 broke M1.d.
+     - medium
+     - Gate contact rows of 0.52 um with the contact above a source column, GatPoly bars joining the fingers, and strap pieces of at least 0.09 um2.
+     - The kit's DRC in `signoff run` passes on uvr_inv_x1 and uvr_fill1 (the CI run recorded in uvring CI times). uvr_inv_x8 is a later part (cell:uvr_inv_x8).
+   * - R4
+     - The ihp-sg13g2 platform of ORFS overrides PLACE_SITE and the tie cells, and timing-driven placement removes buffers (RSZ-0026).
+     - high
+     - The project's own platform folder, dont_touch on every instance and timing-driven placement off.
+     - The test of the final netlist's instances and the check routed. Both are later parts (block:test_block, uvring:routed).
+   * - R5
+     - Clock tree synthesis with no register sinks only warns (CTS-0083) and writes no tree.
+     - high
+     - Clock tree synthesis stays open until the hardened flip-flop exists.
+     - A test of the CTS log that finds a non-zero sink count; a later part (block:clock_tree_synthesis).
+   * - R6
+     - The paper's finger-type model gives 0.79 um2 for the uvr_inv_x1 NMOS where the ring encloses at least 2.61 um2, and AD differs for a single finger.
+     - medium
+     - The model is re-derived for the fixed band height with end, gap and tile-column terms.
+     - The area-model test and the doubled-finger fault; the next part (model:area_model_test, fault:double_fingers). The recipe of uvr_inv_x1 fixes its finger counts until then.
+   * - R7
+     - Removing the ptap contacts of one ring in a cell with two NMOS rings leaves LVS clean, because the extraction has one substrate node.
+     - medium
+     - The LVS fault is planted on uvr_inv_x1, whose NMOS ring is its only ptap, and the deck's ring.tie counts contacts per ring hole.
+     - The fault entry with fails = "lvs" and a deck test on a two-ring cell; later parts (fault:ptap_ties_removed, deck:hardening).
+   * - R8
+     - The charge-injection search can write its bracket as a critical charge, and one bracket cannot serve x1 and x16.
+     - medium
+     - Both bracket ends are simulated first, the bracket scales with node capacitance, and unexposed or never-upset nodes are reported as such.
+     - Tests of the search on a never-upset, an always-upset and a normal node; a later part (study:charge_injection).
+   * - R9
+     - Fill and tap cells had no bench, and the deck could pass G0 and drain.spacing with nothing to judge.
+     - medium
+     - uvr_fill1 has a stated bench with two rows, fill_rail_current and fill_rail_capacitance, at every corner. The hardening table is a CSV file that the Python reader refuses when a row is missing or a value is not parsed.
+     - The spec check of `signoff run` on uvr_fill1 and the tests of tests/test_tables.py. The tap cell's bench and the deck's tests on an empty layout and a table with a missing row are later parts (cell:uvr_tap, deck:hardening).
+   * - R10
+     - The whole library came to about 40 minutes on two cores at a 10 ps step, and characterisation alone to 40 minutes at 1 ps.
+     - medium
+     - The transient step is set once and bounded by a second simulation, and every stage's time is recorded.
+     - uvring CI times, from the CI run that made it. The step study comes with the characteriser (view:liberty).
+   * - R11
+     - With the NWell ending at the cell edge the kit's DRC reported NW.e at the ntap side segments, and strap pieces 0.07 um from the edge broke M1.b across abutments and M1.d.
+     - medium
+     - The NWell reaches 0.24 um beyond both side edges, no Metal1 but the rails comes within 0.09 um of a side edge, and strap pieces under 0.09 um2 are left out.
+     - The checks drc and abutment of `signoff run` on uvr_inv_x1 and uvr_fill1 (the CI run recorded in uvring CI times).
+   * - R12
+     - Rail contacts at 0.34 um pitch from each cell's origin: in two rows of uvr_inv_x1, the upper one flipped and one site to the right, contacts 0.14 um apart merge into 0.30 x 0.16 um shapes. A scratch run on 2026-12-20, in a throwaway copy of the project drawn with the earlier pitch, of the kit's sg13g2_maximal.drc on that arrangement reported 31 errors (CntB.a1, CntB.b, CntB.b2), and none with the fix.
+     - high
+     - One rail contact per site, centred at x = 0.24 + 0.48 k, in every cell including the filler. The NMOS reach under a crossing stays 0.96 um, because a track lies straight above a rail contact.
+     - tests/test_views.py: the rail contacts of every built cell sit on site centres, the offset flipped rows keep square contacts, and the earlier pitch planted in a copy merges them.
+   * - R13
+     - drain.spacing between any diffusions of different non-rail nets forbids every series stack: the upper NMOS of a NAND2 has its internal node and Y one gate length (0.13 um) apart.
+     - high
+     - drain.spacing is measured between drain diffusions of different nets on different MOS Activ islands, leaving out the two sides of one transistor's own gate (tech/hardening.csv).
+     - A deck test on a series stack; a later part (deck:series_stack). No cell built so far has a series stack.
+   * - R14
+     - In uvr_inv_x1, with the input crossing the middle rings at the NMOS source column and the output at its drain column, the two strap cuts merge into one 1.13 um gap over the whole 0.81 um device. The NMOS diffusion then lies up to 1.01 um from every contact (worked out from the contact rows).
+     - medium
+     - Two crossings over one finger-type NMOS keep a contacted strap piece between them, 0.66 um of wire spacing or more. The input of uvr_inv_x1 crosses two tracks to the right of the output and joins its gate contacts with short Metal1 jogs in the gate rows.
+     - The hardening deck's tap.reach on every cell; a later part (deck:hardening).

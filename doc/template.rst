@@ -1,0 +1,111 @@
+=====================
+uvring cell template
+=====================
+
+1. Site and rails
+=================
+
+Every uvring cell is 5.46 um high, 13 Metal1 tracks of 0.42 um, and a whole number of 0.48 um sites wide. The site is ``uvr_site`` (CLASS CORE, SYMMETRY Y), written to lef/uvr_site.lef from tech/template.csv. Rows are flipped, so two rows share each rail.
+
+The rails and the pin tracks are listed below.
+
+================================  =====================================================
+Item                              Value
+================================  =====================================================
+Site                              0.48 x 5.46 um
+VSS rail                          Metal1, 0.44 um wide, centred on y = 0
+VDD rail                          Metal1, 0.44 um wide, centred on y = 5.46
+Rail contacts                     one 0.16 um contact per site, centred at x = 0.24 + 0.48 k
+Pin tracks                        Metal2, vertical, at x = 0.24 + 0.48 k (site centres)
+Signal wires                      Metal1, 0.26 um wide, centred on a pin track
+Metal1 keep-out                   0.09 um from each side edge (half of M1.b), rails aside
+================================  =====================================================
+
+The rail contacts sit at site centres, so a cell and the flipped cell across a shared rail place the same contacts wherever the two are placed on the site grid. A signal wire of 0.26 um holds a contact with its M1.c1 end caps, and a Via1 of 0.19 um with 0.01 um of Metal1 on each side (0.21 um).
+
+2. Vertical template
+====================
+
+The positions below follow from tech/template.csv, the hardening table and the kit's rule values. They are computed by ``uvring.template``, and no position is stored twice.
+
+==============================  ===========  ===========  ===========================================
+Item                            y0 (um)      y1 (um)      Note
+==============================  ===========  ===========  ===========================================
+Bottom ptap ring (Activ)        -0.15        0.15         under the VSS rail
+NMOS band                       0.55         1.35         fingers up to 0.80 um, placed at the top
+NMOS gate contact row           1.35         1.87         contact at y = 1.53 to 1.69
+Middle ptap ring (Activ)        1.87         2.17         Metal1 strap of the same height
+NWell                           2.41         5.85         NW.e (0.24 um) beyond the ntap rings
+Middle ntap ring (Activ)        2.65         2.95         Metal1 strap of the same height
+PMOS gate contact row           2.95         3.47         contact at y = 3.13 to 3.29
+PMOS band                       3.47         4.91         tiled fingers up to 1.44 um, at the bottom
+Top ntap ring (Activ)           5.31         5.61         under the VDD rail
+==============================  ===========  ===========  ===========================================
+
+The NWell reaches 0.24 um beyond both side edges, so the ntap side segments keep NW.e and abutted cells overlap their wells. The pSD of the ptap ring covers x = -0.03 to W + 0.03 and y = -0.18 to 2.20, which is the ring Activ with pSD.c1 (0.03 um), less one hole for each NMOS ring hole drawn 0.03 um inside the ring. Beyond the band's 0.40 um G0 gap the hole keeps the pSD at least 0.37 um from every NMOS gate (pSD.j needs 0.30 um).
+
+The ring's side segments are 0.30 um of Activ. Beside the PMOS band they carry contacts and are 0.34 um wide, so their Metal1 stays 0.09 um inside the edge. Tap columns between PMOS tiles are 0.30 um wide, stand 0.21 um from the tile's Activ (the PCell's pSD.c of 0.18 um and pSD.d1 of 0.03 um), and carry contacts at a 0.34 um pitch from y = 3.52 to 5.04, which keeps Cnt.b (0.18 um) to the top ring's contacts at y = 5.38.
+
+The middle straps are Metal1 over the middle rings, 0.30 um high. They are cut 0.18 um (M1.b) from any signal Metal1 that crosses, and a piece is kept only where it holds at least 0.09 um2 (M1.d), which is 0.30 um of length. Each piece carries contacts at 0.34 um pitch or more, the first and the last at its ends.
+
+3. Vertical budget
+==================
+
+The vertical budget below adds up to the cell height, from the VSS rail centre to the VDD rail centre. The test ``test_budget_adds_up_to_the_height`` sums it from the tables.
+
+=====================================  =====  ===============================================
+Step                                   um     Rule that sets it
+=====================================  =====  ===============================================
+Half of the bottom ring Activ          0.15   contact 0.16 with Cnt.c 0.07 each side
+Ring to NMOS drain                     0.40   G0 of the hardening table
+NMOS band                              0.80   tap reach from the two ptap contact rows
+NMOS gate contact row                  0.52   M1.b 0.18, contact 0.16, M1.b 0.18
+Middle ptap ring                       0.30   ring width
+ptap to NWell to ntap                  0.48   NW.f 0.24 + NW.e 0.24
+Middle ntap ring                       0.30   ring width
+PMOS gate contact row                  0.52   as the NMOS row
+PMOS band                              1.44   tiled device, tap reach from the tap columns
+PMOS drain to ring                     0.40   G0 of the hardening table
+Half of the top ring Activ             0.15   as the bottom
+Total                                  5.46   13 x 0.42
+=====================================  =====  ===============================================
+
+4. Tap reach
+============
+
+The tap reach (1.00 um in the hardening table) is the largest distance from any point of source or drain diffusion to the nearest edge of a contact on tap Activ of its own well. The figures below are worked out from the contact rows of the template. The hardening deck, which will measure the reach on every drawn cell, is not built yet and stands in signoff/pending.
+
+In the NMOS band the contact rows are the bottom ring (contact top edges at y = 0.08, 0.16 um contacts at 0.48 um pitch, so a point lies at most 0.16 um to the side of one) and the middle ptap ring (contact bottom edges at y = 1.94, 0.34 um pitch, at most 0.09 um to the side). A point at height y is then at most sqrt(0.16^2 + (y - 0.08)^2) from the bottom row and sqrt(0.09^2 + (1.94 - y)^2) from the middle row. Under a whole strap the two are equal at y = 1.01 um, where the reach is 0.94 um.
+
+Where a signal wire crosses the middle ring, its strap is cut 0.18 um beyond the 0.26 um wire, so no middle contact lies within 0.31 um of the track centre. The track is a site centre, and so is a rail contact, so the bottom row has a contact straight below. The reach there is the larger of sqrt(0.31^2 + (1.94 - y)^2) and y - 0.08 at their crossing, y = 1.04 um, which gives 0.96 um.
+
+The table lists the worst reach of each band in the template.
+
+======================================================  =========  ===========
+Place                                                   Reach      Limit
+======================================================  =========  ===========
+NMOS band under a whole strap                           0.94 um    1.00 um
+NMOS band under one crossing                            0.96 um    1.00 um
+PMOS band with no tap column (contact rows 2.50 apart)  1.25 um    1.00 um
+PMOS tile drain between two 0.30 um rungs               0.94 um    1.00 um
+PMOS tile drain between a side column and a rung        0.95 um    1.00 um
+PMOS tile drain between two side columns                0.96 um    1.00 um
+======================================================  =========  ===========
+
+The PMOS contact rows are 2.50 um apart (y = 2.88 and 5.38), so the middle of the band is 1.25 um from both and plain fingers cannot meet the reach. The tiled device places the tile's drain centre 0.66 um from the tile's Activ edge, which with the 0.21 um gap and a contact 0.07 um inside a rung is 0.94 um from the contact. A side column holds its contact 0.09 um inside, which gives 0.96 um, and between one of each the worst point lies midway between the two contact edges.
+
+Two crossings over one finger-type NMOS must not merge into one cut. A contacted strap piece must stay between them, which needs 0.66 um between the two wires (M1.b, 0.30 um of strap and M1.b). In uvr_inv_x1 the input therefore crosses two tracks to the right of the output (uvring design review, finding R14).
+
+5. Cells
+========
+
+The table compares the cells built so far with the kit's nearest cells. The uvring sizes are the signoff figures CELL.area_um2 of the CI run recorded in uvring CI times, and the kit's sizes come from its sg13g2_stdcell.lef.
+
+=============  ============  ===========  ===============  ============  ==============  ==========
+uvring cell    Width (um)    Area (um2)   Kit cell         Width (um)    Area (um2)      Ratio
+=============  ============  ===========  ===============  ============  ==============  ==========
+uvr_inv_x1     2.88          15.73        sg13g2_inv_1     1.44          5.44            2.89
+uvr_fill1      0.48          2.62         sg13g2_fill_1    0.48          1.81            1.44
+=============  ============  ===========  ===============  ============  ==============  ==========
+
+Both uvring cells are 5.46 um high, against the kit's 3.78 um. uvr_inv_x1 is six sites wide. Its PMOS is one tile of two 0.56 um fingers between the contacted left side column and a tap column that merges with the right side segment, and its NMOS is one 0.74 um finger, mirrored so that its drain lies under the tile's drain. The output Y runs straight up the drain column on track 2, and the input A joins the two gate contacts, each above a source column, through a wire on track 4.

@@ -1,0 +1,4 @@
+* no_ends.cdl    test case of the schematic reader
+.SUBCKT uvr_inv_x1 A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN0 Y A VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n

@@ -1,0 +1,4 @@
+* no_pininfo.cdl    test case of the schematic reader
+.SUBCKT uvr_inv_x1 A Y VDD VSS
+MN0 Y A VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n
+.ENDS

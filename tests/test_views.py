@@ -1,0 +1,148 @@
+# ----------------------------------------------------------------------------
+# test_views.py    tests of the schematic reader, LEF writer and rails
+# ----------------------------------------------------------------------------
+
+import subprocess
+import sys
+
+import klayout.db as db
+import pytest
+
+from conftest import TOP, built
+from uvring import kit, schematic
+from uvring.template import Template
+
+CELLS = ["uvr_inv_x1", "uvr_fill1"]
+
+# ----------------------------------------------------------------------------
+# Schematic reader
+# ----------------------------------------------------------------------------
+
+
+def test_schematic_reads_sizes():
+    sch = schematic.read("uvr_inv_x1")
+    assert sch.ports == ["A", "Y", "VDD", "VSS"]
+    assert sch.device("MN0").nm("w") < sch.device("MP0").nm("w")
+
+
+@pytest.mark.parametrize("case, words", [
+    ("no_pininfo.cdl",    "has no direction"),
+    ("garbled_width.cdl", "is not a number"),
+    ("no_ends.cdl",       "has no .ENDS"),
+    ("other_cell.cdl",    "where uvr_inv_x1 is expected"),
+    ("no_such_file.cdl",  "cannot read schematic"),
+])
+def test_bad_schematic_fails(cases, case, words):
+    with pytest.raises(schematic.SchematicError, match=words):
+        schematic.read("uvr_inv_x1", cases / "schematic" / case)
+
+
+# ----------------------------------------------------------------------------
+# LEF writer
+# ----------------------------------------------------------------------------
+
+
+def run_lef(tmp_path, gds_folder, cell):
+    return subprocess.run([sys.executable, "-m", "uvring.lef", "--gds", str(gds_folder), "--out", str(tmp_path), cell],
+                          cwd=TOP, capture_output=True, text=True)
+
+
+def test_lef_of_a_missing_gds_fails(tmp_path):
+    result = run_lef(tmp_path, tmp_path / "none", "uvr_inv_x1")
+    assert result.returncode == 1
+    assert "no GDS" in result.stderr
+
+
+def test_lef_of_a_garbled_gds_fails(tmp_path, cases):
+    folder = tmp_path / "gds"
+    folder.mkdir()
+    (folder / "uvr_inv_x1.gds").write_bytes((cases / "lef" / "garbled_gds.txt").read_bytes())
+    result = run_lef(tmp_path, folder, "uvr_inv_x1")
+    assert result.returncode == 1
+    assert "cannot read" in result.stderr
+
+
+def test_lef_of_a_cell_without_labels_fails(tmp_path):
+    layout = db.Layout()
+    layout.read(str(built("build/gds/uvr_inv_x1.gds")))
+    layout.clear_layer(layout.find_layer(*kit.layer("Metal1.text")))
+    folder = tmp_path / "gds"
+    folder.mkdir()
+    layout.write(str(folder / "uvr_inv_x1.gds"))
+    result = run_lef(tmp_path, folder, "uvr_inv_x1")
+    assert result.returncode == 1
+    assert "Metal1 label" in result.stderr
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_lef_names_every_port(cell):
+    text = built("build/lef/%s.lef" % cell).read_text()
+    for port in schematic.read(cell).ports:
+        assert "  PIN %s\n" % port in text
+
+
+# ----------------------------------------------------------------------------
+# Rail contacts
+# ----------------------------------------------------------------------------
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_rail_contacts_sit_on_site_centres(cell):
+    """Flipped rows offset by whole sites then meet the same contacts under a shared rail."""
+    t = Template()
+    layout = db.Layout()
+    layout.read(str(built("build/gds/%s.gds" % cell)))
+    top = layout.top_cells()[0]
+    contacts = db.Region(top.begin_shapes_rec(layout.find_layer(*kit.layer("Cont.drawing"))))
+    half = t.rail // 2
+    rails = db.Region(db.Box(0, -half, top.bbox().right, half)) + db.Region(db.Box(0, t.height - half, top.bbox().right, t.height + half))
+    under = [p.bbox() for p in (contacts & rails).each()]
+    assert under, "no contact under the rails"
+    for box in under:
+        assert (box.center().x - t.site // 2) % t.site == 0, "rail contact at x = %d nm" % box.center().x
+
+
+def offset_rows(cell_layout):
+    """Two cells in a row and the same pair flipped above, one site to the right, sharing VDD."""
+    t = Template()
+    top_cell = cell_layout.top_cells()[0]
+    width = top_cell.bbox_per_layer(cell_layout.find_layer(*kit.layer("prBoundary.boundary"))).width()
+    rows = cell_layout.create_cell("rows")
+    for k in range(2):
+        rows.insert(db.CellInstArray(top_cell.cell_index(), db.Trans(k * width, 0)))
+        rows.insert(db.CellInstArray(top_cell.cell_index(), db.Trans(db.Trans.M0, t.site + k * width, 2 * t.height)))
+    contacts = db.Region(rows.begin_shapes_rec(cell_layout.find_layer(*kit.layer("Cont.drawing"))))
+    return [p.bbox() for p in contacts.merged().each()]
+
+
+def odd_contacts(boxes):
+    cnt = kit.rule_nm("Cnt_a")
+    return [box for box in boxes if box.width() != cnt or box.height() != cnt]
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_offset_flipped_rows_keep_square_contacts(cell):
+    layout = db.Layout()
+    layout.read(str(built("build/gds/%s.gds" % cell)))
+    assert odd_contacts(offset_rows(layout)) == []
+
+
+def test_rail_contacts_at_the_old_pitch_merge_in_offset_rows():
+    """The earlier plan's 0.34 um pitch from the cell origin, planted in a copy."""
+    t = Template()
+    layout = db.Layout()
+    layout.read(str(built("build/gds/uvr_inv_x1.gds")))
+    top = layout.top_cells()[0]
+    cont = layout.find_layer(*kit.layer("Cont.drawing"))
+    half = t.rail // 2
+    for shape in list(top.shapes(cont).each()):
+        y = shape.bbox().center().y
+        if -half < y < half or t.height - half < y < t.height + half:
+            top.shapes(cont).erase(shape)
+    pitch, cnt = kit.rule_nm("Cnt_a") + kit.rule_nm("Cnt_b"), kit.rule_nm("Cnt_a")
+    x = t.keepout
+    while x + cnt <= top.bbox().right - t.keepout:
+        for y in (0, t.height):
+            top.shapes(cont).insert(db.Box(x, y - cnt // 2, x + cnt, y + cnt // 2))
+        x += pitch
+    assert odd_contacts(offset_rows(layout)) != []

@@ -1,0 +1,53 @@
+# ----------------------------------------------------------------------------
+# build.py    klayout entry that writes each cell's GDS
+# ----------------------------------------------------------------------------
+
+import sys
+import traceback
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import klayout.db as db
+
+from uvring import cells, kit, layout, schematic, tables, template
+
+
+def build(name, folder):
+    if name not in cells.RECIPES:
+        raise layout.LayoutError("no recipe for cell %s" % name)
+    ly = db.Layout()
+    ly.technology_name = "sg13g2"
+    ly.dbu = 0.001
+    cell = cells.RECIPES[name](ly)
+    path = Path(folder) / ("%s.gds" % name)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    options = db.SaveLayoutOptions()
+    options.add_cell(cell.cell_index())
+    ly.write(str(path), options)
+    print("uvring: wrote %s (%.2f x %.2f um)" % (path, cell.bbox_per_layer(ly.find_layer(*kit.layer("prBoundary.boundary"))).width() / 1000.0,
+                                               cell.bbox_per_layer(ly.find_layer(*kit.layer("prBoundary.boundary"))).height() / 1000.0))
+
+
+def main():
+    names = globals().get("cells_to_build", "").split()
+    folder = globals().get("out", "build/gds")
+    if not names:
+        print("uvring: no cells given (-rd cells_to_build=NAME ...)", file=sys.stderr)
+        return 2
+    errors = (layout.LayoutError, kit.KitError, tables.TableError, template.TemplateError, schematic.SchematicError)
+    for name in names:
+        try:
+            build(name, folder)
+        except errors as error:
+            print("uvring: %s: %s" % (name, error), file=sys.stderr)
+            return 1
+    return 0
+
+
+try:
+    status = main()
+except Exception:
+    traceback.print_exc()
+    status = 1
+sys.exit(status)

@@ -1,0 +1,90 @@
+# ----------------------------------------------------------------------------
+# devices.py    finger-type NMOS and tiled PMOS from kit PCells
+# ----------------------------------------------------------------------------
+
+import klayout.db as db
+
+from uvring import kit
+from uvring.layout import Box, LayoutError
+
+LIBRARY = "SG13_dev"
+
+
+class Device:
+    """One kit PCell placed in the cell, with its columns and gates in cell coordinates."""
+
+    def __init__(self, drawing, kind, width, fingers, length):
+        self.drawing = drawing
+        self.kind = kind
+        self.fingers = fingers
+        um = lambda nm: "%gu" % (nm / 1000.0)
+        params = {"w": um(width), "l": um(length), "ng": str(fingers)}
+        self.pcell = drawing.layout.create_cell(kind, LIBRARY, params)
+        if self.pcell is None:
+            raise LayoutError("kit PCell %s.%s not found; run under klayout with KLAYOUT_PATH set to the kit's" % (LIBRARY, kind))
+        local = lambda name: drawing.layout.find_layer(*kit.layer(name))
+        metal = sorted({(s.box.left, s.box.right) for s in self.pcell.shapes(local("Metal1.drawing")).each() if s.is_box()})
+        poly = sorted({(s.box.left, s.box.right) for s in self.pcell.shapes(local("GatPoly.drawing")).each() if s.is_box()})
+        activ = db.Region(self.pcell.shapes(local("Activ.drawing"))).bbox()
+        if len(metal) != fingers + 1 or len(poly) != fingers:
+            raise LayoutError("PCell %s with %d fingers drew %d contact columns and %d gates" % (kind, fingers, len(metal), len(poly)))
+        self.local_columns = metal
+        self.local_gates = poly
+        self.local_activ = activ
+
+    def place(self, x, y, mirror=False):
+        """Put the Activ's lower left corner at (x, y); mirror puts the first source on the right."""
+        left, right = self.local_activ.left, self.local_activ.right
+        if mirror:
+            trans = db.Trans(db.Trans.M90, x + right, y - self.local_activ.bottom)
+            flip = lambda a, b: (x + right - b, x + right - a)
+        else:
+            trans = db.Trans(x - left, y - self.local_activ.bottom)
+            flip = lambda a, b: (x - left + a, x - left + b)
+        self.drawing.cell.insert(db.CellInstArray(self.pcell.cell_index(), trans))
+        height = self.local_activ.height()
+        self.activ = Box(x, y, x + self.local_activ.width(), y + height)
+        columns = [flip(a, b) for a, b in self.local_columns]
+        self.sources = [c for k, c in enumerate(columns) if k % 2 == 0]
+        self.drains = [c for k, c in enumerate(columns) if k % 2 == 1]
+        self.gates = [flip(a, b) for a, b in self.local_gates]
+        return self
+
+
+def nmos(drawing, width, fingers):
+    return Device(drawing, "nmos", width, fingers, kit.rule_nm("Gat_a1"))
+
+
+def pmos_tile(drawing, width):
+    """Two-finger tile: source, gate, shared drain, gate, source."""
+    return Device(drawing, "pmos", width, 2, kit.rule_nm("Gat_a2"))
+
+
+# ----------------------------------------------------------------------------
+# Gate contacts
+# ----------------------------------------------------------------------------
+
+def gate_contact(drawing, device, x, nmos_side):
+    """GatPoly bar joining the device's gates, contacted at x in the gate row.
+
+    Returns the contact box; its Metal1 pad is the caller's wire."""
+    t, r = drawing.t, drawing.r
+    if nmos_side:
+        y0 = t.nband_y1 + r.m1_space
+    else:
+        y0 = t.pband_y0 - r.m1_space - r.cnt
+    y1 = y0 + r.cnt
+    bar_y0, bar_y1 = y0 - r.cnt_poly, y1 + r.cnt_poly
+    activ_gap = bar_y0 - device.activ.y1 if nmos_side else device.activ.y0 - bar_y1
+    ring_gap = t.ptap_y0 - bar_y1 if nmos_side else bar_y0 - t.ntap_y1
+    if min(activ_gap, ring_gap) < r.poly_activ or (y0 - device.activ.y1 if nmos_side else device.activ.y0 - y1) < r.cnt_poly_activ:
+        raise LayoutError("%s: gate contact row too tight for GatPoly" % drawing.name)
+    edges = [a for gate in device.gates for a in gate] + [x - r.cnt_poly, x + r.cnt + r.cnt_poly]
+    drawing.box("poly", min(edges), bar_y0, max(edges), bar_y1)
+    for gate_x0, gate_x1 in device.gates:
+        if nmos_side:
+            drawing.box("poly", gate_x0, device.activ.y1, gate_x1, bar_y1)
+        else:
+            drawing.box("poly", gate_x0, bar_y0, gate_x1, device.activ.y0)
+    drawing.contact(x, y0)
+    return Box(x, y0, x + r.cnt, y1)

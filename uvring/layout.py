@@ -1,0 +1,188 @@
+# ----------------------------------------------------------------------------
+# layout.py    template drawing of one uvring cell
+# ----------------------------------------------------------------------------
+
+import klayout.db as db
+
+from uvring import kit
+from uvring.template import Template
+
+
+class LayoutError(Exception):
+    pass
+
+
+class Rules:
+    """Kit rule values used by the drivers, in nm."""
+
+    def __init__(self):
+        self.cnt = kit.rule_nm("Cnt_a")
+        self.cnt_space = kit.rule_nm("Cnt_b")
+        self.cnt_pitch = self.cnt + self.cnt_space
+        self.cnt_activ = kit.rule_nm("Cnt_c")
+        self.cnt_poly = kit.rule_nm("Cnt_d")
+        self.cnt_poly_activ = kit.rule_nm("Cnt_e")
+        self.m1_space = kit.rule_nm("M1_b")
+        self.m1_end = kit.rule_nm("M1_c1")
+        self.m1_area = round(kit.rules()["M1_d"] * 1e6)
+        self.poly_activ = kit.rule_nm("Gat_d")
+        self.psd_ptap = kit.rule_nm("pSD_c1")
+        self.psd_nactiv = kit.rule_nm("pSD_d")
+        self.psd_pmos = kit.rule_nm("pSD_c")
+        self.psd_ntap = kit.rule_nm("pSD_d1")
+        self.wire = self.cnt + 2 * self.m1_end
+        self.source_gap = self.psd_ptap + self.psd_nactiv
+        self.tile_gap = self.psd_pmos + self.psd_ntap
+
+
+class Box:
+    def __init__(self, x0, y0, x1, y1):
+        if x1 <= x0 or y1 <= y0:
+            raise LayoutError("empty box (%d, %d; %d, %d)" % (x0, y0, x1, y1))
+        self.x0, self.y0, self.x1, self.y1 = x0, y0, x1, y1
+
+    def db(self):
+        return db.Box(self.x0, self.y0, self.x1, self.y1)
+
+
+class Drawing:
+    """One cell of the template: rails, rings, wells, straps and labels."""
+
+    LAYERS = {
+        "activ":    "Activ.drawing",
+        "poly":     "GatPoly.drawing",
+        "cont":     "Cont.drawing",
+        "metal1":   "Metal1.drawing",
+        "m1pin":    "Metal1.pin",
+        "m1text":   "Metal1.text",
+        "psd":      "pSD.drawing",
+        "nwell":    "NWell.drawing",
+        "boundary": "prBoundary.boundary",
+    }
+
+    def __init__(self, layout, name, sites):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+        self.name = name
+        self.t = Template().check()
+        self.r = Rules()
+        self.width = sites * self.t.site
+        self.index = {}
+        for key, kit_name in self.LAYERS.items():
+            layer, datatype = kit.layer(kit_name)
+            self.index[key] = layout.layer(layer, datatype)
+        self.signal = {}
+        self.labels = []
+        self.columns = []
+
+    # ------------------------------------------------------------------------
+    # Shapes
+    # ------------------------------------------------------------------------
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.cell.shapes(self.index[layer]).insert(Box(x0, y0, x1, y1).db())
+
+    def contact(self, x0, y0):
+        self.box("cont", x0, y0, x0 + self.r.cnt, y0 + self.r.cnt)
+
+    def wire(self, net, x0, y0, x1, y1):
+        """Signal Metal1, kept per net for strap cuts, pins and labels."""
+        self.box("metal1", x0, y0, x1, y1)
+        self.signal.setdefault(net, db.Region()).insert(db.Box(x0, y0, x1, y1))
+
+    def region(self, layer):
+        return db.Region(self.cell.begin_shapes_rec(self.index[layer]))
+
+    def label(self, net, x, y, shape=None):
+        self.labels.append((net, x, y, shape))
+
+    # ------------------------------------------------------------------------
+    # Template
+    # ------------------------------------------------------------------------
+
+    def rails(self):
+        t, w = self.t, self.width
+        half = t.rail // 2
+        for y in (0, t.height):
+            self.box("metal1", 0, y - half, w, y + half)
+        for y0 in (t.bottom_y0, t.top_y0):
+            centre = (y0 + y0 + t.ring) // 2
+            for site in range(w // t.site):
+                x = site * t.site + (t.site - self.r.cnt) // 2
+                self.contact(x, centre - self.r.cnt // 2)
+        self.label("VSS", w // 2, 0, db.Region(db.Box(0, -half, w, half)))
+        self.label("VDD", w // 2, t.height, db.Region(db.Box(0, t.height - half, w, t.height + half)))
+
+    def tap_strips(self):
+        t, w = self.t, self.width
+        for y0 in (t.bottom_y0, t.ptap_y0, t.ntap_y0, t.top_y0):
+            self.box("activ", 0, y0, w, y0 + t.ring)
+        self.box("nwell", -t.nwell_enclosure, t.nwell_y0, w + t.nwell_enclosure, t.nwell_y1)
+        self.box("boundary", 0, 0, w, t.height)
+
+    def ptap_ring(self, holes):
+        """NMOS ring: side segments and a pSD that spares each hole.
+
+        holes: (x0, x1) of each NMOS hole between ring segments."""
+        t, r, w = self.t, self.r, self.width
+        region = db.Region(db.Box(-r.psd_ptap, t.bottom_y0 - r.psd_ptap, w + r.psd_ptap, t.ptap_y1 + r.psd_ptap))
+        edges = [0] + [x for hole in holes for x in hole] + [w] if holes else []
+        for x0, x1 in zip(edges[0::2], edges[1::2]):
+            if x1 - x0 < t.ring:
+                raise LayoutError("%s: ptap segment %d to %d is narrower than the ring" % (self.name, x0, x1))
+            self.box("activ", x0, t.bottom_y0, x1, t.ptap_y1)
+        for x0, x1 in holes:
+            hole = db.Box(x0 + r.psd_ptap, t.bottom_y1 + r.psd_ptap, x1 - r.psd_ptap, t.ptap_y0 - r.psd_ptap)
+            region -= db.Region(hole)
+        self.cell.shapes(self.index["psd"]).insert(region)
+
+    def ntap_column(self, x0, x1, contact_x):
+        """Tap Activ from the middle to the top ntap ring, contacted in the PMOS band."""
+        t, r = self.t, self.r
+        self.box("activ", x0, t.ntap_y0, x1, t.top_y1)
+        top_contacts = (t.top_y0 + t.top_y1 - r.cnt) // 2
+        y = t.pband_y0 + r.m1_end
+        while y + r.cnt + r.cnt_space <= top_contacts:
+            self.contact(contact_x, y)
+            y += r.cnt_pitch
+        self.box("metal1", contact_x, t.pband_y0, contact_x + r.cnt, t.height)
+        self.columns.append((x0, x1))
+
+    def straps(self):
+        """Metal1 over the middle rings, cut where signal Metal1 crosses."""
+        t, r, w = self.t, self.r, self.width
+        signal = db.Region()
+        for region in self.signal.values():
+            signal += region
+        for y0 in (t.ptap_y0, t.ntap_y0):
+            row = db.Region(db.Box(t.keepout, y0, w - t.keepout, y0 + t.ring))
+            pieces = row - signal.sized(r.m1_space)
+            for piece in pieces.merged().each():
+                box = piece.bbox()
+                if box.area() < r.m1_area or box.width() < r.cnt:
+                    continue
+                self.box("metal1", box.left, box.bottom, box.right, box.top)
+                count = (box.width() - r.cnt) // r.cnt_pitch + 1
+                y = (y0 + y0 + t.ring - r.cnt) // 2
+                if count == 1:
+                    self.contact((box.left + box.right - r.cnt) // 2, y)
+                    continue
+                step = (box.width() - r.cnt) // (count - 1)
+                step -= step % kit.grid_nm()
+                for k in range(count):
+                    self.contact(box.left + k * step, y)
+
+    def finish(self):
+        """Flatten the PCells, drop their pin shapes and names, and add the cell's own pins."""
+        self.cell.flatten(True)
+        for name in ("Metal1.pin", "GatPoly.pin", "TEXT.drawing"):
+            layer, datatype = kit.layer(name)
+            index = self.layout.find_layer(layer, datatype)
+            if index is not None:
+                self.cell.shapes(index).clear()
+        for net, x, y, shape in self.labels:
+            region = shape if shape is not None else self.signal[net]
+            self.cell.shapes(self.index["m1text"]).insert(db.Text(net, db.Trans(x, y)))
+            self.cell.shapes(self.index["m1pin"]).insert(region.merged())
+        self.layout.cleanup()
+        return self.cell

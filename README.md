@@ -1,0 +1,37 @@
+# uvring
+
+uvring is a radiation-tolerant clock and buffer cell library for the IHP SG13G2 process, built for a space payload. Every MOS device sits in its own closed tap ring: ptap diffusion tied to VSS around each NMOS and ntap diffusion tied to VDD around each PMOS. The rings tap the substrate and the well inside every cell, so the boundary between the NMOS and PMOS halves carries a double latch-up guard ring.
+
+The cells are generated. Python drivers in the package `uvring` place the kit's SG13_dev PCells through `klayout -zz -r` and draw the rings, straps, rails and pins with `klayout.db`. The cells share one template, 5.46 um (13 Metal1 tracks) high on a 0.48 um site, described in the uvring cell template (doc folder).
+
+## 1. Cells
+
+The table lists the cells built so far. Every other cell of the library is listed in signoff/pending until it is built.
+
+| Cell | Function | Size (um) |
+|---|---|---|
+| uvr_inv_x1 | Y = !A, the widths of the kit's sg13g2_inv_1 | 2.88 x 5.46 |
+| uvr_fill1 | filler of one site | 0.48 x 5.46 |
+
+## 2. Setting up
+
+Two commands set up a fresh machine from a clean clone. The first builds the library (GDS under build/gds, LEF under build/lef), and the second installs pytest in build/venv and runs the tests.
+
+    make
+    make test
+
+`make views` copies the built LEF abstracts into lef/, where they are committed, and `make check` runs the tests and then the sign-off.
+
+## 3. Tools
+
+The project needs these tools on the PATH or in the environment:
+- the IHP SG13G2 kit under `$PDK_ROOT` (ihp-sg13g2), with its KLayout PCells and rule decks;
+- KLayout, run as `klayout -zz` with the kit's PCells;
+- a Python 3.11 with the `klayout` module, named by `$PYTHON_EXE`;
+- Magic, Netgen and ngspice, which `signoff` calls;
+- `signoff`, the sign-off command;
+- GNU make.
+
+## 4. Sign-off
+
+`signoff run signoff/uvring.toml` runs the sign-off of the library: the kit's DRC and LVS, extraction, abutment, LEF, originality, logic, the specification's benches and the checks that wait for later views. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failures that all stand in signoff/pending, which lists everything the library does not meet yet. `.ci/run` rebuilds the cells, runs the tests, prints the pending list and runs the sign-off whole.
