@@ -146,3 +146,30 @@ def test_rail_contacts_at_the_old_pitch_merge_in_offset_rows():
             top.shapes(cont).insert(db.Box(x, y - cnt // 2, x + cnt, y + cnt // 2))
         x += pitch
     assert odd_contacts(offset_rows(layout)) != []
+
+
+# ----------------------------------------------------------------------------
+# Views in the tools that use them
+# ----------------------------------------------------------------------------
+
+
+def test_lef_loads_in_openroad(tmp_path):
+    script = tmp_path / "read.tcl"
+    lines = ["read_lef %s" % (kit.root() / "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"),
+             "read_lef %s" % built("build/lef/uvr_site.lef")]
+    lines += ["read_lef %s" % built("build/lef/%s.lef" % cell) for cell in CELLS]
+    lines += ["foreach lib [[ord::get_db] getLibs] { puts \"library [$lib getName] [llength [$lib getMasters]]\" }", "exit"]
+    script.write_text("\n".join(lines) + "\n")
+    result = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(script)],
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stderr
+    output = result.stdout + result.stderr
+    assert "[WARNING" not in output and "[ERROR" not in output, output
+    for cell in CELLS:
+        assert "library %s 1" % cell in output
+
+
+def test_verilog_compiles(tmp_path):
+    sources = [str(built("verilog/uvr_inv_x1.v"))]
+    result = subprocess.run(["iverilog", "-o", str(tmp_path / "model"), *sources], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr

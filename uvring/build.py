@@ -25,8 +25,8 @@ def build(name, folder):
     options = db.SaveLayoutOptions()
     options.add_cell(cell.cell_index())
     ly.write(str(path), options)
-    print("uvring: wrote %s (%.2f x %.2f um)" % (path, cell.bbox_per_layer(ly.find_layer(*kit.layer("prBoundary.boundary"))).width() / 1000.0,
-                                               cell.bbox_per_layer(ly.find_layer(*kit.layer("prBoundary.boundary"))).height() / 1000.0))
+    box = cell.bbox_per_layer(ly.find_layer(*kit.layer("prBoundary.boundary")))
+    print("uvring: wrote %s (%.2f x %.2f um)" % (path, box.width() / 1000.0, box.height() / 1000.0))
 
 
 def main():
