@@ -5,7 +5,7 @@ uvring design review
 1. Findings
 ===========
 
-The library architecture was reviewed before any cell was drawn, and the findings R1 to R11 of that review are tracked here with the state of this project. R12 and R13 come from the cases of a second review of the plan, and R14 was found while drawing uvr_inv_x1. Where the covering test belongs to a later part of the work, the row says so and signoff/pending keeps the item open.
+The findings R1 to R11 come from the design review of the library architecture, held before any cell was drawn, and are tracked here with the state of this project. R12 and R13 come from the cases of a second review of the plan, and R14 was found while drawing uvr_inv_x1. Where the covering test belongs to a later part of the work, the row says so and signoff/pending keeps the item open.
 
 .. list-table::
    :header-rows: 1
@@ -50,7 +50,7 @@ The library architecture was reviewed before any cell was drawn, and the finding
      - Removing the ptap contacts of one ring in a cell with two NMOS rings leaves LVS clean, because the extraction has one substrate node.
      - medium
      - The LVS fault is planted on uvr_inv_x1, whose NMOS ring is its only ptap, and the deck's ring.tie counts contacts per ring hole.
-     - The fault entry with fails = "lvs" and a deck test on a two-ring cell; later parts (fault:ptap_ties_removed, deck:hardening).
+     - The [[fault]] entry tests/faults/ptap_ties_removed.patch, which the faults check of `signoff run` plants and LVS catches (the NMOS body on an untied substrate). The deck test on a two-ring cell is a later part (deck:hardening).
    * - R8
      - The charge-injection search can write its bracket as a critical charge, and one bracket cannot serve x1 and x16.
      - medium

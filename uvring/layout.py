@@ -73,7 +73,6 @@ class Drawing:
             self.index[key] = layout.layer(layer, datatype)
         self.signal = {}
         self.labels = []
-        self.columns = []
 
     # ------------------------------------------------------------------------
     # Shapes
@@ -89,9 +88,6 @@ class Drawing:
         """Signal Metal1, kept per net for strap cuts, pins and labels."""
         self.box("metal1", x0, y0, x1, y1)
         self.signal.setdefault(net, db.Region()).insert(db.Box(x0, y0, x1, y1))
-
-    def region(self, layer):
-        return db.Region(self.cell.begin_shapes_rec(self.index[layer]))
 
     def label(self, net, x, y, shape=None):
         self.labels.append((net, x, y, shape))
@@ -146,7 +142,6 @@ class Drawing:
             self.contact(contact_x, y)
             y += r.cnt_pitch
         self.box("metal1", contact_x, t.pband_y0, contact_x + r.cnt, t.height)
-        self.columns.append((x0, x1))
 
     def straps(self):
         """Metal1 over the middle rings, cut where signal Metal1 crosses."""
@@ -165,7 +160,8 @@ class Drawing:
                 count = (box.width() - r.cnt) // r.cnt_pitch + 1
                 y = (y0 + y0 + t.ring - r.cnt) // 2
                 if count == 1:
-                    self.contact((box.left + box.right - r.cnt) // 2, y)
+                    x = (box.left + box.right - r.cnt) // 2
+                    self.contact(x - x % kit.grid_nm(), y)
                     continue
                 step = (box.width() - r.cnt) // (count - 1)
                 step -= step % kit.grid_nm()
