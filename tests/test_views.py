@@ -170,6 +170,6 @@ def test_lef_loads_in_openroad(tmp_path):
 
 
 def test_verilog_compiles(tmp_path):
-    sources = [str(built("verilog/uvr_inv_x1.v"))]
-    result = subprocess.run(["iverilog", "-o", str(tmp_path / "model"), *sources], capture_output=True, text=True)
+    source = TOP / "verilog" / "uvr_inv_x1.v"
+    result = subprocess.run(["iverilog", "-o", str(tmp_path / "model"), str(source)], capture_output=True, text=True)
     assert result.returncode == 0, result.stderr

@@ -1,0 +1,5 @@
+* known_rails.sp    stand-in filler with known rail current and capacitance
+.subckt uvr_fill1 VDD VSS
+C1 VDD VSS 1f
+R1 VDD VSS 1.2T
+.ends
