@@ -6,17 +6,19 @@ PYTHON_EXE ?= python3
 KLAYOUT    ?= klayout
 KIT        := $(PDK_ROOT)/ihp-sg13g2
 CELLS      := uvr_inv_x1 uvr_fill1
-SOURCES    := $(wildcard uvring/*.py) $(wildcard tech/*.csv)
+TABLES     := tech/template.csv tech/hardening.csv
+SOURCES    := $(wildcard uvring/*.py) $(TABLES)
 VENV       := build/venv
 PYTEST     := pytest==8.3.4
 
 .PHONY: all gds lef views test check clean kit
+.DELETE_ON_ERROR:
 
 all: gds lef
 
 kit:
-	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
-	@test -d "$(KIT)" || { echo "no ihp-sg13g2 under PDK_ROOT ($(PDK_ROOT))" >&2; exit 1; }
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2 (such as PDK_ROOT=/opt/pdk)" >&2; exit 1; }
+	@test -d "$(KIT)" || { echo "no ihp-sg13g2 under PDK_ROOT ($(PDK_ROOT)); PDK_ROOT must name the folder that holds it" >&2; exit 1; }
 
 # ----------------------------------------------------------------------------
 # Layout and abstracts
@@ -24,7 +26,7 @@ kit:
 
 gds: $(CELLS:%=build/gds/%.gds)
 
-build/gds/%.gds: cells/%.cdl $(SOURCES) | kit
+$(CELLS:%=build/gds/%.gds): build/gds/%.gds: cells/%.cdl $(SOURCES) | kit
 	KLAYOUT_PATH=$(KIT)/libs.tech/klayout $(KLAYOUT) -zz -r uvring/build.py -rd cells_to_build=$* -rd out=build/gds
 
 lef: build/lef/uvr_site.lef

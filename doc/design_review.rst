@@ -5,7 +5,7 @@ uvring design review
 1. Findings
 ===========
 
-The findings R1 to R11 come from the design review of the library architecture, held before any cell was drawn, and are tracked here with the state of this project. R12 and R13 come from the cases of a second review of the plan, and R14 was found while drawing uvr_inv_x1. Where the covering test belongs to a later part of the work, the row says so and signoff/pending keeps the item open.
+The findings R1 to R11 come from the design review of the library architecture, held before any cell was drawn, and are tracked here with the state of this project. R12 and R13 come from the cases of a second review of the plan, and R14 was found while drawing uvr_inv_x1. R15 to R17 come from a first review of the project as a new user would meet it, on a clean clone of commit ddca7e8. Where the covering test belongs to a later part of the work, the row says so and signoff/pending keeps the item open.
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +24,7 @@ The findings R1 to R11 come from the design review of the library architecture, 
    * - R2
      - NMOS band with contact rows at y = 0.08 and 2.06 left 0.994 um, and 1.009 to 1.014 um under an output crossing.
      - medium
-     - NMOS band of 0.80 um, which gives 0.94 um under a whole strap and 0.96 um under one crossing (uvring cell template, section 4).
+     - NMOS band of 0.80 um, which gives 0.94 um under a whole strap, and under one crossing 0.96 um with contacts 0.31 um aside and 0.99 um at the farthest that kept strap pieces allow (uvring cell template, section 4).
      - The hardening deck on every cell, uvr_inv_x8 having the most crossings. The deck and the cell are later parts (deck:hardening, cell:uvr_inv_x8).
    * - R3
      - A 0.44 um gate contact row put the gate pad 0.14 to 0.17 um from source and drain Metal1, and strap pieces of 0.080 um2 broke M1.d.
@@ -74,7 +74,7 @@ The findings R1 to R11 come from the design review of the library architecture, 
    * - R12
      - Rail contacts at 0.34 um pitch from each cell's origin: in two rows of uvr_inv_x1, the upper one flipped and one site to the right, contacts 0.14 um apart merge into 0.30 x 0.16 um shapes. A scratch run on 2026-12-20, in a throwaway copy of the project drawn with the earlier pitch, of the kit's sg13g2_maximal.drc on that arrangement reported 31 errors (CntB.a1, CntB.b, CntB.b2), and none with the fix.
      - high
-     - One rail contact per site, centred at x = 0.24 + 0.48 k, in every cell including the filler. The NMOS reach under a crossing stays 0.96 um, because a track lies straight above a rail contact.
+     - One rail contact per site, centred at x = 0.24 + 0.48 k, in every cell including the filler. A track lies straight above a rail contact, so the NMOS reach under a crossing keeps the bottom contact below it (0.964 um as drawn under the output of uvr_inv_x1).
      - tests/test_views.py: the rail contacts of every built cell sit on site centres, the offset flipped rows keep square contacts, and the earlier pitch planted in a copy merges them.
    * - R13
      - drain.spacing between any diffusions of different non-rail nets forbids every series stack: the upper NMOS of a NAND2 has its internal node and Y one gate length (0.13 um) apart.
@@ -86,3 +86,18 @@ The findings R1 to R11 come from the design review of the library architecture, 
      - medium
      - Two crossings over one finger-type NMOS keep a contacted strap piece between them, 0.66 um of wire spacing or more. The input of uvr_inv_x1 crosses two tracks to the right of the output and joins its gate contacts with short Metal1 jogs in the gate rows.
      - The hardening deck's tap.reach on every cell; a later part (deck:hardening).
+   * - R15
+     - ``make`` accepted bad input silently or half-wrote the views. With tech/template.csv deleted it exited 0 and kept the old GDS and LEF. A PMOS of w=0 built a device with no gate. A cell whose LEF failed left a new site LEF, so the next ``make`` did nothing. The messages for an unset PDK_ROOT, an unknown cell and a missing KLAYOUT_PATH did not say what to set, and README and CI left out OpenROAD and Icarus Verilog.
+     - high
+     - The Makefile names its tables and builds the GDS with a static pattern rule, so a missing table stops it by name. The schematic reader refuses a width that is not positive, a finger below Act.a (0.15 um) or off the 10 nm finger grid, and a length below Gat.a, and the drivers check every drawn finger the same way. The build driver and the LEF writer write nothing unless every cell given builds, and the site LEF, make's target, is written last. README section 2 and ``.ci/run`` name and check every tool the tests call.
+     - tests/test_setup.py (the Makefile, build driver and tool tests) and the schematic and LEF cases of tests/test_views.py.
+   * - R16
+     - The LEF abstracts gave ANTENNAGATEAREA on inputs but no ANTENNAMODEL, and no ANTENNADIFFAREA on outputs, which the kit's own cells carry and OpenROAD's antenna repair reads.
+     - low
+     - Inputs carry ANTENNAMODEL OXIDE1, and every output carries the source and drain diffusion under its Metal1's contacts, measured from the GDS (0.4644 um2 on Y of uvr_inv_x1).
+     - tests/test_views.py compares the output's ANTENNADIFFAREA with the sum of the AD and AS of the output's terminals in the netlist that ``signoff extract`` writes.
+   * - R17
+     - The template section on tap reach worked out 0.96 um under one crossing with middle contacts 0.31 um either side of the track. In uvr_inv_x1 the contact right of Y is 0.40 um away, and sampling the drawn layout gave 0.963 um.
+     - low
+     - The section gives the calculation for any contact positions a and b, its bound of 0.99 um for single centred contacts 0.48 um aside, and the drawn figure of uvr_inv_x1 (0.964 um) from its contact positions.
+     - test_worked_reach_matches_the_drawn_layout in tests/test_template.py, which repeats the calculation from the built GDS and compares it with a sampling of the drawn NMOS diffusion on a 2 nm grid. The hardening deck's measurement is a later part (deck:hardening).

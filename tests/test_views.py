@@ -2,6 +2,8 @@
 # test_views.py    tests of the schematic reader, LEF writer and rails
 # ----------------------------------------------------------------------------
 
+import re
+import shutil
 import subprocess
 import sys
 
@@ -35,6 +37,41 @@ def test_schematic_reads_sizes():
 def test_bad_schematic_fails(cases, case, words):
     with pytest.raises(schematic.SchematicError, match=words):
         schematic.read("uvr_inv_x1", cases / "schematic" / case)
+
+
+@pytest.mark.parametrize("case, device, finger", [
+    ("width_least.cdl",    "MN0", 150),
+    ("finger_least.cdl",   "MP0", 150),
+    ("finger_on_grid.cdl", "MP0", 570),
+])
+def test_sizes_just_inside_the_limits_read(cases, case, device, finger):
+    sch = schematic.read("uvr_inv_x1", cases / "schematic" / case)
+    mos = sch.device(device)
+    assert schematic.finger_width(device, mos.nm("w"), mos.params.get("ng", 1)) == finger
+
+
+@pytest.mark.parametrize("case, words", [
+    ("width_zero.cdl",         r"MP0: width 0 nm; it must be positive"),
+    ("width_negative.cdl",     r"MP0: width -1000 nm; it must be positive"),
+    ("width_below_least.cdl",  r"MN0: finger width 140 nm is below the kit's least Activ width \(Act.a, 150 nm\)"),
+    ("width_off_grid.cdl",     r"MN0: finger width 745 nm is off the 10 nm finger grid"),
+    ("finger_below_least.cdl", r"MP0: finger width 140 nm is below the kit's least Activ width"),
+    ("finger_off_grid.cdl",    r"MP0: finger width 565 nm is off the 10 nm finger grid"),
+    ("length_short.cdl",       r"MN0 length 120 nm is below the kit's least gate length \(Gat.a, 130 nm\)"),
+])
+def test_sizes_just_past_the_limits_fail(cases, case, words):
+    with pytest.raises(schematic.SchematicError, match=words):
+        schematic.read("uvr_inv_x1", cases / "schematic" / case)
+
+
+@pytest.mark.parametrize("width, fingers, words", [
+    (1125, 2, "does not split into 2 equal fingers"),
+    (740,  0, "the count must be a whole number"),
+    (740,  1.5, "the count must be a whole number"),
+])
+def test_drawn_finger_split_fails(width, fingers, words):
+    with pytest.raises(schematic.SchematicError, match=words):
+        schematic.finger_width("pmos of uvr_inv_x1", width, fingers)
 
 
 # ----------------------------------------------------------------------------
@@ -74,11 +111,66 @@ def test_lef_of_a_cell_without_labels_fails(tmp_path):
     assert "Metal1 label" in result.stderr
 
 
+def test_failed_cell_leaves_the_old_site_lef(tmp_path):
+    layout = db.Layout()
+    layout.read(str(built("build/gds/uvr_inv_x1.gds")))
+    layout.clear_layer(layout.find_layer(*kit.layer("Metal1.text")))
+    folder = tmp_path / "gds"
+    folder.mkdir()
+    layout.write(str(folder / "uvr_inv_x1.gds"))
+    shutil.copy(built("build/gds/uvr_fill1.gds"), folder)
+    (tmp_path / "uvr_site.lef").write_text("old\n")
+    result = subprocess.run([sys.executable, "-m", "uvring.lef", "--gds", str(folder), "--out", str(tmp_path),
+                             "uvr_fill1", "uvr_inv_x1"], cwd=TOP, capture_output=True, text=True)
+    assert result.returncode == 1
+    assert (tmp_path / "uvr_site.lef").read_text() == "old\n"
+    assert not (tmp_path / "uvr_fill1.lef").exists()
+
+
 @pytest.mark.parametrize("cell", CELLS)
 def test_lef_names_every_port(cell):
     text = built("build/lef/%s.lef" % cell).read_text()
     for port in schematic.read(cell).ports:
         assert "  PIN %s\n" % port in text
+
+
+def lef_pins(cell):
+    """PIN name to its lines in the built LEF."""
+    text = built("build/lef/%s.lef" % cell).read_text()
+    return dict(re.findall(r"^  PIN (\S+)\n(.*?)^  END \1$", text, re.M | re.S))
+
+
+def extracted_area(cell, net):
+    """Sum of the extracted AD and AS of the terminals on one net, in um2."""
+    result = subprocess.run(["signoff", "extract", "signoff/uvring.toml", cell],
+                            cwd=TOP, capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stdout + result.stderr
+    area = 0.0
+    for line in (TOP / "build" / "extracted" / ("%s.spice" % cell)).read_text().splitlines():
+        words = line.split()
+        if not words or words[0][0] not in "XM":
+            continue
+        params = dict(word.split("=", 1) for word in words if "=" in word)
+        drain, source = words[1], words[3]
+        for terminal, key in ((drain, "ad"), (source, "as")):
+            if terminal == net:
+                area += schematic.number(params[key], cell) * 1e12
+    return area
+
+
+def test_output_carries_its_extracted_diffusion_area():
+    pins = lef_pins("uvr_inv_x1")
+    match = re.search(r"ANTENNADIFFAREA ([0-9.]+) LAYER Metal1 ;", pins["Y"])
+    assert match, "no ANTENNADIFFAREA on Y"
+    extracted = extracted_area("uvr_inv_x1", "Y")
+    assert extracted > 0.1
+    assert float(match.group(1)) == pytest.approx(extracted, rel=0.01)
+
+
+def test_inputs_carry_the_antenna_model():
+    pins = lef_pins("uvr_inv_x1")
+    assert re.search(r"ANTENNAMODEL OXIDE1 ;\s+ANTENNAGATEAREA [0-9.]+ LAYER Metal1 ;", pins["A"])
+    assert "ANTENNA" not in pins["VDD"] + pins["VSS"]
 
 
 # ----------------------------------------------------------------------------

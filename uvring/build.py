@@ -13,14 +13,18 @@ import klayout.db as db
 from uvring import cells, kit, layout, schematic, tables, template
 
 
-def build(name, folder):
+def build(name):
     if name not in cells.RECIPES:
-        raise layout.LayoutError("no recipe for cell %s" % name)
+        raise layout.LayoutError("no recipe for cell %s; the cells are %s" % (name, ", ".join(sorted(cells.RECIPES))))
     ly = db.Layout()
     ly.technology_name = "sg13g2"
     ly.dbu = 0.001
     cell = cells.RECIPES[name](ly)
-    path = Path(folder) / ("%s.gds" % name)
+    return ly, cell
+
+
+def write(ly, cell, folder):
+    path = Path(folder) / ("%s.gds" % cell.name)
     path.parent.mkdir(parents=True, exist_ok=True)
     options = db.SaveLayoutOptions()
     options.add_cell(cell.cell_index())
@@ -36,12 +40,17 @@ def main():
         print("uvring: no cells given (-rd cells_to_build=NAME ...)", file=sys.stderr)
         return 2
     errors = (layout.LayoutError, kit.KitError, tables.TableError, template.TemplateError, schematic.SchematicError)
+
+    # every cell built before any is written, so a failure leaves no new GDS
+    built = []
     for name in names:
         try:
-            build(name, folder)
+            built.append(build(name))
         except errors as error:
             print("uvring: %s: %s" % (name, error), file=sys.stderr)
             return 1
+    for ly, cell in built:
+        write(ly, cell, folder)
     return 0
 
 

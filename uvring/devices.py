@@ -4,7 +4,7 @@
 
 import klayout.db as db
 
-from uvring import kit
+from uvring import kit, schematic
 from uvring.layout import Box, LayoutError
 
 LIBRARY = "SG13_dev"
@@ -17,11 +17,13 @@ class Device:
         self.drawing = drawing
         self.kind = kind
         self.fingers = fingers
+        schematic.finger_width("%s of %s" % (kind, drawing.name), width, fingers)
         um = lambda nm: "%gu" % (nm / 1000.0)
         params = {"w": um(width), "l": um(length), "ng": str(fingers)}
         self.pcell = drawing.layout.create_cell(kind, LIBRARY, params)
         if self.pcell is None:
-            raise LayoutError("kit PCell %s.%s not found; run under klayout with KLAYOUT_PATH set to the kit's" % (LIBRARY, kind))
+            raise LayoutError("kit PCell %s.%s not found; run klayout -zz with KLAYOUT_PATH set to the kit's KLayout folder (%s)"
+                              % (LIBRARY, kind, kit.klayout_path()))
         local = lambda name: drawing.layout.find_layer(*kit.layer(name))
         metal = sorted({(s.box.left, s.box.right) for s in self.pcell.shapes(local("Metal1.drawing")).each() if s.is_box()})
         poly = sorted({(s.box.left, s.box.right) for s in self.pcell.shapes(local("GatPoly.drawing")).each() if s.is_box()})

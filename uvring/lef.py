@@ -60,6 +60,14 @@ def gate_area(sch, net):
     return area
 
 
+def diffusion_area(layout, cell, metal):
+    """Source and drain diffusion in um2 under the contacts of one net's Metal1."""
+    region = lambda name: db.Region(cell.begin_shapes_rec(layout.find_layer(*kit.layer(name))))
+    diffusion = region("Activ.drawing") - region("GatPoly.drawing")
+    contacts = region("Cont.drawing").interacting(metal)
+    return diffusion.merged().interacting(contacts).area() / 1e6
+
+
 def macro(gds, template):
     layout = db.Layout()
     try:
@@ -125,7 +133,13 @@ def macro(gds, template):
         if port in USE:
             lines.append("    SHAPE ABUTMENT ;")
         elif sch.directions[port] == "I":
-            lines.append("    ANTENNAGATEAREA %.4f LAYER Metal1 ;" % gate_area(sch, port))
+            lines.append("    ANTENNAMODEL OXIDE1 ;")
+            lines.append("      ANTENNAGATEAREA %.4f LAYER Metal1 ;" % gate_area(sch, port))
+        elif sch.directions[port] == "O":
+            area = diffusion_area(layout, cell, pins[port])
+            if area <= 0:
+                raise LefError("%s: output %s reaches no diffusion" % (name, port))
+            lines.append("    ANTENNADIFFAREA %.4f LAYER Metal1 ;" % area)
         lines.append("    PORT")
         lines.append("      LAYER Metal1 ;")
         for rect in rectangles(pins[port]):
@@ -149,10 +163,9 @@ def main(argv):
     parser.add_argument("cells", nargs="+")
     args = parser.parse_args(argv)
     out = Path(args.out)
-    out.mkdir(parents=True, exist_ok=True)
     try:
         template = Template().check()
-        (out / "uvr_site.lef").write_text(site(template))
+        views = {"uvr_site.lef": site(template)}
         for cell in args.cells:
             gds = Path(args.gds) / ("%s.gds" % cell)
             if not gds.is_file():
@@ -161,11 +174,16 @@ def main(argv):
             if name != cell:
                 raise LefError("%s holds cell %s" % (gds, name))
             lines = header("%s.lef" % cell, "LEF abstract of %s" % cell, "build/gds/%s.gds" % cell)
-            (out / ("%s.lef" % cell)).write_text("\n".join(lines + body + ["", "END LIBRARY", ""]))
-            print("uvring: wrote %s" % (out / ("%s.lef" % cell)))
+            views["%s.lef" % cell] = "\n".join(lines + body + ["", "END LIBRARY", ""])
     except (LefError, kit.KitError, tables.TableError, TemplateError, schematic.SchematicError) as error:
         print("uvring: %s" % error, file=sys.stderr)
         return 1
+
+    # the site last, so that make retries after a cell's view fails to write
+    out.mkdir(parents=True, exist_ok=True)
+    for file_name in sorted(views, key=lambda k: k == "uvr_site.lef"):
+        (out / file_name).write_text(views[file_name])
+        print("uvring: wrote %s" % (out / file_name))
     return 0
 
 

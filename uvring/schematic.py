@@ -5,8 +5,14 @@
 import re
 from pathlib import Path
 
+from uvring import kit
+
 TOP = Path(__file__).resolve().parent.parent
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+
+# The kit's PCells draw a finger off this grid with no contacts when it is
+# narrow, and off the grid the model's W/N is not a drawable width anyway.
+FINGER_GRID = 10
 
 
 class SchematicError(Exception):
@@ -38,6 +44,38 @@ class Schematic:
             if device.name == name:
                 return device
         raise SchematicError("%s has no device %s" % (self.name, name))
+
+
+def finger_width(name, width, fingers):
+    """Width in nm of one of the fingers of a device of total width nm, or an error naming the limit."""
+    least = kit.rule_nm("Act_a")
+    if fingers < 1 or fingers != int(fingers):
+        raise SchematicError("%s: %s fingers; the count must be a whole number of at least 1" % (name, fingers))
+    if width <= 0:
+        raise SchematicError("%s: width %d nm; it must be positive" % (name, width))
+    if width % fingers:
+        raise SchematicError("%s: width %d nm does not split into %d equal fingers" % (name, width, fingers))
+    finger = width // fingers
+    if finger < least:
+        raise SchematicError("%s: finger width %d nm is below the kit's least Activ width (Act.a, %d nm)" % (name, finger, least))
+    if finger % FINGER_GRID:
+        raise SchematicError("%s: finger width %d nm is off the %d nm finger grid" % (name, finger, FINGER_GRID))
+    return finger
+
+
+def check_mos(device, where):
+    if "w" not in device.params or "l" not in device.params:
+        raise SchematicError("%s: MOS %s needs w and l" % (where, device.name))
+    length, least = device.nm("l"), kit.rule_nm("Gat_a")
+    if length < least:
+        raise SchematicError("%s: %s length %d nm is below the kit's least gate length (Gat.a, %d nm)" % (where, device.name, length, least))
+    multiplier = device.params.get("m", 1)
+    if multiplier < 1 or multiplier != int(multiplier):
+        raise SchematicError("%s: %s m=%g; it must be a whole number of at least 1" % (where, device.name, multiplier))
+    try:
+        finger_width(device.name, device.nm("w"), device.params.get("ng", 1))
+    except SchematicError as error:
+        raise SchematicError("%s: %s" % (where, error))
 
 
 def number(text, where):
@@ -84,6 +122,7 @@ def read(cell, path=None):
             if len(fields) != 5:
                 raise SchematicError("%s: MOS %s needs four nets and a model" % (where, words[0]))
             devices.append(Device(words[0], fields[:4], fields[4], params))
+            check_mos(devices[-1], where)
         elif inside:
             raise SchematicError("%s: line not understood: %s" % (where, line.strip()))
     if ports is None:

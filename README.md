@@ -13,24 +13,30 @@ The table lists the cells built so far. Every other cell of the library is liste
 | uvr_inv_x1 | Y = !A, the widths of the kit's sg13g2_inv_1 | 2.88 x 5.46 |
 | uvr_fill1 | filler of one site | 0.48 x 5.46 |
 
-## 2. Setting up
+## 2. Tools
 
-Two commands set up a fresh machine from a clean clone. The first builds the library (GDS under build/gds, LEF under build/lef), and the second installs pytest in build/venv and runs the tests.
+The project needs the tools below on the PATH or in the environment. `.ci/run` checks each of them and installs Icarus Verilog where it is missing.
+
+| Tool | Used by |
+|---|---|
+| the IHP SG13G2 kit, in the folder named by `PDK_ROOT` (such as `export PDK_ROOT=/opt/pdk`, which holds `ihp-sg13g2`) | the drivers, for the PCells, rule values and layers, and the tests |
+| KLayout (`klayout`), run as `klayout -zz` with the kit's PCells | `make`, and the tests of the build driver |
+| a Python 3.11 with the `klayout` module, named by `PYTHON_EXE` | `make` (LEF writer) and `make test` |
+| ngspice (`ngspice`) | the bench tests and the sign-off |
+| OpenROAD (`openroad`) | the test that loads the LEF abstracts |
+| Icarus Verilog (`iverilog`) | the test that compiles the Verilog models |
+| Magic (`magic`) and Netgen (`netgen`) | the sign-off |
+| `signoff`, the sign-off command | `make check`, the tests of the output antenna area and CI |
+| GNU make (`make`) | every build, and the tests of the Makefile |
+
+## 3. Setting up
+
+Two commands set up a fresh machine from a clean clone, once the tools above are in place. The first builds the library (GDS under build/gds, LEF under build/lef), and the second installs pytest in build/venv and runs the tests.
 
     make
     make test
 
 `make views` copies the built LEF abstracts into lef/, where they are committed, and `make check` runs the tests and then the sign-off.
-
-## 3. Tools
-
-The project needs these tools on the PATH or in the environment:
-- the IHP SG13G2 kit under `$PDK_ROOT` (ihp-sg13g2), with its KLayout PCells and rule decks;
-- KLayout, run as `klayout -zz` with the kit's PCells;
-- a Python 3.11 with the `klayout` module, named by `$PYTHON_EXE`;
-- Magic, Netgen and ngspice, which `signoff` calls;
-- `signoff`, the sign-off command;
-- GNU make.
 
 ## 4. Sign-off
 
