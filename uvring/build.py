@@ -13,14 +13,15 @@ import klayout.db as db
 from uvring import cells, kit, layout, schematic, tables, template
 
 
-def build(name):
-    if name not in cells.RECIPES:
-        raise layout.LayoutError("no recipe for cell %s; the cells are %s" % (name, ", ".join(sorted(cells.RECIPES))))
+def build(name, folder_of_schematics=None):
     ly = db.Layout()
     ly.technology_name = "sg13g2"
     ly.dbu = 0.001
-    cell = cells.RECIPES[name](ly)
-    return ly, cell
+    if folder_of_schematics:
+        return ly, cells.device_only(ly, name, Path(folder_of_schematics) / ("%s.cdl" % name))
+    if name not in cells.RECIPES:
+        raise layout.LayoutError("no recipe for cell %s; the cells are %s" % (name, ", ".join(sorted(cells.RECIPES))))
+    return ly, cells.RECIPES[name](ly)
 
 
 def write(ly, cell, folder):
@@ -36,6 +37,7 @@ def write(ly, cell, folder):
 def main():
     names = globals().get("cells_to_build", "").split()
     folder = globals().get("out", "build/gds")
+    schematics = globals().get("device_only", "")
     if not names:
         print("uvring: no cells given (-rd cells_to_build=NAME ...)", file=sys.stderr)
         return 2
@@ -45,7 +47,7 @@ def main():
     built = []
     for name in names:
         try:
-            built.append(build(name))
+            built.append(build(name, schematics))
         except errors as error:
             print("uvring: %s: %s" % (name, error), file=sys.stderr)
             return 1

@@ -4,7 +4,7 @@
 
 import klayout.db as db
 
-from uvring import kit, schematic
+from uvring import kit, model, schematic
 from uvring.layout import Box, LayoutError
 
 LIBRARY = "SG13_dev"
@@ -53,13 +53,59 @@ class Device:
         return self
 
 
-def nmos(drawing, width, fingers):
-    return Device(drawing, "nmos", width, fingers, kit.rule_nm("Gat_a1"))
+def pcell(drawing, kind, width, fingers):
+    return Device(drawing, kind, width, fingers, kit.rule_nm("Gat_a1" if kind == "nmos" else "Gat_a2"))
 
 
-def pmos_tile(drawing, width):
-    """Two-finger tile: source, gate, shared drain, gate, source."""
-    return Device(drawing, "pmos", width, 2, kit.rule_nm("Gat_a2"))
+# ----------------------------------------------------------------------------
+# Devices in their ring holes
+# ----------------------------------------------------------------------------
+
+class Ringed:
+    """One device of the layout model's form, placed in its ring hole or holes.
+
+    x is the left edge of the first hole. A finger-type device or single PMOS
+    finger with an odd count ends in a drain, on the right unless drain_left."""
+
+    def __init__(self, drawing, form, x, drain_left=False):
+        terms = model.Terms()
+        t = drawing.t
+        self.form = form
+        self.kind = form.kind
+        width = form.W // form.N
+        y = t.nband_y1 - width if form.kind == "nmos" else t.pband_y0
+        gap = terms.gap[form.kind]
+        self.pcells, self.holes, self.columns = [], [], []
+
+        if form.style == "tiled":
+            pitch = 2 * gap + terms.activ(2) + terms.ring
+            for k in range(form.tiles):
+                x0 = x + k * pitch
+                self.pcells.append(pcell(drawing, form.kind, 2 * width, 2).place(x0 + gap, y))
+                self.holes.append((x0, x0 + pitch - terms.ring))
+                if k:
+                    self.columns.append((x0 - terms.ring, x0))
+        else:
+            odd_end = form.N % 2 == 1
+            mirror = odd_end and drain_left
+            left = terms.G0 if mirror else gap
+            self.pcells.append(pcell(drawing, form.kind, form.W, form.N).place(x + left, y, mirror=mirror))
+            self.holes.append((x, x + form.extent(terms)))
+
+        self.sources = sorted(c for device in self.pcells for c in device.sources)
+        self.drains = sorted(c for device in self.pcells for c in device.drains)
+        self.gates = sorted(g for device in self.pcells for g in device.gates)
+        if self.holes[-1][1] - self.holes[0][0] != form.extent(terms):
+            raise LayoutError("%s: %s drawn %d nm long, the model gives %d nm"
+                              % (drawing.name, form, self.holes[-1][1] - self.holes[0][0], form.extent(terms)))
+
+    @property
+    def x0(self):
+        return self.holes[0][0]
+
+    @property
+    def x1(self):
+        return self.holes[-1][1]
 
 
 # ----------------------------------------------------------------------------

@@ -132,16 +132,41 @@ class Drawing:
             region -= db.Region(hole)
         self.cell.shapes(self.index["psd"]).insert(region)
 
-    def ntap_column(self, x0, x1, contact_x):
-        """Tap Activ from the middle to the top ntap ring, contacted in the PMOS band."""
+    def ntap_ring(self, holes):
+        """PMOS ring: tap columns from the middle to the top ntap ring between and beside the holes.
+
+        A column carries contacts 0.07 um inside each edge that borders a hole,
+        or one centred row where it is too narrow for two."""
+        t, r, w = self.t, self.r, self.width
+        if not holes:
+            return
+        edges = [0] + [x for hole in holes for x in hole] + [w]
+        inner = {x for hole in holes for x in hole}
+        for x0, x1 in zip(edges[0::2], edges[1::2]):
+            if x1 - x0 < t.ring:
+                raise LayoutError("%s: ntap column %d to %d is narrower than the ring" % (self.name, x0, x1))
+            self.box("activ", x0, t.ntap_y0, x1, t.top_y1)
+            xs = []
+            if x0 in inner:
+                xs.append(x0 + r.cnt_activ)
+            if x1 in inner:
+                xs.append(x1 - r.cnt_activ - r.cnt)
+            if len(xs) == 2 and xs[1] - xs[0] < r.cnt_pitch:
+                xs = [(x0 + x1 - r.cnt) // 2]
+            for x in xs:
+                x -= x % kit.grid_nm()
+                if x < t.keepout or x + r.cnt > w - t.keepout:
+                    raise LayoutError("%s: ntap contact at x = %d nm inside the Metal1 keep-out" % (self.name, x))
+                self.contact_column(x)
+
+    def contact_column(self, x):
         t, r = self.t, self.r
-        self.box("activ", x0, t.ntap_y0, x1, t.top_y1)
         top_contacts = (t.top_y0 + t.top_y1 - r.cnt) // 2
         y = t.pband_y0 + r.m1_end
         while y + r.cnt + r.cnt_space <= top_contacts:
-            self.contact(contact_x, y)
+            self.contact(x, y)
             y += r.cnt_pitch
-        self.box("metal1", contact_x, t.pband_y0, contact_x + r.cnt, t.height)
+        self.box("metal1", x, t.pband_y0, x + r.cnt, t.height)
 
     def straps(self):
         """Metal1 over the middle rings, cut where signal Metal1 crosses."""

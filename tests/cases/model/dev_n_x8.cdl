@@ -1,0 +1,5 @@
+* dev_n_x8.cdl    device-only case of the area-model test
+.SUBCKT dev_n_x8 D G VDD VSS
+*.PININFO D:O G:I VDD:B VSS:B
+M0 D G VSS VSS sg13_lv_nmos m=1 w=5.92u l=130n
+.ENDS

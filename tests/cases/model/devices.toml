@@ -1,0 +1,18 @@
+# ----------------------------------------------------------------------------
+# devices.toml    extraction of the area-model test's device-only cases
+# ----------------------------------------------------------------------------
+
+kind = "analog"
+kit  = "ihp-sg13g2"
+
+[library]
+cells     = ["dev_n_x1", "dev_n_x2", "dev_n_x4", "dev_n_x8", "dev_n_x16",
+             "dev_p_x1", "dev_p_x2", "dev_p_x4", "dev_p_x8", "dev_p_x16"]
+layout    = "build/model/gds/{cell}.gds"
+schematic = "tests/cases/model/{cell}.cdl"
+joined    = ["D", "G"]
+
+[[cell]]
+name      = "uvr_inv_x1"
+schematic = "cells/uvr_inv_x1.cdl"
+joined    = []
