@@ -5,7 +5,7 @@ uvring design review
 1. Findings
 ===========
 
-The findings R1 to R11 come from the design review of the library architecture, held before any cell was drawn, and are tracked here with the state of this project. R12 and R13 come from the cases of a second review of the plan, and R14 was found while drawing uvr_inv_x1. R15 to R17 come from a first review of the project as a new user would meet it, on a clean clone of commit ddca7e8. Where the covering test belongs to a later part of the work, the row says so and signoff/pending keeps the item open.
+The findings R1 to R11 come from the design review of the library architecture, held before any cell was drawn, and are tracked here with the state of this project. R12 and R13 come from the cases of a second review of the plan, and R14 was found while drawing uvr_inv_x1. R15 to R17 come from a first review of the project as a new user would meet it, on a clean clone of commit ddca7e8, and R18 was found while drawing to the layout model. Where the covering test belongs to a later part of the work, the row says so and signoff/pending keeps the item open.
 
 .. list-table::
    :header-rows: 1
@@ -19,7 +19,7 @@ The findings R1 to R11 come from the design review of the library architecture, 
    * - R1
      - PMOS band contact rows 2.38 um apart with no side contacts; the uvr_inv_x1 PMOS reached 1.03 to 1.07 um from every contact, so every central cell failed tap.reach.
      - high
-     - PMOS devices are tiled with a contacted tap column beside every two-finger tile. The template's worst PMOS reach is 0.94 to 0.96 um (uvring cell template, section 4).
+     - PMOS devices are tiled with a contacted tap column beside every two-finger tile, or drawn as one finger between two contacted side columns. The template's worst PMOS reach is 0.94 um for a tile and 0.79 um for a single finger (uvring cell template, section 4).
      - The hardening deck's tap.reach tests and the tap-island fault on uvr_clkbuf_x16. Both are later parts and stand in signoff/pending (deck:hardening, fault:tap_island_deleted).
    * - R2
      - NMOS band with contact rows at y = 0.08 and 2.06 left 0.994 um, and 1.009 to 1.014 um under an output crossing.
@@ -44,8 +44,8 @@ The findings R1 to R11 come from the design review of the library architecture, 
    * - R6
      - The paper's finger-type model gives 0.79 um2 for the uvr_inv_x1 NMOS where the ring encloses at least 2.61 um2, and AD differs for a single finger.
      - medium
-     - The model is re-derived for the fixed band height with end, gap and tile-column terms.
-     - The area-model test and the doubled-finger fault; the next part (model:area_model_test, fault:double_fingers). The recipe of uvr_inv_x1 fixes its finger counts until then.
+     - The model is re-derived for the fixed band height with end, gap and tile-column terms (uvring layout model). Its optimum is the fewest legal fingers, N* is printed beside each pick, and the drivers take every finger count from it.
+     - tests/test_area_model.py on uvr_inv_x1 and ten device-only cases, the tests of tests/test_model.py, and the [[fault]] entry tests/faults/double_fingers.patch, which the faults check of `signoff run` plants and the area-model test catches.
    * - R7
      - Removing the ptap contacts of one ring in a cell with two NMOS rings leaves LVS clean, because the extraction has one substrate node.
      - medium
@@ -101,3 +101,8 @@ The findings R1 to R11 come from the design review of the library architecture, 
      - low
      - The section gives the calculation for any contact positions a and b, its bound of 0.99 um for single centred contacts 0.48 um aside, and the drawn figure of uvr_inv_x1 (0.964 um) from its contact positions.
      - test_worked_reach_matches_the_drawn_layout in tests/test_template.py, which repeats the calculation from the built GDS and compares it with a sampling of the drawn NMOS diffusion on a 2 nm grid. The hardening deck's measurement is a later part (deck:hardening).
+   * - R18
+     - Drawn to the layout model, the first uvr_inv_x1 left its NMOS ring hole 2.28 um long, where the model gives 1.42 um, because the six-site cell was as wide as its PMOS tile needed. The model's ring-enclosed area then did not describe the drawn device.
+     - low
+     - Tap Activ fills each band wherever no ring hole is, so every hole is exactly the model's length and a segment is 0.30 um (0.34 um where contacted) or wider. With the model's single-finger PMOS, uvr_inv_x1 is five sites wide.
+     - tests/test_area_model.py compares the drawn hole lengths and heights with the model on every built cell and device case.

@@ -44,7 +44,7 @@ Top ntap ring (Activ)           5.31         5.61         under the VDD rail
 
 The NWell reaches 0.24 um beyond both side edges, so the ntap side segments keep NW.e and abutted cells overlap their wells. The pSD of the ptap ring covers x = -0.03 to W + 0.03 and y = -0.18 to 2.20, which is the ring Activ with pSD.c1 (0.03 um), less one hole for each NMOS ring hole drawn 0.03 um inside the ring. Beyond the band's 0.40 um G0 gap the hole keeps the pSD at least 0.37 um from every NMOS gate (pSD.j needs 0.30 um).
 
-The ring's side segments are 0.30 um of Activ. Beside the PMOS band they carry contacts and are 0.34 um wide, so their Metal1 stays 0.09 um inside the edge. Tap columns between PMOS tiles are 0.30 um wide, stand 0.21 um from the tile's Activ (the PCell's pSD.c of 0.18 um and pSD.d1 of 0.03 um), and carry contacts at a 0.34 um pitch from y = 3.52 to 5.04, which keeps Cnt.b (0.18 um) to the top ring's contacts at y = 5.38.
+The ring's side segments are at least 0.30 um of Activ, and tap Activ fills the band wherever no ring hole is, so the holes are exactly as long as the layout model gives (uvring layout model, section 3). Beside the PMOS band the side segments carry contacts and are at least 0.34 um wide, so their Metal1 stays 0.09 um or more inside the edge. Tap columns between PMOS tiles are 0.30 um wide and stand 0.21 um from the tile's Activ (the PCell's pSD.c of 0.18 um and pSD.d1 of 0.03 um). Every PMOS tap column carries a column of contacts 0.07 um inside each edge that borders a hole, or one centred column where two would not fit, at a 0.34 um pitch from y = 3.52 to 5.04, which keeps Cnt.b (0.18 um) to the top ring's contacts at y = 5.38.
 
 The middle straps are Metal1 over the middle rings, 0.30 um high. They are cut 0.18 um (M1.b) from any signal Metal1 that crosses, and a piece is kept only where it holds at least 0.09 um2 (M1.d), which is 0.30 um of length. Each piece carries contacts at 0.34 um pitch or more, the first and the last at its ends.
 
@@ -79,7 +79,7 @@ In the NMOS band the contact rows are the bottom ring (contact top edges at y = 
 
 Where a signal wire crosses the middle ring, its strap is cut 0.18 um beyond the 0.26 um wire, so no middle contact edge lies within 0.31 um of the track centre. A strap piece shorter than 0.50 um holds a single contact at its centre, which can put that contact's edge up to 0.48 um from the track. The track is a site centre, and so is a rail contact, so the bottom row has a contact straight below the crossing. If the middle contact edges lie a and b from the track, the worst point is midway between them, at half the gap h = (a + b) / 2, where sqrt(h^2 + (1.94 - y)^2) equals y - 0.08. That height is y = (h^2 + 1.94^2 - 0.08^2) / 3.72. With a = b = 0.31 um the reach is 0.96 um, and with a = b = 0.48 um, the farthest that a kept strap piece on each side allows, it is 0.99 um.
 
-In uvr_inv_x1 the output Y crosses on track 2 (x = 1.20 um). The piece left of the wire is long and ends in a contact whose right edge is at x = 0.89 (a = 0.31 um). The piece right of the wire is 0.34 um long and holds one centred contact whose left edge is at x = 1.60 (b = 0.40 um). The bottom ring's contact below spans x = 1.12 to 1.28. So h = 0.355 um, and the worst point is at x = 1.245, y = 1.044, where the reach is 0.964 um. The test ``test_worked_reach_matches_the_drawn_layout`` reads these contact positions from the built GDS, repeats the calculation and compares it with the largest distance found by sampling the drawn NMOS diffusion on a 2 nm grid (0.963 um, the grid missing the exact worst point by under 1 nm). The hardening deck will measure the same figure on every cell. It is not built yet and stands in signoff/pending (deck:hardening).
+In uvr_inv_x1 the output Y crosses on track 2 (x = 1.20 um) and the input A on track 0. The piece between the two wires is 0.34 um long and holds one centred contact whose right edge is at x = 0.80 (a = 0.40 um). The piece right of Y is long and begins with a contact whose left edge is at x = 1.51 (b = 0.31 um). The bottom ring's contact below spans x = 1.12 to 1.28. So h = 0.355 um, and the worst point is at x = 1.155, y = 1.044, where the reach is 0.964 um. The test ``test_worked_reach_matches_the_drawn_layout`` reads these contact positions from the built GDS, repeats the calculation and compares it with the largest distance found by sampling the drawn NMOS diffusion on a 2 nm grid (0.963 um, the grid missing the exact worst point by under 1 nm). The hardening deck will measure the same figure on every cell. It is not built yet and stands in signoff/pending (deck:hardening).
 
 The table lists the worst reach of each band in the template, and the drawn figure of uvr_inv_x1.
 
@@ -91,12 +91,11 @@ NMOS band under one crossing, contacts 0.31 um aside    0.96 um    1.00 um
 NMOS band under one crossing, contacts 0.48 um aside    0.99 um    1.00 um
 NMOS band of uvr_inv_x1, under the output Y             0.964 um   1.00 um
 PMOS band with no tap column (contact rows 2.50 apart)  1.25 um    1.00 um
-PMOS tile drain between two 0.30 um rungs               0.94 um    1.00 um
-PMOS tile drain between a side column and a rung        0.95 um    1.00 um
-PMOS tile drain between two side columns                0.96 um    1.00 um
+PMOS tile drain beside any contacted column             0.94 um    1.00 um
+PMOS single finger between two side columns             0.79 um    1.00 um
 ======================================================  =========  ===========
 
-The PMOS contact rows are 2.50 um apart (y = 2.88 and 5.38), so the middle of the band is 1.25 um from both and plain fingers cannot meet the reach. The tiled device places the tile's drain centre 0.66 um from the tile's Activ edge, which with the 0.21 um gap and a contact 0.07 um inside a rung is 0.94 um from the contact. A side column holds its contact 0.09 um inside, which gives 0.96 um, and between one of each the worst point lies midway between the two contact edges.
+The PMOS contact rows are 2.50 um apart (y = 2.88 and 5.38), so the middle of the band is 1.25 um from both and plain fingers cannot meet the reach. The tiled device places the tile's drain centre 0.66 um from the tile's Activ edge, which with the 0.21 um gap and a contact 0.07 um inside the column is 0.94 um from the contact, whether the column is a rung between tiles or a side segment. A single PMOS finger (the layout model's pick up to 1.44 um) lies between two side columns whose contact edges in uvr_inv_x1 are at x = 0.27 and 1.83. The worst point is midway, 0.78 um from both, and at most 0.09 um above or below a contact, which gives 0.79 um.
 
 Two crossings over one finger-type NMOS must not merge into one cut. A contacted strap piece must stay between them, which needs 0.66 um between the two wires (M1.b, 0.30 um of strap and M1.b). In uvr_inv_x1 the input therefore crosses two tracks to the right of the output (uvring design review, finding R14).
 
@@ -108,8 +107,8 @@ The table compares the cells built so far with the kit's nearest cells. The uvri
 =============  ============  ===========  ===============  ============  ==============  ==========
 uvring cell    Width (um)    Area (um2)   Kit cell         Width (um)    Area (um2)      Ratio
 =============  ============  ===========  ===============  ============  ==============  ==========
-uvr_inv_x1     2.88          15.73        sg13g2_inv_1     1.44          5.44            2.89
+uvr_inv_x1     2.40          13.10        sg13g2_inv_1     1.44          5.44            2.41
 uvr_fill1      0.48          2.62         sg13g2_fill_1    0.48          1.81            1.44
 =============  ============  ===========  ===============  ============  ==============  ==========
 
-Both uvring cells are 5.46 um high, against the kit's 3.78 um. uvr_inv_x1 is six sites wide. Its PMOS is one tile of two 0.56 um fingers between the contacted left side column and a tap column that merges with the right side segment, and its NMOS is one 0.74 um finger, mirrored so that its drain lies under the tile's drain. The output Y runs straight up the drain column on track 2, and the input A joins the two gate contacts, each above a source column, through a wire on track 4.
+Both uvring cells are 5.46 um high, against the kit's 3.78 um. uvr_inv_x1 is five sites wide. Its PMOS is one 1.12 um finger and its NMOS one 0.74 um finger, the layout model's picks, each in a ring hole from x = 0.34 to 1.76 um with the source on the left, so the two drains line up. Tap Activ fills the band right of both holes. The output Y runs straight up the drain column on track 2, and the input A joins the two gate contacts, each above the left source column, through a wire on track 0.

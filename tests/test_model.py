@@ -149,3 +149,11 @@ def test_table_lists_every_planned_device():
     rows = result.stdout.splitlines()[2:]
     assert len(rows) == sum(len(devices) for devices in model.PLAN.values())
     assert {row.split()[0] for row in rows} == set(model.PLAN)
+
+
+def test_document_table_is_the_model_output():
+    result = subprocess.run([sys.executable, "-m", "uvring.model"], cwd=TOP, capture_output=True, text=True)
+    printed = [row.split() for row in result.stdout.splitlines()[2:]]
+    text = (TOP / "doc" / "layout_model.rst").read_text()
+    documented = [line.split() for line in text.splitlines() if line.startswith("uvr_") and len(line.split()) == 14]
+    assert documented == printed

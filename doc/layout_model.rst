@@ -1,0 +1,133 @@
+=====================
+uvring layout model
+=====================
+
+1. Device styles
+================
+
+Every MOS device of a uvring cell sits in a hole of its own tap ring, and the layout model decides how it is drawn. NMOS devices are finger-type devices of the kit's nmos PCell in the NMOS band. PMOS devices are either one finger of the kit's pmos PCell between two contacted tap columns, or tiles of two fingers (source, gate, shared drain, gate, source) with a 0.30 um tap column between neighbouring tiles, the outermost columns being the ring's contacted side segments. The model is the finger-type model of the output-buffer paper (Multiple-cell square-type layout design for CMOS output buffers, section 2, equations 1 to 6), re-derived for SG13G2 and the cell template, with tiled terms in the manner of its section 3 (equations 7 to 9). It is implemented in ``uvring.model``, and every finger count that the drivers draw comes from it.
+
+2. Terms
+========
+
+The terms keep the paper's names. The device terms are the kit's rule values, which the PCells draw, and the ring terms come from tech/template.csv and tech/hardening.csv.
+
+=======  ========  ===========================================================
+Term     Value     Meaning and source
+=======  ========  ===========================================================
+d, s     0.11 um   drain and source contact to gate edge (Cnt.f)
+c        0.16 um   contact (Cnt.a)
+L        0.13 um   gate length (Gat.a)
+e        0.07 um   diffusion beyond an end contact (Cnt.c)
+p        0.51 um   finger pitch, d + L + s + c
+G0       0.40 um   drain diffusion to tap Activ (hardening table)
+G1       1.08 um   double guard ring: middle ptap, well gap and middle ntap (0.30 + 0.48 + 0.30)
+g        0.21 um   end source to tap Activ (pSD.c1 + pSD.d for NMOS, pSD.c + pSD.d1 for PMOS)
+t        0.30 um   tap column between tiles (ring width)
+H        1.72 um   ring-enclosed height of the NMOS band (0.15 to 1.87 um)
+H        2.36 um   ring-enclosed height of the PMOS band (2.95 to 5.31 um)
+w max    0.80 um   NMOS finger bound (nmos.band)
+w max    1.44 um   PMOS finger bound (pmos.band)
+=======  ========  ===========================================================
+
+3. Equations
+============
+
+A PCell of N fingers has an Activ length of a(N) = 2 e + c + N p = 0.30 + 0.51 N um. Its columns alternate source and drain, source first. An end column is e + c + d = 0.34 um long and an inner column d + c + s = 0.38 um.
+
+The ring fixes the height of every hole, so the band's inner height H replaces the paper's w + 2 G0 in equation 1, and the horizontal extent X gives the ring-enclosed area A = X H. The extent of each style is given below.
+
+================================  ===========================================  ==============================
+Style                             Extent X                                     SG13G2 (um)
+================================  ===========================================  ==============================
+Finger-type, N even               g + a(N) + g                                 0.72 + 0.51 N
+Finger-type or single, N odd      g + a(N) + G0 (the end drain beside G0)      0.91 + 0.51 N
+Tiled, T tiles (N = 2 T)          T (2 g + a(2)) + (T - 1) t                   2.04 T - 0.30
+================================  ===========================================  ==============================
+
+For a finger width w = W / N, the drain area AD is w times the summed length of the drain columns, and the drain perimeter PD is the sum of 2 (length + w) over them, with the gate edges counted, as the sign-off's extraction writes them. AS and PS follow in the same way from the source columns. With N odd there are (N - 1) / 2 inner drains and one end drain, and as many sources. With N even the N / 2 drains are all inner and two of the N / 2 + 1 sources are ends. A tile holds one inner drain and two end sources. These replace equations 2 and 3 of the paper, which give each finger half a drain column and no end terms.
+
+The paper's unconstrained optimum (equation 6) is N* = sqrt(G1 W / ((G0 + G1) p)). With the template's fixed height the extent rises by 0.51 um, plus or minus the 0.19 um between G0 and g, for each added finger, so the area always rises with N. The optimum is therefore the fewest legal fingers. A form is legal where every finger is on the 10 nm finger grid, at least the kit's least Activ width (Act.a, 0.15 um) and at most the band's bound. For a PMOS of up to 1.44 um the single finger (X = 1.42 um) always encloses less than one tile (1.74 um), so it is the pick. ``uvring.model.optimum`` takes the candidates in any order and picks the least area, then the fewest fingers.
+
+4. Planned devices
+==================
+
+The table lists every device of every cell in the library architecture (section 5), built or not, as printed by ``python -m uvring.model`` at commit 1d06f38. A built cell's widths come from its schematic. Drive xN is N times the widths of uvr_inv_x1, and buffers are an x1, x2 or x4 stage driving the output stage. The clock cells use the same widths until their bench sizes the PMOS for equal rise and fall delay. N* (1.03 to 5.06) is printed beside each pick and never decides it.
+
+==============  ======  ====  ======  ==========  ====  ======  ==  ======  ==========  ========  =======  ========  =======
+Cell            Device  Kind  W (um)  Bound (um)  N*    Style   N   w (um)  Area (um2)  AD (um2)  PD (um)  AS (um2)  PS (um)
+==============  ======  ====  ======  ==========  ====  ======  ==  ======  ==========  ========  =======  ========  =======
+uvr_inv_x1      MN0     nmos  0.74    0.80        1.03  finger  1   0.74    2.442       0.2516    2.160    0.2516    2.160
+uvr_inv_x1      MP0     pmos  1.12    1.44        1.27  single  1   1.12    3.351       0.3808    2.920    0.3808    2.920
+uvr_tiehi       MN0     nmos  0.74    0.80        1.03  finger  1   0.74    2.442       0.2516    2.160    0.2516    2.160
+uvr_tiehi       MP0     pmos  1.12    1.44        1.27  single  1   1.12    3.351       0.3808    2.920    0.3808    2.920
+uvr_inv_x8      MN0     nmos  5.92    0.80        2.91  finger  8   0.74    8.256       1.1248    8.960    1.3468    11.040
+uvr_inv_x8      MP0     pmos  8.96    1.44        3.58  tiled   8   1.12    18.550      1.7024    12.000   3.0464    23.360
+uvr_buf_x4      MN0     nmos  0.74    0.80        1.03  finger  1   0.74    2.442       0.2516    2.160    0.2516    2.160
+uvr_buf_x4      MP0     pmos  1.12    1.44        1.27  single  1   1.12    3.351       0.3808    2.920    0.3808    2.920
+uvr_buf_x4      MN1     nmos  2.96    0.80        2.06  finger  4   0.74    4.747       0.5624    4.480    0.7844    6.560
+uvr_buf_x4      MP1     pmos  4.48    1.44        2.53  tiled   4   1.12    8.921       0.8512    6.000    1.5232    11.680
+uvr_clkbuf_x16  MN0     nmos  2.96    0.80        2.06  finger  4   0.74    4.747       0.5624    4.480    0.7844    6.560
+uvr_clkbuf_x16  MP0     pmos  4.48    1.44        2.53  tiled   4   1.12    8.921       0.8512    6.000    1.5232    11.680
+uvr_clkbuf_x16  MN1     nmos  11.84   0.80        4.12  finger  16  0.74    15.274      2.2496    17.920   2.4716    20.000
+uvr_clkbuf_x16  MP1     pmos  17.92   1.44        5.06  tiled   14  1.28    32.993      3.4048    23.240   6.0928    45.360
+uvr_inv_x2      MN0     nmos  1.48    0.80        1.46  finger  2   0.74    2.993       0.2812    2.240    0.5032    4.320
+uvr_inv_x2      MP0     pmos  2.24    1.44        1.79  tiled   2   1.12    4.106       0.4256    3.000    0.7616    5.840
+uvr_inv_x4      MN0     nmos  2.96    0.80        2.06  finger  4   0.74    4.747       0.5624    4.480    0.7844    6.560
+uvr_inv_x4      MP0     pmos  4.48    1.44        2.53  tiled   4   1.12    8.921       0.8512    6.000    1.5232    11.680
+uvr_buf_x2      MN0     nmos  0.74    0.80        1.03  finger  1   0.74    2.442       0.2516    2.160    0.2516    2.160
+uvr_buf_x2      MP0     pmos  1.12    1.44        1.27  single  1   1.12    3.351       0.3808    2.920    0.3808    2.920
+uvr_buf_x2      MN1     nmos  1.48    0.80        1.46  finger  2   0.74    2.993       0.2812    2.240    0.5032    4.320
+uvr_buf_x2      MP1     pmos  2.24    1.44        1.79  tiled   2   1.12    4.106       0.4256    3.000    0.7616    5.840
+uvr_buf_x8      MN0     nmos  1.48    0.80        1.46  finger  2   0.74    2.993       0.2812    2.240    0.5032    4.320
+uvr_buf_x8      MP0     pmos  2.24    1.44        1.79  tiled   2   1.12    4.106       0.4256    3.000    0.7616    5.840
+uvr_buf_x8      MN1     nmos  5.92    0.80        2.91  finger  8   0.74    8.256       1.1248    8.960    1.3468    11.040
+uvr_buf_x8      MP1     pmos  8.96    1.44        3.58  tiled   8   1.12    18.550      1.7024    12.000   3.0464    23.360
+uvr_buf_x16     MN0     nmos  2.96    0.80        2.06  finger  4   0.74    4.747       0.5624    4.480    0.7844    6.560
+uvr_buf_x16     MP0     pmos  4.48    1.44        2.53  tiled   4   1.12    8.921       0.8512    6.000    1.5232    11.680
+uvr_buf_x16     MN1     nmos  11.84   0.80        4.12  finger  16  0.74    15.274      2.2496    17.920   2.4716    20.000
+uvr_buf_x16     MP1     pmos  17.92   1.44        5.06  tiled   14  1.28    32.993      3.4048    23.240   6.0928    45.360
+uvr_clkbuf_x4   MN0     nmos  0.74    0.80        1.03  finger  1   0.74    2.442       0.2516    2.160    0.2516    2.160
+uvr_clkbuf_x4   MP0     pmos  1.12    1.44        1.27  single  1   1.12    3.351       0.3808    2.920    0.3808    2.920
+uvr_clkbuf_x4   MN1     nmos  2.96    0.80        2.06  finger  4   0.74    4.747       0.5624    4.480    0.7844    6.560
+uvr_clkbuf_x4   MP1     pmos  4.48    1.44        2.53  tiled   4   1.12    8.921       0.8512    6.000    1.5232    11.680
+uvr_clkbuf_x8   MN0     nmos  1.48    0.80        1.46  finger  2   0.74    2.993       0.2812    2.240    0.5032    4.320
+uvr_clkbuf_x8   MP0     pmos  2.24    1.44        1.79  tiled   2   1.12    4.106       0.4256    3.000    0.7616    5.840
+uvr_clkbuf_x8   MN1     nmos  5.92    0.80        2.91  finger  8   0.74    8.256       1.1248    8.960    1.3468    11.040
+uvr_clkbuf_x8   MP1     pmos  8.96    1.44        3.58  tiled   8   1.12    18.550      1.7024    12.000   3.0464    23.360
+uvr_clkinv_x8   MN0     nmos  5.92    0.80        2.91  finger  8   0.74    8.256       1.1248    8.960    1.3468    11.040
+uvr_clkinv_x8   MP0     pmos  8.96    1.44        3.58  tiled   8   1.12    18.550      1.7024    12.000   3.0464    23.360
+uvr_tielo       MN0     nmos  0.74    0.80        1.03  finger  1   0.74    2.442       0.2516    2.160    0.2516    2.160
+uvr_tielo       MP0     pmos  1.12    1.44        1.27  single  1   1.12    3.351       0.3808    2.920    0.3808    2.920
+==============  ======  ====  ======  ==========  ====  ======  ==  ======  ==========  ========  =======  ========  =======
+
+The x16 NMOS takes 16 fingers of 0.74 um, because 15 fingers of 0.789 um are off the 10 nm finger grid. The x16 PMOS takes 7 tiles of 1.28 um.
+
+5. Worked device
+================
+
+The uvr_inv_x1 NMOS (W = 0.74 um) is worked out by hand below, beside the model and the drawn cell. One finger is legal (0.74 um is under the 0.80 um bound), so N = 1, and the single column pair is an end source and an end drain.
+
+=====================  ===========================================  ==========  =====================
+Figure                 By hand                                      Model       Drawn
+=====================  ===========================================  ==========  =====================
+Extent X               0.21 + 0.81 + 0.40 = 1.42 um                 1.42 um     1.42 um (GDS)
+Ring-enclosed area     1.42 x 1.72 = 2.4424 um2                     2.442 um2   2.442 um2 (GDS)
+AD                     0.34 x 0.74 = 0.2516 um2                     0.2516 um2  0.2516 um2 (extraction)
+PD                     2 (0.34 + 0.74) = 2.16 um                    2.160 um    2.16 um (extraction)
+AS                     0.34 x 0.74 = 0.2516 um2                     0.2516 um2  0.2516 um2 (extraction)
+PS                     2 (0.34 + 0.74) = 2.16 um                    2.160 um    2.16 um (extraction)
+=====================  ===========================================  ==========  =====================
+
+The drawn figures are those of the area-model test's run at commit 1d06f38.
+
+Equation 2 of the paper would give AD = 0.74 x 0.19 = 0.1406 um2 for this device, because it counts half a drain column per finger and no end drain. With one finger AD equals AS, so a swap of drain and source cannot show here. The test ``test_two_fingers_by_hand_tell_drain_from_source`` works out the x2 NMOS as well (AD = 0.38 x 0.74 = 0.2812 um2, AS = 2 x 0.34 x 0.74 = 0.5032 um2), and ``test_inv_x1_nmos_by_hand`` repeats the table above. Both would catch a factor of two in AD or PD.
+
+The model's pick for the uvr_inv_x1 PMOS (1.12 um) is one finger, which encloses 3.351 um2 against 4.106 um2 for one tile of two 0.56 um fingers, and narrows the cell from six sites to five (2.40 x 5.46 um). The single finger's drain is an end column of 0.3808 um2, against 0.2128 um2 for the tile's shared drain, so the output carries 0.17 um2 more drain diffusion. The model decides by area only, and the study of tiled against finger-type devices (study:tiled_vs_finger in signoff/pending) will weigh the drain area from extraction.
+
+6. Area-model test
+==================
+
+tests/test_area_model.py builds uvr_inv_x1 and ten device-only cases (tests/cases/model, NMOS and PMOS at x1, x2, x4, x8 and x16) with the drivers, extracts them with ``signoff extract`` (tests/cases/model/devices.toml), and compares each device with the model. It checks the ring hole lengths and heights and the drawn finger count from the GDS, the ring-enclosed area of a band with one device to 0.1 %, and AD, PD, AS and PS summed over the extracted fingers to 1 %, which covers the four digits that the extraction writes. A device-only case labels each drain column D and each gate pad G, and the extraction joins them, so the test needs no wiring between tiles. ``make area-model`` runs it alone. A case that disagrees stays in and is listed in signoff/pending as model:case:NAME with its reason.
+
+In the test's run at commit 1d06f38 all 11 agree (uvr_inv_x1 and the ten device cases). The planted fault tests/faults/double_fingers.patch makes the drivers draw twice the model's finger count. The faults check of ``signoff run``, run with the fault entry before it was committed, found the test failing with 0 of 11 agreeing and "not the model's optimum".

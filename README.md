@@ -2,7 +2,7 @@
 
 uvring is a radiation-tolerant clock and buffer cell library for the IHP SG13G2 process, built for a space payload. Every MOS device sits in its own closed tap ring: ptap diffusion tied to VSS around each NMOS and ntap diffusion tied to VDD around each PMOS. The rings tap the substrate and the well inside every cell, so the boundary between the NMOS and PMOS halves carries a double latch-up guard ring.
 
-The cells are generated. Python drivers in the package `uvring` place the kit's SG13_dev PCells through `klayout -zz -r` and draw the rings, straps, rails and pins with `klayout.db`. The cells share one template, 5.46 um (13 Metal1 tracks) high on a 0.48 um site, described in the uvring cell template (doc folder).
+The cells are generated. Python drivers in the package `uvring` place the kit's SG13_dev PCells through `klayout -zz -r` and draw the rings, straps, rails and pins with `klayout.db`. The cells share one template, 5.46 um (13 Metal1 tracks) high on a 0.48 um site, described in the uvring cell template (doc folder). Every finger count comes from the layout model of the uvring layout model document.
 
 ## 1. Cells
 
@@ -10,7 +10,7 @@ The table lists the cells built so far. Every other cell of the library is liste
 
 | Cell | Function | Size (um) |
 |---|---|---|
-| uvr_inv_x1 | Y = !A, the widths of the kit's sg13g2_inv_1 | 2.88 x 5.46 |
+| uvr_inv_x1 | Y = !A, the widths of the kit's sg13g2_inv_1 | 2.40 x 5.46 |
 | uvr_fill1 | filler of one site | 0.48 x 5.46 |
 
 ## 2. Tools
