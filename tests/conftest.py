@@ -23,3 +23,15 @@ def built(path):
     if not path.is_file():
         pytest.fail("%s is not built; run make first" % path.relative_to(TOP))
     return path
+
+
+def unlabelled_inv_x1(folder):
+    """A copy of the built uvr_inv_x1 with its Metal1 labels removed, written to folder."""
+    import klayout.db as db
+    from uvring import kit
+    layout = db.Layout()
+    layout.read(str(built("build/gds/uvr_inv_x1.gds")))
+    layout.clear_layer(layout.find_layer(*kit.layer("Metal1.text")))
+    folder.mkdir(parents=True, exist_ok=True)
+    layout.write(str(folder / "uvr_inv_x1.gds"))
+    return folder / "uvr_inv_x1.gds"

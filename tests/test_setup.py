@@ -8,10 +8,9 @@ import shutil
 import subprocess
 import sys
 
-import klayout.db as db
 import pytest
 
-from conftest import TOP, built
+from conftest import TOP, built, unlabelled_inv_x1
 from uvring import kit
 
 SOURCES = ["Makefile", "uvring", "tech", "cells"]
@@ -82,13 +81,8 @@ def test_make_says_what_pdk_root_must_name(tmp_path, value, words):
 def test_failed_lef_leaves_make_out_of_date(tmp_path):
     """A cell whose LEF fails must not leave the site LEF, make's target, newer than the GDS."""
     folder = copy_of_project(tmp_path)
-    (folder / "build" / "gds").mkdir(parents=True)
-    for cell in ("uvr_inv_x1", "uvr_fill1"):
-        shutil.copy(built("build/gds/%s.gds" % cell), folder / "build" / "gds")
-    layout = db.Layout()
-    layout.read(str(folder / "build/gds/uvr_inv_x1.gds"))
-    layout.clear_layer(layout.find_layer(*kit.layer("Metal1.text")))
-    layout.write(str(folder / "build/gds/uvr_inv_x1.gds"))
+    unlabelled_inv_x1(folder / "build" / "gds")
+    shutil.copy(built("build/gds/uvr_fill1.gds"), folder / "build" / "gds")
 
     # sources, then the GDS, then nothing else: only the LEF is out of date
     for path in folder.rglob("*"):

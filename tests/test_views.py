@@ -10,7 +10,7 @@ import sys
 import klayout.db as db
 import pytest
 
-from conftest import TOP, built
+from conftest import TOP, built, unlabelled_inv_x1
 from uvring import kit, schematic
 from uvring.template import Template
 
@@ -100,24 +100,14 @@ def test_lef_of_a_garbled_gds_fails(tmp_path, cases):
 
 
 def test_lef_of_a_cell_without_labels_fails(tmp_path):
-    layout = db.Layout()
-    layout.read(str(built("build/gds/uvr_inv_x1.gds")))
-    layout.clear_layer(layout.find_layer(*kit.layer("Metal1.text")))
-    folder = tmp_path / "gds"
-    folder.mkdir()
-    layout.write(str(folder / "uvr_inv_x1.gds"))
+    folder = unlabelled_inv_x1(tmp_path / "gds").parent
     result = run_lef(tmp_path, folder, "uvr_inv_x1")
     assert result.returncode == 1
     assert "Metal1 label" in result.stderr
 
 
 def test_failed_cell_leaves_the_old_site_lef(tmp_path):
-    layout = db.Layout()
-    layout.read(str(built("build/gds/uvr_inv_x1.gds")))
-    layout.clear_layer(layout.find_layer(*kit.layer("Metal1.text")))
-    folder = tmp_path / "gds"
-    folder.mkdir()
-    layout.write(str(folder / "uvr_inv_x1.gds"))
+    folder = unlabelled_inv_x1(tmp_path / "gds").parent
     shutil.copy(built("build/gds/uvr_fill1.gds"), folder)
     (tmp_path / "uvr_site.lef").write_text("old\n")
     result = subprocess.run([sys.executable, "-m", "uvring.lef", "--gds", str(folder), "--out", str(tmp_path),
