@@ -11,7 +11,7 @@ SOURCES    := $(wildcard uvring/*.py) $(TABLES)
 VENV       := build/venv
 PYTEST     := pytest==8.3.4
 
-.PHONY: all gds lef views test area-model check clean kit
+.PHONY: all gds lef views test area-model hardening check clean kit
 .DELETE_ON_ERROR:
 
 all: gds lef
@@ -47,6 +47,9 @@ $(VENV)/bin/python:
 
 test: all $(VENV)/bin/python
 	$(VENV)/bin/python -m pytest -q tests
+
+hardening: gds
+	$(PYTHON_EXE) -m uvring.hardening --gds build/gds --out build/hardening $(CELLS)
 
 area-model: $(VENV)/bin/python | kit
 	$(VENV)/bin/python -m pytest -q tests/test_area_model.py

@@ -1,0 +1,309 @@
+# frozen_string_literal: true
+
+# ----------------------------------------------------------------------------
+# hardening.drc    hardening rules of the uvring cells
+# ----------------------------------------------------------------------------
+#
+# klayout -b -r decks/hardening.drc -rd input=GDS -rd cell=CELL -rd report=LYRDB
+#     [-rd table=tech/hardening.csv] [-rd summary=TXT] [-rd devices=0]
+
+require 'csv'
+
+def stop(message)
+  $stderr.puts("hardening: #{message}")
+  $stderr.flush
+  exit(2)
+end
+
+# ----------------------------------------------------------------------------
+# Options
+# ----------------------------------------------------------------------------
+
+stop('no input given (-rd input=GDS)') if $input.to_s.empty?
+stop('no cell given (-rd cell=CELL)') if $cell.to_s.empty?
+stop('no report given (-rd report=LYRDB)') if $report.to_s.empty?
+INPUT   = $input
+CELL    = $cell
+REPORT  = $report
+TABLE   = $table.to_s.empty? ? 'tech/hardening.csv' : $table
+SUMMARY = $summary.to_s.empty? ? REPORT.sub(/\.lyrdb\z/, '') + '.txt' : $summary
+DEVICES = $devices.to_s != '0'
+
+# ----------------------------------------------------------------------------
+# Hardening table
+# ----------------------------------------------------------------------------
+
+UNITS = {
+  'ring.closed'   => '-',
+  'ring.width'    => 'um',
+  'ring.tie'      => 'count',
+  'G0'            => 'um',
+  'tap.reach'     => 'um',
+  'drain.spacing' => 'um'
+}.freeze
+
+def table_value(name, text, unit)
+  case unit
+  when '-'
+    return '-' if text == '-'
+  when 'um'
+    return (text.to_f * 1000).round if text =~ /\A[0-9]+(\.[0-9]+)?\z/ && text.to_f > 0
+  when 'count'
+    return text.to_i if text =~ /\A[0-9]+\z/ && text.to_i >= 1
+  end
+  stop("#{TABLE}: #{name}: value '#{text}' is not understood for unit #{unit}")
+end
+
+def read_table(path)
+  stop("cannot read the hardening table #{path}") unless File.file?(path)
+  lines = File.readlines(path).reject { |line| line.start_with?('#') || line.strip.empty? }
+  begin
+    rows = CSV.parse(lines.join, headers: true)
+  rescue CSV::MalformedCSVError => error
+    stop("#{path}: #{error.message}")
+  end
+  stop("#{path}: header is not name,value,unit,reason") unless rows.headers == %w[name value unit reason]
+  values = {}
+  rows.each do |row|
+    name, text, unit = row['name'], row['value'].to_s.strip, row['unit'].to_s.strip
+    stop("#{path}: unknown rule #{name}") unless UNITS.key?(name)
+    stop("#{path}: rule #{name} given twice") if values.key?(name)
+    stop("#{path}: #{name}: unknown unit '#{unit}', #{UNITS[name]} expected") unless unit == UNITS[name]
+    values[name] = table_value(name, text, unit)
+  end
+  missing = UNITS.keys - values.keys
+  stop("#{path}: missing rows #{missing.join(', ')}") unless missing.empty?
+  values
+end
+
+RULE = read_table(TABLE)
+
+# ----------------------------------------------------------------------------
+# Layers
+# ----------------------------------------------------------------------------
+
+stop("cannot read #{INPUT}") unless File.file?(INPUT)
+begin
+  source(INPUT, CELL)
+rescue StandardError => error
+  stop("#{INPUT}: #{error.message}")
+end
+stop("#{INPUT} has no cell #{CELL}") unless source.layout.cell(CELL)
+flat
+
+activ_l = input(1, 0)
+poly_l  = input(5, 0)
+cont_l  = input(6, 0)
+m1_l    = input(8, 0)
+via1_l  = input(19, 0)
+m2_l    = input(10, 0)
+psd_l   = input(14, 0)
+nwell_l = input(31, 0)
+sd_l    = activ_l.interacting(poly_l) - poly_l
+
+# nets from the deck's own connectivity
+connect(sd_l, cont_l)
+connect(cont_l, m1_l)
+connect(m1_l, via1_l)
+connect(via1_l, m2_l)
+connect(m1_l, labels(8, 25))
+connect(m2_l, labels(10, 25))
+netlist
+
+activ = activ_l.data.merged
+poly  = poly_l.data.merged
+cont  = cont_l.data.merged
+psd   = psd_l.data.merged
+nwell = nwell_l.data.merged
+
+tap  = activ.not_interacting(poly)
+mos  = activ.interacting(poly)
+ptap = (tap & psd) - nwell
+ntap = (tap & nwell) - psd
+nmos = mos.not_interacting(nwell)
+pmos = mos.interacting(nwell)
+nsd  = sd_l.data.merged & nmos
+psdf = sd_l.data.merged & pmos
+
+# drains: source or drain diffusion on a net other than the rails, tagged by net
+drains = RBA::Region.new
+l2n = l2n_data
+circuit = l2n.netlist.top_circuit
+circuit&.each_net do |net|
+  next if %w[VDD VSS].include?(net.name.to_s)
+  l2n.shapes_of_net(net, sd_l.data, true).each do |polygon|
+    drains.insert(RBA::PolygonWithProperties.new(polygon, { 1 => net.cluster_id }))
+  end
+end
+ndrain = drains & nmos
+pdrain = drains & pmos
+
+unless DEVICES
+  stop("#{CELL} is given as a cell without devices but holds MOS diffusion") unless mos.is_empty?
+end
+if DEVICES
+  stop("#{CELL}: no MOS diffusion in a layout given as a cell with devices") if mos.is_empty?
+  stop("#{CELL}: no ring (no tap Activ) in a layout with devices") if ptap.is_empty? && ntap.is_empty?
+  stop("#{CELL}: no drain (diffusion off VDD and VSS) in a layout with devices") if drains.is_empty?
+end
+
+# ----------------------------------------------------------------------------
+# Measurements
+# ----------------------------------------------------------------------------
+
+# an inscribed polygon never reaches past the circle, so a covered point is within r
+def disk(radius)
+  points = (0...128).map do |k|
+    angle = 2 * Math::PI * k / 128
+    RBA::Point.new((radius * Math.cos(angle)).truncate, (radius * Math.sin(angle)).truncate)
+  end
+  RBA::Polygon.new(points)
+end
+
+# contacts that can reach a piece: a square sizing holds every disk around it
+def near(piece, contacts, radius)
+  contacts.interacting(piece.sized(radius, radius, 5))
+end
+
+def uncovered_piece(piece, contacts, radius)
+  close = near(piece, contacts, radius)
+  close.is_empty? ? piece.dup : piece - close.minkowski_sum(disk(radius))
+end
+
+def uncovered(diffusion, contacts, radius)
+  result = RBA::Region.new
+  diffusion.each { |polygon| result += uncovered_piece(RBA::Region.new(polygon), contacts, radius) }
+  result
+end
+
+# largest distance from the diffusion to its nearest contact edge, to 1 nm, piece by piece
+def worst_reach(diffusion, contacts, limit)
+  return nil if diffusion.is_empty?
+  worst = 0
+  diffusion.each do |polygon|
+    piece = RBA::Region.new(polygon)
+    return Float::INFINITY unless uncovered_piece(piece, contacts, limit).is_empty?
+    next if uncovered_piece(piece, contacts, worst).is_empty?
+    low, high = worst, limit
+    while high - low > 1
+      middle = (low + high) / 2
+      rest = uncovered_piece(piece, contacts, middle)
+      if rest.is_empty?
+        high = middle
+      else
+        low = middle
+        piece = rest
+      end
+    end
+    worst = high
+  end
+  worst
+end
+
+# least distance of the pairs a check finds, searching out from twice the rule
+def least(limit)
+  distance = 2 * limit
+  loop do
+    pairs = yield(distance)
+    return pairs.each.map(&:distance).min unless pairs.is_empty?
+    return nil if distance >= FAR
+    distance *= 2
+  end
+end
+
+def other_islands(pairs, islands)
+  kept = RBA::EdgePairs.new
+  pairs.each do |pair|
+    kept.insert(pair) unless RBA::Region.new(pair.polygon(0)).not_inside(islands).is_empty?
+  end
+  kept
+end
+
+def spacing_pairs(drains, islands, distance)
+  pairs = drains.space_check(distance, false, RBA::Region::Euclidian, nil, nil, nil, true,
+                             RBA::Region::NoOppositeFilter, RBA::Region::NoRectFilter, false,
+                             RBA::Region::DifferentPropertiesConstraint)
+  other_islands(pairs, islands)
+end
+
+FAR = 20_000
+
+# ----------------------------------------------------------------------------
+# Rules
+# ----------------------------------------------------------------------------
+
+markers = {}
+
+# ring.closed: every MOS island in a hole of a loop of the opposite tap type
+markers['ring.closed'] = nmos.not_inside(ptap.holes) + pmos.not_inside(ntap.holes)
+
+# ring.width: tap Activ at least the ring width
+markers['ring.width'] = (ptap + ntap).width_check(RULE['ring.width'])
+
+# ring.tie: contacts on the tap Activ within a ring width of each hole
+tie = RBA::Region.new
+[[ptap, cont.inside(ptap)], [ntap, cont.inside(ntap)]].each do |ring, contacts|
+  ring.holes.each do |hole|
+    inner = RBA::Region.new(hole)
+    band = (inner.sized(RULE['ring.width']) - inner) & ring
+    tie.insert(hole) if contacts.interacting(band).count < RULE['ring.tie']
+  end
+end
+markers['ring.tie'] = tie
+
+# G0: drain diffusion to tap Activ of the opposite type
+markers['G0'] = ndrain.separation_check(ptap, RULE['G0']) + pdrain.separation_check(ntap, RULE['G0'])
+
+# tap.reach: every point of source and drain diffusion within reach of a contact of its own well
+ncontacts, pcontacts = cont.inside(ptap), cont.inside(ntap)
+markers['tap.reach'] = uncovered(nsd, ncontacts, RULE['tap.reach']) + uncovered(psdf, pcontacts, RULE['tap.reach'])
+
+# drain.spacing: drains of different nets on different islands
+markers['drain.spacing'] = spacing_pairs(drains, mos, RULE['drain.spacing'])
+
+figures = {
+  'tap.reach.nmos'      => worst_reach(nsd, ncontacts, 2 * RULE['tap.reach']),
+  'tap.reach.pmos'      => worst_reach(psdf, pcontacts, 2 * RULE['tap.reach']),
+  'G0.least'            => [least(RULE['G0']) { |d| ndrain.separation_check(ptap, d) },
+                            least(RULE['G0']) { |d| pdrain.separation_check(ntap, d) }].compact.min,
+  'drain.spacing.least' => least(RULE['drain.spacing']) { |d| spacing_pairs(drains, mos, d) }
+}
+
+# ----------------------------------------------------------------------------
+# Report and summary
+# ----------------------------------------------------------------------------
+
+def shown(value)
+  return 'none' if value.nil?
+  return 'over' if value == Float::INFINITY
+  format('%.3f', value / 1000.0)
+end
+
+rdb = RBA::ReportDatabase.new('uvring hardening')
+rdb.original_file = INPUT
+rdb.top_cell_name = CELL
+rdb_cell = rdb.create_cell(CELL)
+trans = RBA::CplxTrans.new(source.layout.dbu)
+lines = ["cell #{CELL}"]
+markers.each do |rule, shapes|
+  category = rdb.create_category(rule)
+  category.description = "#{rule}: #{RULE[rule] == '-' ? 'closed' : RULE[rule]} (#{UNITS[rule]})"
+  rdb.create_items(rdb_cell.rdb_id, category.rdb_id, trans, shapes) unless shapes.is_empty?
+  lines << "rule #{rule} #{shapes.count}"
+end
+category = rdb.create_category('figures')
+figures.each do |name, value|
+  item = rdb.create_item(rdb_cell.rdb_id, category.rdb_id)
+  item.add_value("#{name} #{shown(value)} um")
+  lines << "figure #{name} #{shown(value)}"
+end
+rdb.save(REPORT)
+File.write(SUMMARY, lines.join("\n") + "\n")
+puts lines.map { |line| "hardening: #{line}" }
+
+first = markers.find { |_, shapes| !shapes.is_empty? }
+if first
+  $stderr.puts("hardening: #{CELL}: #{first[1].count} markers in #{first[0]}")
+  $stderr.flush
+  exit(1)
+end

@@ -1,0 +1,178 @@
+# ----------------------------------------------------------------------------
+# test_hardening.py    tests of the hardening deck on small layouts and cells
+# ----------------------------------------------------------------------------
+
+import os
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import pytest
+
+from conftest import TOP, built
+from test_template import nmos_layers, worked_reach
+from uvring.template import Template
+
+DECK = TOP / "decks" / "hardening.drc"
+DRAW = TOP / "tests" / "cases" / "hardening" / "draw.py"
+RULES = ["ring.closed", "ring.width", "ring.tie", "G0", "tap.reach", "drain.spacing"]
+
+
+def run_deck(gds, cell, folder, *options):
+    report = folder / ("%s.lyrdb" % cell)
+    command = ["klayout", "-b", "-r", str(DECK), "-rd", "input=%s" % gds, "-rd", "cell=%s" % cell,
+               "-rd", "report=%s" % report]
+    for option in options:
+        command += ["-rd", option]
+    result = subprocess.run(command, cwd=TOP, capture_output=True, text=True, timeout=300)
+    summary = folder / ("%s.txt" % cell)
+    rules, figures = {}, {}
+    if summary.is_file():
+        for line in summary.read_text().splitlines():
+            words = line.split()
+            if words[0] == "rule":
+                rules[words[1]] = int(words[2])
+            elif words[0] == "figure":
+                figures[words[1]] = None if words[2] in ("none", "over") else float(words[2])
+    return result, rules, figures
+
+
+CASES = ["reach_in_45", "reach_out_45", "reach_in_22", "reach_out_22", "g0_in", "g0_out",
+         "spacing_in", "spacing_out", "ring_closed", "ring_open", "tie_one", "tie_none",
+         "series_stack", "order_abc", "order_cba", "empty"]
+TABLES = ["missing_row.csv", "unparsed_value.csv", "unknown_unit.csv", "no_such_table.csv"]
+
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    """Every deck run of this file, in parallel, each in its own folder; klayout takes seconds to start."""
+    folder = tmp_path_factory.mktemp("hardening")
+    result = subprocess.run([sys.executable, str(DRAW), str(folder)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    jobs = {case: (folder / ("%s.gds" % case), case, ()) for case in CASES}
+    for table in TABLES:
+        jobs[table] = (folder / "ring_closed.gds", "ring_closed", ("table=%s" % (TOP / "tests/cases/tables" / table),))
+    jobs["nokit_cell"] = (folder / "ring_closed.gds", "nokit_cell", ())
+    jobs["uvr_inv_x1"] = (built("build/gds/uvr_inv_x1.gds"), "uvr_inv_x1", ())
+    jobs["uvr_fill1"] = (built("build/gds/uvr_fill1.gds"), "uvr_fill1", ("devices=0",))
+    jobs["uvr_fill1 with devices"] = (built("build/gds/uvr_fill1.gds"), "uvr_fill1", ())
+
+    def work(item):
+        key, (gds, cell, options) = item
+        where = folder / ("run%d" % list(jobs).index(key))
+        where.mkdir()
+        return key, run_deck(gds, cell, where, *options)
+
+    with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
+        return dict(pool.map(work, jobs.items()))
+
+
+# ----------------------------------------------------------------------------
+# Each rule just inside and just outside its limit
+# ----------------------------------------------------------------------------
+
+
+@pytest.mark.parametrize("case, rule", [
+    ("reach_in_45",  None),
+    ("reach_out_45", "tap.reach"),
+    ("reach_in_22",  None),
+    ("reach_out_22", "tap.reach"),
+    ("g0_in",        None),
+    ("g0_out",       "G0"),
+    ("spacing_in",   None),
+    ("spacing_out",  "drain.spacing"),
+    ("ring_closed",  None),
+    ("ring_open",    "ring.closed"),
+    ("tie_one",      None),
+    ("tie_none",     "ring.tie"),
+    ("series_stack", None),
+])
+def test_case_fails_only_its_rule(runs, case, rule):
+    result, rules, _ = runs[case]
+    assert set(rules) == set(RULES), result.stderr
+    assert [name for name in RULES if rules[name]] == ([rule] if rule else [])
+    assert result.returncode == (1 if rule else 0), result.stderr
+    if rule:
+        assert "markers in %s" % rule in result.stderr
+
+
+@pytest.mark.parametrize("case, figure, value", [
+    ("reach_in_45",  "tap.reach.nmos",      0.990),
+    ("reach_out_45", "tap.reach.nmos",      1.010),
+    ("reach_in_22",  "tap.reach.nmos",      0.990),
+    ("reach_out_22", "tap.reach.nmos",      1.010),
+    ("g0_in",        "G0.least",            0.400),
+    ("g0_out",       "G0.least",            0.390),
+    ("spacing_in",   "drain.spacing.least", 1.000),
+    ("spacing_out",  "drain.spacing.least", 0.990),
+])
+def test_figure_is_the_drawn_distance(runs, case, figure, value):
+    """The reach cases put one drain corner at a known Euclidean distance from the one contact's corner."""
+    _, _, figures = runs[case]
+    assert figures[figure] == pytest.approx(value, abs=0.002)
+
+
+def test_picks_are_the_same_in_both_orders(runs):
+    _, _, first = runs["order_abc"]
+    _, _, second = runs["order_cba"]
+    assert first == second
+    assert first["G0.least"] == pytest.approx(0.400, abs=0.001)
+    assert first["drain.spacing.least"] == pytest.approx(1.200, abs=0.001)
+    assert first["tap.reach.nmos"] > 0.95
+
+
+def test_empty_layout_with_devices_fails(runs):
+    result, _, _ = runs["empty"]
+    assert result.returncode == 2
+    assert "no MOS diffusion" in result.stderr
+
+
+# ----------------------------------------------------------------------------
+# Hardening table and options
+# ----------------------------------------------------------------------------
+
+
+@pytest.mark.parametrize("case, words", [
+    ("missing_row.csv",    "missing rows drain.spacing"),
+    ("unparsed_value.csv", "value '0.4O' is not understood"),
+    ("unknown_unit.csv",   "unknown unit"),
+    ("no_such_table.csv",  "cannot read the hardening table"),
+])
+def test_bad_table_stops_the_deck(runs, case, words):
+    result, rules, _ = runs[case]
+    assert result.returncode == 2
+    assert words in result.stderr
+    assert rules == {}
+
+
+def test_missing_cell_stops_the_deck(runs):
+    result, _, _ = runs["nokit_cell"]
+    assert result.returncode == 2
+    assert "nokit_cell not found" in result.stderr
+
+
+# ----------------------------------------------------------------------------
+# Built cells
+# ----------------------------------------------------------------------------
+
+
+def test_inv_x1_is_clean_and_its_reach_is_the_worked_one(runs):
+    result, rules, figures = runs["uvr_inv_x1"]
+    assert result.returncode == 0, result.stderr
+    assert not any(rules.values())
+    _, contacts = nmos_layers("uvr_inv_x1")
+    worked = worked_reach(contacts, 2 * Template().site + Template().site // 2)
+    assert figures["tap.reach.nmos"] == pytest.approx(worked, abs=0.002)
+    assert figures["G0.least"] == pytest.approx(0.400, abs=0.001)
+
+
+def test_filler_is_clean_as_a_cell_without_devices(runs):
+    result, rules, _ = runs["uvr_fill1"]
+    assert result.returncode == 0, result.stderr
+    assert not any(rules.values())
+
+
+def test_filler_given_as_a_cell_with_devices_fails(runs):
+    result, _, _ = runs["uvr_fill1 with devices"]
+    assert result.returncode == 2
+    assert "no MOS diffusion" in result.stderr

@@ -1,0 +1,143 @@
+# ----------------------------------------------------------------------------
+# hardening.py    hardening deck on the cells and their arrays
+# ----------------------------------------------------------------------------
+
+import argparse
+import os
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import klayout.db as db
+
+from uvring import kit, schematic
+from uvring.template import Template, TemplateError
+
+TOP = Path(__file__).resolve().parent.parent
+DECK = TOP / "decks" / "hardening.drc"
+
+# slots of the pair array stand apart, so that only the two cells of a pair meet
+GAP = 4000
+
+
+class HardeningError(Exception):
+    pass
+
+
+def read_cells(layout, folder, names):
+    cells = {}
+    for name in names:
+        path = Path(folder) / ("%s.gds" % name)
+        if not path.is_file():
+            raise HardeningError("no GDS %s; build the cell first" % path)
+        layout.read(str(path))
+        cell = layout.cell(name)
+        if cell is None:
+            raise HardeningError("%s holds no cell %s" % (path, name))
+        cells[name] = cell
+    return cells
+
+
+def width_of(cell):
+    box = cell.bbox_per_layer(cell.layout().find_layer(*kit.layer("prBoundary.boundary")))
+    if box.empty():
+        raise HardeningError("%s has no boundary" % cell.name)
+    return box.width()
+
+
+def pairs(folder, names, out):
+    """Every cell beside every other, the right one plain and mirrored, in a plain and a flipped row."""
+    layout = db.Layout()
+    cells = read_cells(layout, folder, names)
+    top = layout.create_cell("uvr_pairs")
+    height = Template().height
+    y = 0
+    for row in (db.Trans.R0, db.Trans.M0):
+        x = 0
+        row_y = y + (height if row == db.Trans.M0 else 0)
+        for left in names:
+            for right in names:
+                for mirror in (False, True):
+                    a, b = cells[left], cells[right]
+                    wa, wb = width_of(a), width_of(b)
+                    top.insert(db.CellInstArray(a.cell_index(), db.Trans(row, x, row_y)))
+                    if mirror:
+                        top.insert(db.CellInstArray(b.cell_index(), db.Trans(row, x + wa + wb, row_y) * db.Trans(db.Trans.M90, 0, 0)))
+                    else:
+                        top.insert(db.CellInstArray(b.cell_index(), db.Trans(row, x + wa, row_y)))
+                    x += wa + wb + GAP
+        y += height + GAP
+    write(layout, top, out)
+
+
+def rows(folder, names, out):
+    """Two rows of every cell, the upper one flipped and one site to the right, sharing VDD."""
+    layout = db.Layout()
+    cells = read_cells(layout, folder, names)
+    top = layout.create_cell("uvr_rows")
+    t = Template()
+    x = 0
+    for name in names:
+        cell = cells[name]
+        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x, 0)))
+        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Trans.M0, x + t.site, 2 * t.height)))
+        x += width_of(cell)
+    write(layout, top, out)
+
+
+def write(layout, top, out):
+    out.parent.mkdir(parents=True, exist_ok=True)
+    options = db.SaveLayoutOptions()
+    options.add_cell(top.cell_index())
+    layout.write(str(out), options)
+
+
+# ----------------------------------------------------------------------------
+# Deck runs
+# ----------------------------------------------------------------------------
+
+def run(gds, cell, devices, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    command = ["klayout", "-b", "-r", str(DECK), "-rd", "input=%s" % gds, "-rd", "cell=%s" % cell,
+               "-rd", "report=%s" % (folder / ("%s.lyrdb" % cell)), "-rd", "devices=%d" % devices]
+    result = subprocess.run(command, cwd=TOP, capture_output=True, text=True, timeout=1800)
+    summary = folder / ("%s.txt" % cell)
+    figures = []
+    if summary.is_file():
+        figures = [line.split()[1:] for line in summary.read_text().splitlines() if line.startswith("figure ")]
+    return result, figures
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="python -m uvring.hardening", description="hardening deck on cells and arrays")
+    parser.add_argument("--gds", default="build/gds", help="folder of CELL.gds")
+    parser.add_argument("--out", default="build/hardening", help="folder for the arrays and reports")
+    parser.add_argument("cells", nargs="+")
+    args = parser.parse_args(argv)
+    out = Path(args.out)
+    try:
+        with_devices = {name: int(bool(schematic.read(name).devices)) for name in args.cells}
+        pairs(args.gds, args.cells, out / "uvr_pairs.gds")
+        rows(args.gds, args.cells, out / "uvr_rows.gds")
+    except (HardeningError, kit.KitError, TemplateError, schematic.SchematicError, RuntimeError) as error:
+        print("uvring: %s" % error, file=sys.stderr)
+        return 1
+
+    jobs = [(Path(args.gds) / ("%s.gds" % name), name, with_devices[name]) for name in args.cells]
+    jobs += [(out / "uvr_pairs.gds", "uvr_pairs", 1), (out / "uvr_rows.gds", "uvr_rows", 1)]
+    with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
+        results = list(pool.map(lambda job: run(job[0], job[1], job[2], out / job[1]), jobs))
+
+    # reported in the order given, stopping at the first run with a marker or an error
+    for (_, name, _), (result, figures) in zip(jobs, results):
+        print("%-12s %s" % (name, "  ".join("%s %s" % (key, value) for key, value in figures)))
+        if result.returncode:
+            sys.stderr.write(result.stderr)
+            print("uvring: hardening deck failed on %s" % name, file=sys.stderr)
+            return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
