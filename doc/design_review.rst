@@ -20,12 +20,12 @@ The findings R1 to R11 come from the design review of the library architecture, 
      - PMOS band contact rows 2.38 um apart with no side contacts; the uvr_inv_x1 PMOS reached 1.03 to 1.07 um from every contact, so every central cell failed tap.reach.
      - high
      - PMOS devices are tiled with a contacted tap column beside every two-finger tile, or drawn as one finger between two contacted side columns. The template's worst PMOS reach is 0.94 um for a tile and 0.79 um for a single finger (uvring cell template, section 4).
-     - The hardening deck's tap.reach tests and the tap-island fault on uvr_clkbuf_x16. Both are later parts and stand in signoff/pending (deck:hardening, fault:tap_island_deleted).
+     - The hardening deck's tap.reach on every cell (``make hardening``, 0.786 um on the uvr_inv_x1 PMOS) and the reach cases of tests/test_hardening.py. The tap-island fault waits for uvr_clkbuf_x16 (fault:tap_island_deleted).
    * - R2
      - NMOS band with contact rows at y = 0.08 and 2.06 left 0.994 um, and 1.009 to 1.014 um under an output crossing.
      - medium
      - NMOS band of 0.80 um, which gives 0.94 um under a whole strap, and under one crossing 0.96 um with contacts 0.31 um aside and 0.99 um at the farthest that kept strap pieces allow (uvring cell template, section 4).
-     - The hardening deck on every cell, uvr_inv_x8 having the most crossings. The deck and the cell are later parts (deck:hardening, cell:uvr_inv_x8).
+     - The hardening deck's tap.reach on every cell and array (``make hardening``, 0.965 um on the uvr_inv_x1 NMOS). uvr_inv_x8, with the most crossings, is a later part (cell:uvr_inv_x8).
    * - R3
      - A 0.44 um gate contact row put the gate pad 0.14 to 0.17 um from source and drain Metal1, and strap pieces of 0.080 um2 broke M1.d.
      - medium
@@ -50,7 +50,7 @@ The findings R1 to R11 come from the design review of the library architecture, 
      - Removing the ptap contacts of one ring in a cell with two NMOS rings leaves LVS clean, because the extraction has one substrate node.
      - medium
      - The LVS fault is planted on uvr_inv_x1, whose NMOS ring is its only ptap, and the deck's ring.tie counts contacts per ring hole.
-     - The [[fault]] entry tests/faults/ptap_ties_removed.patch, which the faults check of `signoff run` plants and LVS catches (the NMOS body on an untied substrate). The deck test on a two-ring cell is a later part (deck:hardening).
+     - The [[fault]] entries of tests/faults/ptap_ties_removed.patch, caught by LVS (the NMOS body on an untied substrate) and by the deck's ring.tie through ``make hardening``, and the deck cases tie_one and tie_none, which count contacts per ring hole. A deck test on a built cell with two NMOS rings waits for uvr_buf_x4 (cell:uvr_buf_x4).
    * - R8
      - The charge-injection search can write its bracket as a critical charge, and one bracket cannot serve x1 and x16.
      - medium
@@ -60,7 +60,7 @@ The findings R1 to R11 come from the design review of the library architecture, 
      - Fill and tap cells had no bench, and the deck could pass G0 and drain.spacing with nothing to judge.
      - medium
      - uvr_fill1 has a stated bench with two rows, fill_rail_current and fill_rail_capacitance, at every corner. The hardening table is a CSV file that the Python reader refuses when a row is missing or a value is not parsed.
-     - The spec check of `signoff run` on uvr_fill1 and the tests of tests/test_tables.py. The tap cell's bench and the deck's tests on an empty layout and a table with a missing row are later parts (cell:uvr_tap, deck:hardening).
+     - The spec check of `signoff run` on uvr_fill1, the tests of tests/test_tables.py, and the deck tests on an empty layout, on uvr_fill1 given as a cell with devices, and on tables with a missing row, an unparsed value and an unknown unit, all of which fail. The tap cell's bench is a later part (cell:uvr_tap).
    * - R10
      - The whole library came to about 40 minutes on two cores at a 10 ps step, and characterisation alone to 40 minutes at 1 ps.
      - medium
@@ -80,12 +80,12 @@ The findings R1 to R11 come from the design review of the library architecture, 
      - drain.spacing between any diffusions of different non-rail nets forbids every series stack: the upper NMOS of a NAND2 has its internal node and Y one gate length (0.13 um) apart.
      - high
      - drain.spacing is measured between drain diffusions of different nets on different MOS Activ islands, leaving out the two sides of one transistor's own gate (tech/hardening.csv).
-     - A deck test on a series stack; a later part (deck:series_stack). No cell built so far has a series stack.
+     - The deck case series_stack in tests/test_hardening.py (two NMOS on one island, the inner node 0.13 um from the output), which passes drain.spacing, beside spacing_out (0.99 um between islands), which fails it.
    * - R14
      - In uvr_inv_x1, with the input crossing the middle rings at the NMOS source column and the output at its drain column, the two strap cuts merge into one 1.13 um gap over the whole 0.81 um device. The NMOS diffusion then lies up to 1.01 um from every contact (worked out from the contact rows).
      - medium
      - Two crossings over one finger-type NMOS keep a contacted strap piece between them, 0.66 um of wire spacing or more. The input of uvr_inv_x1 crosses two tracks to the right of the output and joins its gate contacts with short Metal1 jogs in the gate rows.
-     - The hardening deck's tap.reach on every cell; a later part (deck:hardening).
+     - The hardening deck's tap.reach on every cell and on both arrays (``make hardening``).
    * - R15
      - ``make`` accepted bad input silently or half-wrote the views. With tech/template.csv deleted it exited 0 and kept the old GDS and LEF. A PMOS of w=0 built a device with no gate. A cell whose LEF failed left a new site LEF, so the next ``make`` did nothing. The messages for an unset PDK_ROOT, an unknown cell and a missing KLAYOUT_PATH did not say what to set, and README and CI left out OpenROAD and Icarus Verilog.
      - high

@@ -73,13 +73,13 @@ Total                                  5.46   13 x 0.42
 4. Tap reach
 ============
 
-The tap reach (1.00 um in the hardening table) is the largest distance from any point of source or drain diffusion to the nearest edge of a contact on tap Activ of its own well. The figures below are worked out from the contact rows of the template. The hardening deck, which will measure the reach on every drawn cell, is not built yet and stands in signoff/pending.
+The tap reach (1.00 um in the hardening table) is the largest distance from any point of source or drain diffusion to the nearest edge of a contact on tap Activ of its own well. The figures below are worked out from the contact rows of the template. The hardening deck measures the reach on every drawn cell (uvring hardening deck).
 
 In the NMOS band the contact rows are the bottom ring (contact top edges at y = 0.08, 0.16 um contacts at 0.48 um pitch, so a point lies at most 0.16 um to the side of one) and the middle ptap ring (contact bottom edges at y = 1.94, 0.34 um pitch, at most 0.09 um to the side). A point at height y is then at most sqrt(0.16^2 + (y - 0.08)^2) from the bottom row and sqrt(0.09^2 + (1.94 - y)^2) from the middle row. Under a whole strap the two are equal at y = 1.01 um, where the reach is 0.94 um.
 
 Where a signal wire crosses the middle ring, its strap is cut 0.18 um beyond the 0.26 um wire, so no middle contact edge lies within 0.31 um of the track centre. A strap piece shorter than 0.50 um holds a single contact at its centre, which can put that contact's edge up to 0.48 um from the track. The track is a site centre, and so is a rail contact, so the bottom row has a contact straight below the crossing. If the middle contact edges lie a and b from the track, the worst point is midway between them, at half the gap h = (a + b) / 2, where sqrt(h^2 + (1.94 - y)^2) equals y - 0.08. That height is y = (h^2 + 1.94^2 - 0.08^2) / 3.72. With a = b = 0.31 um the reach is 0.96 um, and with a = b = 0.48 um, the farthest that a kept strap piece on each side allows, it is 0.99 um.
 
-In uvr_inv_x1 the output Y crosses on track 2 (x = 1.20 um) and the input A on track 0. The piece between the two wires is 0.34 um long and holds one centred contact whose right edge is at x = 0.80 (a = 0.40 um). The piece right of Y is long and begins with a contact whose left edge is at x = 1.51 (b = 0.31 um). The bottom ring's contact below spans x = 1.12 to 1.28. So h = 0.355 um, and the worst point is at x = 1.155, y = 1.044, where the reach is 0.964 um. The test ``test_worked_reach_matches_the_drawn_layout`` reads these contact positions from the built GDS, repeats the calculation and compares it with the largest distance found by sampling the drawn NMOS diffusion on a 2 nm grid (0.963 um, the grid missing the exact worst point by under 1 nm). The hardening deck will measure the same figure on every cell. It is not built yet and stands in signoff/pending (deck:hardening).
+In uvr_inv_x1 the output Y crosses on track 2 (x = 1.20 um) and the input A on track 0. The piece between the two wires is 0.34 um long and holds one centred contact whose right edge is at x = 0.80 (a = 0.40 um). The piece right of Y is long and begins with a contact whose left edge is at x = 1.51 (b = 0.31 um). The bottom ring's contact below spans x = 1.12 to 1.28. So h = 0.355 um, and the worst point is at x = 1.155, y = 1.044, where the reach is 0.964 um. The test ``test_worked_reach_matches_the_drawn_layout`` reads these contact positions from the built GDS, repeats the calculation and compares it with the largest distance found by sampling the drawn NMOS diffusion on a 2 nm grid (0.963 um, the grid missing the exact worst point by under 1 nm). The hardening deck measures 0.965 um there, within its 2 nm of rounding up (uvring hardening deck, section 5).
 
 The table lists the worst reach of each band in the template, and the drawn figure of uvr_inv_x1.
 

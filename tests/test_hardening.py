@@ -176,3 +176,68 @@ def test_filler_given_as_a_cell_with_devices_fails(runs):
     result, _, _ = runs["uvr_fill1 with devices"]
     assert result.returncode == 2
     assert "no MOS diffusion" in result.stderr
+
+
+# ----------------------------------------------------------------------------
+# Arrays and the make hardening runner
+# ----------------------------------------------------------------------------
+
+
+def placements(path, top_name):
+    import klayout.db as db
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.cell(top_name)
+    return [(layout.cell(i.cell_index).name, str(i.trans)) for i in top.each_inst()]
+
+
+def test_pairs_hold_every_pair_in_both_flips(tmp_path):
+    from uvring import hardening
+    names = ["uvr_inv_x1", "uvr_fill1"]
+    hardening.pairs(TOP / "build" / "gds", names, tmp_path / "pairs.gds")
+    placed = placements(tmp_path / "pairs.gds", "uvr_pairs")
+    assert len(placed) == 2 * 2 * len(names) ** 2 * 2
+    orientations = {trans.split()[0] for _, trans in placed}
+    assert orientations == {"r0", "m0", "m90", "r180"}
+    assert {name for name, _ in placed} == set(names)
+
+
+def test_rows_are_offset_by_one_site(tmp_path):
+    from uvring import hardening
+    hardening.rows(TOP / "build" / "gds", ["uvr_inv_x1", "uvr_fill1"], tmp_path / "rows.gds")
+    placed = placements(tmp_path / "rows.gds", "uvr_rows")
+    t = Template()
+    assert ("uvr_inv_x1", "m0 %d,%d" % (t.site, 2 * t.height)) in placed
+    assert ("uvr_inv_x1", "r0 0,0") in placed
+
+
+def test_runner_stops_at_a_cell_with_a_marker(tmp_path):
+    """uvr_inv_x1 with the left NMOS ring segment cut out, in a copy."""
+    import klayout.db as db
+    from uvring import kit
+    layout = db.Layout()
+    layout.read(str(built("build/gds/uvr_inv_x1.gds")))
+    top = layout.top_cells()[0]
+    activ = layout.find_layer(*kit.layer("Activ.drawing"))
+    t = Template()
+    region = db.Region(top.shapes(activ)) - db.Region(db.Box(-10, t.bottom_y1, 340, t.ptap_y0))
+    top.shapes(activ).clear()
+    top.shapes(activ).insert(region)
+    folder = tmp_path / "gds"
+    folder.mkdir()
+    layout.write(str(folder / "uvr_inv_x1.gds"))
+    layout = db.Layout()
+    layout.read(str(built("build/gds/uvr_fill1.gds")))
+    layout.write(str(folder / "uvr_fill1.gds"))
+    result = subprocess.run([sys.executable, "-m", "uvring.hardening", "--gds", str(folder), "--out", str(tmp_path / "out"),
+                             "uvr_inv_x1", "uvr_fill1"], cwd=TOP, capture_output=True, text=True, timeout=600)
+    assert result.returncode == 1
+    assert "uvr_inv_x1: 1 markers in ring.closed" in result.stderr
+    assert "uvr_fill1" not in result.stdout
+
+
+def test_runner_without_a_gds_fails(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "uvring.hardening", "--gds", str(tmp_path), "--out", str(tmp_path / "out"),
+                             "uvr_inv_x1"], cwd=TOP, capture_output=True, text=True, timeout=600)
+    assert result.returncode == 1
+    assert "no GDS" in result.stderr

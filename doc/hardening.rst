@@ -1,0 +1,82 @@
+=======================
+uvring hardening deck
+=======================
+
+1. Rules
+========
+
+The hardening deck (decks/hardening.drc) is a KLayout Ruby deck that checks the hardening rules of tech/hardening.csv on a drawn layout. It reads the table with Ruby's CSV at every run and stops with a message and exit status 2 when the file is missing, a row is missing or given twice, a unit is unknown or a value is not understood. The rules and the way the deck computes each are listed below.
+
+=============  ========  =================================================================================
+Rule           Value     As computed by the deck
+=============  ========  =================================================================================
+ring.closed    closed    every NMOS island lies inside a hole of ptap Activ, and every PMOS island inside a hole of ntap Activ
+ring.width     0.30 um   width of all ptap and ntap Activ, Euclidean
+ring.tie       1         contacts on the tap Activ that lies within one ring width (0.30 um) of each ring hole
+G0             0.40 um   separation, Euclidean, from NMOS drain diffusion to ptap Activ and from PMOS drain diffusion to ntap Activ
+tap.reach      1.00 um   every point of NMOS source and drain diffusion within 1.00 um of a contact on ptap Activ, and of PMOS diffusion of a contact on ntap Activ
+drain.spacing  1.00 um   space, Euclidean, between drain diffusions of different nets, leaving out pairs that lie on one MOS island
+=============  ========  =================================================================================
+
+2. Layers and nets
+==================
+
+The deck works on the flattened layout. Tap Activ is Activ that no GatPoly crosses, taken as ptap where it has pSD outside NWell and as ntap where it lies inside NWell without pSD. MOS islands are the Activ islands that GatPoly crosses, NMOS outside NWell and PMOS inside it, and source and drain diffusion is their Activ less GatPoly. Nets come from the deck's own connectivity through Cont, Metal1, Via1 and Metal2, named by the Metal1 and Metal2 labels. A drain is source or drain diffusion on a net other than VDD and VSS, and an uncontacted inner node of a series stack is a drain of its own net. Two instances of one cell keep separate nets, because the deck tells nets apart by their connectivity and not by their label names. No file written by the drivers is read.
+
+The deck fails (exit status 2) when a layout given as a cell with devices holds no MOS diffusion, no tap Activ or no drain, and when a layout given as a cell without devices (``-rd devices=0``, the filler) holds MOS diffusion.
+
+3. Measurements
+===============
+
+The tap reach is measured with true circles. Each contact is grown by a 128-sided polygon inscribed in the circle of the radius (a Minkowski sum), so a point that the grown contacts cover lies within the radius, and a point beyond the radius in any direction stays uncovered. Squares or octagons in place of circles would pass a point at 1.01 um in a diagonal direction, which a deck test checks. The worst reach is found by bisection to 1 nm on each diffusion piece with the contacts that can reach it. The inscribed polygon and the bisection round the figure up, by at most 2 nm. The least G0 and the least drain spacing come from the same separation and space checks as the rules, searched from twice the rule outwards to 20 um.
+
+4. Running the deck
+===================
+
+The deck is run as::
+
+    klayout -b -r decks/hardening.drc -rd input=GDS -rd cell=CELL -rd report=LYRDB
+
+Optional settings are ``table`` (default tech/hardening.csv), ``summary`` (default the report's name with .txt) and ``devices=0`` for a cell without devices. The report holds one category per rule and a category of figures. The summary holds a line for each rule with its marker count and a line for each figure. The exit status is 0 for a clean layout, 1 where a rule has markers (the first such category is printed) and 2 where the deck cannot judge the layout.
+
+``make hardening`` runs the deck, through ``python -m uvring.hardening``, on every built cell and on two arrays that it builds from them. The first holds every cell beside every other, the right one plain and mirrored, in a plain and in a flipped row. The second is two rows of every cell, the upper one flipped and one site to the right, sharing the VDD rail (the case of finding R12 in the uvring design review). It prints each layout's figures and stops at the first layout with a marker. ``.ci/run`` runs it as its own stage before the sign-off.
+
+5. Measured figures
+===================
+
+The table gives the figures that ``make hardening`` printed at commit ac25a26 for the built cells and arrays, beside the worked figures of the uvring cell template (section 4). The kit's cells were measured by the deck of the same commit, one run for each cell, as ``klayout -b -r decks/hardening.drc -rd input=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds -rd cell=sg13g2_inv_1 -rd report=REPORT`` (and the same for sg13g2_inv_8).
+
+==============  ================  ================  ==========  ==============  ==================================
+Layout          NMOS reach (um)   PMOS reach (um)   G0 (um)     Drain spacing   Worked reach (um)
+==============  ================  ================  ==========  ==============  ==================================
+uvr_inv_x1      0.965             0.786             0.400       one net         0.964 NMOS, 0.79 PMOS
+uvr_fill1       none              none              none        none            no devices
+uvr_pairs       0.965             0.786             0.400       2.060 um        as uvr_inv_x1
+uvr_rows        0.965             0.786             0.400       1.746 um        as uvr_inv_x1
+sg13g2_inv_1    1.261             1.633             0.435       one net         kit cell, no rings
+sg13g2_inv_8    1.261             1.648             0.440       one net         kit cell, no rings
+==============  ================  ================  ==========  ==============  ==================================
+
+The NMOS figure of uvr_inv_x1 lies 1 nm above the worked 0.964 um, within the rounding of section 3. The kit's cells have no rings, so ring.closed reports each of their MOS islands and ring.tie has no hole to judge. Their taps lie under the rails, and their tap reach (1.261 um NMOS, up to 1.648 um PMOS) is over the 1.00 um of the hardening table, which is what the uvring rings and tap columns are for. G0 and drain spacing apply to them as to any layout.
+
+6. Tests
+========
+
+tests/test_hardening.py runs the deck on small layouts drawn by tests/cases/hardening/draw.py, each just inside and just outside one limit, and checks that only that rule has markers. The cases are listed below.
+
+=================================  ===================================================================
+Case                               Expected
+=================================  ===================================================================
+reach_in_45, reach_out_45          a drain corner 0.99 and 1.01 um from the one ring contact, at 45 degrees; figure within 2 nm of the drawn distance
+reach_in_22, reach_out_22          the same at 22.5 degrees from the vertical, where an octagon would pass 1.01 um
+g0_in, g0_out                      a drain 0.40 and 0.39 um from the ring
+spacing_in, spacing_out            drains of two nets on two islands 1.00 and 0.99 um apart
+ring_closed, ring_open             a ring whole and with its right segment missing
+tie_one, tie_none                  one contact and none within a ring width of the hole, with contacts farther out for the reach
+series_stack                       two NMOS on one island, the inner node one gate length from the output; passes drain.spacing
+order_abc, order_cba               three devices drawn in both orders; the same least G0, least drain spacing and worst reach
+empty                              an empty layout given as a cell with devices; fails
+table cases                        a missing row, an unparsed value, an unknown unit and a missing table; each fails
+=================================  ===================================================================
+
+The deck also runs on the built uvr_inv_x1, whose NMOS reach is compared with the worked calculation from its drawn contacts, and on uvr_fill1 with and without ``devices=0``. The planted faults tests/faults/ring_segment_removed.patch, tests/faults/drain_inside_g0.patch and tests/faults/ptap_ties_removed.patch are [[fault]] entries of signoff/uvring.toml whose command is ``make hardening``, and the faults check of ``signoff run`` found each one reported in ring.closed, G0 and ring.tie in a run on commit ac25a26 with the entries added.

@@ -36,7 +36,7 @@ Two commands set up a fresh machine from a clean clone, once the tools above are
     make
     make test
 
-`make views` copies the built LEF abstracts into lef/, where they are committed, and `make check` runs the tests and then the sign-off.
+`make views` copies the built LEF abstracts into lef/, where they are committed, and `make check` runs the tests and then the sign-off. `make hardening` runs the project's hardening deck (decks/hardening.drc) on every built cell and on two arrays of them, and `make area-model` compares the drawn devices with the layout model.
 
 ## 4. Sign-off
 
