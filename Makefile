@@ -26,8 +26,11 @@ kit:
 
 gds: $(CELLS:%=build/gds/%.gds)
 
+# The kit's PCell library writes and deletes a fixed file in TMPDIR as it loads,
+# so each klayout run gets a folder of its own to keep parallel builds apart.
 $(CELLS:%=build/gds/%.gds): build/gds/%.gds: cells/%.cdl $(SOURCES) | kit
-	KLAYOUT_PATH=$(KIT)/libs.tech/klayout $(KLAYOUT) -zz -r uvring/build.py -rd cells_to_build=$* -rd out=build/gds
+	@mkdir -p build/tmp/$*
+	TMPDIR=$(CURDIR)/build/tmp/$* KLAYOUT_PATH=$(KIT)/libs.tech/klayout $(KLAYOUT) -zz -r uvring/build.py -rd cells_to_build=$* -rd out=build/gds
 
 lef: build/lef/uvr_site.lef
 

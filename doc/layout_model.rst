@@ -106,10 +106,10 @@ The x16 NMOS takes 16 fingers of 0.74 um, because 15 fingers of 0.789 um are off
 5. Worked device
 ================
 
-The uvr_inv_x1 NMOS (W = 0.74 um) is worked out by hand below, beside the model and the drawn cell. One finger is legal (0.74 um is under the 0.80 um bound), so N = 1, and the single column pair is an end source and an end drain.
+The uvr_inv_x1 NMOS (W = 0.74 um) is worked out analytically below, beside the model and the drawn cell. One finger is legal (0.74 um is under the 0.80 um bound), so N = 1, and the single column pair is an end source and an end drain.
 
 =====================  ===========================================  ==========  =====================
-Figure                 By hand                                      Model       Drawn
+Figure                 Analytic                                     Model       Drawn
 =====================  ===========================================  ==========  =====================
 Extent X               0.21 + 0.81 + 0.40 = 1.42 um                 1.42 um     1.42 um (GDS)
 Ring-enclosed area     1.42 x 1.72 = 2.4424 um2                     2.442 um2   2.442 um2 (GDS)
@@ -121,7 +121,7 @@ PS                     2 (0.34 + 0.74) = 2.16 um                    2.160 um    
 
 The drawn figures are those of the area-model test's run at commit 1d06f38.
 
-Equation 2 of the paper would give AD = 0.74 x 0.19 = 0.1406 um2 for this device, because it counts half a drain column per finger and no end drain. With one finger AD equals AS, so a swap of drain and source cannot show here. The test ``test_two_fingers_by_hand_tell_drain_from_source`` works out the x2 NMOS as well (AD = 0.38 x 0.74 = 0.2812 um2, AS = 2 x 0.34 x 0.74 = 0.5032 um2), and ``test_inv_x1_nmos_by_hand`` repeats the table above. Both would catch a factor of two in AD or PD.
+Equation 2 of the paper would give AD = 0.74 x 0.19 = 0.1406 um2 for this device, because it counts half a drain column per finger and no end drain. With one finger AD equals AS, so a swap of drain and source cannot show here. The test ``test_two_fingers_analytic_tell_drain_from_source`` works out the x2 NMOS as well (AD = 0.38 x 0.74 = 0.2812 um2, AS = 2 x 0.34 x 0.74 = 0.5032 um2), and ``test_inv_x1_nmos_analytic`` repeats the table above. Both would catch a factor of two in AD or PD.
 
 The model's pick for the uvr_inv_x1 PMOS (1.12 um) is one finger, which encloses 3.351 um2 against 4.106 um2 for one tile of two 0.56 um fingers, and narrows the cell from six sites to five (2.40 x 5.46 um). The single finger's drain is an end column of 0.3808 um2, against 0.2128 um2 for the tile's shared drain, so the output carries 0.17 um2 more drain diffusion. The model decides by area only, and the study of tiled against finger-type devices (study:tiled_vs_finger in signoff/pending) will weigh the drain area from extraction.
 

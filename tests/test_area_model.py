@@ -49,7 +49,9 @@ def extracted():
     names = configured_cells()
     recipes = [name for name in names if name in cells.RECIPES]
     cases = [name for name in names if name not in cells.RECIPES]
-    env = dict(os.environ, KLAYOUT_PATH=str(kit.klayout_path()))
+    tmp = TOP / "build" / "model" / "tmp"
+    tmp.mkdir(parents=True, exist_ok=True)
+    env = dict(os.environ, KLAYOUT_PATH=str(kit.klayout_path()), TMPDIR=str(tmp))
     for group, extra in ((recipes, []), (cases, ["-rd", "device_only=%s" % CASES])):
         command = ["klayout", "-zz", "-r", str(TOP / "uvring" / "build.py"),
                    "-rd", "cells_to_build=%s" % " ".join(group), "-rd", "out=%s" % GDS] + extra

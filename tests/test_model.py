@@ -100,7 +100,7 @@ def test_least_area_is_the_fewest_legal_fingers(terms):
 # ----------------------------------------------------------------------------
 
 
-def test_inv_x1_nmos_by_hand(terms):
+def test_inv_x1_nmos_analytic(terms):
     """One finger of 0.74 um: 0.21 + 0.81 + 0.40 um long, ends of 0.07 + 0.16 + 0.11 um."""
     form = model.pick("nmos", 740, terms)
     figures = form.figures(terms)
@@ -112,7 +112,7 @@ def test_inv_x1_nmos_by_hand(terms):
     assert figures["ps"] == pytest.approx(2 * (0.34 + 0.74))
 
 
-def test_two_fingers_by_hand_tell_drain_from_source(terms):
+def test_two_fingers_analytic_tell_drain_from_source(terms):
     """Source, drain, source: the drain is one inner column of 0.38 um, the sources two ends."""
     figures = model.pick("nmos", 1480, terms).figures(terms)
     assert figures["ad"] == pytest.approx(0.38 * 0.74)
@@ -122,7 +122,7 @@ def test_two_fingers_by_hand_tell_drain_from_source(terms):
     assert figures["area"] == pytest.approx((0.21 + 1.32 + 0.21) * 1.72)
 
 
-def test_tiles_by_hand(terms):
+def test_tiles_analytic(terms):
     """Two tiles of two 1.12 um fingers and one 0.30 um column between them."""
     form = model.pick("pmos", 4480, terms)
     figures = form.figures(terms)

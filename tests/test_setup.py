@@ -7,6 +7,7 @@ import re
 import shutil
 import subprocess
 import sys
+from pathlib import Path
 
 import pytest
 
@@ -32,10 +33,13 @@ def make(folder, *targets, env=None):
     return subprocess.run(command, cwd=folder, capture_output=True, text=True, env=env, timeout=300)
 
 
-def driver(folder, names, env=None):
+def driver(folder, names, env):
+    """The build driver, with a TMPDIR of its own for the kit's PCell library."""
     command = ["klayout", "-zz", "-r", str(TOP / "uvring" / "build.py"),
                "-rd", "cells_to_build=%s" % names, "-rd", "out=%s" % folder]
-    return subprocess.run(command, capture_output=True, text=True, env=env, timeout=300)
+    tmp = Path(folder).parent / ("tmp-%s" % Path(folder).name)
+    tmp.mkdir(exist_ok=True)
+    return subprocess.run(command, capture_output=True, text=True, env=dict(env, TMPDIR=str(tmp)), timeout=300)
 
 
 def kit_env(**changes):
