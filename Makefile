@@ -6,15 +6,17 @@ PYTHON_EXE ?= python3
 KLAYOUT    ?= klayout
 KIT        := $(PDK_ROOT)/ihp-sg13g2
 CELLS      := uvr_inv_x1 uvr_fill1
+LOGIC      := uvr_inv_x1
+TYPICAL    := build/lib/uvring_typ_1p20V_25C.lib
 TABLES     := tech/template.csv tech/hardening.csv
 SOURCES    := $(wildcard uvring/*.py) $(TABLES)
 VENV       := build/venv
 PYTEST     := pytest==8.3.4
 
-.PHONY: all gds lef views test area-model hardening check clean kit
+.PHONY: all gds lef lib verilog views test area-model hardening check clean kit
 .DELETE_ON_ERROR:
 
-all: gds lef
+all: gds lef lib verilog
 
 kit:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2 (such as PDK_ROOT=/opt/pdk)" >&2; exit 1; }
@@ -37,8 +39,26 @@ lef: build/lef/uvr_site.lef
 build/lef/uvr_site.lef: $(CELLS:%=build/gds/%.gds)
 	$(PYTHON_EXE) -m uvring.lef --gds build/gds --out build/lef $(CELLS)
 
-views: lef
+# ----------------------------------------------------------------------------
+# Timing views
+# ----------------------------------------------------------------------------
+
+# one run of the characteriser writes the Liberty of every corner
+lib: $(TYPICAL)
+
+$(TYPICAL): $(CELLS:%=build/gds/%.gds) build/lef/uvr_site.lef $(SOURCES) $(CELLS:%=cells/%.cdl) signoff/uvring.toml
+	signoff extract signoff/uvring.toml $(CELLS)
+	$(PYTHON_EXE) -m uvring.characterise --out build/lib $(CELLS)
+
+verilog: $(LOGIC:%=build/verilog/%.v)
+
+$(LOGIC:%=build/verilog/%.v): $(TYPICAL) uvring/verilog.py
+	$(PYTHON_EXE) -m uvring.verilog --lib $(TYPICAL) --out build/verilog $(LOGIC)
+
+views: lef lib verilog
 	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -1,0 +1,685 @@
+# ----------------------------------------------------------------------------
+# characterise.py    NLDM timing, power and leakage of the uvring cells
+# ----------------------------------------------------------------------------
+
+import argparse
+import itertools
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from uvring import kit, schematic
+
+TOP = Path(__file__).resolve().parent.parent
+LIMITS = TOP / "signoff" / "uvring.limits.toml"
+
+# the kit's 7 x 7 grid: input transitions (ns, 20 to 80 %) and loads (pF per unit of drive)
+SLEWS      = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
+FIRST_LOAD = 0.001
+LOADS      = (0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
+
+STEP_PS    = 2
+SETTLE     = 0.02
+LOW, HIGH  = 0.2, 0.8
+MIDDLE     = 0.5
+
+# table points (slew index, load index): Verilog specify delays, pin capacitance and the
+# parasitics study at the middle, and the step study where the edges are fastest
+SPECIFY_POINT     = (1, 1)
+CAPACITANCE_POINT = (3, 3)
+MIDDLE_POINT      = (3, 3)
+STEP_POINT        = (0, 0)
+
+# output functions in Liberty syntax and the drive in multiples of uvr_inv_x1
+LOGIC = {
+    "uvr_inv_x1": {"drive": 1, "functions": {"Y": "!A"}},
+}
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Corners and models
+# ----------------------------------------------------------------------------
+
+def corners(path=LIMITS):
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CharacteriseError("cannot read the corners from %s: %s" % (path, error))
+    found = data.get("corner", [])
+    if not found:
+        raise CharacteriseError("%s names no corner" % path)
+    for corner in found:
+        for key in ("name", "process", "vdd", "temp"):
+            if key not in corner:
+                raise CharacteriseError("corner %s of %s has no %s" % (corner.get("name", "?"), path, key))
+    return found
+
+
+def models(corner):
+    """The kit's models as the sign-off loads them."""
+    base = kit.root() / "libs.tech" / "ngspice" / "models"
+    process = corner["process"]
+    return [".lib %s mos_%s" % (base / "cornerMOSlv.lib", process),
+            ".lib %s mos_%s" % (base / "cornerMOShv.lib", process),
+            ".lib %s res_typ" % (base / "cornerRES.lib"),
+            ".lib %s cap_typ" % (base / "cornerCAP.lib"),
+            ".lib %s hbt_typ" % (base / "cornerHBT.lib"),
+            ".lib %s dio_%s" % (base / "cornerDIO.lib", process),
+            ".include %s" % (base / "sg13g2_bondpad.lib"),
+            ".option seed=1",
+            ".temp %g" % corner["temp"]]
+
+
+def spiceinit():
+    osdi = kit.root() / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines += ["osdi %s" % path for path in sorted(osdi.glob("*.osdi"))]
+    return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# Functions and arcs
+# ----------------------------------------------------------------------------
+
+def evaluate(function, values):
+    """A Liberty function of ! & ^ | (in that precedence) and parentheses, at pin values 0 or 1."""
+    tokens = re.findall(r"[A-Za-z_][A-Za-z0-9_]*|[01!&|^()]|\S", function)
+    position = [0]
+
+    def peek():
+        return tokens[position[0]] if position[0] < len(tokens) else None
+
+    def take():
+        position[0] += 1
+        return tokens[position[0] - 1]
+
+    def factor():
+        token = peek()
+        if token is None:
+            raise CharacteriseError("function '%s' ends early" % function)
+        take()
+        if token == "!":
+            return 1 - factor()
+        if token == "(":
+            value = either()
+            if peek() != ")":
+                raise CharacteriseError("function '%s' has an unclosed parenthesis" % function)
+            take()
+            return value
+        if token in ("0", "1"):
+            return int(token)
+        if token in values:
+            return int(values[token])
+        raise CharacteriseError("function '%s': '%s' is neither a pin nor an operator" % (function, token))
+
+    def both():
+        value = factor()
+        while peek() == "&":
+            take()
+            value &= factor()
+        return value
+
+    def differ():
+        value = both()
+        while peek() == "^":
+            take()
+            value ^= both()
+        return value
+
+    def either():
+        value = differ()
+        while peek() == "|":
+            take()
+            value |= differ()
+        return value
+
+    result = either()
+    if peek() is not None:
+        raise CharacteriseError("function '%s' is not understood at '%s'" % (function, peek()))
+    return result
+
+
+class Arc:
+    def __init__(self, pin, output, sense, sides):
+        self.pin, self.output, self.sense, self.sides = pin, output, sense, sides
+
+    def out_rising(self, in_rising):
+        return in_rising if self.sense == "positive_unate" else not in_rising
+
+
+def arcs(inputs, functions):
+    """Every input to output arc, its sense and the side states that let it through."""
+    found = []
+    for output, function in functions.items():
+        for pin in inputs:
+            others = [p for p in inputs if p != pin]
+            sides, senses = [], set()
+            for bits in itertools.product((0, 1), repeat=len(others)):
+                side = dict(zip(others, bits))
+                low, high = evaluate(function, dict(side, **{pin: 0})), evaluate(function, dict(side, **{pin: 1}))
+                if low != high:
+                    sides.append(side)
+                    senses.add("positive_unate" if high else "negative_unate")
+            if sides:
+                sense = senses.pop() if len(senses) == 1 else "non_unate"
+                if sense == "non_unate":
+                    raise CharacteriseError("arc %s to %s is not unate; the characteriser has no such arc" % (pin, output))
+                found.append(Arc(pin, output, sense, sides))
+    return found
+
+
+# ----------------------------------------------------------------------------
+# Measurements on waveforms
+# ----------------------------------------------------------------------------
+
+def crossing(t, v, level, rising, after):
+    """First time after 'after' at which v crosses level in the given direction."""
+    for k in range(1, len(t)):
+        if t[k] <= after:
+            continue
+        a, b = v[k - 1], v[k]
+        if (rising and a < level <= b) or (not rising and a > level >= b):
+            return t[k - 1] + (level - a) * (t[k] - t[k - 1]) / (b - a)
+    raise CharacteriseError("no %s crossing of %.4g after %.4g s" % ("rising" if rising else "falling", level, after))
+
+
+def delay(t, vin, vout, vdd, in_rising, out_rising, after):
+    start = crossing(t, vin, MIDDLE * vdd, in_rising, after)
+    return crossing(t, vout, MIDDLE * vdd, out_rising, after) - start
+
+
+def transition(t, v, vdd, rising, after):
+    first, second = (LOW, HIGH) if rising else (HIGH, LOW)
+    return crossing(t, v, second * vdd, rising, after) - crossing(t, v, first * vdd, rising, after)
+
+
+def integral(t, y, start, stop):
+    total = 0.0
+    for k in range(1, len(t)):
+        a, b = max(t[k - 1], start), min(t[k], stop)
+        if b <= a:
+            continue
+        span = t[k] - t[k - 1]
+        ya = y[k - 1] + (y[k] - y[k - 1]) * (a - t[k - 1]) / span
+        yb = y[k - 1] + (y[k] - y[k - 1]) * (b - t[k - 1]) / span
+        total += (ya + yb) / 2 * (b - a)
+    return total
+
+
+def supply_energy(t, current, vdd, start, stop):
+    """Energy in J delivered by a supply at vdd whose source current (ngspice sign) is given."""
+    return vdd * integral(t, [-i for i in current], start, stop)
+
+
+def internal_energy(supplied, leakage_w, window, load_f, vdd, out_rising):
+    """Supply energy less leakage, and less the load's C V^2 where the supply charges it."""
+    return supplied - leakage_w * window - (load_f * vdd * vdd if out_rising else 0.0)
+
+
+# ----------------------------------------------------------------------------
+# ngspice runs
+# ----------------------------------------------------------------------------
+
+def edges(slew_ns, load_pf, drive):
+    """Ramp, start of the input's rise and fall, and stop time in ns, for one load."""
+    ramp = slew_ns / (HIGH - LOW)
+    hold = 1.0 + 12.0 * load_pf / drive
+    rise = 0.2
+    fall = rise + ramp + hold
+    return ramp, rise, fall, fall + ramp + hold
+
+
+def timing_deck(netlist, cell, ports, corner, pin, side, slew_ns, loads_pf, drive, step_ps):
+    """One ngspice run of every load at one input slew; each load gets edges timed for it."""
+    vdd = corner["vdd"]
+    ramp, rise, fall, _ = edges(slew_ns, loads_pf[0], drive)
+    lines = ["* %s %s arc from %s, slew %g ns" % (cell, corner["name"], pin, slew_ns)] + models(corner)
+    lines += [".param tfall=%gn" % fall,
+              ".include %s" % netlist,
+              "xdut %s %s" % (" ".join(port.lower() for port in ports), cell),
+              "vvdd vdd 0 %g" % vdd, "vvss vss 0 0"]
+    for port in ports:
+        if port == pin:
+            lines.append("v%s %s 0 pwl(0 0 %gn 0 %gn %g {tfall} %g {tfall+%gn} 0)" % (
+                port.lower(), port.lower(), rise, rise + ramp, vdd, vdd, ramp))
+        elif port in side:
+            lines.append("v%s %s 0 %g" % (port.lower(), port.lower(), vdd * side[port]))
+    outputs = [port for port in ports if port not in side and port != pin and port not in ("VDD", "VSS")]
+    for output in outputs:
+        lines.append("cload_%s %s 0 %gp" % (output.lower(), output.lower(), loads_pf[0]))
+    lines += [".control", "set appendwrite", "set wr_singlescale"]
+    vectors = " ".join(["v(%s)" % pin.lower()] + ["v(%s)" % o.lower() for o in outputs] + ["i(vvdd)", "i(v%s)" % pin.lower()])
+    times = []
+    for load in loads_pf:
+        ramp, rise, fall, stop = edges(slew_ns, load, drive)
+        times.append((rise, fall, stop))
+        lines += ["alterparam tfall=%gn" % fall, "reset"]
+        for output in outputs:
+            lines.append("alter cload_%s c=%gp" % (output.lower(), load))
+        lines.append("tran %gp %gn 0 %gp" % (step_ps, stop, step_ps))
+        lines.append("wrdata waves.txt %s" % vectors)
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", outputs, times
+
+
+def leakage_deck(netlist, cell, ports, inputs, corner):
+    vdd = corner["vdd"]
+    lines = ["* %s %s leakage" % (cell, corner["name"])] + models(corner)
+    lines += [".include %s" % netlist,
+              "xdut %s %s" % (" ".join(port.lower() for port in ports), cell),
+              "vvdd vdd 0 %g" % vdd, "vvss vss 0 0"]
+    lines += ["v%s %s 0 0" % (pin.lower(), pin.lower()) for pin in inputs]
+    lines += [".control"]
+    for bits in itertools.product((0, 1), repeat=len(inputs)):
+        for pin, bit in zip(inputs, bits):
+            lines.append("alter v%s dc=%g" % (pin.lower(), vdd * bit))
+        lines += ["op", "let leak = -i(vvdd)", 'echo "leak_%s = $&leak"' % "".join(map(str, bits))]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_ngspice(folder, deck):
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in ("waves.txt",):
+        (folder / name).unlink(missing_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit())
+    (folder / "run.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / "run.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise CharacteriseError("ngspice failed in %s (exit %d); see run.log" % (folder, result.returncode))
+    return result.stdout + result.stderr
+
+
+def read_waves(path, columns, runs):
+    """The waveforms of each transient that wrdata appended: a list of column lists."""
+    if not path.is_file():
+        raise CharacteriseError("%s: ngspice wrote no waveforms" % path)
+    waves, current = [], None
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        try:
+            values = [float(word) for word in line.split()]
+        except ValueError:
+            raise CharacteriseError("%s:%d: line not understood: %s" % (path, number, line.strip()[:60]))
+        if len(values) != columns:
+            raise CharacteriseError("%s:%d: %d columns, %d expected" % (path, number, len(values), columns))
+        if current is None or values[0] == 0.0:
+            current = [[] for _ in range(columns)]
+            waves.append(current)
+        for column, value in zip(current, values):
+            column.append(value)
+    if len(waves) != runs:
+        raise CharacteriseError("%s: %d transients, %d expected" % (path, len(waves), runs))
+    return waves
+
+
+def read_leakage(text, inputs, where):
+    found = {}
+    for line in text.splitlines():
+        if line.startswith("leak_"):
+            match = re.fullmatch(r"leak_([01]+) = ([-+0-9.eE]+)", line.strip())
+            if not match:
+                raise CharacteriseError("%s: measurement line not understood: %s" % (where, line.strip()))
+            found[match.group(1)] = float(match.group(2))
+    states = ["".join(map(str, bits)) for bits in itertools.product((0, 1), repeat=len(inputs))]
+    missing = [state for state in states if state not in found]
+    if missing:
+        raise CharacteriseError("%s: no leakage printed for input states %s" % (where, ", ".join(missing)))
+    return found
+
+
+# ----------------------------------------------------------------------------
+# One cell at one corner
+# ----------------------------------------------------------------------------
+
+class Cell:
+    def __init__(self, name, netlist):
+        self.name = name
+        sch = schematic.read(name)
+        self.ports = sch.ports
+        self.directions = sch.directions
+        self.has_devices = bool(sch.devices)
+        self.inputs = [p for p in sch.ports if sch.directions[p] == "I"]
+        self.outputs = [p for p in sch.ports if sch.directions[p] == "O"]
+        self.logic = LOGIC.get(name)
+        if self.has_devices and self.logic is None:
+            raise CharacteriseError("%s has devices but no Liberty function in uvring.characterise.LOGIC" % name)
+        self.netlist = Path(netlist).resolve()
+        if self.has_devices and not self.netlist.is_file():
+            raise CharacteriseError("no extracted netlist %s; run signoff extract signoff/uvring.toml %s" % (netlist, name))
+        self.drive = self.logic["drive"] if self.logic else 1
+        self.arcs = arcs(self.inputs, self.logic["functions"]) if self.logic else []
+
+    def loads(self):
+        return [FIRST_LOAD] + [load * self.drive for load in LOADS]
+
+
+# ngspice now and then gives up at an edge of the input ("timestep too small") for one
+# step and not for another, so an aborted run is repeated at these shares of the step
+RETRIES = (1.0, 0.8, 0.5)
+
+
+def timing_job(cell, corner, arc, side, slew_index, folder, step_ps=STEP_PS, loads=None, netlist=None):
+    loads = loads or cell.loads()
+    for share in RETRIES:
+        deck, outputs, times = timing_deck(netlist or cell.netlist, cell.name, cell.ports, corner, arc.pin, side,
+                                           SLEWS[slew_index], loads, cell.drive, step_ps * share)
+        log = run_ngspice(folder, deck)
+        if "simulation(s) aborted" not in log:
+            break
+    else:
+        raise CharacteriseError("%s: ngspice aborted a transient at every step tried" % folder)
+    columns = 3 + len(outputs) + 1
+    waves = read_waves(folder / "waves.txt", columns, len(loads))
+    for wave, (_, _, stop) in zip(waves, times):
+        if wave[0][-1] < stop * 1e-9 * (1 - 1e-6):
+            raise CharacteriseError("%s: a transient ended at %.4g s before its stop at %.4g s" % (folder, wave[0][-1], stop * 1e-9))
+    vdd = corner["vdd"]
+    k = outputs.index(arc.output)
+    points = []
+    for load, wave, (rise, fall, stop) in zip(loads, waves, times):
+        t, vin, vout, ivdd, iin = wave[0], wave[1], wave[2 + k], wave[2 + len(outputs)], wave[3 + len(outputs)]
+        points.append(measure_point(t, vin, vout, ivdd, iin, vdd, arc, load * 1e-12,
+                                    (rise * 1e-9, fall * 1e-9, stop * 1e-9), folder))
+    return points
+
+
+def measure_point(t, vin, vout, ivdd, iin, vdd, arc, load_f, times, where):
+    rise, fall, stop = times
+    for at, level in ((fall, arc.out_rising(True)), (stop, arc.out_rising(False))):
+        value = vout[max(k for k in range(len(t)) if t[k] <= at)]
+        if abs(value - vdd * level) > SETTLE * vdd:
+            raise CharacteriseError("%s: output %.3f V at %.3g s has not settled to %s" % (where, value, at, "VDD" if level else "VSS"))
+    point = {}
+    for in_rising, start, end in ((True, rise, fall), (False, fall, stop)):
+        out_rising = arc.out_rising(in_rising)
+        edge = "rise" if out_rising else "fall"
+        point["cell_" + edge] = delay(t, vin, vout, vdd, in_rising, out_rising, start) * 1e9
+        point[edge + "_transition"] = transition(t, vout, vdd, out_rising, start) * 1e9
+        point[edge + "_energy"] = supply_energy(t, ivdd, vdd, start, end)
+        point[edge + "_window"] = end - start
+        point[edge + "_load"] = load_f
+        charge = integral(t, [-i for i in iin], start, end)
+        point["cap_" + ("rise" if in_rising else "fall")] = abs(charge) / vdd * 1e12
+    return point
+
+
+def characterise_corner(cell, corner, folder, pool):
+    """Tables, capacitance and leakage of one cell at one corner."""
+    result = {"arcs": [], "capacitance": {}, "leakage": {}}
+    if not cell.logic:
+        return result
+    leak_job = pool.submit(run_ngspice, folder / "leakage", leakage_deck(cell.netlist, cell.name, cell.ports, cell.inputs, corner))
+    jobs = []
+    for a, arc in enumerate(cell.arcs):
+        for s, side in enumerate(arc.sides):
+            for n in range(len(SLEWS)):
+                jobs.append((a, s, n, pool.submit(timing_job, cell, corner, arc, side, n, folder / ("arc%d_side%d_slew%d" % (a, s, n)))))
+    leakage = read_leakage(leak_job.result(), cell.inputs, folder / "leakage")
+    result["leakage"] = {state: current * corner["vdd"] * 1e12 for state, current in leakage.items()}
+    for a, arc in enumerate(cell.arcs):
+        tables = {}
+        for _, s, n, future in [job for job in jobs if job[0] == a]:
+            points = future.result()
+            for m, point in enumerate(points):
+                for key, value in point.items():
+                    grid = tables.setdefault(key, [[None] * len(points) for _ in SLEWS])
+                    # the slowest side state sets each entry
+                    grid[n][m] = value if grid[n][m] is None else max(grid[n][m], value)
+        vdd = corner["vdd"]
+        for edge in ("rise", "fall"):
+            out_rising = edge == "rise"
+            tables[edge + "_power"] = [[internal_energy(tables[edge + "_energy"][n][m], leakage_after(result["leakage"], cell.inputs, arc, out_rising) * 1e-12,
+                                                        tables[edge + "_window"][n][m], tables[edge + "_load"][n][m], vdd, out_rising) * 1e12
+                                        for m in range(len(cell.loads()))] for n in range(len(SLEWS))]
+        result["arcs"].append((arc, tables))
+        n, m = CAPACITANCE_POINT
+        caps = (tables["cap_rise"], tables["cap_fall"])
+        every = [value for grid in caps for row in grid for value in row]
+        result["capacitance"][arc.pin] = (caps[0][n][m], caps[1][n][m], min(every), max(every))
+    return result
+
+
+def leakage_after(leakage, inputs, arc, out_rising):
+    """Leakage in pW of the input state after the edge of the first side state."""
+    in_high = out_rising if arc.sense == "positive_unate" else not out_rising
+    state = dict(arc.sides[0], **{arc.pin: int(in_high)})
+    return leakage["".join(str(state[p]) for p in inputs)]
+
+
+# ----------------------------------------------------------------------------
+# Liberty
+# ----------------------------------------------------------------------------
+
+def cell_area(name, lef_folder):
+    path = Path(lef_folder) / ("%s.lef" % name)
+    try:
+        match = re.search(r"SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)", path.read_text())
+    except OSError as error:
+        raise CharacteriseError("cannot read %s: %s" % (path, error.strerror))
+    if not match:
+        raise CharacteriseError("%s has no SIZE" % path)
+    return float(match.group(1)) * float(match.group(2))
+
+
+def numbers(values):
+    return ", ".join("%.6g" % v for v in values)
+
+
+def table(name, template, rows, loads, indent):
+    pad = " " * indent
+    lines = ["%s%s (%s) {" % (pad, name, template),
+             '%s  index_1 ("%s");' % (pad, numbers(SLEWS)),
+             '%s  index_2 ("%s");' % (pad, numbers(loads)),
+             "%s  values ( \\" % pad]
+    lines += ['%s    "%s"%s \\' % (pad, numbers(row), "," if k < len(rows) - 1 else "") for k, row in enumerate(rows)]
+    lines += ["%s  );" % pad, "%s}" % pad]
+    return lines
+
+
+def liberty(corner, cells, results, lef_folder):
+    name = "uvring_%s" % corner["name"]
+    vdd = corner["vdd"]
+    lines = ["/* %s    uvring cells at %s */" % (name + ".lib", corner["name"]),
+             "/* Generated by uvring.characterise from the extracted netlists; rebuild with make, never edit. */",
+             "library (%s) {" % name,
+             "  delay_model : table_lookup;",
+             "  capacitive_load_unit (1,pf);",
+             '  current_unit : "1uA";',
+             '  leakage_power_unit : "1pW";',
+             '  pulling_resistance_unit : "1kohm";',
+             '  time_unit : "1ns";',
+             '  voltage_unit : "1V";',
+             "  default_cell_leakage_power : 0;",
+             "  default_fanout_load : 1;",
+             "  default_inout_pin_cap : 0.006;",
+             "  default_input_pin_cap : 0.006;",
+             "  default_leakage_power_density : 0;",
+             "  default_max_transition : %g;" % SLEWS[-1],
+             "  default_output_pin_cap : 0;",
+             "  input_threshold_pct_fall : 50;",
+             "  input_threshold_pct_rise : 50;",
+             "  nom_process : 1;",
+             "  nom_temperature : %g;" % corner["temp"],
+             "  nom_voltage : %g;" % vdd,
+             "  output_threshold_pct_fall : 50;",
+             "  output_threshold_pct_rise : 50;",
+             "  slew_derate_from_library : 1;",
+             "  slew_lower_threshold_pct_fall : 20;",
+             "  slew_lower_threshold_pct_rise : 20;",
+             "  slew_upper_threshold_pct_fall : 80;",
+             "  slew_upper_threshold_pct_rise : 80;",
+             "  voltage_map (VDD, %g);" % vdd,
+             "  voltage_map (VSS, 0);",
+             "  operating_conditions (%s) {" % name,
+             "    process : 1;",
+             "    temperature : %g;" % corner["temp"],
+             "    voltage : %g;" % vdd,
+             "  }",
+             "  default_operating_conditions : %s;" % name]
+    templates = sorted({cell.drive for cell in cells if cell.logic})
+    for drive in templates:
+        loads = [FIRST_LOAD] + [load * drive for load in LOADS]
+        for kind, variable in (("lu_table_template", "input_net_transition"), ("power_lut_template", "input_transition_time")):
+            lines += ["  %s (%s_7x7_x%d) {" % (kind, "delay" if kind.startswith("lu") else "energy", drive),
+                      "    variable_1 : %s;" % variable,
+                      "    variable_2 : total_output_net_capacitance;",
+                      '    index_1 ("%s");' % numbers(SLEWS),
+                      '    index_2 ("%s");' % numbers(loads),
+                      "  }"]
+    for cell in cells:
+        lines += liberty_cell(cell, results[cell.name], cell_area(cell.name, lef_folder))
+    lines += ["}", ""]
+    return "\n".join(lines)
+
+
+def liberty_cell(cell, result, area):
+    lines = ["  cell (%s) {" % cell.name, "    area : %.4f;" % area]
+    if result["leakage"]:
+        values = result["leakage"]
+        lines.append("    cell_leakage_power : %.6g;" % (sum(values.values()) / len(values)))
+        for state, value in sorted(values.items()):
+            when = "&".join(("" if bit == "1" else "!") + pin for pin, bit in zip(cell.inputs, state))
+            lines += ["    leakage_power () {", "      value : %.6g;" % value, '      when : "%s";' % when, "    }"]
+    for supply, kind in (("VDD", "primary_power"), ("VSS", "primary_ground")):
+        lines += ["    pg_pin (%s) {" % supply, '      voltage_name : "%s";' % supply, "      pg_type : %s;" % kind, "    }"]
+    for pin in cell.inputs:
+        rise, fall, least, most = result["capacitance"][pin]
+        lines += ["    pin (%s) {" % pin,
+                  '      direction : "input";',
+                  '      related_power_pin : "VDD";',
+                  '      related_ground_pin : "VSS";',
+                  "      max_transition : %g;" % SLEWS[-1],
+                  "      capacitance : %.6g;" % ((rise + fall) / 2),
+                  "      rise_capacitance : %.6g;" % rise,
+                  "      fall_capacitance : %.6g;" % fall,
+                  "      rise_capacitance_range (%.6g, %.6g);" % (least, most),
+                  "      fall_capacitance_range (%.6g, %.6g);" % (least, most),
+                  "    }"]
+    for output in cell.outputs:
+        loads = cell.loads()
+        lines += ["    pin (%s) {" % output,
+                  '      direction : "output";',
+                  '      function : "%s";' % cell.logic["functions"][output],
+                  '      related_power_pin : "VDD";',
+                  '      related_ground_pin : "VSS";',
+                  "      min_capacitance : %g;" % loads[0],
+                  "      max_capacitance : %g;" % loads[-1]]
+        for arc, tables in result["arcs"]:
+            if arc.output != output:
+                continue
+            delay_template, energy_template = "delay_7x7_x%d" % cell.drive, "energy_7x7_x%d" % cell.drive
+            lines += ["      timing () {",
+                      '        related_pin : "%s";' % arc.pin,
+                      "        timing_sense : %s;" % arc.sense,
+                      "        timing_type : combinational;"]
+            for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                lines += table(key, delay_template, tables[key], loads, 8)
+            lines += ["      }",
+                      "      internal_power () {",
+                      '        related_pin : "%s";' % arc.pin]
+            lines += table("rise_power", energy_template, tables["rise_power"], loads, 8)
+            lines += table("fall_power", energy_template, tables["fall_power"], loads, 8)
+            lines += ["      }"]
+        lines.append("    }")
+    lines.append("  }")
+    return lines
+
+
+# ----------------------------------------------------------------------------
+# Library
+# ----------------------------------------------------------------------------
+
+def characterise(names, out, work, extracted, lef_folder, workers):
+    cells = [Cell(name, Path(extracted) / ("%s.spice" % name)) for name in names]
+    found = corners()
+    libraries = {}
+
+    # every ngspice run goes to one pool of workers; the outer threads only wait for them
+    with ThreadPoolExecutor(max_workers=workers) as pool, ThreadPoolExecutor(max_workers=len(cells) * len(found)) as outer:
+        futures = {(cell.name, corner["name"]): outer.submit(characterise_corner, cell, corner,
+                                                             Path(work) / cell.name / corner["name"], pool)
+                   for corner in found for cell in cells}
+        for corner in found:
+            results = {cell.name: futures[(cell.name, corner["name"])].result() for cell in cells}
+            libraries["uvring_%s.lib" % corner["name"]] = liberty(corner, cells, results, lef_folder)
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    for file_name, text in libraries.items():
+        (out / file_name).write_text(text)
+        print("uvring: wrote %s" % (out / file_name))
+
+
+# ----------------------------------------------------------------------------
+# Step and parasitics study
+# ----------------------------------------------------------------------------
+
+TIMING = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def compare_point(cell, corner, folder, point, first, second):
+    """Timing figures at one grid point in two runs (keyword sets) and their relative difference."""
+    n, m = point
+    arc = cell.arcs[0]
+    load = [cell.loads()[m]]
+    a = timing_job(cell, corner, arc, arc.sides[0], n, folder / "first", loads=load, **first)[0]
+    b = timing_job(cell, corner, arc, arc.sides[0], n, folder / "second", loads=load, **second)[0]
+    return {key: (a[key], b[key], (b[key] - a[key]) / a[key]) for key in TIMING}
+
+
+def step_study(name, extracted, work):
+    """One grid point at the library's step and at a fifth of it."""
+    cell = Cell(name, Path(extracted) / ("%s.spice" % name))
+    corner = corners()[0]
+    return compare_point(cell, corner, Path(work) / "study" / "step", STEP_POINT,
+                         {"step_ps": STEP_PS}, {"step_ps": STEP_PS / 5})
+
+
+def parasitics_study(name, extracted, rc_netlist, work):
+    """One grid point on the default extraction and on the one with wire resistance."""
+    cell = Cell(name, Path(extracted) / ("%s.spice" % name))
+    if not Path(rc_netlist).is_file():
+        raise CharacteriseError("no extraction with wire resistance %s" % rc_netlist)
+    corner = corners()[0]
+    return compare_point(cell, corner, Path(work) / "study" / "rc", MIDDLE_POINT,
+                         {}, {"netlist": Path(rc_netlist).resolve()})
+
+
+def print_study(title, figures):
+    for key, (first, second, difference) in figures.items():
+        print("%s %-16s %.5f ns  %.5f ns  %+.3f %%" % (title, key, first, second, 100 * difference))
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="python -m uvring.characterise", description="Liberty of the uvring cells")
+    parser.add_argument("--out", default="build/lib", help="folder for uvring_CORNER.lib")
+    parser.add_argument("--work", default="build/characterise", help="folder of the ngspice runs")
+    parser.add_argument("--extracted", default="build/extracted", help="folder of CELL.spice from signoff extract")
+    parser.add_argument("--lef", default="build/lef", help="folder of CELL.lef, for the areas")
+    parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--study", metavar="RC_NETLIST",
+                        help="run the step and parasitics study of the first cell instead, against this extraction")
+    parser.add_argument("cells", nargs="+")
+    args = parser.parse_args(argv)
+    try:
+        if args.study:
+            print_study("step", step_study(args.cells[0], args.extracted, args.work))
+            print_study("rc  ", parasitics_study(args.cells[0], args.extracted, args.study, args.work))
+            return 0
+        characterise(args.cells, args.out, args.work, args.extracted, args.lef, args.workers)
+    except (CharacteriseError, kit.KitError, schematic.SchematicError) as error:
+        print("uvring: %s" % error, file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
