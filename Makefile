@@ -13,7 +13,7 @@ SOURCES    := $(wildcard uvring/*.py) $(TABLES)
 VENV       := build/venv
 PYTEST     := pytest==8.3.4
 
-.PHONY: all gds lef lib verilog views test area-model hardening check clean kit
+.PHONY: all gds lef lib verilog study views test area-model hardening check clean kit
 .DELETE_ON_ERROR:
 
 all: gds lef lib verilog
@@ -54,6 +54,14 @@ verilog: $(LOGIC:%=build/verilog/%.v)
 
 $(LOGIC:%=build/verilog/%.v): $(TYPICAL) uvring/verilog.py
 	$(PYTHON_EXE) -m uvring.verilog --lib $(TYPICAL) --out build/verilog $(LOGIC)
+
+# step and parasitics study; the rc extraction is kept apart, as signoff extract writes one file a cell
+study: $(TYPICAL)
+	mkdir -p build/characterise/rc
+	signoff extract tests/cases/characterise/rc.toml uvr_inv_x1
+	cp build/extracted/uvr_inv_x1.spice build/characterise/rc/uvr_inv_x1.spice
+	signoff extract signoff/uvring.toml uvr_inv_x1
+	$(PYTHON_EXE) -m uvring.characterise --study build/characterise/rc/uvr_inv_x1.spice uvr_inv_x1
 
 views: lef lib verilog
 	cp build/lef/*.lef lef/

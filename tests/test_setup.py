@@ -14,7 +14,7 @@ import pytest
 from conftest import TOP, built, unlabelled_inv_x1
 from uvring import kit
 
-SOURCES = ["Makefile", "uvring", "tech", "cells"]
+SOURCES = ["Makefile", "uvring", "tech", "cells", "signoff"]
 TABLES = ["tech/template.csv", "tech/hardening.csv"]
 
 

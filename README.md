@@ -22,21 +22,21 @@ The project needs the tools below on the PATH or in the environment. `.ci/run` c
 | the IHP SG13G2 kit, in the folder named by `PDK_ROOT` (such as `export PDK_ROOT=/opt/pdk`, which holds `ihp-sg13g2`) | the drivers, for the PCells, rule values and layers, and the tests |
 | KLayout (`klayout`), run as `klayout -zz` with the kit's PCells | `make`, and the tests of the build driver |
 | a Python 3.11 with the `klayout` module, named by `PYTHON_EXE` | `make` (LEF writer) and `make test` |
-| ngspice (`ngspice`) | the bench tests and the sign-off |
+| ngspice (`ngspice`) | `make` (the characteriser), the bench tests and the sign-off |
 | OpenROAD (`openroad`) | the test that loads the LEF abstracts |
 | Icarus Verilog (`iverilog`) | the test that compiles the Verilog models |
 | Magic (`magic`) and Netgen (`netgen`) | the sign-off |
-| `signoff`, the sign-off command | `make check`, the tests of the output antenna area and CI |
+| `signoff`, the sign-off command | `make` (the extraction that the characteriser simulates), `make check`, the tests and CI |
 | GNU make (`make`) | every build, and the tests of the Makefile |
 
 ## 3. Setting up
 
-Two commands set up a fresh machine from a clean clone, once the tools above are in place. The first builds the library (GDS under build/gds, LEF under build/lef), and the second installs pytest in build/venv and runs the tests.
+Two commands set up a fresh machine from a clean clone, once the tools above are in place. The first builds the library (GDS under build/gds, LEF under build/lef, Liberty at the three corners under build/lib and Verilog under build/verilog), and the second installs pytest in build/venv and runs the tests.
 
     make
     make test
 
-`make views` copies the built LEF abstracts into lef/, where they are committed, and `make check` runs the tests and then the sign-off. `make hardening` runs the project's hardening deck (decks/hardening.drc) on every built cell and on two arrays of them, and `make area-model` compares the drawn devices with the layout model.
+`make views` copies the built LEF, Liberty and Verilog views into lef/, lib/ and verilog/, where they are committed, and `make check` runs the tests and then the sign-off. `make hardening` runs the project's hardening deck (decks/hardening.drc) on every built cell and on two arrays of them, and `make area-model` compares the drawn devices with the layout model.
 
 ## 4. Sign-off
 
