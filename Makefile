@@ -5,8 +5,8 @@
 PYTHON_EXE ?= python3
 KLAYOUT    ?= klayout
 KIT        := $(PDK_ROOT)/ihp-sg13g2
-CELLS      := uvr_inv_x1 uvr_fill1
-LOGIC      := uvr_inv_x1
+CELLS      := uvr_inv_x1 uvr_fill1 uvr_tiehi uvr_inv_x8 uvr_buf_x4
+LOGIC      := uvr_inv_x1 uvr_tiehi uvr_inv_x8 uvr_buf_x4
 TYPICAL    := build/lib/uvring_typ_1p20V_25C.lib
 TABLES     := tech/template.csv tech/hardening.csv
 SOURCES    := $(wildcard uvring/*.py) $(TABLES)

@@ -5,7 +5,7 @@
 # ----------------------------------------------------------------------------
 #
 # klayout -b -r decks/hardening.drc -rd input=GDS -rd cell=CELL -rd report=LYRDB
-#     [-rd table=tech/hardening.csv] [-rd summary=TXT] [-rd devices=0]
+#     [-rd table=tech/hardening.csv] [-rd summary=TXT] [-rd devices=0] [-rd figures=0]
 
 require 'csv'
 
@@ -28,6 +28,7 @@ REPORT  = $report
 TABLE   = $table.to_s.empty? ? 'tech/hardening.csv' : $table
 SUMMARY = $summary.to_s.empty? ? REPORT.sub(/\.lyrdb\z/, '') + '.txt' : $summary
 DEVICES = $devices.to_s != '0'
+REACHES = $figures.to_s != '0'
 
 # ----------------------------------------------------------------------------
 # Hardening table
@@ -170,32 +171,57 @@ def uncovered_piece(piece, contacts, radius)
   close.is_empty? ? piece.dup : piece - close.minkowski_sum(disk(radius))
 end
 
+# a piece and the contacts near it, moved to the origin: cells repeated in an array give
+# the same key, so each distinct neighbourhood is measured once
+def neighbourhood(piece, contacts, radius)
+  close = near(piece, contacts, radius)
+  box = piece.bbox
+  shift = RBA::Trans.new(-box.left, -box.bottom)
+  key = piece.transformed(shift).each.map(&:to_s).sort.join(';') + '|' +
+        close.transformed(shift).each.map(&:to_s).sort.join(';')
+  [key, close, shift]
+end
+
 def uncovered(diffusion, contacts, radius)
   result = RBA::Region.new
-  diffusion.each { |polygon| result += uncovered_piece(RBA::Region.new(polygon), contacts, radius) }
+  known = {}
+  diffusion.each do |polygon|
+    piece = RBA::Region.new(polygon)
+    key, close, shift = neighbourhood(piece, contacts, radius)
+    known[key] ||= uncovered_piece(piece.transformed(shift), close.transformed(shift), radius)
+    result += known[key].transformed(shift.inverted)
+  end
   result
 end
 
-# largest distance from the diffusion to its nearest contact edge, to 1 nm, piece by piece
+# largest distance from one piece to its nearest contact edge, to 1 nm, above a known floor
+def piece_reach(piece, contacts, floor, limit)
+  return Float::INFINITY unless uncovered_piece(piece, contacts, limit).is_empty?
+  return floor if uncovered_piece(piece, contacts, floor).is_empty?
+  low, high = floor, limit
+  while high - low > 1
+    middle = (low + high) / 2
+    rest = uncovered_piece(piece, contacts, middle)
+    if rest.is_empty?
+      high = middle
+    else
+      low = middle
+      piece = rest
+    end
+  end
+  high
+end
+
+# largest distance from the diffusion to its nearest contact edge, piece by piece
 def worst_reach(diffusion, contacts, limit)
   return nil if diffusion.is_empty?
   worst = 0
+  known = {}
   diffusion.each do |polygon|
     piece = RBA::Region.new(polygon)
-    return Float::INFINITY unless uncovered_piece(piece, contacts, limit).is_empty?
-    next if uncovered_piece(piece, contacts, worst).is_empty?
-    low, high = worst, limit
-    while high - low > 1
-      middle = (low + high) / 2
-      rest = uncovered_piece(piece, contacts, middle)
-      if rest.is_empty?
-        high = middle
-      else
-        low = middle
-        piece = rest
-      end
-    end
-    worst = high
+    key, close, shift = neighbourhood(piece, contacts, limit)
+    known[key] ||= piece_reach(piece.transformed(shift), close.transformed(shift), 0, limit)
+    worst = [worst, known[key]].max
   end
   worst
 end
@@ -262,8 +288,8 @@ markers['tap.reach'] = uncovered(nsd, ncontacts, RULE['tap.reach']) + uncovered(
 markers['drain.spacing'] = spacing_pairs(drains, mos, RULE['drain.spacing'])
 
 figures = {
-  'tap.reach.nmos'      => worst_reach(nsd, ncontacts, 2 * RULE['tap.reach']),
-  'tap.reach.pmos'      => worst_reach(psdf, pcontacts, 2 * RULE['tap.reach']),
+  'tap.reach.nmos'      => REACHES ? worst_reach(nsd, ncontacts, RULE['tap.reach']) : :skipped,
+  'tap.reach.pmos'      => REACHES ? worst_reach(psdf, pcontacts, RULE['tap.reach']) : :skipped,
   'G0.least'            => [least(RULE['G0']) { |d| ndrain.separation_check(ptap, d) },
                             least(RULE['G0']) { |d| pdrain.separation_check(ntap, d) }].compact.min,
   'drain.spacing.least' => least(RULE['drain.spacing']) { |d| spacing_pairs(drains, mos, d) }
@@ -274,6 +300,7 @@ figures = {
 # ----------------------------------------------------------------------------
 
 def shown(value)
+  return 'skipped' if value == :skipped
   return 'none' if value.nil?
   return 'over' if value == Float::INFINITY
   format('%.3f', value / 1000.0)

@@ -37,9 +37,9 @@ The deck is run as::
 
     klayout -b -r decks/hardening.drc -rd input=GDS -rd cell=CELL -rd report=LYRDB
 
-Optional settings are ``table`` (default tech/hardening.csv), ``summary`` (default the report's name with .txt) and ``devices=0`` for a cell without devices. The report holds one category per rule and a category of figures. The summary holds a line for each rule with its marker count and a line for each figure. The exit status is 0 for a clean layout, 1 where a rule has markers (the first such category is printed) and 2 where the deck cannot judge the layout.
+Optional settings are ``table`` (default tech/hardening.csv), ``summary`` (default the report's name with .txt), ``devices=0`` for a cell without devices, and ``figures=0``, which leaves out the search for the worst reach (the rules are checked in full). The report holds one category per rule and a category of figures. The summary holds a line for each rule with its marker count and a line for each figure. The exit status is 0 for a clean layout, 1 where a rule has markers (the first such category is printed) and 2 where the deck cannot judge the layout.
 
-``make hardening`` runs the deck, through ``python -m uvring.hardening``, on every built cell and on two arrays that it builds from them. The first holds every cell beside every other, the right one plain and mirrored, in a plain and in a flipped row. The second is two rows of every cell, the upper one flipped and one site to the right, sharing the VDD rail (the case of finding R12 in the uvring design review). It prints each layout's figures and stops at the first layout with a marker. ``.ci/run`` runs it as its own stage before the sign-off.
+``make hardening`` runs the deck, through ``python -m uvring.hardening``, on every built cell and on two arrays that it builds from them. The first holds every cell beside every other, the right one plain and mirrored, in a plain and in a flipped row. The second is two rows of every cell, the upper one flipped and one site to the right, sharing the VDD rail (the case of finding R12 in the uvring design review). It prints each layout's figures and stops at the first layout with a marker. The worst reach is not searched on the arrays, because each cell's is measured alone and a neighbour only adds contacts. The search takes most of the deck's time (on the pair array of five cells, 1 min 49 s of 2 min 9 s). ``.ci/run`` runs it as its own stage before the sign-off.
 
 5. Measured figures
 ===================

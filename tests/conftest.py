@@ -12,6 +12,17 @@ CASES = TOP / "tests" / "cases"
 sys.path.insert(0, str(TOP))
 
 
+def library_cells():
+    """The cells that the Makefile builds."""
+    for line in (TOP / "Makefile").read_text().splitlines():
+        if line.startswith("CELLS ") and ":=" in line:
+            return line.split(":=", 1)[1].split()
+    raise RuntimeError("the Makefile names no CELLS")
+
+
+CELLS = library_cells()
+
+
 @pytest.fixture
 def cases():
     return CASES

@@ -159,8 +159,7 @@ def compare(cell, text, terms, folder=GDS):
 
 
 def hole_lengths(form, terms):
-    if form.style == "tiled":
-        return [2 * terms.gap[form.kind] + terms.activ(2)] * form.tiles
+    """Tiles share one hole, with their tap columns hanging into it from the top ring."""
     return [form.extent(terms)]
 
 

@@ -12,9 +12,9 @@ from conftest import TOP
 BENCH = TOP / "benches" / "fill.sp"
 
 
-def run_bench(tmp_path, cell_file, vdd="1.2"):
+def run_bench(tmp_path, cell_file, vdd="1.2", bench=BENCH):
     """The bench as signoff runs it: the cell included and {vdd} set."""
-    lines = BENCH.read_text().splitlines()
+    lines = bench.read_text().splitlines()
     deck = [lines[0], ".param vdd=%s" % vdd]
     if cell_file is not None:
         deck.append(".include %s" % cell_file)
@@ -43,3 +43,25 @@ def test_missing_cell_gives_no_figures(tmp_path):
     assert result.returncode != 0
     assert figures == {}
     assert "unknown subckt" in result.stdout + result.stderr
+
+
+# ----------------------------------------------------------------------------
+# Tie-high bench
+# ----------------------------------------------------------------------------
+
+TIE = TOP / "benches" / "tiehi.sp"
+
+
+def test_tie_drop_of_a_known_resistor(tmp_path, cases):
+    """1 uA through 1 kOhm from VDD: 1 mV at any supply."""
+    result, figures = run_bench(tmp_path, cases / "bench" / "known_tie.sp", bench=TIE)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figures["hi_drop_mv"] == pytest.approx(1.0, rel=1e-3)
+    _, figures = run_bench(tmp_path, cases / "bench" / "known_tie.sp", vdd="1.08", bench=TIE)
+    assert figures["hi_drop_mv"] == pytest.approx(1.0, rel=1e-3)
+
+
+def test_tie_bench_without_the_cell_gives_no_figure(tmp_path):
+    result, figures = run_bench(tmp_path, None, bench=TIE)
+    assert result.returncode != 0
+    assert figures == {}

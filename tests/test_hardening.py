@@ -33,7 +33,7 @@ def run_deck(gds, cell, folder, *options):
             if words[0] == "rule":
                 rules[words[1]] = int(words[2])
             elif words[0] == "figure":
-                figures[words[1]] = None if words[2] in ("none", "over") else float(words[2])
+                figures[words[1]] = None if words[2] in ("none", "over", "skipped") else float(words[2])
     return result, rules, figures
 
 
@@ -53,6 +53,7 @@ def runs(tmp_path_factory):
     for table in TABLES:
         jobs[table] = (folder / "ring_closed.gds", "ring_closed", ("table=%s" % (TOP / "tests/cases/tables" / table),))
     jobs["nokit_cell"] = (folder / "ring_closed.gds", "nokit_cell", ())
+    jobs["reach_out_45 without figures"] = (folder / "reach_out_45.gds", "reach_out_45", ("figures=0",))
     jobs["uvr_inv_x1"] = (built("build/gds/uvr_inv_x1.gds"), "uvr_inv_x1", ())
     jobs["uvr_fill1"] = (built("build/gds/uvr_fill1.gds"), "uvr_fill1", ("devices=0",))
     jobs["uvr_fill1 with devices"] = (built("build/gds/uvr_fill1.gds"), "uvr_fill1", ())
@@ -119,6 +120,13 @@ def test_picks_are_the_same_in_both_orders(runs):
     assert first["G0.least"] == pytest.approx(0.400, abs=0.001)
     assert first["drain.spacing.least"] == pytest.approx(1.200, abs=0.001)
     assert first["tap.reach.nmos"] > 0.95
+
+
+def test_rules_hold_without_the_reach_figures(runs):
+    result, rules, figures = runs["reach_out_45 without figures"]
+    assert result.returncode == 1
+    assert rules["tap.reach"] == 1
+    assert figures["tap.reach.nmos"] is None
 
 
 def test_empty_layout_with_devices_fails(runs):

@@ -8,11 +8,10 @@ import klayout.db as db
 import numpy as np
 import pytest
 
-from conftest import TOP, built
+from conftest import CELLS, TOP, built
 from uvring import kit, tables
 from uvring.template import Template, TemplateError
 
-CELLS = ["uvr_inv_x1", "uvr_fill1"]
 
 
 def kit_site_height():

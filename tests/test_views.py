@@ -10,11 +10,10 @@ import sys
 import klayout.db as db
 import pytest
 
-from conftest import TOP, built, unlabelled_inv_x1
+from conftest import CELLS, TOP, built, unlabelled_inv_x1
 from uvring import kit, schematic
 from uvring.template import Template
 
-CELLS = ["uvr_inv_x1", "uvr_fill1"]
 
 # ----------------------------------------------------------------------------
 # Schematic reader

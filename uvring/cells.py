@@ -62,8 +62,72 @@ def sources_to_rails(d, device):
                 d.box("metal1", x0, placed.activ.y0, x1, d.t.height)
 
 
+def side_width(t):
+    """Contacted side column: a contact with the Metal1 keep-out on both sides."""
+    return 2 * t.keepout + kit.rule_nm("Cnt_a")
+
+
+def start(layout, name, forms, t, terms):
+    d = Drawing(layout, name, sites_for(t, terms, forms, side_width(t)))
+    d.rails()
+    d.tap_strips()
+    return d
+
+
+def contact_rows(d):
+    """(y0, y1) of the NMOS and the PMOS gate contact rows."""
+    t, r = d.t, d.r
+    n0 = t.nband_y1 + r.m1_space
+    p0 = t.pband_y0 - r.m1_space - r.cnt
+    return (n0, n0 + r.cnt), (p0, p0 + r.cnt)
+
+
 # ----------------------------------------------------------------------------
-# Inverter, drive x1
+# Gate inputs and drain outputs
+# ----------------------------------------------------------------------------
+
+def gate_input(d, net, n, p, k):
+    """Gate contacts above the left source columns of an NMOS and a PMOS, joined on track k."""
+    r = d.r
+    contacts = [devices.gate_contact(d, n, n.sources[0][0], nmos_side=True),
+                devices.gate_contact(d, p, p.sources[0][0], nmos_side=False)]
+    x = vertical(d, net, k, contacts[0].y0, contacts[1].y1)
+    for contact in contacts:
+        d.wire(net, min(x, contact.x0 - r.m1_end), contact.y0, max(x + r.wire, contact.x1 + r.m1_end), contact.y1)
+    return contacts
+
+
+def drain_output(d, net, n, p):
+    """Drains of an NMOS and a PMOS joined: straight up one shared column, or else by bars in
+    the gate rows and a wire on the rightmost track that both bars reach. Returns the track."""
+    t, r = d.t, d.r
+    if len(n.drains) == 1 and n.drains == p.drains:
+        k = n.drains[0][0] // t.site
+        vertical(d, net, k, n.activ.y0, p.activ.y1)
+        return k
+    (ny0, ny1), (py0, py1) = contact_rows(d)
+    for device, y0, y1 in ((n, ny0, ny1), (p, py0, py1)):
+        for x0, x1 in device.drains:
+            if device.kind == "nmos":
+                d.wire(net, x0, device.activ.y1 - r.cnt, x1, y1)
+            else:
+                d.wire(net, x0, y0, x1, device.activ.y0 + r.cnt)
+        d.wire(net, device.drains[0][0], y0, device.drains[-1][1], y1)
+    low = max(n.drains[0][0], p.drains[0][0])
+    high = min(n.drains[-1][1], p.drains[-1][1])
+    tracks = [k for k in range(d.width // t.site) if low <= track(d, k) - r.wire // 2 and track(d, k) + r.wire // 2 <= high]
+    if not tracks:
+        raise LayoutError("%s: no track reaches both drain bars of %s" % (d.name, net))
+    vertical(d, net, tracks[-1], ny0, py1)
+    return tracks[-1]
+
+
+def label_row(t):
+    return (t.ngate_y1 + t.ntap_y0) // 2
+
+
+# ----------------------------------------------------------------------------
+# Inverters
 # ----------------------------------------------------------------------------
 
 def inv_x1(layout):
@@ -71,15 +135,11 @@ def inv_x1(layout):
     terms = model.Terms()
     forms = [form_of(sch.device("MN0"), terms), form_of(sch.device("MP0"), terms)]
     t = Template()
-    side = 2 * t.keepout + kit.rule_nm("Cnt_a")
-    d = Drawing(layout, "uvr_inv_x1", sites_for(t, terms, forms, side))
-    r = d.r
-    d.rails()
-    d.tap_strips()
+    d = start(layout, "uvr_inv_x1", forms, t, terms)
 
     # both devices from the left side column, sources left, so the drains line up
-    n = devices.Ringed(d, forms[0], side)
-    p = devices.Ringed(d, forms[1], side)
+    n = devices.Ringed(d, forms[0], side_width(t))
+    p = devices.Ringed(d, forms[1], side_width(t))
     if len(n.drains) != 1 or n.drains != p.drains:
         raise LayoutError("uvr_inv_x1: NMOS drains %s and PMOS drains %s are not one column" % (n.drains, p.drains))
     d.ptap_ring(n.holes)
@@ -87,22 +147,120 @@ def inv_x1(layout):
     sources_to_rails(d, n)
     sources_to_rails(d, p)
 
-    # Y straight up the drain column
-    y_track = n.drains[0][0] // t.site
-    vertical(d, "Y", y_track, n.pcells[0].activ.y0, p.pcells[0].activ.y1)
-
-    # A two tracks left of Y, to gate contacts above the left source columns
+    # Y straight up the drain column, A two tracks to its left
+    y_track = drain_output(d, "Y", n, p)
     a_track = y_track - 2
-    nmos_contact = devices.gate_contact(d, n.pcells[0], n.sources[0][0], nmos_side=True)
-    pmos_contact = devices.gate_contact(d, p.pcells[0], p.sources[0][0], nmos_side=False)
-    a_x = vertical(d, "A", a_track, nmos_contact.y0, pmos_contact.y1)
-    for contact in (nmos_contact, pmos_contact):
-        d.wire("A", a_x, contact.y0, contact.x1 + r.m1_end, contact.y1)
+    gate_input(d, "A", n, p, a_track)
 
     d.straps()
-    d.label("A", track(d, a_track), (t.ngate_y1 + t.ntap_y0) // 2)
-    d.label("Y", track(d, y_track), (t.ngate_y1 + t.ntap_y0) // 2)
+    d.label("A", track(d, a_track), label_row(t))
+    d.label("Y", track(d, y_track), label_row(t))
     return d.finish()
+
+
+def inverter(layout, name):
+    """NMOS and PMOS from the left side column, A on track 0, Y where both drain bars reach."""
+    sch = schematic.read(name)
+    terms = model.Terms()
+    forms = [form_of(sch.device("MN0"), terms), form_of(sch.device("MP0"), terms)]
+    t = Template()
+    d = start(layout, name, forms, t, terms)
+    n = devices.Ringed(d, forms[0], side_width(t))
+    p = devices.Ringed(d, forms[1], side_width(t))
+    d.ptap_ring(n.holes)
+    d.ntap_ring(p.holes, p.columns)
+    sources_to_rails(d, n)
+    sources_to_rails(d, p)
+    gate_input(d, "A", n, p, 0)
+    y_track = drain_output(d, "Y", n, p)
+    d.straps()
+    d.label("A", track(d, 0), label_row(t))
+    d.label("Y", track(d, y_track), label_row(t))
+    return d.finish()
+
+
+def inv_x8(layout):
+    return inverter(layout, "uvr_inv_x8")
+
+
+# ----------------------------------------------------------------------------
+# Buffer, drive x4
+# ----------------------------------------------------------------------------
+
+def buf_x4(layout):
+    """An x1 stage with its drains in one column, then the x4 stage one ring segment to its right."""
+    sch = schematic.read("uvr_buf_x4")
+    terms = model.Terms()
+    first = [form_of(sch.device("MN0"), terms), form_of(sch.device("MP0"), terms)]
+    second = [form_of(sch.device("MN1"), terms), form_of(sch.device("MP1"), terms)]
+    t = Template()
+    side = side_width(t)
+    x = side + max(form.extent(terms) for form in first) + t.ring
+    d = Drawing(layout, "uvr_buf_x4", -(-(x + max(f.extent(terms) for f in second) + side) // t.site))
+    d.rails()
+    d.tap_strips()
+
+    n0, p0 = devices.Ringed(d, first[0], side), devices.Ringed(d, first[1], side)
+    n1, p1 = devices.Ringed(d, second[0], x), devices.Ringed(d, second[1], x)
+    d.ptap_ring(n0.holes + n1.holes)
+    d.ntap_ring(p0.holes + p1.holes, p1.columns)
+    for device in (n0, p0, n1, p1):
+        sources_to_rails(d, device)
+
+    # the first stage's output column is the second stage's input wire
+    inner = drain_output(d, "n1", n0, p0)
+    gate_input(d, "A", n0, p0, inner - 2)
+    gate_input(d, "n1", n1, p1, inner)
+    x_track = drain_output(d, "X", n1, p1)
+
+    d.straps()
+    d.label("A", track(d, inner - 2), label_row(t))
+    d.label("X", track(d, x_track), label_row(t))
+    return d.finish()
+
+
+# ----------------------------------------------------------------------------
+# Tie-high
+# ----------------------------------------------------------------------------
+
+def tiehi(layout):
+    """A diode-connected NMOS holds n1, the PMOS gate, low; HI is the PMOS drain column."""
+    sch = schematic.read("uvr_tiehi")
+    terms = model.Terms()
+    forms = [form_of(sch.device("MN0"), terms), form_of(sch.device("MP0"), terms)]
+    t = Template()
+    d = start(layout, "uvr_tiehi", forms, t, terms)
+    r = d.r
+    n = devices.Ringed(d, forms[0], side_width(t))
+    p = devices.Ringed(d, forms[1], side_width(t))
+    if len(n.drains) != 1 or n.drains != p.drains:
+        raise LayoutError("uvr_tiehi: NMOS drains %s and PMOS drains %s are not one column" % (n.drains, p.drains))
+    d.ptap_ring(n.holes)
+    d.ntap_ring(p.holes)
+    sources_to_rails(d, n)
+    sources_to_rails(d, p)
+
+    # n1 up the NMOS drain column to the PMOS gate row, M1.b short of the PMOS drain
+    k = n.drains[0][0] // t.site
+    contacts = [devices.gate_contact(d, n, n.sources[0][0], nmos_side=True),
+                devices.gate_contact(d, p, p.sources[0][0], nmos_side=False)]
+    x = vertical(d, "n1", k, n.activ.y0, contacts[1].y1)
+    for contact in contacts:
+        d.wire("n1", contact.x0 - r.m1_end, contact.y0, x + r.wire, contact.y1)
+    vertical(d, "HI", k, p.activ.y0, p.activ.y1)
+
+    d.straps()
+    d.label("HI", track(d, k), (p.activ.y0 + p.activ.y1) // 2)
+    return d.finish()
+
+
+RECIPES = {
+    "uvr_fill1":  fill1,
+    "uvr_inv_x1": inv_x1,
+    "uvr_inv_x8": inv_x8,
+    "uvr_buf_x4": buf_x4,
+    "uvr_tiehi":  tiehi,
+}
 
 
 # ----------------------------------------------------------------------------
@@ -143,9 +301,3 @@ def device_only(layout, name, path):
 
     d.straps()
     return d.finish()
-
-
-RECIPES = {
-    "uvr_fill1":  fill1,
-    "uvr_inv_x1": inv_x1,
-}

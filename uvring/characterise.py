@@ -4,6 +4,7 @@
 
 import argparse
 import itertools
+import math
 import os
 import re
 import subprocess
@@ -37,6 +38,9 @@ STEP_POINT        = (0, 0)
 # output functions in Liberty syntax and the drive in multiples of uvr_inv_x1
 LOGIC = {
     "uvr_inv_x1": {"drive": 1, "functions": {"Y": "!A"}},
+    "uvr_tiehi":  {"drive": 1, "functions": {"HI": "1"}},
+    "uvr_inv_x8": {"drive": 8, "functions": {"Y": "!A"}},
+    "uvr_buf_x4": {"drive": 4, "functions": {"X": "A"}},
 }
 
 
@@ -230,8 +234,8 @@ def internal_energy(supplied, leakage_w, window, load_f, vdd, out_rising):
 
 def edges(slew_ns, load_pf, drive):
     """Ramp, start of the input's rise and fall, and stop time in ns, for one load."""
-    ramp = slew_ns / (HIGH - LOW)
-    hold = 1.0 + 12.0 * load_pf / drive
+    ramp = round(slew_ns / (HIGH - LOW), 6)
+    hold = math.ceil(100 * (1.0 + 12.0 * load_pf / drive)) / 100
     rise = 0.2
     fall = rise + ramp + hold
     return ramp, rise, fall, fall + ramp + hold
@@ -325,7 +329,7 @@ def read_leakage(text, inputs, where):
     found = {}
     for line in text.splitlines():
         if line.startswith("leak_"):
-            match = re.fullmatch(r"leak_([01]+) = ([-+0-9.eE]+)", line.strip())
+            match = re.fullmatch(r"leak_([01]*) = ([-+0-9.eE]+)", line.strip())
             if not match:
                 raise CharacteriseError("%s: measurement line not understood: %s" % (where, line.strip()))
             found[match.group(1)] = float(match.group(2))
@@ -363,8 +367,9 @@ class Cell:
 
 
 # ngspice now and then gives up at an edge of the input ("timestep too small") for one
-# step and not for another, so an aborted run is repeated at these shares of the step
-RETRIES = (1.0, 0.8, 0.5)
+# step and not for another, so an aborted run is repeated at these shares of the step;
+# at half the step every edge of the input lies on the step's grid
+RETRIES = (1.0, 0.5, 0.25)
 
 
 def timing_job(cell, corner, arc, side, slew_index, folder, step_ps=STEP_PS, loads=None, netlist=None):
@@ -548,7 +553,9 @@ def liberty_cell(cell, result, area):
         lines.append("    cell_leakage_power : %.6g;" % (sum(values.values()) / len(values)))
         for state, value in sorted(values.items()):
             when = "&".join(("" if bit == "1" else "!") + pin for pin, bit in zip(cell.inputs, state))
-            lines += ["    leakage_power () {", "      value : %.6g;" % value, '      when : "%s";' % when, "    }"]
+            lines += ["    leakage_power () {", "      value : %.6g;" % value]
+            lines += ['      when : "%s";' % when] if when else []
+            lines += ["    }"]
     for supply, kind in (("VDD", "primary_power"), ("VSS", "primary_ground")):
         lines += ["    pg_pin (%s) {" % supply, '      voltage_name : "%s";' % supply, "      pg_type : %s;" % kind, "    }"]
     for pin in cell.inputs:

@@ -77,14 +77,16 @@ class Ringed:
         gap = terms.gap[form.kind]
         self.pcells, self.holes, self.columns = [], [], []
 
+        # tiles share one hole; the tap columns between them hang from the top ring and
+        # stop at the band, so that one GatPoly bar joins every gate in the gate row
         if form.style == "tiled":
             pitch = 2 * gap + terms.activ(2) + terms.ring
             for k in range(form.tiles):
                 x0 = x + k * pitch
                 self.pcells.append(pcell(drawing, form.kind, 2 * width, 2).place(x0 + gap, y))
-                self.holes.append((x0, x0 + pitch - terms.ring))
                 if k:
                     self.columns.append((x0 - terms.ring, x0))
+            self.holes.append((x, x + form.extent(terms)))
         else:
             odd_end = form.N % 2 == 1
             mirror = odd_end and drain_left
@@ -102,6 +104,11 @@ class Ringed:
     @property
     def x0(self):
         return self.holes[0][0]
+
+    @property
+    def activ(self):
+        """Activ box of the first PCell; every PCell of a device has the same heights."""
+        return self.pcells[0].activ
 
     @property
     def x1(self):

@@ -97,10 +97,11 @@ def write(layout, top, out):
 # Deck runs
 # ----------------------------------------------------------------------------
 
-def run(gds, cell, devices, folder):
+def run(gds, cell, devices, folder, reaches=True):
     folder.mkdir(parents=True, exist_ok=True)
     command = ["klayout", "-b", "-r", str(DECK), "-rd", "input=%s" % gds, "-rd", "cell=%s" % cell,
-               "-rd", "report=%s" % (folder / ("%s.lyrdb" % cell)), "-rd", "devices=%d" % devices]
+               "-rd", "report=%s" % (folder / ("%s.lyrdb" % cell)), "-rd", "devices=%d" % devices,
+               "-rd", "figures=%d" % reaches]
     result = subprocess.run(command, cwd=TOP, capture_output=True, text=True, timeout=1800)
     summary = folder / ("%s.txt" % cell)
     figures = []
@@ -124,13 +125,15 @@ def main(argv):
         print("uvring: %s" % error, file=sys.stderr)
         return 1
 
-    jobs = [(Path(args.gds) / ("%s.gds" % name), name, with_devices[name]) for name in args.cells]
-    jobs += [(out / "uvr_pairs.gds", "uvr_pairs", 1), (out / "uvr_rows.gds", "uvr_rows", 1)]
+    # the arrays are checked in full, but their worst reach is not searched: each cell's is
+    # measured alone, and a neighbour only adds contacts
+    jobs = [(Path(args.gds) / ("%s.gds" % name), name, with_devices[name], True) for name in args.cells]
+    jobs += [(out / "uvr_pairs.gds", "uvr_pairs", 1, False), (out / "uvr_rows.gds", "uvr_rows", 1, False)]
     with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
-        results = list(pool.map(lambda job: run(job[0], job[1], job[2], out / job[1]), jobs))
+        results = list(pool.map(lambda job: run(job[0], job[1], job[2], out / job[1], job[3]), jobs))
 
     # reported in the order given, stopping at the first run with a marker or an error
-    for (_, name, _), (result, figures) in zip(jobs, results):
+    for (_, name, _, _), (result, figures) in zip(jobs, results):
         print("%-12s %s" % (name, "  ".join("%s %s" % (key, value) for key, value in figures)))
         if result.returncode:
             sys.stderr.write(result.stderr)

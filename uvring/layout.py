@@ -132,12 +132,17 @@ class Drawing:
             region -= db.Region(hole)
         self.cell.shapes(self.index["psd"]).insert(region)
 
-    def ntap_ring(self, holes):
-        """PMOS ring: tap columns from the middle to the top ntap ring between and beside the holes.
+    def ntap_ring(self, holes, hanging=()):
+        """PMOS ring: tap columns from the middle to the top ntap ring between and beside the holes,
+        and columns (hanging) from the top ring down to the PMOS band inside a hole.
 
         A column carries contacts 0.07 um inside each edge that borders a hole,
         or one centred row where it is too narrow for two."""
         t, r, w = self.t, self.r, self.width
+        for x0, x1 in hanging:
+            self.box("activ", x0, t.pband_y0 + r.m1_end - r.cnt_activ, x1, t.top_y1)
+            x = (x0 + x1 - r.cnt) // 2
+            self.contact_column(x - x % kit.grid_nm())
         if not holes:
             return
         edges = [0] + [x for hole in holes for x in hole] + [w]

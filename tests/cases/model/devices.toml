@@ -16,3 +16,18 @@ joined    = ["D", "G"]
 name      = "uvr_inv_x1"
 schematic = "cells/uvr_inv_x1.cdl"
 joined    = []
+
+[[cell]]
+name      = "uvr_tiehi"
+schematic = "cells/uvr_tiehi.cdl"
+joined    = []
+
+[[cell]]
+name      = "uvr_inv_x8"
+schematic = "cells/uvr_inv_x8.cdl"
+joined    = []
+
+[[cell]]
+name      = "uvr_buf_x4"
+schematic = "cells/uvr_buf_x4.cdl"
+joined    = []
