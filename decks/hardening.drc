@@ -221,6 +221,8 @@ def worst_reach(diffusion, contacts, limit)
     piece = RBA::Region.new(polygon)
     key, close, shift = neighbourhood(piece, contacts, limit)
     known[key] ||= piece_reach(piece.transformed(shift), close.transformed(shift), 0, limit)
+    # past the rule, search on to four times it with the contacts that far away
+    known[key] = piece_reach(piece, near(piece, contacts, 4 * limit), limit, 4 * limit) if known[key] == Float::INFINITY
     worst = [worst, known[key]].max
   end
   worst

@@ -39,20 +39,23 @@ The deck is run as::
 
 Optional settings are ``table`` (default tech/hardening.csv), ``summary`` (default the report's name with .txt), ``devices=0`` for a cell without devices, and ``figures=0``, which leaves out the search for the worst reach (the rules are checked in full). The report holds one category per rule and a category of figures. The summary holds a line for each rule with its marker count and a line for each figure. The exit status is 0 for a clean layout, 1 where a rule has markers (the first such category is printed) and 2 where the deck cannot judge the layout.
 
-``make hardening`` runs the deck, through ``python -m uvring.hardening``, on every built cell and on two arrays that it builds from them. The first holds every cell beside every other, the right one plain and mirrored, in a plain and in a flipped row. The second is two rows of every cell, the upper one flipped and one site to the right, sharing the VDD rail (the case of finding R12 in the uvring design review). It prints each layout's figures and stops at the first layout with a marker. The worst reach is not searched on the arrays, because each cell's is measured alone and a neighbour only adds contacts. The search takes most of the deck's time (on the pair array of five cells, 1 min 49 s of 2 min 9 s). ``.ci/run`` runs it as its own stage before the sign-off.
+``make hardening`` runs the deck, through ``python -m uvring.hardening``, on every built cell and on two arrays that it builds from them. The first holds every cell beside every other, the right one plain and mirrored, in a plain and in a flipped row. The second is two rows of every cell, the upper one flipped and one site to the right, sharing the VDD rail (the case of finding R12 in the uvring design review). It prints each layout's figures and stops at the first layout with a marker. The worst reach is not searched on the arrays, because each cell's is measured alone and a neighbour only adds contacts. The search takes most of the deck's time: on the pair array of the five cells at commit 9a5cb5e the deck took 109 s with it and 21 s without. ``.ci/run`` runs it as its own stage before the sign-off.
 
 5. Measured figures
 ===================
 
-The table gives the figures that ``make hardening`` printed at commit ac25a26 for the built cells and arrays, beside the worked figures of the uvring cell template (section 4). The kit's cells were measured by the deck of the same commit, one run for each cell, as ``klayout -b -r decks/hardening.drc -rd input=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds -rd cell=sg13g2_inv_1 -rd report=REPORT`` (and the same for sg13g2_inv_8).
+The table gives the figures that ``make hardening`` printed at commit 9a5cb5e for the five built cells and their arrays, beside the worked figures of the uvring cell template (section 4). The kit's cells were measured by the deck of commit ac25a26, one run for each cell, as ``klayout -b -r decks/hardening.drc -rd input=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds -rd cell=sg13g2_inv_1 -rd report=REPORT`` (and the same for sg13g2_inv_8).
 
 ==============  ================  ================  ==========  ==============  ==================================
 Layout          NMOS reach (um)   PMOS reach (um)   G0 (um)     Drain spacing   Worked reach (um)
 ==============  ================  ================  ==========  ==============  ==================================
 uvr_inv_x1      0.965             0.786             0.400       one net         0.964 NMOS, 0.79 PMOS
 uvr_fill1       none              none              none        none            no devices
-uvr_pairs       0.965             0.786             0.400       2.060 um        as uvr_inv_x1
-uvr_rows        0.965             0.786             0.400       1.746 um        as uvr_inv_x1
+uvr_tiehi       0.956             0.786             0.400       2.120 um        0.96 NMOS, 0.79 PMOS
+uvr_inv_x8      0.956             0.945             0.460       one net         0.96 NMOS, 0.94 PMOS
+uvr_buf_x4      0.965             0.945             0.400       1.380 um        0.964 NMOS, 0.94 PMOS
+uvr_pairs       not searched      not searched      0.400       1.380 um        as its cells
+uvr_rows        not searched      not searched      0.400       1.380 um        as its cells
 sg13g2_inv_1    1.261             1.633             0.435       one net         kit cell, no rings
 sg13g2_inv_8    1.261             1.648             0.440       one net         kit cell, no rings
 ==============  ================  ================  ==========  ==============  ==================================

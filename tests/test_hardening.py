@@ -249,3 +249,28 @@ def test_runner_without_a_gds_fails(tmp_path):
                              "uvr_inv_x1"], cwd=TOP, capture_output=True, text=True, timeout=600)
     assert result.returncode == 1
     assert "no GDS" in result.stderr
+
+
+def test_ring_tie_sees_one_of_two_nmos_rings_untied(tmp_path):
+    """uvr_buf_x4 with the contacts around its x4 NMOS hole removed, in a copy, while those of the
+    x1 ring stay: ring.tie must find the one untied hole (finding R7)."""
+    import klayout.db as db
+    from uvring import kit
+    layout = db.Layout()
+    layout.read(str(built("build/gds/uvr_buf_x4.gds")))
+    top = layout.top_cells()[0]
+    t = Template()
+    activ = db.Region(top.begin_shapes_rec(layout.find_layer(*kit.layer("Activ.drawing")))).merged()
+    poly = db.Region(top.begin_shapes_rec(layout.find_layer(*kit.layer("GatPoly.drawing"))))
+    holes = db.Region(db.Box(0, t.bottom_y1, top.bbox().right, t.ptap_y0)) - activ.not_interacting(poly)
+    x4 = max((p.bbox() for p in holes.each()), key=lambda box: box.width())
+    cont = layout.find_layer(*kit.layer("Cont.drawing"))
+    band = db.Box(x4.left - t.ring - 1, x4.bottom - t.ring - 1, x4.right + t.ring + 1, x4.top + t.ring + 1)
+    for shape in list(top.shapes(cont).each()):
+        box = shape.bbox()
+        if band.overlaps(box) and not x4.overlaps(box):
+            top.shapes(cont).erase(shape)
+    layout.write(str(tmp_path / "uvr_buf_x4.gds"))
+    result, rules, _ = run_deck(tmp_path / "uvr_buf_x4.gds", "uvr_buf_x4", tmp_path)
+    assert rules["ring.tie"] == 1, result.stderr
+    assert result.returncode == 1

@@ -12,6 +12,9 @@ The table lists the cells built so far. Every other cell of the library is liste
 |---|---|---|
 | uvr_inv_x1 | Y = !A, the widths of the kit's sg13g2_inv_1 | 2.40 x 5.46 |
 | uvr_fill1 | filler of one site | 0.48 x 5.46 |
+| uvr_tiehi | HI = 1, a PMOS to VDD whose gate a diode-connected NMOS holds low | 2.40 x 5.46 |
+| uvr_inv_x8 | Y = !A, eight times the widths of uvr_inv_x1 | 8.64 x 5.46 |
+| uvr_buf_x4 | X = A, an x1 stage then an x4 stage | 6.24 x 5.46 |
 
 ## 2. Tools
 
