@@ -25,7 +25,7 @@ The findings R1 to R11 come from the design review of the library architecture, 
      - NMOS band with contact rows at y = 0.08 and 2.06 left 0.994 um, and 1.009 to 1.014 um under an output crossing.
      - medium
      - NMOS band of 0.80 um, which gives 0.94 um under a whole strap, and under one crossing 0.96 um with contacts 0.31 um aside and 0.99 um at the farthest that kept strap pieces allow (uvring cell template, section 4).
-     - The hardening deck's tap.reach on every cell and array (``make hardening``, 0.965 um on the uvr_inv_x1 NMOS). uvr_inv_x8, with the most crossings, is a later part (cell:uvr_inv_x8).
+     - The hardening deck's tap.reach on every cell and array (``make hardening``): 0.965 um on the NMOS of uvr_inv_x1 and uvr_buf_x4, and 0.956 um on uvr_inv_x8, whose drains are joined in the gate rows so that only A and Y cross the straps.
    * - R3
      - A 0.44 um gate contact row put the gate pad 0.14 to 0.17 um from source and drain Metal1, and strap pieces of 0.080 um2 broke M1.d.
      - medium
@@ -50,7 +50,7 @@ The findings R1 to R11 come from the design review of the library architecture, 
      - Removing the ptap contacts of one ring in a cell with two NMOS rings leaves LVS clean, because the extraction has one substrate node.
      - medium
      - The LVS fault is planted on uvr_inv_x1, whose NMOS ring is its only ptap, and the deck's ring.tie counts contacts per ring hole.
-     - The [[fault]] entries of tests/faults/ptap_ties_removed.patch, caught by LVS (the NMOS body on an untied substrate) and by the deck's ring.tie through ``make hardening``, and the deck cases tie_one and tie_none, which count contacts per ring hole. A deck test on a built cell with two NMOS rings waits for uvr_buf_x4 (cell:uvr_buf_x4).
+     - The [[fault]] entries of tests/faults/ptap_ties_removed.patch, caught by LVS (the NMOS body on an untied substrate) and by the deck's ring.tie through ``make hardening``, and the deck cases tie_one and tie_none, which count contacts per ring hole. The deck test ``test_ring_tie_sees_one_of_two_nmos_rings_untied`` removes the contacts around the x4 NMOS hole of uvr_buf_x4, a cell with two NMOS rings, and ring.tie finds that hole.
    * - R8
      - The charge-injection search can write its bracket as a critical charge, and one bracket cannot serve x1 and x16.
      - medium

@@ -28,7 +28,7 @@ The deck fails (exit status 2) when a layout given as a cell with devices holds 
 3. Measurements
 ===============
 
-The tap reach is measured with true circles. Each contact is grown by a 128-sided polygon inscribed in the circle of the radius (a Minkowski sum), so a point that the grown contacts cover lies within the radius, and a point beyond the radius in any direction stays uncovered. Squares or octagons in place of circles would pass a point at 1.01 um in a diagonal direction, which a deck test checks. The worst reach is found by bisection to 1 nm on each diffusion piece with the contacts that can reach it. The inscribed polygon and the bisection round the figure up, by at most 2 nm. The least G0 and the least drain spacing come from the same separation and space checks as the rules, searched from twice the rule outwards to 20 um.
+The tap reach is measured with true circles. Each contact is grown by a 128-sided polygon inscribed in the circle of the radius (a Minkowski sum), so a point that the grown contacts cover lies within the radius, and a point beyond the radius in any direction stays uncovered. Squares or octagons in place of circles would pass a point at 1.01 um in a diagonal direction, which a deck test checks. The worst reach is found by bisection to 1 nm on each diffusion piece with the contacts that can reach it, up to the rule and, for a piece past it, up to four times the rule. Pieces whose shape and nearby contacts repeat, as in an array, are measured once. The inscribed polygon and the bisection round the figure up, by at most 2 nm. The least G0 and the least drain spacing come from the same separation and space checks as the rules, searched from twice the rule outwards to 20 um.
 
 4. Running the deck
 ===================
@@ -44,7 +44,7 @@ Optional settings are ``table`` (default tech/hardening.csv), ``summary`` (defau
 5. Measured figures
 ===================
 
-The table gives the figures that ``make hardening`` printed at commit 9a5cb5e for the five built cells and their arrays, beside the worked figures of the uvring cell template (section 4). The kit's cells were measured by the deck of commit ac25a26, one run for each cell, as ``klayout -b -r decks/hardening.drc -rd input=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds -rd cell=sg13g2_inv_1 -rd report=REPORT`` (and the same for sg13g2_inv_8).
+The table gives the figures that ``make hardening`` printed at commit 9a5cb5e for the five built cells and their arrays, beside the worked figures of the uvring cell template (section 4). The kit's cells were measured by the deck of commit a4cf9d4, one run for each cell, as ``klayout -b -r decks/hardening.drc -rd input=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds -rd cell=sg13g2_inv_1 -rd report=REPORT`` (and the same for sg13g2_inv_8).
 
 ==============  ================  ================  ==========  ==============  ==================================
 Layout          NMOS reach (um)   PMOS reach (um)   G0 (um)     Drain spacing   Worked reach (um)
