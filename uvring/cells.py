@@ -130,18 +130,23 @@ def label_row(t):
 # Inverters
 # ----------------------------------------------------------------------------
 
-def inv_x1(layout):
-    sch = schematic.read("uvr_inv_x1")
+def placed_pair(layout, name, one_column):
+    """Devices MN0 and MP0 of the schematic, both from the left side column with their sources
+    on the left; one_column asks for their drains to line up in a single column."""
+    sch = schematic.read(name)
     terms = model.Terms()
     forms = [form_of(sch.device("MN0"), terms), form_of(sch.device("MP0"), terms)]
     t = Template()
-    d = start(layout, "uvr_inv_x1", forms, t, terms)
-
-    # both devices from the left side column, sources left, so the drains line up
+    d = start(layout, name, forms, t, terms)
     n = devices.Ringed(d, forms[0], side_width(t))
     p = devices.Ringed(d, forms[1], side_width(t))
-    if len(n.drains) != 1 or n.drains != p.drains:
-        raise LayoutError("uvr_inv_x1: NMOS drains %s and PMOS drains %s are not one column" % (n.drains, p.drains))
+    if one_column and (len(n.drains) != 1 or n.drains != p.drains):
+        raise LayoutError("%s: NMOS drains %s and PMOS drains %s are not one column" % (name, n.drains, p.drains))
+    return d, t, n, p
+
+
+def inv_x1(layout):
+    d, t, n, p = placed_pair(layout, "uvr_inv_x1", one_column=True)
     d.ptap_ring(n.holes)
     d.ntap_ring(p.holes)
     sources_to_rails(d, n)
@@ -159,14 +164,8 @@ def inv_x1(layout):
 
 
 def inverter(layout, name):
-    """NMOS and PMOS from the left side column, A on track 0, Y where both drain bars reach."""
-    sch = schematic.read(name)
-    terms = model.Terms()
-    forms = [form_of(sch.device("MN0"), terms), form_of(sch.device("MP0"), terms)]
-    t = Template()
-    d = start(layout, name, forms, t, terms)
-    n = devices.Ringed(d, forms[0], side_width(t))
-    p = devices.Ringed(d, forms[1], side_width(t))
+    """A on track 0, Y where both drain bars reach."""
+    d, t, n, p = placed_pair(layout, name, one_column=False)
     d.ptap_ring(n.holes)
     d.ntap_ring(p.holes, p.columns)
     sources_to_rails(d, n)
@@ -225,16 +224,8 @@ def buf_x4(layout):
 
 def tiehi(layout):
     """A diode-connected NMOS holds n1, the PMOS gate, low; HI is the PMOS drain column."""
-    sch = schematic.read("uvr_tiehi")
-    terms = model.Terms()
-    forms = [form_of(sch.device("MN0"), terms), form_of(sch.device("MP0"), terms)]
-    t = Template()
-    d = start(layout, "uvr_tiehi", forms, t, terms)
+    d, t, n, p = placed_pair(layout, "uvr_tiehi", one_column=True)
     r = d.r
-    n = devices.Ringed(d, forms[0], side_width(t))
-    p = devices.Ringed(d, forms[1], side_width(t))
-    if len(n.drains) != 1 or n.drains != p.drains:
-        raise LayoutError("uvr_tiehi: NMOS drains %s and PMOS drains %s are not one column" % (n.drains, p.drains))
     d.ptap_ring(n.holes)
     d.ntap_ring(p.holes)
     sources_to_rails(d, n)
