@@ -5,16 +5,30 @@ uvring CI times
 1. Stage times
 ==============
 
-Every stage of `.ci/run` prints its time, and the table records the two runs of commit e49f994 (2026-12-20), each on a clean clone of main with an empty HOME. The first ran on all eight cores of the machine. The second ran on two cores only (under `taskset -c 0,1`), the size of the CI machine that the 60-minute limit is set for.
+Every stage of `.ci/run` prints its time, and the table records the two runs of commit 5bb9d09 (2026-12-20), each on a clean clone of main with an empty HOME. The first ran on all eight cores of the machine. The second ran on two cores only (under `taskset -c 0,1`), the size of the CI machine that the 60-minute limit is set for.
 
-==========  ===================================  ======================  ======================
-Stage       Work                                 8 cores                 2 cores
-==========  ===================================  ======================  ======================
-install     tool checks, pytest in build/venv    10 s                    10 s
-build       GDS and LEF of 2 cells               8 s                     9 s
-test        52 pytest tests                      2 s                     2 s
-signoff     `signoff run` whole                  23 s                    40 s
-Total                                            43 s                    61 s
-==========  ===================================  ======================  ======================
+============  =========================================================  ==========  ==========
+Stage         Work                                                       8 cores     2 cores
+============  =========================================================  ==========  ==========
+install       tool checks, pytest in build/venv                          12 s        14 s
+build         GDS and LEF of 5 cells                                     23 s        26 s
+characterise  extraction, Liberty at 3 corners of 4 cells, Verilog       99 s        290 s
+test          199 pytest tests                                           93 s        135 s
+hardening     hardening deck on 5 cells and 2 arrays                     22 s        41 s
+signoff       `signoff run` whole                                        125 s       293 s
+Total                                                                    374 s       799 s
+============  =========================================================  ==========  ==========
 
-Both runs ended in SIGNOFF OPEN, with routed, liberty and arcs open on the pending list. The install stage is mostly the download of pytest from PyPI. The sign-off is dominated by the kit's DRC, the abutment array and the planted fault, which rebuilds the library in a copy and runs LVS (10 s, 11 s and 11 s on eight cores, 27 s, 25 s and 11 s on two). DRC and abutment grow with the number of cells, and the faults check with the number of faults.
+Both runs ended in SIGNOFF OPEN, with only routed open on the pending list. The sign-off is dominated by its faults check, which plants five faults in copies of the project and rebuilds what each needs (100 s on eight cores, 237 s on two), then by abutment, DRC, arcs and logic (23 s, 19 s, 16 s and 16 s on eight cores). The characterisation grows with the number of extracted MOS, and uvring characterisation (section 4) projects the full library to about 31 minutes on two cores, which stands in signoff/pending (ci:characterisation_time). The pair array of the hardening stage grows with the square of the number of cells.
+
+2. Earlier runs
+===============
+
+The table gives the totals of the earlier recorded runs, each on a clean clone with an empty HOME.
+
+===========  ===========================================================  ==========  ==========
+Commit       Library                                                      8 cores     2 cores
+===========  ===========================================================  ==========  ==========
+e49f994      uvr_inv_x1 and uvr_fill1, GDS and LEF, 52 tests              43 s        61 s
+70954ff      the same two cells with Liberty and Verilog, 183 tests       224 s       398 s
+===========  ===========================================================  ==========  ==========
