@@ -103,6 +103,9 @@ def drain_output(d, net, n, p):
     t, r = d.t, d.r
     if len(n.drains) == 1 and n.drains == p.drains:
         k = n.drains[0][0] // t.site
+        x0, x1 = n.drains[0]
+        if not track(d, k) - r.wire // 2 <= x0 < x1 <= track(d, k) + r.wire // 2:
+            raise LayoutError("%s: drain column %d to %d of %s is off the wire of track %d" % (d.name, x0, x1, net, k))
         vertical(d, net, k, n.activ.y0, p.activ.y1)
         return k
     (ny0, ny1), (py0, py1) = contact_rows(d)
