@@ -139,10 +139,9 @@ end
 ndrain = drains & nmos
 pdrain = drains & pmos
 
-unless DEVICES
+if !DEVICES
   stop("#{CELL} is given as a cell without devices but holds MOS diffusion") unless mos.is_empty?
-end
-if DEVICES
+else
   stop("#{CELL}: no MOS diffusion in a layout given as a cell with devices") if mos.is_empty?
   stop("#{CELL}: no ring (no tap Activ) in a layout with devices") if ptap.is_empty? && ntap.is_empty?
   stop("#{CELL}: no drain (diffusion off VDD and VSS) in a layout with devices") if drains.is_empty?

@@ -128,6 +128,6 @@ The model's pick for the uvr_inv_x1 PMOS (1.12 um) is one finger, which encloses
 6. Area-model test
 ==================
 
-tests/test_area_model.py builds uvr_inv_x1 and ten device-only cases (tests/cases/model, NMOS and PMOS at x1, x2, x4, x8 and x16) with the drivers, extracts them with ``signoff extract`` (tests/cases/model/devices.toml), and compares each device with the model. It checks the ring hole lengths and heights and the drawn finger count from the GDS, the ring-enclosed area of a band with one device to 0.1 %, and AD, PD, AS and PS summed over the extracted fingers to 1 %, which covers the four digits that the extraction writes. A device-only case labels each drain column D and each gate pad G, and the extraction joins them, so the test needs no wiring between tiles. ``make area-model`` runs it alone. A case that disagrees stays in and is listed in signoff/pending as model:case:NAME with its reason.
+tests/test_area_model.py builds every cell with devices and ten device-only cases (tests/cases/model, NMOS and PMOS at x1, x2, x4, x8 and x16) with the drivers, extracts them with ``signoff extract`` (tests/cases/model/devices.toml), and compares each device with the model. It checks the ring hole lengths and heights and the drawn finger count from the GDS, the ring-enclosed area of a band with one device to 0.1 %, and AD, PD, AS and PS summed over the extracted fingers to 1 %, which covers the four digits that the extraction writes. A device-only case labels each drain column D and each gate pad G, and the extraction joins them, so the test needs no wiring between tiles. ``make area-model`` runs it alone. A case that disagrees stays in and is listed in signoff/pending as model:case:NAME with its reason.
 
-In the test's run at commit 1d06f38 all 11 agree (uvr_inv_x1 and the ten device cases). The planted fault tests/faults/double_fingers.patch makes the drivers draw twice the model's finger count. The faults check of ``signoff run``, run with the fault entry before it was committed, found the test failing with 0 of 11 agreeing and "not the model's optimum".
+In the test's run at commit 1d06f38 all 11 agreed (uvr_inv_x1 and the ten device cases), and in the CI run of commit fbe9c5c all 14 agreed (the four built cells with devices and the ten device cases). The planted fault tests/faults/double_fingers.patch makes the drivers draw twice the model's finger count. The faults check of ``signoff run``, run with the fault entry before it was committed, found the test failing with 0 of 11 agreeing and "not the model's optimum".

@@ -44,7 +44,7 @@ Top ntap ring (Activ)           5.31         5.61         under the VDD rail
 
 The NWell reaches 0.24 um beyond both side edges, so the ntap side segments keep NW.e and abutted cells overlap their wells. The pSD of the ptap ring covers x = -0.03 to W + 0.03 and y = -0.18 to 2.20, which is the ring Activ with pSD.c1 (0.03 um), less one hole for each NMOS ring hole drawn 0.03 um inside the ring. Beyond the band's 0.40 um G0 gap the hole keeps the pSD at least 0.37 um from every NMOS gate (pSD.j needs 0.30 um).
 
-The ring's side segments are at least 0.30 um of Activ, and tap Activ fills the band wherever no ring hole is, so the holes are exactly as long as the layout model gives (uvring layout model, section 3). Beside the PMOS band the side segments carry contacts and are at least 0.34 um wide, so their Metal1 stays 0.09 um or more inside the edge. Tap columns between PMOS tiles are 0.30 um wide and stand 0.21 um from the tile's Activ (the PCell's pSD.c of 0.18 um and pSD.d1 of 0.03 um). Every PMOS tap column carries a column of contacts 0.07 um inside each edge that borders a hole, or one centred column where two would not fit, at a 0.34 um pitch from y = 3.52 to 5.04, which keeps Cnt.b (0.18 um) to the top ring's contacts at y = 5.38.
+The ring's side segments are at least 0.30 um of Activ, and tap Activ fills the band wherever no ring hole is, so the holes are exactly as long as the layout model gives (uvring layout model, section 3). Beside the PMOS band the side segments carry contacts and are at least 0.34 um wide, so their Metal1 stays 0.09 um or more inside the edge. Tap columns between PMOS tiles are 0.30 um wide and stand 0.21 um from the tile's Activ (the PCell's pSD.c of 0.18 um and pSD.d1 of 0.03 um). They hang from the top ring and end at y = 3.45 um, 0.02 um below the PMOS band, so that their lowest contact keeps Cnt.c and the gate row below stays free for one GatPoly bar across all the tiles. Every PMOS tap column carries a column of contacts 0.07 um inside each edge that borders a hole, or one centred column where two would not fit, at a 0.34 um pitch from y = 3.52 to 5.04, which keeps Cnt.b (0.18 um) to the top ring's contacts at y = 5.38.
 
 The middle straps are Metal1 over the middle rings, 0.30 um high. They are cut 0.18 um (M1.b) from any signal Metal1 that crosses, and a piece is kept only where it holds at least 0.09 um2 (M1.d), which is 0.30 um of length. Each piece carries contacts at 0.34 um pitch or more, the first and the last at its ends.
 

@@ -112,6 +112,33 @@ def test_missing_and_garbled_waveforms_fail(tmp_path):
         ch.read_waves(tmp_path / "waves.txt", 3, 2)
 
 
+@pytest.mark.parametrize("end, fails", [(10e-9, False), (10e-9 * (1 - 2e-6), True)])
+def test_transient_that_stops_short_fails(end, fails):
+    waves = [[[0.0, end]]]
+    if fails:
+        with pytest.raises(ch.CharacteriseError, match="ended at"):
+            ch.check_ends(waves, [(0.2, 5.0, 10.0)], "run")
+    else:
+        ch.check_ends(waves, [(0.2, 5.0, 10.0)], "run")
+
+
+@pytest.mark.parametrize("left, fails", [(0.019 * VDD, False), (0.021 * VDD, True)])
+def test_output_must_settle_within_two_percent(left, fails):
+    """An inverting arc whose output falls to `left` volts, short of VSS, before the input falls."""
+    arc = ch.arcs(["A"], {"Y": "!A"})[0]
+    t = grid(4e-9, 1e-12)
+    vin = [ramp(x, 0.2e-9, 0.3e-9, True) if x < 2e-9 else ramp(x, 2e-9, 2.1e-9, False) for x in t]
+    vout = [max(left, ramp(x, 0.25e-9, 0.35e-9, False)) if x <= 2e-9 else ramp(x, 2.05e-9, 2.15e-9, True) for x in t]
+    zero = [0.0] * len(t)
+    times = (0.2e-9, 2e-9, t[-1])
+    if fails:
+        with pytest.raises(ch.CharacteriseError, match="has not settled to VSS"):
+            ch.measure_point(t, vin, vout, zero, zero, VDD, arc, 1e-15, times, "run")
+    else:
+        point = ch.measure_point(t, vin, vout, zero, zero, VDD, arc, 1e-15, times, "run")
+        assert point["cell_fall"] > 0 and point["cell_rise"] > 0
+
+
 # ----------------------------------------------------------------------------
 # Functions and arcs
 # ----------------------------------------------------------------------------

@@ -152,3 +152,32 @@ def test_readme_and_ci_name_every_tool(tool):
     checked = re.search(r"for tool in ([\w -]+); do", ci).group(1).split()
     installed = re.findall(r"command -v (\S+) >/dev/null \|\| missing\+=", ci)
     assert tool in checked + installed
+
+
+# ----------------------------------------------------------------------------
+# Cell lists kept in several places agree
+# ----------------------------------------------------------------------------
+
+
+def makefile_list(name):
+    for line in (TOP / "Makefile").read_text().splitlines():
+        if line.startswith(name + " ") and ":=" in line:
+            return line.split(":=", 1)[1].split()
+    raise AssertionError("the Makefile has no %s" % name)
+
+
+def test_signoff_and_makefile_name_the_same_cells():
+    text = (TOP / "signoff" / "uvring.toml").read_text()
+    listed = re.search(r"^cells\s*=\s*\[(.*?)\]", text, re.M | re.S).group(1)
+    assert re.findall(r'"(\w+)"', listed) == makefile_list("CELLS")
+
+
+def test_characterised_cells_are_the_makefile_logic_cells():
+    from uvring import characterise
+    assert sorted(characterise.LOGIC) == sorted(makefile_list("LOGIC"))
+
+
+def test_drive_of_each_characterised_cell_is_its_planned_output_stage():
+    from uvring import characterise, model
+    for cell, logic in characterise.LOGIC.items():
+        assert logic["drive"] == max(drive for _, _, drive in model.PLAN[cell]), cell

@@ -384,9 +384,7 @@ def timing_job(cell, corner, arc, side, slew_index, folder, step_ps=STEP_PS, loa
         raise CharacteriseError("%s: ngspice aborted a transient at every step tried" % folder)
     columns = 3 + len(outputs) + 1
     waves = read_waves(folder / "waves.txt", columns, len(loads))
-    for wave, (_, _, stop) in zip(waves, times):
-        if wave[0][-1] < stop * 1e-9 * (1 - 1e-6):
-            raise CharacteriseError("%s: a transient ended at %.4g s before its stop at %.4g s" % (folder, wave[0][-1], stop * 1e-9))
+    check_ends(waves, times, folder)
     vdd = corner["vdd"]
     k = outputs.index(arc.output)
     points = []
@@ -395,6 +393,13 @@ def timing_job(cell, corner, arc, side, slew_index, folder, step_ps=STEP_PS, loa
         points.append(measure_point(t, vin, vout, ivdd, iin, vdd, arc, load * 1e-12,
                                     (rise * 1e-9, fall * 1e-9, stop * 1e-9), folder))
     return points
+
+
+def check_ends(waves, times, where):
+    """Every transient reached its stop time (ns); one that ngspice gave up stops short."""
+    for wave, (_, _, stop) in zip(waves, times):
+        if wave[0][-1] < stop * 1e-9 * (1 - 1e-6):
+            raise CharacteriseError("%s: a transient ended at %.4g s before its stop at %.4g s" % (where, wave[0][-1], stop * 1e-9))
 
 
 def measure_point(t, vin, vout, ivdd, iin, vdd, arc, load_f, times, where):

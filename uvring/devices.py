@@ -34,22 +34,18 @@ class Device:
         self.local_gates = poly
         self.local_activ = activ
 
-    def place(self, x, y, mirror=False):
-        """Put the Activ's lower left corner at (x, y); mirror puts the first source on the right."""
-        left, right = self.local_activ.left, self.local_activ.right
-        if mirror:
-            trans = db.Trans(db.Trans.M90, x + right, y - self.local_activ.bottom)
-            flip = lambda a, b: (x + right - b, x + right - a)
-        else:
-            trans = db.Trans(x - left, y - self.local_activ.bottom)
-            flip = lambda a, b: (x - left + a, x - left + b)
+    def place(self, x, y):
+        """Put the Activ's lower left corner at (x, y), the first source on the left."""
+        left = self.local_activ.left
+        trans = db.Trans(x - left, y - self.local_activ.bottom)
+        shift = lambda a, b: (x - left + a, x - left + b)
         self.drawing.cell.insert(db.CellInstArray(self.pcell.cell_index(), trans))
         height = self.local_activ.height()
         self.activ = Box(x, y, x + self.local_activ.width(), y + height)
-        columns = [flip(a, b) for a, b in self.local_columns]
+        columns = [shift(a, b) for a, b in self.local_columns]
         self.sources = [c for k, c in enumerate(columns) if k % 2 == 0]
         self.drains = [c for k, c in enumerate(columns) if k % 2 == 1]
-        self.gates = [flip(a, b) for a, b in self.local_gates]
+        self.gates = [shift(a, b) for a, b in self.local_gates]
         return self
 
 
@@ -62,20 +58,17 @@ def pcell(drawing, kind, width, fingers):
 # ----------------------------------------------------------------------------
 
 class Ringed:
-    """One device of the layout model's form, placed in its ring hole or holes.
+    """One device of the layout model's form, placed in its ring hole with its first source
+    on the left; x is the left edge of the hole."""
 
-    x is the left edge of the first hole. A finger-type device or single PMOS
-    finger with an odd count ends in a drain, on the right unless drain_left."""
-
-    def __init__(self, drawing, form, x, drain_left=False):
+    def __init__(self, drawing, form, x):
         terms = model.Terms()
         t = drawing.t
-        self.form = form
         self.kind = form.kind
         width = form.W // form.N
         y = t.nband_y1 - width if form.kind == "nmos" else t.pband_y0
         gap = terms.gap[form.kind]
-        self.pcells, self.holes, self.columns = [], [], []
+        self.pcells, self.columns = [], []
 
         # tiles share one hole; the tap columns between them hang from the top ring and
         # stop at the band, so that one GatPoly bar joins every gate in the gate row
@@ -86,33 +79,25 @@ class Ringed:
                 self.pcells.append(pcell(drawing, form.kind, 2 * width, 2).place(x0 + gap, y))
                 if k:
                     self.columns.append((x0 - terms.ring, x0))
-            self.holes.append((x, x + form.extent(terms)))
+            end = gap
         else:
-            odd_end = form.N % 2 == 1
-            mirror = odd_end and drain_left
-            left = terms.G0 if mirror else gap
-            self.pcells.append(pcell(drawing, form.kind, form.W, form.N).place(x + left, y, mirror=mirror))
-            self.holes.append((x, x + form.extent(terms)))
+            self.pcells.append(pcell(drawing, form.kind, form.W, form.N).place(x + gap, y))
+            end = terms.G0 if form.N % 2 else gap
+        self.holes = [(x, x + form.extent(terms))]
+
+        # the drawn Activ and its end gap must fill the model's hole exactly
+        drawn = self.pcells[-1].activ.x1 + end - x
+        if drawn != form.extent(terms):
+            raise LayoutError("%s: %s drawn %d nm long, the model gives %d nm" % (drawing.name, form, drawn, form.extent(terms)))
 
         self.sources = sorted(c for device in self.pcells for c in device.sources)
         self.drains = sorted(c for device in self.pcells for c in device.drains)
         self.gates = sorted(g for device in self.pcells for g in device.gates)
-        if self.holes[-1][1] - self.holes[0][0] != form.extent(terms):
-            raise LayoutError("%s: %s drawn %d nm long, the model gives %d nm"
-                              % (drawing.name, form, self.holes[-1][1] - self.holes[0][0], form.extent(terms)))
-
-    @property
-    def x0(self):
-        return self.holes[0][0]
 
     @property
     def activ(self):
         """Activ box of the first PCell; every PCell of a device has the same heights."""
         return self.pcells[0].activ
-
-    @property
-    def x1(self):
-        return self.holes[-1][1]
 
 
 # ----------------------------------------------------------------------------
