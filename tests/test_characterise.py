@@ -139,6 +139,16 @@ def test_output_must_settle_within_two_percent(left, fails):
         assert point["cell_fall"] > 0 and point["cell_rise"] > 0
 
 
+def test_slowest_side_state_sets_the_entry_in_either_order():
+    fast, slow = [{"cell_rise": 0.10}, {"cell_rise": 0.30}], [{"cell_rise": 0.20}, {"cell_rise": 0.25}]
+    for order in ((fast, slow), (slow, fast)):
+        tables = {}
+        for points in order:
+            ch.fold(tables, 2, points)
+        assert tables["cell_rise"][2] == [0.20, 0.30]
+        assert tables["cell_rise"][0] == [None, None]
+
+
 # ----------------------------------------------------------------------------
 # Functions and arcs
 # ----------------------------------------------------------------------------

@@ -156,6 +156,25 @@ def test_output_carries_its_extracted_diffusion_area():
     assert float(match.group(1)) == pytest.approx(extracted, rel=0.01)
 
 
+def test_output_that_reaches_no_diffusion_fails(tmp_path):
+    """uvr_inv_x1 with the drain contacts under Y removed, in a copy."""
+    layout = db.Layout()
+    layout.read(str(built("build/gds/uvr_inv_x1.gds")))
+    top = layout.top_cells()[0]
+    cont = layout.find_layer(*kit.layer("Cont.drawing"))
+    metal = db.Region(top.begin_shapes_rec(layout.find_layer(*kit.layer("Metal1.pin"))))
+    y_pin = [p for p in metal.each() if p.bbox().height() > 3000][0]
+    for shape in list(top.shapes(cont).each()):
+        if y_pin.bbox().contains(shape.bbox().center()):
+            top.shapes(cont).erase(shape)
+    folder = tmp_path / "gds"
+    folder.mkdir()
+    layout.write(str(folder / "uvr_inv_x1.gds"))
+    result = run_lef(tmp_path, folder, "uvr_inv_x1")
+    assert result.returncode == 1
+    assert "output Y reaches no diffusion" in result.stderr
+
+
 def test_inputs_carry_the_antenna_model():
     pins = lef_pins("uvr_inv_x1")
     assert re.search(r"ANTENNAMODEL OXIDE1 ;\s+ANTENNAGATEAREA [0-9.]+ LAYER Metal1 ;", pins["A"])

@@ -422,6 +422,14 @@ def measure_point(t, vin, vout, ivdd, iin, vdd, arc, load_f, times, where):
     return point
 
 
+def fold(tables, n, points):
+    """Enter one slew's points of one side state; the slowest side state sets each entry."""
+    for m, point in enumerate(points):
+        for key, value in point.items():
+            grid = tables.setdefault(key, [[None] * len(points) for _ in SLEWS])
+            grid[n][m] = value if grid[n][m] is None else max(grid[n][m], value)
+
+
 def characterise_corner(cell, corner, folder, pool):
     """Tables, capacitance and leakage of one cell at one corner."""
     result = {"arcs": [], "capacitance": {}, "leakage": {}}
@@ -438,12 +446,7 @@ def characterise_corner(cell, corner, folder, pool):
     for a, arc in enumerate(cell.arcs):
         tables = {}
         for _, s, n, future in [job for job in jobs if job[0] == a]:
-            points = future.result()
-            for m, point in enumerate(points):
-                for key, value in point.items():
-                    grid = tables.setdefault(key, [[None] * len(points) for _ in SLEWS])
-                    # the slowest side state sets each entry
-                    grid[n][m] = value if grid[n][m] is None else max(grid[n][m], value)
+            fold(tables, n, future.result())
         vdd = corner["vdd"]
         for edge in ("rise", "fall"):
             out_rising = edge == "rise"
