@@ -5,15 +5,15 @@
 PYTHON_EXE ?= python3
 KLAYOUT    ?= klayout
 KIT        := $(PDK_ROOT)/ihp-sg13g2
-CELLS      := uvr_inv_x1 uvr_fill1 uvr_tiehi uvr_inv_x8 uvr_buf_x4
-LOGIC      := uvr_inv_x1 uvr_tiehi uvr_inv_x8 uvr_buf_x4
+CELLS      := uvr_inv_x1 uvr_fill1 uvr_tiehi uvr_inv_x8 uvr_buf_x4 uvr_clkbuf_x16
+LOGIC      := uvr_inv_x1 uvr_tiehi uvr_inv_x8 uvr_buf_x4 uvr_clkbuf_x16
 TYPICAL    := build/lib/uvring_typ_1p20V_25C.lib
 TABLES     := tech/template.csv tech/hardening.csv
 SOURCES    := $(wildcard uvring/*.py) $(TABLES)
 VENV       := build/venv
 PYTEST     := pytest==8.3.4
 
-.PHONY: all gds lef lib verilog study views test area-model hardening check clean kit
+.PHONY: all gds lef lib verilog study ratio views test area-model hardening check clean kit
 .DELETE_ON_ERROR:
 
 all: gds lef lib verilog
@@ -62,6 +62,11 @@ study: $(TYPICAL)
 	cp build/extracted/uvr_inv_x1.spice build/characterise/rc/uvr_inv_x1.spice
 	signoff extract signoff/uvring.toml uvr_inv_x1
 	$(PYTHON_EXE) -m uvring.characterise --study build/characterise/rc/uvr_inv_x1.spice uvr_inv_x1
+
+# PMOS to NMOS ratio of the clock buffer: the sweep on stand-ins, then its bench on the extraction
+ratio: $(TYPICAL)
+	$(PYTHON_EXE) -m uvring.ratio
+	$(PYTHON_EXE) -m uvring.ratio --extracted build/extracted/uvr_clkbuf_x16.spice
 
 views: lef lib verilog
 	cp build/lef/*.lef lef/

@@ -20,7 +20,7 @@ The findings R1 to R11 come from the design review of the library architecture, 
      - PMOS band contact rows 2.38 um apart with no side contacts; the uvr_inv_x1 PMOS reached 1.03 to 1.07 um from every contact, so every central cell failed tap.reach.
      - high
      - PMOS devices are tiled with a contacted tap column beside every two-finger tile, or drawn as one finger between two contacted side columns. The template's worst PMOS reach is 0.94 um for a tile and 0.79 um for a single finger (uvring cell template, section 4).
-     - The hardening deck's tap.reach on every cell (``make hardening``, 0.786 um on the uvr_inv_x1 PMOS) and the reach cases of tests/test_hardening.py. The tap-island fault waits for uvr_clkbuf_x16 (fault:tap_island_deleted).
+     - The hardening deck's tap.reach on every cell (``make hardening``, 0.786 um on the uvr_inv_x1 PMOS) and the reach cases of tests/test_hardening.py. The planted fault tests/faults/tap_island_deleted.patch deletes one tap column between the x16 PMOS tiles of uvr_clkbuf_x16, and the faults check of ``signoff run`` finds it in tap.reach.
    * - R2
      - NMOS band with contact rows at y = 0.08 and 2.06 left 0.994 um, and 1.009 to 1.014 um under an output crossing.
      - medium

@@ -52,7 +52,7 @@ The paper's unconstrained optimum (equation 6) is N* = sqrt(G1 W / ((G0 + G1) p)
 4. Planned devices
 ==================
 
-The table lists every device of every cell in the library architecture (section 5), built or not, as printed by ``python -m uvring.model`` at commit 1d06f38. A built cell's widths come from its schematic. Drive xN is N times the widths of uvr_inv_x1, and buffers are an x1, x2 or x4 stage driving the output stage. The clock cells use the same widths until their bench sizes the PMOS for equal rise and fall delay. N* (1.03 to 5.06) is printed beside each pick and never decides it.
+The table lists every device of every cell in the library architecture (section 5), built or not, as printed by ``python -m uvring.model`` at commit 1d06f38. A built cell's widths come from its schematic. Drive xN is N times the widths of uvr_inv_x1, and buffers are an x1, x2 or x4 stage driving the output stage. The PMOS of uvr_clkbuf_x16 is sized by its bench for equal rise and fall delay (uvring characterisation, section 5), and the clock cells of the second group use the plain widths until their bench sizes them. N* (1.03 to 5.98) is printed beside each pick and never decides it.
 
 ==============  ======  ====  ======  ==========  ====  ======  ==  ======  ==========  ========  =======  ========  =======
 Cell            Device  Kind  W (um)  Bound (um)  N*    Style   N   w (um)  Area (um2)  AD (um2)  PD (um)  AS (um2)  PS (um)
@@ -68,9 +68,9 @@ uvr_buf_x4      MP0     pmos  1.12    1.44        1.27  single  1   1.12    3.35
 uvr_buf_x4      MN1     nmos  2.96    0.80        2.06  finger  4   0.74    4.747       0.5624    4.480    0.7844    6.560
 uvr_buf_x4      MP1     pmos  4.48    1.44        2.53  tiled   4   1.12    8.921       0.8512    6.000    1.5232    11.680
 uvr_clkbuf_x16  MN0     nmos  2.96    0.80        2.06  finger  4   0.74    4.747       0.5624    4.480    0.7844    6.560
-uvr_clkbuf_x16  MP0     pmos  4.48    1.44        2.53  tiled   4   1.12    8.921       0.8512    6.000    1.5232    11.680
+uvr_clkbuf_x16  MP0     pmos  6.30    1.44        3.00  tiled   6   1.05    13.735      1.1970    8.580    2.1420    16.680
 uvr_clkbuf_x16  MN1     nmos  11.84   0.80        4.12  finger  16  0.74    15.274      2.2496    17.920   2.4716    20.000
-uvr_clkbuf_x16  MP1     pmos  17.92   1.44        5.06  tiled   14  1.28    32.993      3.4048    23.240   6.0928    45.360
+uvr_clkbuf_x16  MP1     pmos  25.02   1.44        5.98  tiled   18  1.39    42.622      4.7538    31.860   8.5068    62.280
 uvr_inv_x2      MN0     nmos  1.48    0.80        1.46  finger  2   0.74    2.993       0.2812    2.240    0.5032    4.320
 uvr_inv_x2      MP0     pmos  2.24    1.44        1.79  tiled   2   1.12    4.106       0.4256    3.000    0.7616    5.840
 uvr_inv_x4      MN0     nmos  2.96    0.80        2.06  finger  4   0.74    4.747       0.5624    4.480    0.7844    6.560
@@ -101,7 +101,7 @@ uvr_tielo       MN0     nmos  0.74    0.80        1.03  finger  1   0.74    2.44
 uvr_tielo       MP0     pmos  1.12    1.44        1.27  single  1   1.12    3.351       0.3808    2.920    0.3808    2.920
 ==============  ======  ====  ======  ==========  ====  ======  ==  ======  ==========  ========  =======  ========  =======
 
-The x16 NMOS takes 16 fingers of 0.74 um, because 15 fingers of 0.789 um are off the 10 nm finger grid. The x16 PMOS takes 7 tiles of 1.28 um.
+The x16 NMOS takes 16 fingers of 0.74 um, because 15 fingers of 0.789 um are off the 10 nm finger grid. The plain x16 PMOS of uvr_buf_x16 takes 7 tiles of 1.28 um, and the 25.02 um PMOS of uvr_clkbuf_x16 takes 9 tiles of 1.39 um.
 
 5. Worked device
 ================

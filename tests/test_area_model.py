@@ -43,24 +43,49 @@ def listed_misses():
     return keys
 
 
+class Undrawn:
+    """A configured cell that the drivers refused to draw, with their message."""
+
+    def __init__(self, message):
+        self.message = message
+
+
+def draw(group, extra):
+    """Build a group of cells in one driver run; where that fails, build each cell alone, so
+    that one cell the drivers refuse does not hide the others. Returns the refused cells."""
+    tmp = TOP / "build" / "model" / "tmp"
+    tmp.mkdir(parents=True, exist_ok=True)
+    env = dict(os.environ, KLAYOUT_PATH=str(kit.klayout_path()), TMPDIR=str(tmp))
+
+    def run(names):
+        command = ["klayout", "-zz", "-r", str(TOP / "uvring" / "build.py"),
+                   "-rd", "cells_to_build=%s" % " ".join(names), "-rd", "out=%s" % GDS] + extra
+        return subprocess.run(command, cwd=TOP, capture_output=True, text=True, env=env, timeout=600)
+
+    if run(group).returncode == 0:
+        return {}
+    refused = {}
+    for name in group:
+        result = run([name])
+        if result.returncode:
+            refused[name] = Undrawn((result.stdout + result.stderr).strip())
+    return refused
+
+
 @pytest.fixture(scope="module")
 def extracted():
     """Every configured cell built by the drivers and extracted by signoff."""
     names = configured_cells()
     recipes = [name for name in names if name in cells.RECIPES]
     cases = [name for name in names if name not in cells.RECIPES]
-    tmp = TOP / "build" / "model" / "tmp"
-    tmp.mkdir(parents=True, exist_ok=True)
-    env = dict(os.environ, KLAYOUT_PATH=str(kit.klayout_path()), TMPDIR=str(tmp))
-    for group, extra in ((recipes, []), (cases, ["-rd", "device_only=%s" % CASES])):
-        command = ["klayout", "-zz", "-r", str(TOP / "uvring" / "build.py"),
-                   "-rd", "cells_to_build=%s" % " ".join(group), "-rd", "out=%s" % GDS] + extra
-        result = subprocess.run(command, cwd=TOP, capture_output=True, text=True, env=env, timeout=600)
-        assert result.returncode == 0, result.stdout + result.stderr
-    command = ["signoff", "extract", str(CONFIG.relative_to(TOP))] + names
+    refused = draw(recipes, [])
+    refused.update(draw(cases, ["-rd", "device_only=%s" % CASES]))
+    drawn = [name for name in names if name not in refused]
+    command = ["signoff", "extract", str(CONFIG.relative_to(TOP))] + drawn
     result = subprocess.run(command, cwd=TOP, capture_output=True, text=True, timeout=600)
     assert result.returncode == 0, result.stdout + result.stderr
-    return {name: (TOP / "build" / "extracted" / ("%s.spice" % name)).read_text() for name in names}
+    texts = {name: (TOP / "build" / "extracted" / ("%s.spice" % name)).read_text() for name in drawn}
+    return {name: refused.get(name, texts.get(name)) for name in names}
 
 
 # ----------------------------------------------------------------------------
@@ -176,7 +201,10 @@ def test_drawn_devices_agree_with_the_model(extracted, capsys):
     agree, unlisted = 0, []
     report = []
     for cell, text in extracted.items():
-        misses = compare(cell, text, terms)
+        if isinstance(text, Undrawn):
+            misses = ["%s: the drivers refused to draw it: %s" % (cell, text.message)]
+        else:
+            misses = compare(cell, text, terms)
         if not misses:
             agree += 1
         elif cell in listed:
@@ -196,6 +224,14 @@ def test_a_drawn_miss_is_reported(extracted):
     misses = compare("dev_n_x1", extracted["dev_n_x2"], terms)
     assert any("fingers extracted" in line for line in misses)
     assert any("AS" in line for line in misses)
+
+
+def test_cell_the_drivers_refuse_leaves_the_others_drawn():
+    (GDS / "dev_n_x1.gds").unlink(missing_ok=True)
+    refused = draw(["dev_n_x1", "uvr_nosuch"], ["-rd", "device_only=%s" % CASES])
+    assert list(refused) == ["uvr_nosuch"]
+    assert "uvr_nosuch" in refused["uvr_nosuch"].message
+    assert (GDS / "dev_n_x1.gds").is_file()
 
 
 def test_garbled_extraction_is_a_miss():

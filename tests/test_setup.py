@@ -109,7 +109,7 @@ def test_failed_lef_leaves_make_out_of_date(tmp_path):
 def test_unknown_cell_lists_the_cells(tmp_path):
     result = driver(tmp_path, "uvr_nosuch", env=kit_env())
     assert result.returncode == 1
-    assert "no recipe for cell uvr_nosuch; the cells are uvr_buf_x4, uvr_fill1, uvr_inv_x1, uvr_inv_x8, uvr_tiehi" in result.stderr
+    assert "no recipe for cell uvr_nosuch; the cells are uvr_buf_x4, uvr_clkbuf_x16, uvr_fill1, uvr_inv_x1, uvr_inv_x8, uvr_tiehi" in result.stderr
 
 
 def test_failed_cell_writes_no_gds(tmp_path):

@@ -186,39 +186,49 @@ def inv_x8(layout):
 
 
 # ----------------------------------------------------------------------------
-# Buffer, drive x4
+# Buffers
 # ----------------------------------------------------------------------------
 
-def buf_x4(layout):
-    """An x1 stage with its drains in one column, then the x4 stage one ring segment to its right."""
-    sch = schematic.read("uvr_buf_x4")
+def buffer(layout, name):
+    """Two stages, the second one ring segment to the right of the first. A first stage whose
+    drains line up takes A two tracks to their left, as uvr_inv_x1; any other takes A on track 0."""
+    sch = schematic.read(name)
     terms = model.Terms()
     first = [form_of(sch.device("MN0"), terms), form_of(sch.device("MP0"), terms)]
     second = [form_of(sch.device("MN1"), terms), form_of(sch.device("MP1"), terms)]
     t = Template()
     side = side_width(t)
     x = side + max(form.extent(terms) for form in first) + t.ring
-    d = Drawing(layout, "uvr_buf_x4", -(-(x + max(f.extent(terms) for f in second) + side) // t.site))
+    d = Drawing(layout, name, -(-(x + max(f.extent(terms) for f in second) + side) // t.site))
     d.rails()
     d.tap_strips()
 
     n0, p0 = devices.Ringed(d, first[0], side), devices.Ringed(d, first[1], side)
     n1, p1 = devices.Ringed(d, second[0], x), devices.Ringed(d, second[1], x)
     d.ptap_ring(n0.holes + n1.holes)
-    d.ntap_ring(p0.holes + p1.holes, p1.columns)
+    d.ntap_ring(p0.holes + p1.holes, p0.columns + p1.columns)
     for device in (n0, p0, n1, p1):
         sources_to_rails(d, device)
 
-    # the first stage's output column is the second stage's input wire
+    # the first stage's output track is also the second stage's input wire
     inner = drain_output(d, "n1", n0, p0)
-    gate_input(d, "A", n0, p0, inner - 2)
+    a_track = inner - 2 if len(n0.drains) == 1 and n0.drains == p0.drains else 0
+    gate_input(d, "A", n0, p0, a_track)
     gate_input(d, "n1", n1, p1, inner)
     x_track = drain_output(d, "X", n1, p1)
 
     d.straps()
-    d.label("A", track(d, inner - 2), label_row(t))
+    d.label("A", track(d, a_track), label_row(t))
     d.label("X", track(d, x_track), label_row(t))
     return d.finish()
+
+
+def buf_x4(layout):
+    return buffer(layout, "uvr_buf_x4")
+
+
+def clkbuf_x16(layout):
+    return buffer(layout, "uvr_clkbuf_x16")
 
 
 # ----------------------------------------------------------------------------
@@ -249,11 +259,12 @@ def tiehi(layout):
 
 
 RECIPES = {
-    "uvr_fill1":  fill1,
-    "uvr_inv_x1": inv_x1,
-    "uvr_inv_x8": inv_x8,
-    "uvr_buf_x4": buf_x4,
-    "uvr_tiehi":  tiehi,
+    "uvr_fill1":      fill1,
+    "uvr_inv_x1":     inv_x1,
+    "uvr_inv_x8":     inv_x8,
+    "uvr_buf_x4":     buf_x4,
+    "uvr_tiehi":      tiehi,
+    "uvr_clkbuf_x16": clkbuf_x16,
 }
 
 

@@ -133,8 +133,9 @@ def main(argv):
         results = list(pool.map(lambda job: run(job[0], job[1], job[2], out / job[1], job[3]), jobs))
 
     # reported in the order given, stopping at the first run with a marker or an error
+    column = max(len(job[1]) for job in jobs)
     for (_, name, _, _), (result, figures) in zip(jobs, results):
-        print("%-12s %s" % (name, "  ".join("%s %s" % (key, value) for key, value in figures)))
+        print("%-*s %s" % (column, name, "  ".join("%s %s" % (key, value) for key, value in figures)))
         if result.returncode:
             sys.stderr.write(result.stderr)
             print("uvring: hardening deck failed on %s" % name, file=sys.stderr)

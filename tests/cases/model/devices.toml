@@ -31,3 +31,8 @@ joined    = []
 name      = "uvr_buf_x4"
 schematic = "cells/uvr_buf_x4.cdl"
 joined    = []
+
+[[cell]]
+name      = "uvr_clkbuf_x16"
+schematic = "cells/uvr_clkbuf_x16.cdl"
+joined    = []

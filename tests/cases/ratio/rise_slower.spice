@@ -1,0 +1,7 @@
+* rise_slower.spice    stand-in whose output rises 300 ps and falls 260 ps after the input
+* ----------------------------------------------------------------------------
+* the bench's input crosses half VDD at 0.4745 ns and 2.8035 ns; each output edge
+* is a 20 ps ramp centred on its delay, so its half-VDD crossing is exact
+.subckt uvr_clkbuf_x16 A X VDD VSS
+Vx X VSS pwl(0 0 0.7645n 0 0.7845n 1.2 3.0535n 1.2 3.0735n 0)
+.ends uvr_clkbuf_x16

@@ -15,6 +15,7 @@ The table lists the cells built so far. Every other cell of the library is liste
 | uvr_tiehi | HI = 1, a PMOS to VDD whose gate a diode-connected NMOS holds low | 2.40 x 5.46 |
 | uvr_inv_x8 | Y = !A, eight times the widths of uvr_inv_x1 | 8.64 x 5.46 |
 | uvr_buf_x4 | X = A, an x1 stage then an x4 stage | 6.24 x 5.46 |
+| uvr_clkbuf_x16 | X = A, an x4 stage then an x16 stage, with the PMOS sized for equal rise and fall delay | 24.96 x 5.46 |
 
 ## 2. Tools
 
@@ -39,7 +40,7 @@ Two commands set up a fresh machine from a clean clone, once the tools above are
     make
     make test
 
-`make views` copies the built LEF, Liberty and Verilog views into lef/, lib/ and verilog/, where they are committed, and `make check` runs the tests and then the sign-off. `make hardening` runs the project's hardening deck (decks/hardening.drc) on every built cell and on two arrays of them, and `make area-model` compares the drawn devices with the layout model.
+`make views` copies the built LEF, Liberty and Verilog views into lef/, lib/ and verilog/, where they are committed, and `make check` runs the tests and then the sign-off. `make hardening` runs the project's hardening deck (decks/hardening.drc) on every built cell and on two arrays of them, `make area-model` compares the drawn devices with the layout model, and `make ratio` sweeps the PMOS to NMOS ratio of uvr_clkbuf_x16 and runs its bench on the extracted cell at every corner.
 
 ## 4. Sign-off
 
