@@ -22,7 +22,7 @@ Leakage                supply current times VDD at DC, in every input state; the
 Internal energy        energy drawn from VDD over the edge's window, less the leakage of the state after the edge over the window, and less C V^2 of the load where the output rises
 =====================  ==========================================================================================
 
-Each input slew of each arc is one ngspice process, one thread, in its own folder under build/characterise, and it runs all seven loads in turn. The edges of each load are placed for that load, with 1 ns plus 12 ns/pF of load per unit of drive after each input ramp, and the output must have settled within 2 % of a rail before the next edge. The processes run in a pool with as many workers as the machine has cores. ngspice now and then gives up at the end of an input ramp ("timestep too small") at one step and not at another, so an aborted run is repeated at 0.8 and then 0.5 of the step, and a run that still aborts stops the characterisation. No table entry is written from a run with a missing or garbled measurement.
+Each input slew of each arc is one ngspice process, one thread, in its own folder under build/characterise, and it runs all seven loads in turn. The edges of each load are placed for that load, with 1 ns plus 12 ns/pF of load per unit of drive after each input ramp, and the output must have settled within 2 % of a rail before the next edge. The processes run in a pool with as many workers as the machine has cores. ngspice now and then gives up at the end of an input ramp ("timestep too small") at one step and not at another, so an aborted run is repeated at 0.5 and then 0.25 of the step, and a run that still aborts stops the characterisation. No table entry is written from a run with a missing or garbled measurement.
 
 The internal energy keeps the energy of each edge where the supply spends it. When the input of uvr_inv_x1 rises, its coupling to VDD returns charge to the supply, so the output's fall energy is slightly negative at small input transitions (down to -0.0007 pJ at the typical corner). The sum of rise and fall energy is what the sign-off compares with its own simulation.
 
@@ -99,9 +99,70 @@ Leakage (pW)             mean of states   366.06           503.80           0.73
 
 The smallest point is the first grid entry (0.0186 ns, 0.001 pF), the middle the fourth input transition and load (0.3294 ns, and 0.5184 pF or 0.2592 pF), and the largest the last of both. The ratios of uvr_buf_x4 to sg13g2_buf_4 are, in the order of the table, 0.88, 1.16, 0.95, 1.27, 0.94, 0.95, 1.07, 0.99, 0.99, 0.96, 0.96, 1.09, 0.99, 0.98, 0.94, 1.00 and 0.82. At the middle point uvr_inv_x8 is 9 to 18 % faster than sg13g2_inv_8, and uvr_buf_x4 lies within 7 % of sg13g2_buf_4. The first stage of uvr_buf_x4 is the x1 inverter, so its small-load fall delay is 16 % longer than the kit's buffer, whose first stage is wider.
 
+The clock buffer uvr_clkbuf_x16 compares with sg13g2_buf_16, the kit's nearest cell (the kit has no clock buffer), as below, from lib/uvring_typ_1p20V_25C.lib as written at commit f7b1434 and the kit's typical Liberty, on the grid for drive 16 (loads up to 4.8 pF). The middle point is input transition 0.3294 ns and load 1.0368 pF.
+
+=======================  ===============  ===============  ===============  =======
+Figure                   Point            uvr_clkbuf_x16   sg13g2_buf_16    Ratio
+=======================  ===============  ===============  ===============  =======
+Cell rise (ns)           smallest         0.0645           0.0560           1.15
+Cell fall (ns)           smallest         0.0643           0.0631           1.02
+Rise transition (ns)     smallest         0.0191           0.0144           1.32
+Fall transition (ns)     smallest         0.0188           0.0163           1.16
+Energy (pJ)              smallest         0.1587           0.1439           1.10
+Cell rise (ns)           middle           0.3250           0.3501           0.93
+Cell fall (ns)           middle           0.3263           0.3289           0.99
+Rise transition (ns)     middle           0.1990           0.2742           0.73
+Fall transition (ns)     middle           0.2071           0.2112           0.98
+Energy (pJ)              middle           0.1722           0.1532           1.12
+Cell rise (ns)           largest          1.1454           1.2587           0.91
+Cell fall (ns)           largest          1.0667           1.0922           0.98
+Rise transition (ns)     largest          0.8808           1.2313           0.72
+Fall transition (ns)     largest          0.9107           0.9301           0.98
+Energy (pJ)              largest          0.2455           0.2455           1.00
+Input capacitance (pF)   all              0.01541          0.01705          0.90
+Leakage (pW)             mean of states   1382.17          1385.39          1.00
+=======================  ===============  ===============  ===============  =======
+
+The PMOS of uvr_clkbuf_x16 is 2.12 times its NMOS, against 1.51 in sg13g2_buf_16, so its rise transition at the middle and largest points is 27 and 28 % shorter than the kit's while its fall transition is within 2 %. Its x4 first stage is smaller than the kit's x6, so at the smallest point, where the first stage dominates, it is 2 to 15 % slower.
+
 4. Time
 =======
 
 The characterisation of uvr_inv_x1 and uvr_fill1 at the three corners took 17.6 s on 8 cores and 36.9 s on 2 cores (taskset, two workers), in runs of ``python -m uvring.characterise`` on the code of commit b379894. With the three central cells added, ``make lib verilog`` at commit 9a5cb5e took 2 min 32 s on six cores and 10 min 1 s of processor time. The time follows the number of MOS in the extracted netlist, because every cell runs the same 7 x 7 grid and Magic extracts each finger as a device. At the slow corner the processor time was 20 s for uvr_inv_x1 (2 MOS), 71 s for uvr_buf_x4 (10 MOS) and 102 s for uvr_inv_x8 (16 MOS), about 8 s a cell and 6 s a MOS.
 
-The planned library has 14 cells with logic, 12 with one arc each (188 extracted MOS in all) and the two tie cells with none. From the measured rate, at the slow corner's cost for all three corners, its characterisation comes to about 3,700 s of processor time, or 31 minutes on two cores. That is over the 15 minutes allowed, and the item stands in signoff/pending (ci:characterisation_time). Running the loads as parallel copies in one ngspice run does not help here, because every copy would run as long as the largest load. The ways left are a step that is not the same for every grid point, or cutting the hold time after each edge, and either must pass the step study again.
+The planned library has 14 cells with logic, 12 with one arc each and the two tie cells with none. An estimate at commit 9a5cb5e, from the slow corner's processor time for all three corners and 188 extracted MOS, came to 31 minutes on two cores. With uvr_clkbuf_x16 built and its ratio applied to the clock cells of the second group, the library has 203 extracted MOS in its cells with arcs, and the characterise stage of two CI runs on two cores (uvring CI times, section 2) projects it to about 22 minutes. That is over the 15 minutes allowed, and the item stands in signoff/pending (ci:characterisation_time). Running the loads as parallel copies in one ngspice run does not help here, because every copy would run as long as the largest load. The ways left are a step that is not the same for every grid point, or cutting the hold time after each edge, and either must pass the step study again.
+
+5. Clock buffer ratio
+=====================
+
+The PMOS of uvr_clkbuf_x16 is sized for equal rise and fall delay at the typical corner. The bench benches/clkbuf.sp drives the cell at the middle grid point of drive 16 (input transition 0.3294 ns, load 1.0368 pF), measures the 50 % delay of the rising and the falling output, and prints both (rise_ps, fall_ps) and their difference over their mean (skew_pct).
+
+``python -m uvring.ratio`` (``make ratio``) runs the bench at the typical corner on a stand-in of the schematic for each ratio from 1.30 to 2.50 in steps of 0.05. In the stand-in every PMOS is the ratio times the NMOS of its stage, rounded to the drawable width on the 10 nm finger grid in the fewest fingers that fit the band, and each device carries the layout model's AD, PD, AS and PS. The stand-in has no wiring capacitance. The ratio at which rise less fall delay crosses zero is interpolated between the two sweep points that bracket it. Selected points of the sweep at commit f7b1434 are given below.
+
+==========  ==========  ==========  ===============
+Ratio       Rise (ps)   Fall (ps)   Rise less fall
+==========  ==========  ==========  ===============
+1.50        319.80      292.21      +27.59 ps
+1.80        297.12      286.05      +11.08 ps
+2.00        285.77      283.11      +2.66 ps
+2.10        282.04      281.50      +0.54 ps
+2.15        280.29      281.09      -0.81 ps
+2.30        274.80      279.54      -4.74 ps
+2.50        269.04      277.53      -8.49 ps
+==========  ==========  ==========  ===============
+
+The crossing lies at a ratio of 2.120, which is recorded as ``uvring.ratio.BALANCED``. At that ratio the PMOS widths are 6.30 um (six fingers of 1.05 um) in the x4 stage and 25.02 um (18 fingers of 1.39 um) in the x16 stage, as cells/uvr_clkbuf_x16.cdl gives them. At the buffer's ratio of 1.51 (the stand-in at 1.50) the difference is 9.0 % of the mean delay.
+
+The same bench on the extracted cell, ``python -m uvring.ratio --extracted``, confirms the balance at the typical corner. Its delays are about 15 % longer than the stand-in's, from the wiring, and the remaining difference is 1.4 ps. The table gives it at every corner beside the kit's sg13g2_buf_16 at the same grid point, whose figures come from the kit's Liberty. The uvring figures are from the run at commit f7b1434, and ``signoff sim signoff/uvring.toml clkbuf`` printed the same values to 0.01 ps.
+
+=================  =============  =============  ===============  ========  ===========================
+Corner             Rise (ps)      Fall (ps)      Rise less fall   skew_pct  sg13g2_buf_16 (ps, %)
+=================  =============  =============  ===============  ========  ===========================
+typ_1p20V_25C      324.92         326.30         -1.38 ps         0.42 %    +21.2, 6.25 %
+slow_1p08V_125C    458.62         481.76         -23.15 ps        4.92 %    +23.6, 4.70 %
+fast_1p32V_m40C    233.38         226.02         +7.36 ps         3.20 %    +13.8, 5.82 %
+=================  =============  =============  ===============  ========  ===========================
+
+The difference is the sign-off row clkbuf_rise_fall of signoff/uvring.toml, at most 6 % at every corner. The limit lies below the kit's buffer at the typical corner (6.2 %) and below the same cell at the buffer's ratio (9.0 %), so a clock buffer must be better balanced than a plain buffer. The PMOS weakens against the NMOS at the slow corner and strengthens at the fast corner, so the difference there is set by the process and not by the sizing. The characteriser's Liberty gives the same delays at this grid point (0.3250 and 0.3263 ns at the typical corner) from its own waveform measurement, which is the second measurement of the bench's figures.
+
+The bench's measurement has its own tests in tests/test_ratio.py. Stand-ins whose output switches 300 ps after a rising input and 260 ps after a falling one, and the reverse, are measured to 0.01 ps, and an output that never switches prints no delay and fails. The tests also cover the reading of a missing, doubled or garbled printout, the interpolation in both orders of the sweep, a sweep that never changes sign, the PMOS rounding just past each band bound, and a new sweep, which must balance within 0.005 of the recorded ratio.

@@ -65,7 +65,7 @@ The findings R1 to R11 come from the design review of the library architecture, 
      - The whole library came to about 40 minutes on two cores at a 10 ps step, and characterisation alone to 40 minutes at 1 ps.
      - medium
      - The transient step is set once (2 ps) and bounded by a second simulation at a fifth of it on the grid point with the fastest edges, and every stage's time is recorded.
-     - uvring CI times, from the CI run that made it, and the step study of uvring characterisation (section 2), whose bound ``test_step_is_within_its_bound`` holds. The step is 2 ps. Measured on the central cells, the projection for the full library is about 31 minutes on two cores, over the 15 minutes allowed, and stands in signoff/pending (ci:characterisation_time).
+     - uvring CI times, from the CI run that made it, and the step study of uvring characterisation (section 2), whose bound ``test_step_is_within_its_bound`` holds. The step is 2 ps. Measured on the six central cells, the characterisation of the full library projects to about 22 minutes on two cores, over the 15 minutes allowed, and stands in signoff/pending (ci:characterisation_time).
    * - R11
      - With the NWell ending at the cell edge the kit's DRC reported NW.e at the ntap side segments, and strap pieces 0.07 um from the edge broke M1.b across abutments and M1.d.
      - medium

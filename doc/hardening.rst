@@ -44,7 +44,7 @@ Optional settings are ``table`` (default tech/hardening.csv), ``summary`` (defau
 5. Measured figures
 ===================
 
-The table gives the figures that ``make hardening`` printed at commit 9a5cb5e for the five built cells and their arrays, beside the worked figures of the uvring cell template (section 4). The kit's cells were measured by the deck of commit a4cf9d4, one run for each cell, as ``klayout -b -r decks/hardening.drc -rd input=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds -rd cell=sg13g2_inv_1 -rd report=REPORT`` (and the same for sg13g2_inv_8).
+The table gives the figures that ``make hardening`` printed for the six built cells and their arrays (at commit 9a5cb5e for the first five cells, and with uvr_clkbuf_x16 at commit f7b1434), beside the worked figures of the uvring cell template (section 4). The kit's cells were measured by the deck of commit a4cf9d4, one run for each cell, as ``klayout -b -r decks/hardening.drc -rd input=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds -rd cell=sg13g2_inv_1 -rd report=REPORT`` (and the same for sg13g2_inv_8).
 
 ==============  ================  ================  ==========  ==============  ==================================
 Layout          NMOS reach (um)   PMOS reach (um)   G0 (um)     Drain spacing   Worked reach (um)
@@ -54,8 +54,9 @@ uvr_fill1       none              none              none        none            
 uvr_tiehi       0.956             0.786             0.400       2.120 um        0.96 NMOS, 0.79 PMOS
 uvr_inv_x8      0.956             0.945             0.460       one net         0.96 NMOS, 0.94 PMOS
 uvr_buf_x4      0.965             0.945             0.400       1.380 um        0.964 NMOS, 0.94 PMOS
+uvr_clkbuf_x16  0.956             0.945             0.450       1.660 um        0.96 NMOS, 0.94 PMOS
 uvr_pairs       not searched      not searched      0.400       1.380 um        as its cells
-uvr_rows        not searched      not searched      0.400       1.380 um        as its cells
+uvr_rows        not searched      not searched      0.400       1.204 um        as its cells
 sg13g2_inv_1    1.261             1.633             0.435       one net         kit cell, no rings
 sg13g2_inv_8    1.261             1.648             0.440       one net         kit cell, no rings
 ==============  ================  ================  ==========  ==============  ==================================
@@ -82,4 +83,4 @@ empty                              an empty layout given as a cell with devices;
 table cases                        a missing row, an unparsed value, an unknown unit and a missing table; each fails
 =================================  ===================================================================
 
-The deck also runs on the built uvr_inv_x1, whose NMOS reach is compared with the worked calculation from its drawn contacts, and on uvr_fill1 with and without ``devices=0``. The planted faults tests/faults/ring_segment_removed.patch, tests/faults/drain_inside_g0.patch and tests/faults/ptap_ties_removed.patch are [[fault]] entries of signoff/uvring.toml whose command is ``make hardening``, and the faults check of ``signoff run`` found each one reported in ring.closed, G0 and ring.tie in a run on commit ac25a26 with the entries added.
+The deck also runs on the built uvr_inv_x1, whose NMOS reach is compared with the worked calculation from its drawn contacts, and on uvr_fill1 with and without ``devices=0``. The planted faults tests/faults/ring_segment_removed.patch, tests/faults/drain_inside_g0.patch and tests/faults/ptap_ties_removed.patch are [[fault]] entries of signoff/uvring.toml whose command is ``make hardening``, and the faults check of ``signoff run`` found each one reported in ring.closed, G0 and ring.tie in a run on commit ac25a26 with the entries added. The planted fault tests/faults/tap_island_deleted.patch deletes the fourth of the eight tap columns between the x16 PMOS tiles of uvr_clkbuf_x16. In the faults check of a run with the entry added, before it was committed, the deck measured a PMOS reach of 1.264 um on that cell and reported 4 markers in tap.reach.

@@ -52,7 +52,7 @@ The paper's unconstrained optimum (equation 6) is N* = sqrt(G1 W / ((G0 + G1) p)
 4. Planned devices
 ==================
 
-The table lists every device of every cell in the library architecture (section 5), built or not, as printed by ``python -m uvring.model`` at commit 1d06f38. A built cell's widths come from its schematic. Drive xN is N times the widths of uvr_inv_x1, and buffers are an x1, x2 or x4 stage driving the output stage. The PMOS of uvr_clkbuf_x16 is sized by its bench for equal rise and fall delay (uvring characterisation, section 5), and the clock cells of the second group use the plain widths until their bench sizes them. N* (1.03 to 5.98) is printed beside each pick and never decides it.
+The table lists every device of every cell in the library architecture (section 5), built or not, as printed by ``python -m uvring.model`` at commit 1d06f38, with the PMOS rows of uvr_clkbuf_x16 as printed at commit f7b1434. A built cell's widths come from its schematic. Drive xN is N times the widths of uvr_inv_x1, and buffers are an x1, x2 or x4 stage driving the output stage. The PMOS of uvr_clkbuf_x16 is sized by its bench for equal rise and fall delay (uvring characterisation, section 5), and the clock cells of the second group use the plain widths until their bench sizes them. N* (1.03 to 5.98) is printed beside each pick and never decides it.
 
 ==============  ======  ====  ======  ==========  ====  ======  ==  ======  ==========  ========  =======  ========  =======
 Cell            Device  Kind  W (um)  Bound (um)  N*    Style   N   w (um)  Area (um2)  AD (um2)  PD (um)  AS (um2)  PS (um)
@@ -130,4 +130,4 @@ The model's pick for the uvr_inv_x1 PMOS (1.12 um) is one finger, which encloses
 
 tests/test_area_model.py builds every cell with devices and ten device-only cases (tests/cases/model, NMOS and PMOS at x1, x2, x4, x8 and x16) with the drivers, extracts them with ``signoff extract`` (tests/cases/model/devices.toml), and compares each device with the model. It checks the ring hole lengths and heights and the drawn finger count from the GDS, the ring-enclosed area of a band with one device to 0.1 %, and AD, PD, AS and PS summed over the extracted fingers to 1 %, which covers the four digits that the extraction writes. A device-only case labels each drain column D and each gate pad G, and the extraction joins them, so the test needs no wiring between tiles. ``make area-model`` runs it alone. A case that disagrees stays in and is listed in signoff/pending as model:case:NAME with its reason.
 
-In the test's run at commit 1d06f38 all 11 agreed (uvr_inv_x1 and the ten device cases), and in the CI run of commit fbe9c5c all 14 agreed (the four built cells with devices and the ten device cases). The planted fault tests/faults/double_fingers.patch makes the drivers draw twice the model's finger count. The faults check of ``signoff run``, run with the fault entry before it was committed, found the test failing with 0 of 11 agreeing and "not the model's optimum".
+In the test's run at commit 1d06f38 all 11 agreed (uvr_inv_x1 and the ten device cases), and in the CI run of commit fbe9c5c all 14 agreed (the four built cells with devices and the ten device cases). The planted fault tests/faults/double_fingers.patch makes the drivers draw twice the model's finger count. The faults check of ``signoff run``, run with the fault entry before it was committed, found the test failing with 0 of 11 agreeing and "not the model's optimum". With uvr_clkbuf_x16 the test found all 15 agreeing on the tree of commit f7b1434. The doubled count of that cell's x4 PMOS (twelve fingers of 0.525 um) is off the 10 nm finger grid, and the drivers refuse to draw it. Where a group of cells fails to build, the test therefore builds each cell alone, reports a refused cell as a miss and compares the others. The faults check on the same tree found 0 of 15 agreeing, with "not the model's optimum" on every other cell and uvr_clkbuf_x16 refused.

@@ -104,27 +104,31 @@ Two crossings over one finger-type NMOS must not merge into one cut. A contacted
 
 The table compares the cells built so far with the kit's nearest cells. The uvring sizes are the signoff figures CELL.area_um2 of the CI run recorded in uvring CI times, and the kit's sizes come from its sg13g2_stdcell.lef.
 
-=============  ============  ===========  ===============  ============  ==============  ==========
-uvring cell    Width (um)    Area (um2)   Kit cell         Width (um)    Area (um2)      Ratio
-=============  ============  ===========  ===============  ============  ==============  ==========
-uvr_inv_x1     2.40          13.10        sg13g2_inv_1     1.44          5.44            2.41
-uvr_fill1      0.48          2.62         sg13g2_fill_1    0.48          1.81            1.44
-uvr_tiehi      2.40          13.10        sg13g2_tiehi     1.92          7.26            1.81
-uvr_inv_x8     8.64          47.17        sg13g2_inv_8     4.80          18.14           2.60
-uvr_buf_x4     6.24          34.07        sg13g2_buf_4     3.84          14.52           2.35
-=============  ============  ===========  ===============  ============  ==============  ==========
+===============  ============  ===========  ===============  ============  ==============  ==========
+uvring cell      Width (um)    Area (um2)   Kit cell         Width (um)    Area (um2)      Ratio
+===============  ============  ===========  ===============  ============  ==============  ==========
+uvr_inv_x1       2.40          13.10        sg13g2_inv_1     1.44          5.44            2.41
+uvr_fill1        0.48          2.62         sg13g2_fill_1    0.48          1.81            1.44
+uvr_tiehi        2.40          13.10        sg13g2_tiehi     1.92          7.26            1.81
+uvr_inv_x8       8.64          47.17        sg13g2_inv_8     4.80          18.14           2.60
+uvr_buf_x4       6.24          34.07        sg13g2_buf_4     3.84          14.52           2.35
+uvr_clkbuf_x16   24.96         136.28       sg13g2_buf_16    12.00         45.36           3.00
+===============  ============  ===========  ===============  ============  ==============  ==========
 
 Every uvring cell is 5.46 um high, against the kit's 3.78 um. uvr_inv_x1 is five sites wide. Its PMOS is one 1.12 um finger and its NMOS one 0.74 um finger, the layout model's picks, each in a ring hole from x = 0.34 to 1.76 um with the source on the left, so the two drains line up. Tap Activ fills the band right of both holes. The output Y runs straight up the drain column on track 2, and the input A joins the two gate contacts, each above the left source column, through a wire on track 0.
 
 uvr_tiehi is drawn as uvr_inv_x1, with a diode-connected NMOS whose drain column (n1) rises through both gate rows to the PMOS gate contact and stops 0.18 um below the PMOS drain column, which is the output HI. uvr_inv_x8 holds an NMOS of eight 0.74 um fingers and a PMOS of four tiles of two 1.12 um fingers. The tap columns between its tiles hang from the top ring and stop at the PMOS band, so one GatPoly bar joins every gate in each gate row, and Metal1 bars in the gate rows join the drains to the output Y on track 8. uvr_buf_x4 places an x1 stage as in uvr_inv_x1 and, one 0.30 um ring segment to its right, an x4 stage of four NMOS fingers and two PMOS tiles. The first stage's drain column on track 2 is also the wire to the second stage's gate contacts, and the output X runs on track 7.
 
-The hardening deck measured the reach below on every cell (``make hardening`` at commit 9a5cb5e), beside the worked figures of section 4.
+uvr_clkbuf_x16 is drawn by the same buffer recipe. Its x4 stage holds an NMOS of four 0.74 um fingers and a PMOS of three tiles of two 1.05 um fingers, and its x16 stage an NMOS of sixteen 0.74 um fingers and a PMOS of nine tiles of two 1.39 um fingers. The PMOS is 2.12 times the NMOS in both stages, the ratio that its bench found for equal rise and fall delay (uvring characterisation, section 5). The first stage's drains are joined by bars in the gate rows, so A enters on track 0, and the wire n1 on track 4 carries the first stage's output to the second stage's gate contacts. The output X runs on track 29, the rightmost track that both drain bars of the x16 stage reach. The nine PMOS tiles set the width of 52 sites, and tap Activ fills the NMOS band right of the x16 NMOS. The cell is three times the area of sg13g2_buf_16, whose PMOS is 1.51 times its NMOS.
 
-=============  ==========  ==========  ==========================================
-Cell           NMOS (um)   PMOS (um)   Worked figure
-=============  ==========  ==========  ==========================================
-uvr_inv_x1     0.965       0.786       0.964 under Y, 0.79 single PMOS finger
-uvr_tiehi      0.956       0.786       0.96 under one crossing, 0.79 single finger
-uvr_inv_x8     0.956       0.945       0.96 under one crossing, 0.94 tile drain
-uvr_buf_x4     0.965       0.945       0.964 under n1, 0.94 tile drain
-=============  ==========  ==========  ==========================================
+The hardening deck measured the reach below on every cell (``make hardening`` at commit 9a5cb5e, and for uvr_clkbuf_x16 at commit f7b1434), beside the worked figures of section 4.
+
+===============  ==========  ==========  ==========================================
+Cell             NMOS (um)   PMOS (um)   Worked figure
+===============  ==========  ==========  ==========================================
+uvr_inv_x1       0.965       0.786       0.964 under Y, 0.79 single PMOS finger
+uvr_tiehi        0.956       0.786       0.96 under one crossing, 0.79 single finger
+uvr_inv_x8       0.956       0.945       0.96 under one crossing, 0.94 tile drain
+uvr_buf_x4       0.965       0.945       0.964 under n1, 0.94 tile drain
+uvr_clkbuf_x16   0.956       0.945       0.96 under one crossing, 0.94 tile drain
+===============  ==========  ==========  ==========================================
