@@ -12,8 +12,9 @@ TABLES     := tech/template.csv tech/hardening.csv
 SOURCES    := $(wildcard uvring/*.py) $(TABLES)
 VENV       := build/venv
 PYTEST     := pytest==8.3.4
+BLOCK      := build/block/results/uvring/uvring_block/base
 
-.PHONY: all gds lef lib verilog study ratio views test area-model hardening check clean kit
+.PHONY: all gds lef lib verilog study ratio views block picture test area-model hardening check clean kit flow
 .DELETE_ON_ERROR:
 
 all: gds lef lib verilog
@@ -74,6 +75,29 @@ views: lef lib verilog
 	cp build/verilog/*.v verilog/
 
 # ----------------------------------------------------------------------------
+# Test block
+# ----------------------------------------------------------------------------
+
+flow:
+	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME is not set; it must name the flow folder of OpenROAD-flow-scripts, which holds its Makefile" >&2; exit 1; }
+	@test -f "$(FLOW_HOME)/Makefile" || { echo "no Makefile under FLOW_HOME ($(FLOW_HOME)); FLOW_HOME must name the flow folder of OpenROAD-flow-scripts" >&2; exit 1; }
+
+# The flow repeats every step from the netlist on each run, so a run starts
+# from an empty folder; its output goes to build/block/flow.log.
+block: $(BLOCK)/6_final.gds
+
+$(BLOCK)/6_final.gds: $(CELLS:%=build/gds/%.gds) $(CELLS:%=lef/%.lef) lef/uvr_site.lef $(wildcard lib/*.lib) \
+                      tests/cases/block.v $(wildcard block/* platform/uvring/*) | kit flow
+	rm -rf build/block
+	mkdir -p build/block
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/build/block finish \
+	    > build/block/flow.log 2>&1 || { tail -n 40 build/block/flow.log >&2; echo "the flow failed; see build/block/flow.log" >&2; exit 1; }
+
+# picture of the routed block, never committed
+picture: block
+	$(KLAYOUT) -b -r uvring/picture.py -rd gds=$(BLOCK)/6_final.gds -rd out=build/block/uvring_block.png
+
+# ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
@@ -81,11 +105,11 @@ $(VENV)/bin/python:
 	$(PYTHON_EXE) -m venv --system-site-packages $(VENV)
 	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check $(PYTEST)
 
-test: all $(VENV)/bin/python
+test: all block $(VENV)/bin/python
 	$(VENV)/bin/python -m pytest -q tests
 
-hardening: gds
-	$(PYTHON_EXE) -m uvring.hardening --gds build/gds --out build/hardening $(CELLS)
+hardening: gds block
+	$(PYTHON_EXE) -m uvring.hardening --gds build/gds --out build/hardening --block $(BLOCK)/6_final.gds $(CELLS)
 
 area-model: $(VENV)/bin/python | kit
 	$(VENV)/bin/python -m pytest -q tests/test_area_model.py

@@ -72,12 +72,14 @@ def test_missing_table_stops_make_with_its_name(tmp_path, table):
     assert table in result.stderr
 
 
-@pytest.mark.parametrize("value, words", [
-    ("",        "it must name the folder that holds ihp-sg13g2"),
-    ("/nokit",  "no ihp-sg13g2 under PDK_ROOT (/nokit)"),
+@pytest.mark.parametrize("target, variable, value, words", [
+    ("kit",  "PDK_ROOT",  "",        "it must name the folder that holds ihp-sg13g2"),
+    ("kit",  "PDK_ROOT",  "/nokit",  "no ihp-sg13g2 under PDK_ROOT (/nokit)"),
+    ("flow", "FLOW_HOME", "",        "FLOW_HOME is not set; it must name the flow folder of OpenROAD-flow-scripts"),
+    ("flow", "FLOW_HOME", "/noflow", "no Makefile under FLOW_HOME (/noflow)"),
 ])
-def test_make_says_what_pdk_root_must_name(tmp_path, value, words):
-    result = make(copy_of_project(tmp_path), "kit", env=dict(os.environ, PDK_ROOT=value))
+def test_make_says_what_a_tool_folder_must_name(tmp_path, target, variable, value, words):
+    result = make(copy_of_project(tmp_path), target, env=dict(os.environ, **{variable: value}))
     assert result.returncode != 0
     assert words in result.stderr
 

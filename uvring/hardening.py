@@ -114,6 +114,7 @@ def main(argv):
     parser = argparse.ArgumentParser(prog="python -m uvring.hardening", description="hardening deck on cells and arrays")
     parser.add_argument("--gds", default="build/gds", help="folder of CELL.gds")
     parser.add_argument("--out", default="build/hardening", help="folder for the arrays and reports")
+    parser.add_argument("--block", metavar="GDS", help="the routed test block's GDS, whose top cell is uvring_block")
     parser.add_argument("cells", nargs="+")
     args = parser.parse_args(argv)
     out = Path(args.out)
@@ -125,10 +126,15 @@ def main(argv):
         print("uvring: %s" % error, file=sys.stderr)
         return 1
 
-    # the arrays are checked in full, but their worst reach is not searched: each cell's is
-    # measured alone, and a neighbour only adds contacts
+    # the arrays and the block are checked in full, but their worst reach is not searched:
+    # each cell's is measured alone, and a neighbour only adds contacts
     jobs = [(Path(args.gds) / ("%s.gds" % name), name, with_devices[name], True) for name in args.cells]
     jobs += [(out / "uvr_pairs.gds", "uvr_pairs", 1, False), (out / "uvr_rows.gds", "uvr_rows", 1, False)]
+    if args.block:
+        if not Path(args.block).is_file():
+            print("uvring: no routed block %s; run make block first" % args.block, file=sys.stderr)
+            return 1
+        jobs.append((Path(args.block), "uvring_block", 1, False))
     with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
         results = list(pool.map(lambda job: run(job[0], job[1], job[2], out / job[1], job[3]), jobs))
 

@@ -1,0 +1,7 @@
+# ----------------------------------------------------------------------------
+# block.sdc    constraints of the uvring test block
+# ----------------------------------------------------------------------------
+
+create_clock -name clock -period 10.0 [get_ports clock]
+set_input_transition 0.1 [get_ports clock]
+set_load 0.01 [all_outputs]

@@ -1,0 +1,6 @@
+# ----------------------------------------------------------------------------
+# pins.tcl    pin sides of the uvring test block
+# ----------------------------------------------------------------------------
+
+set_io_pin_constraint -pin_names {clock} -region left:*
+set_io_pin_constraint -direction output -region right:*

@@ -1,0 +1,72 @@
+// ----------------------------------------------------------------------------
+// block.v    test block of the uvring row cells
+// ----------------------------------------------------------------------------
+
+module uvring_block (
+    input  clock,
+    output inverter_x1_out,
+    output inverter_x8_out,
+    output buffer_x4_out,
+    output mixed_out,
+    output tied_out,
+    output tied_buffer_out
+);
+
+  wire clock_trunk;
+  wire clock_left;
+  wire clock_right;
+  wire inverter_x1_node_1;
+  wire inverter_x1_node_2;
+  wire inverter_x1_node_3;
+  wire inverter_x1_node_4;
+  wire inverter_x1_node_5;
+  wire inverter_x1_node_6;
+  wire inverter_x1_node_7;
+  wire inverter_x8_node_1;
+  wire inverter_x8_node_2;
+  wire inverter_x8_node_3;
+  wire buffer_x4_node_1;
+  wire buffer_x4_node_2;
+  wire buffer_x4_node_3;
+  wire mixed_node_1;
+  wire mixed_node_2;
+  wire mixed_node_3;
+  wire tied_node_0;
+  wire tied_node_1;
+  wire tied_buffer_node_0;
+
+  // Clock tree
+  uvr_clkbuf_x16 clock_root         (.A(clock), .X(clock_trunk));
+  uvr_clkbuf_x16 clock_branch_left  (.A(clock_trunk), .X(clock_left));
+  uvr_clkbuf_x16 clock_branch_right (.A(clock_trunk), .X(clock_right));
+
+  // Chains on the clock tree
+  uvr_inv_x1     inverter_x1_0      (.A(clock_left), .Y(inverter_x1_node_1));
+  uvr_inv_x1     inverter_x1_1      (.A(inverter_x1_node_1), .Y(inverter_x1_node_2));
+  uvr_inv_x1     inverter_x1_2      (.A(inverter_x1_node_2), .Y(inverter_x1_node_3));
+  uvr_inv_x1     inverter_x1_3      (.A(inverter_x1_node_3), .Y(inverter_x1_node_4));
+  uvr_inv_x1     inverter_x1_4      (.A(inverter_x1_node_4), .Y(inverter_x1_node_5));
+  uvr_inv_x1     inverter_x1_5      (.A(inverter_x1_node_5), .Y(inverter_x1_node_6));
+  uvr_inv_x1     inverter_x1_6      (.A(inverter_x1_node_6), .Y(inverter_x1_node_7));
+  uvr_inv_x1     inverter_x1_7      (.A(inverter_x1_node_7), .Y(inverter_x1_out));
+  uvr_inv_x8     inverter_x8_0      (.A(clock_left), .Y(inverter_x8_node_1));
+  uvr_inv_x8     inverter_x8_1      (.A(inverter_x8_node_1), .Y(inverter_x8_node_2));
+  uvr_inv_x8     inverter_x8_2      (.A(inverter_x8_node_2), .Y(inverter_x8_node_3));
+  uvr_inv_x8     inverter_x8_3      (.A(inverter_x8_node_3), .Y(inverter_x8_out));
+  uvr_buf_x4     buffer_x4_0        (.A(clock_right), .X(buffer_x4_node_1));
+  uvr_buf_x4     buffer_x4_1        (.A(buffer_x4_node_1), .X(buffer_x4_node_2));
+  uvr_buf_x4     buffer_x4_2        (.A(buffer_x4_node_2), .X(buffer_x4_node_3));
+  uvr_buf_x4     buffer_x4_3        (.A(buffer_x4_node_3), .X(buffer_x4_out));
+  uvr_inv_x1     mixed_0            (.A(clock_right), .Y(mixed_node_1));
+  uvr_inv_x8     mixed_1            (.A(mixed_node_1), .Y(mixed_node_2));
+  uvr_buf_x4     mixed_2            (.A(mixed_node_2), .X(mixed_node_3));
+  uvr_inv_x1     mixed_3            (.A(mixed_node_3), .Y(mixed_out));
+
+  // Chains held by tie cells
+  uvr_tiehi      tie_high_0         (.HI(tied_node_0));
+  uvr_inv_x1     tied_0             (.A(tied_node_0), .Y(tied_node_1));
+  uvr_inv_x1     tied_1             (.A(tied_node_1), .Y(tied_out));
+  uvr_tiehi      tie_high_1         (.HI(tied_buffer_node_0));
+  uvr_buf_x4     tied_buffer_0      (.A(tied_buffer_node_0), .X(tied_buffer_out));
+
+endmodule

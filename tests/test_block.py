@@ -1,0 +1,105 @@
+# ----------------------------------------------------------------------------
+# test_block.py    routed test block against its written netlist
+# ----------------------------------------------------------------------------
+
+import re
+
+import pytest
+
+from conftest import CASES, CELLS, TOP, built
+from uvring import block
+
+WRITTEN = TOP / "tests" / "cases" / "block.v"
+RUN = "build/block/%s/uvring/uvring_block/base/%s"
+
+
+@pytest.fixture(scope="module")
+def final_text():
+    return built(RUN % ("results", "6_final.v")).read_text()
+
+
+def final_from(tmp_path, text):
+    path = tmp_path / "6_final.v"
+    path.write_text(text)
+    return block.read_netlist(path)
+
+
+# ----------------------------------------------------------------------------
+# Final netlist
+# ----------------------------------------------------------------------------
+
+def test_final_netlist_is_the_written_one(tmp_path, final_text):
+    assert block.compare(block.read_netlist(WRITTEN), final_from(tmp_path, final_text)) == []
+
+
+def test_block_holds_every_row_cell(tmp_path, final_text):
+    masters = {master for master, _ in final_from(tmp_path, final_text).values()}
+    assert masters == set(CELLS)
+
+
+def test_missing_instance_fails(tmp_path, final_text):
+    text, count = re.subn(r"\n\s*uvr_inv_x1 tied_1 \([^;]*;", "\n", final_text)
+    assert count == 1
+    assert block.compare(block.read_netlist(WRITTEN), final_from(tmp_path, text)) == ["instance tied_1 (uvr_inv_x1) is missing"]
+
+
+def test_extra_instance_fails(tmp_path, final_text):
+    text = final_text.replace("endmodule", " uvr_buf_x4 added_0 (.A(tied_out),\n    .X(mixed_out));\nendmodule")
+    assert block.compare(block.read_netlist(WRITTEN), final_from(tmp_path, text)) == ["instance added_0 (uvr_buf_x4) was added"]
+
+
+def test_swapped_master_fails(tmp_path, final_text):
+    text, count = re.subn(r"\buvr_inv_x8 inverter_x8_2\b", "uvr_inv_x1 inverter_x8_2", final_text)
+    assert count == 1
+    assert block.compare(block.read_netlist(WRITTEN), final_from(tmp_path, text)) == \
+        ["instance inverter_x8_2 is a uvr_inv_x1, not the written uvr_inv_x8"]
+
+
+def test_rewired_pin_fails(tmp_path, final_text):
+    text, count = re.subn(r"(uvr_inv_x1 tied_1 \(\.A\()tied_node_1\)", r"\1tied_node_0)", final_text)
+    assert count == 1
+    differences = block.compare(block.read_netlist(WRITTEN), final_from(tmp_path, text))
+    assert len(differences) == 1 and differences[0].startswith("instance tied_1 is connected")
+
+
+def test_added_fill_is_aside_but_other_added_masters_are_not(tmp_path, final_text):
+    text = final_text.replace("endmodule", " uvr_fill1 FILLER_extra ();\n uvr_tiehi TIE_extra (.HI(tied_out));\nendmodule")
+    assert block.compare(block.read_netlist(WRITTEN), final_from(tmp_path, text)) == ["instance TIE_extra (uvr_tiehi) was added"]
+
+
+@pytest.mark.parametrize("case, words", [
+    ("garbled_final.v", "holds no whole module"),
+    ("unparsed_final.v", "statement not understood"),
+    ("nosuch_final.v", "cannot read the netlist"),
+])
+def test_missing_or_garbled_final_netlist_fails(case, words):
+    with pytest.raises(block.BlockError, match=words):
+        block.read_netlist(CASES / "block" / case)
+
+
+# ----------------------------------------------------------------------------
+# Clock tree synthesis
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("case, sinks", [("cts_none.log", 0), ("cts_two_nets.log", 16)])
+def test_sink_count_of_the_log(case, sinks):
+    assert block.sink_count(CASES / "block" / case) == sinks
+
+
+@pytest.mark.parametrize("case, words", [
+    ("cts_found_no_sinks.log", "no sink count"),
+    ("cts_no_summary.log", "0 lines of CTS-0008"),
+    ("cts_nosuch.log", "cannot read the clock tree log"),
+])
+def test_undecided_or_missing_log_fails(case, words):
+    with pytest.raises(block.BlockError, match=words):
+        block.sink_count(CASES / "block" / case)
+
+
+def test_block_sink_count_stands_in_its_pending_row(capsys):
+    sinks = block.sink_count(built(RUN % ("logs", "4_1_cts.log")))
+    with capsys.disabled():
+        print("\nclock tree synthesis of the test block: %d sinks" % sinks)
+    rows = [line for line in (TOP / "signoff" / "pending").read_text().splitlines() if line.startswith("block:clock_tree_synthesis")]
+    if sinks == 0:
+        assert len(rows) == 1 and "0 sinks" in rows[0], rows

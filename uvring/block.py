@@ -1,0 +1,114 @@
+# ----------------------------------------------------------------------------
+# block.py    checks of the routed test block
+# ----------------------------------------------------------------------------
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+# cells the flow adds to a netlist, which the written netlist does not hold
+ADDED = ("uvr_fill1",)
+
+STATEMENT = re.compile(r"^\s*(\\?\S+)\s+(\\?\S+)\s*\((.*)\)\s*$", re.S)
+CONNECTION = re.compile(r"\.(\\?[^\s(]+)\s*\(\s*([^()]*?)\s*\)")
+KEYWORDS = {"module", "endmodule", "input", "output", "inout", "wire", "assign", "reg", "supply0", "supply1"}
+
+FOUND = re.compile(r"CTS-0008\]\s+TritonCTS found (\d+) clock nets")
+SINKS = re.compile(r"CTS-001[01]\]\s+Clock net \"([^\"]+)\"(?: for macros)? has (\d+) sinks")
+
+
+class BlockError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Netlists
+# ----------------------------------------------------------------------------
+
+def read_netlist(path):
+    """Instances of a structural Verilog module: name -> (master, {pin: net})."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise BlockError("cannot read the netlist %s: %s" % (path, error.strerror or error))
+    text = re.sub(r"//[^\n]*", " ", re.sub(r"/\*.*?\*/", " ", text, flags=re.S))
+    if not re.search(r"\bmodule\b", text) or not re.search(r"\bendmodule\b", text):
+        raise BlockError("%s holds no whole module" % path)
+    body = text[text.index(")", re.search(r"\bmodule\b", text).end()) + 1:text.rindex("endmodule")]
+    instances = {}
+    for statement in body.split(";"):
+        words = statement.split()
+        if not words or words[0] in KEYWORDS:
+            continue
+        match = STATEMENT.match(statement)
+        if not match:
+            raise BlockError("%s: statement not understood: %s" % (path, " ".join(words)[:80]))
+        master, name, inside = match.groups()
+        pins = dict(CONNECTION.findall(inside))
+        if inside.strip() and not pins:
+            raise BlockError("%s: connections of %s not understood: %s" % (path, name, inside.strip()[:80]))
+        if name in instances:
+            raise BlockError("%s: instance %s is declared twice" % (path, name))
+        instances[name] = (master, pins)
+    if not instances:
+        raise BlockError("%s holds no instance" % path)
+    return instances
+
+
+def compare(written, final, added=ADDED):
+    """Differences of the final netlist from the written one, the flow's added cells aside."""
+    kept = {name: cell for name, cell in final.items() if cell[0] not in added}
+    differences = []
+    for name in sorted(set(written) - set(kept)):
+        differences.append("instance %s (%s) is missing" % (name, written[name][0]))
+    for name in sorted(set(kept) - set(written)):
+        differences.append("instance %s (%s) was added" % (name, kept[name][0]))
+    for name in sorted(set(written) & set(kept)):
+        (master, pins), (final_master, final_pins) = written[name], kept[name]
+        if master != final_master:
+            differences.append("instance %s is a %s, not the written %s" % (name, final_master, master))
+        elif pins != final_pins:
+            differences.append("instance %s is connected %s, not as written %s" % (name, final_pins, pins))
+    return differences
+
+
+# ----------------------------------------------------------------------------
+# Clock tree synthesis log
+# ----------------------------------------------------------------------------
+
+def sink_count(path):
+    """Clock sinks that clock tree synthesis found, summed over its clock nets."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise BlockError("cannot read the clock tree log %s: %s" % (path, error.strerror or error))
+    found = FOUND.findall(text)
+    if len(found) != 1:
+        raise BlockError("%s: %d lines of CTS-0008 (clock nets found), one expected" % (path, len(found)))
+    nets = SINKS.findall(text)
+    if int(found[0]) and not nets:
+        raise BlockError("%s: %s clock nets found, but no sink count (CTS-0010)" % (path, found[0]))
+    return sum(int(count) for _, count in nets)
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="python -m uvring.block", description="checks of the routed test block")
+    parser.add_argument("--written", default="tests/cases/block.v", help="the netlist written as source")
+    parser.add_argument("--final", required=True, help="the flow's final netlist")
+    parser.add_argument("--cts", required=True, help="the clock tree synthesis log")
+    args = parser.parse_args(argv)
+    try:
+        differences = compare(read_netlist(args.written), read_netlist(args.final))
+        sinks = sink_count(args.cts)
+    except BlockError as error:
+        print("uvring: %s" % error, file=sys.stderr)
+        return 1
+    for line in differences:
+        print("uvring: %s" % line, file=sys.stderr)
+    print("clock tree synthesis: %d sinks" % sinks)
+    return 1 if differences else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

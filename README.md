@@ -27,7 +27,9 @@ The project needs the tools below on the PATH or in the environment. `.ci/run` c
 | KLayout (`klayout`), run as `klayout -zz` with the kit's PCells | `make`, and the tests of the build driver |
 | a Python 3.11 with the `klayout` module, named by `PYTHON_EXE` | `make` (LEF writer) and `make test` |
 | ngspice (`ngspice`) | `make` (the characteriser), the bench tests and the sign-off |
-| OpenROAD (`openroad`) | the test that loads the LEF abstracts |
+| OpenROAD (`openroad`) | `make block`, and the test that loads the LEF abstracts |
+| OpenROAD-flow-scripts, in the folder named by `FLOW_HOME` (its flow folder, which holds its Makefile) | `make block`, which places and routes the test block on the project's platform |
+| Yosys (`yosys`) | `make block`, whose first step reads the written netlist |
 | Icarus Verilog (`iverilog`) | the test that compiles the Verilog models |
 | Magic (`magic`) and Netgen (`netgen`) | the sign-off |
 | `signoff`, the sign-off command | `make` (the extraction that the characteriser simulates), `make check`, the tests and CI |
@@ -35,12 +37,12 @@ The project needs the tools below on the PATH or in the environment. `.ci/run` c
 
 ## 3. Setting up
 
-Two commands set up a fresh machine from a clean clone, once the tools above are in place. The first builds the library (GDS under build/gds, LEF under build/lef, Liberty at the three corners under build/lib and Verilog under build/verilog), and the second installs pytest in build/venv and runs the tests.
+Two commands set up a fresh machine from a clean clone, once the tools above are in place. The first builds the library (GDS under build/gds, LEF under build/lef, Liberty at the three corners under build/lib and Verilog under build/verilog), and the second places and routes the test block (build/block) if it is not built, installs pytest in build/venv and runs the tests.
 
     make
     make test
 
-`make views` copies the built LEF, Liberty and Verilog views into lef/, lib/ and verilog/, where they are committed, and `make check` runs the tests and then the sign-off. `make hardening` runs the project's hardening deck (decks/hardening.drc) on every built cell and on two arrays of them, `make area-model` compares the drawn devices with the layout model, and `make ratio` sweeps the PMOS to NMOS ratio of uvr_clkbuf_x16 and runs its bench on the extracted cell at every corner.
+`make views` copies the built LEF, Liberty and Verilog views into lef/, lib/ and verilog/, where they are committed, and `make check` runs the tests and then the sign-off. `make block` places and routes the test block of the uvring test block document through OpenROAD-flow-scripts on the project's platform (platform/uvring). `make hardening` runs the project's hardening deck (decks/hardening.drc) on every built cell, on two arrays of them and on the routed block, `make area-model` compares the drawn devices with the layout model, and `make ratio` sweeps the PMOS to NMOS ratio of uvr_clkbuf_x16 and runs its bench on the extracted cell at every corner.
 
 ## 4. Sign-off
 
