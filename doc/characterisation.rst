@@ -130,7 +130,7 @@ The PMOS of uvr_clkbuf_x16 is 2.12 times its NMOS, against 1.51 in sg13g2_buf_16
 
 The characterisation of uvr_inv_x1 and uvr_fill1 at the three corners took 17.6 s on 8 cores and 36.9 s on 2 cores (taskset, two workers), in runs of ``python -m uvring.characterise`` on the code of commit b379894. With the three central cells added, ``make lib verilog`` at commit 9a5cb5e took 2 min 32 s on six cores and 10 min 1 s of processor time. The time follows the number of MOS in the extracted netlist, because every cell runs the same 7 x 7 grid and Magic extracts each finger as a device. At the slow corner the processor time was 20 s for uvr_inv_x1 (2 MOS), 71 s for uvr_buf_x4 (10 MOS) and 102 s for uvr_inv_x8 (16 MOS), about 8 s a cell and 6 s a MOS.
 
-The planned library has 14 cells with logic, 12 with one arc each and the two tie cells with none. An estimate at commit 9a5cb5e, from the slow corner's processor time for all three corners and 188 extracted MOS, came to 31 minutes on two cores. With uvr_clkbuf_x16 built and its ratio applied to the clock cells of the second group, the library has 203 extracted MOS in its cells with arcs, and the characterise stage of two CI runs on two cores (uvring CI times, section 2) projects it to about 22 minutes. That is over the 15 minutes allowed, and the item stands in signoff/pending (ci:characterisation_time). Running the loads as parallel copies in one ngspice run does not help here, because every copy would run as long as the largest load. The ways left are a step that is not the same for every grid point, or cutting the hold time after each edge, and either must pass the step study again.
+The planned library has 14 cells with logic, 12 with one arc each and the two tie cells with none. An estimate at commit 9a5cb5e, from the slow corner's processor time for all three corners and 188 extracted MOS, came to 31 minutes on two cores. With uvr_clkbuf_x16 built and its ratio applied to the clock cells of the second group, the library has 203 extracted MOS in its cells with arcs, and the characterise stage of three CI runs on two cores (uvring CI times, section 2) projects it to 22 to 28 minutes. That is over the 15 minutes allowed, and the item stands in signoff/pending (ci:characterisation_time). Running the loads as parallel copies in one ngspice run does not help here, because every copy would run as long as the largest load. The ways left are a step that is not the same for every grid point, or cutting the hold time after each edge, and either must pass the step study again.
 
 5. Clock buffer ratio
 =====================

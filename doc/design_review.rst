@@ -35,12 +35,12 @@ The findings R1 to R11 come from the design review of the library architecture, 
      - The ihp-sg13g2 platform of ORFS overrides PLACE_SITE and the tie cells, and timing-driven placement removes buffers (RSZ-0026).
      - high
      - The project's own platform folder, dont_touch on every instance and timing-driven placement off.
-     - The test of the final netlist's instances and the check routed. Both are later parts (block:test_block, uvring:routed).
+     - ``test_final_netlist_is_the_written_one`` of tests/test_block.py, with its cases of an instance missing, added, of another master and rewired, and the check routed of `signoff run` on the block that ``make block`` routes (uvring test block). The platform platform/uvring sets the site, tracks and cells, dont_touch holds every instance, and the logs of the flow's two repair calls without a switch show 28 instances before and after.
    * - R5
      - Clock tree synthesis with no register sinks only warns (CTS-0083) and writes no tree.
      - high
      - Clock tree synthesis stays open until the hardened flip-flop exists.
-     - A test of the CTS log that finds a non-zero sink count; a later part (block:clock_tree_synthesis).
+     - ``test_block_sink_count_stands_in_its_pending_row`` of tests/test_block.py reads the test block's CTS log, which reports 0 sinks, and holds the row block:clock_tree_synthesis open while the count is 0. A log without the count of clock nets found, or with nets found and no sink count, fails.
    * - R6
      - The paper's finger-type model gives 0.79 um2 for the uvr_inv_x1 NMOS where the ring encloses at least 2.61 um2, and AD differs for a single finger.
      - medium
@@ -65,7 +65,7 @@ The findings R1 to R11 come from the design review of the library architecture, 
      - The whole library came to about 40 minutes on two cores at a 10 ps step, and characterisation alone to 40 minutes at 1 ps.
      - medium
      - The transient step is set once (2 ps) and bounded by a second simulation at a fifth of it on the grid point with the fastest edges, and every stage's time is recorded.
-     - uvring CI times, from the CI run that made it, and the step study of uvring characterisation (section 2), whose bound ``test_step_is_within_its_bound`` holds. The step is 2 ps. Measured on the six central cells, the characterisation of the full library projects to about 22 minutes on two cores, over the 15 minutes allowed, and stands in signoff/pending (ci:characterisation_time).
+     - uvring CI times, from the CI run that made it, and the step study of uvring characterisation (section 2), whose bound ``test_step_is_within_its_bound`` holds. The step is 2 ps. Measured on the six central cells, the characterisation of the full library projects to 22 to 28 minutes on two cores, over the 15 minutes allowed, and the whole of CI to 61 to 67 minutes, and stands in signoff/pending (ci:characterisation_time).
    * - R11
      - With the NWell ending at the cell edge the kit's DRC reported NW.e at the ntap side segments, and strap pieces 0.07 um from the edge broke M1.b across abutments and M1.d.
      - medium

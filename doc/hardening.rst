@@ -39,12 +39,12 @@ The deck is run as::
 
 Optional settings are ``table`` (default tech/hardening.csv), ``summary`` (default the report's name with .txt), ``devices=0`` for a cell without devices, and ``figures=0``, which leaves out the search for the worst reach (the rules are checked in full). The report holds one category per rule and a category of figures. The summary holds a line for each rule with its marker count and a line for each figure. The exit status is 0 for a clean layout, 1 where a rule has markers (the first such category is printed) and 2 where the deck cannot judge the layout.
 
-``make hardening`` runs the deck, through ``python -m uvring.hardening``, on every built cell and on two arrays that it builds from them. The first holds every cell beside every other, the right one plain and mirrored, in a plain and in a flipped row. The second is two rows of every cell, the upper one flipped and one site to the right, sharing the VDD rail (the case of finding R12 in the uvring design review). It prints each layout's figures and stops at the first layout with a marker. The worst reach is not searched on the arrays, because each cell's is measured alone and a neighbour only adds contacts. The search takes most of the deck's time: on the pair array of the five cells at commit 9a5cb5e the deck took 109 s with it and 21 s without. ``.ci/run`` runs it as its own stage before the sign-off.
+``make hardening`` runs the deck, through ``python -m uvring.hardening``, on every built cell, on two arrays that it builds from them, and on the routed test block (6_final.gds of ``make block``, described in the uvring test block document). The first holds every cell beside every other, the right one plain and mirrored, in a plain and in a flipped row. The second is two rows of every cell, the upper one flipped and one site to the right, sharing the VDD rail (the case of finding R12 in the uvring design review). It prints each layout's figures and stops at the first layout with a marker. The worst reach is not searched on the arrays and the block, because each cell's is measured alone and a neighbour only adds contacts. In the block the flow places the cells in rows of its own, every other row flipped, with the fillers between them. The search takes most of the deck's time: on the pair array of the five cells at commit 9a5cb5e the deck took 109 s with it and 21 s without. ``.ci/run`` runs it as its own stage before the sign-off.
 
 5. Measured figures
 ===================
 
-The table gives the figures that ``make hardening`` printed for the six built cells and their arrays (at commit 9a5cb5e for the first five cells, and with uvr_clkbuf_x16 at commit f7b1434), beside the worked figures of the uvring cell template (section 4). The kit's cells were measured by the deck of commit a4cf9d4, one run for each cell, as ``klayout -b -r decks/hardening.drc -rd input=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds -rd cell=sg13g2_inv_1 -rd report=REPORT`` (and the same for sg13g2_inv_8).
+The table gives the figures that ``make hardening`` printed for the six built cells and their arrays (at commit 9a5cb5e for the first five cells, with uvr_clkbuf_x16 at commit f7b1434, and on the routed block in the CI run of commit 7172aa1), beside the worked figures of the uvring cell template (section 4). The kit's cells were measured by the deck of commit a4cf9d4, one run for each cell, as ``klayout -b -r decks/hardening.drc -rd input=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds -rd cell=sg13g2_inv_1 -rd report=REPORT`` (and the same for sg13g2_inv_8).
 
 ==============  ================  ================  ==========  ==============  ==================================
 Layout          NMOS reach (um)   PMOS reach (um)   G0 (um)     Drain spacing   Worked reach (um)
@@ -57,6 +57,7 @@ uvr_buf_x4      0.965             0.945             0.400       1.380 um        
 uvr_clkbuf_x16  0.956             0.945             0.450       1.660 um        0.96 NMOS, 0.94 PMOS
 uvr_pairs       not searched      not searched      0.400       1.380 um        as its cells
 uvr_rows        not searched      not searched      0.400       1.204 um        as its cells
+uvring_block    not searched      not searched      0.400       1.220 um        as its cells
 sg13g2_inv_1    1.261             1.633             0.435       one net         kit cell, no rings
 sg13g2_inv_8    1.261             1.648             0.440       one net         kit cell, no rings
 ==============  ================  ================  ==========  ==============  ==================================
