@@ -60,7 +60,7 @@ The picture of the routed block is made by ``make picture``, which runs ``klayou
 4. Tests
 ========
 
-tests/test_block.py compares the final netlist (6_final.v) with block.v, instance by instance, in name, master and pin connections, with the flow's uvr_fill1 cells set aside (finding R4 in the uvring design review). Its cases, made from the final netlist, have one instance removed, one added and one master swapped, and one pin moved to another net, and each must fail. A garbled and an unparsed final netlist under tests/cases/block and a missing one must fail too.
+tests/test_block.py compares the final netlist (6_final.v) with block.v, instance by instance, in name, master and pin connections, with the flow's uvr_fill1 cells set aside (finding R4 in the uvring design review). Its cases, made from the final netlist, have one instance removed, one added, one master swapped, one pin moved to another net and two nets joined by an assign statement, and each must fail. A garbled and an unparsed final netlist under tests/cases/block and a missing one must fail too.
 
 The same file reads the clock tree synthesis log (4_1_cts.log) and sums the sinks of every clock net that the log reports (CTS-0010 and CTS-0011), after its count of clock nets found (CTS-0008). A log with no such count, or with clock nets found and no sink count, is undecided and fails, and so does a missing log. The test prints the block's sink count, and while it is 0 the row block:clock_tree_synthesis must stand in signoff/pending (finding R5). With no sequential cell in the library there is no register clock pin for the tree builder, so the count stays 0 until the hardened flip-flop exists.
 

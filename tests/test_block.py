@@ -62,6 +62,11 @@ def test_rewired_pin_fails(tmp_path, final_text):
     assert len(differences) == 1 and differences[0].startswith("instance tied_1 is connected")
 
 
+def test_net_joined_by_an_assign_fails(tmp_path, final_text):
+    text = final_text.replace("endmodule", " assign mixed_out = tied_out;\nendmodule")
+    assert block.compare(block.read_netlist(WRITTEN), final_from(tmp_path, text)) == ["instance assign mixed_out (assign) was added"]
+
+
 def test_added_fill_is_aside_but_other_added_masters_are_not(tmp_path, final_text):
     text = final_text.replace("endmodule", " uvr_fill1 FILLER_extra ();\n uvr_tiehi TIE_extra (.HI(tied_out));\nendmodule")
     assert block.compare(block.read_netlist(WRITTEN), final_from(tmp_path, text)) == ["instance TIE_extra (uvr_tiehi) was added"]

@@ -251,6 +251,14 @@ def test_runner_without_a_gds_fails(tmp_path):
     assert "no GDS" in result.stderr
 
 
+def test_runner_without_the_block_gds_fails(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "uvring.hardening", "--gds", str(built("build/gds/uvr_fill1.gds").parent),
+                             "--out", str(tmp_path / "out"), "--block", str(tmp_path / "6_final.gds"), "uvr_fill1"],
+                            cwd=TOP, capture_output=True, text=True, timeout=600)
+    assert result.returncode == 1
+    assert "no routed block" in result.stderr
+
+
 def test_ring_tie_sees_one_of_two_nmos_rings_untied(tmp_path):
     """uvr_buf_x4 with the contacts around its x4 NMOS hole removed, in a copy, while those of the
     x1 ring stay: ring.tie must find the one untied hole (finding R7)."""

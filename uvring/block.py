@@ -12,7 +12,8 @@ ADDED = ("uvr_fill1",)
 
 STATEMENT = re.compile(r"^\s*(\\?\S+)\s+(\\?\S+)\s*\((.*)\)\s*$", re.S)
 CONNECTION = re.compile(r"\.(\\?[^\s(]+)\s*\(\s*([^()]*?)\s*\)")
-KEYWORDS = {"module", "endmodule", "input", "output", "inout", "wire", "assign", "reg", "supply0", "supply1"}
+KEYWORDS = {"module", "endmodule", "input", "output", "inout", "wire", "reg", "supply0", "supply1"}
+ASSIGN = re.compile(r"^\s*assign\s+(\S+)\s*=\s*(\S+)\s*$")
 
 FOUND = re.compile(r"CTS-0008\]\s+TritonCTS found (\d+) clock nets")
 SINKS = re.compile(r"CTS-001[01]\]\s+Clock net \"([^\"]+)\"(?: for macros)? has (\d+) sinks")
@@ -27,7 +28,8 @@ class BlockError(Exception):
 # ----------------------------------------------------------------------------
 
 def read_netlist(path):
-    """Instances of a structural Verilog module: name -> (master, {pin: net})."""
+    """Instances of a structural Verilog module: name -> (master, {pin: net}). An assign
+    statement, which joins two nets outside any cell, is kept as master "assign"."""
     try:
         text = Path(path).read_text()
     except OSError as error:
@@ -40,6 +42,12 @@ def read_netlist(path):
     for statement in body.split(";"):
         words = statement.split()
         if not words or words[0] in KEYWORDS:
+            continue
+        if words[0] == "assign":
+            match = ASSIGN.match(statement)
+            if not match:
+                raise BlockError("%s: assign not understood: %s" % (path, " ".join(words)[:80]))
+            instances["assign %s" % match.group(1)] = ("assign", {"=": match.group(2)})
             continue
         match = STATEMENT.match(statement)
         if not match:

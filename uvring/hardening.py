@@ -111,7 +111,7 @@ def run(gds, cell, devices, folder, reaches=True):
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(prog="python -m uvring.hardening", description="hardening deck on cells and arrays")
+    parser = argparse.ArgumentParser(prog="python -m uvring.hardening", description="hardening deck on cells, arrays and the routed block")
     parser.add_argument("--gds", default="build/gds", help="folder of CELL.gds")
     parser.add_argument("--out", default="build/hardening", help="folder for the arrays and reports")
     parser.add_argument("--block", metavar="GDS", help="the routed test block's GDS, whose top cell is uvring_block")
