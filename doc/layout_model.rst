@@ -43,7 +43,11 @@ Style                             Extent X                                     S
 Finger-type, N even               g + a(N) + g                                 0.72 + 0.51 N
 Finger-type or single, N odd      g + a(N) + G0 (the end drain beside G0)      0.91 + 0.51 N
 Tiled, T tiles (N = 2 T)          T (2 g + a(2)) + (T - 1) t                   2.04 T - 0.30
+Off the rails, finger or single   G0 + a(N) + G0                               1.10 + 0.51 N
+Off the rails, split PMOS (N)     N holes of G0 + a(1) + G0, a ring between    1.61 each
 ================================  ===========================================  ==============================
+
+A series device with neither diffusion on a rail (the device at the output of a NAND2 stack or a NOR2 stack) has drains at both ends, so each end keeps G0 to the ring, and the extent takes G0 where an end source would take g. With N even its end columns are the drain and its inner columns the source. Such a device cannot be tiled, because the tap columns 0.40 um from both sides of a tile leave its centre drain 1.13 um from a contact, over tap.reach. A PMOS of this kind wider than the 1.44 um band is therefore drawn as N single fingers of W / N, each in a hole of its own (the split form), and its area is the sum of the holes. The NMOS of 0.74 um at the output of uvr_nand2_x1 encloses 1.61 x 1.72 = 2.769 um2 against 2.442 um2 for the same device with a source on the rail.
 
 For a finger width w = W / N, the drain area AD is w times the summed length of the drain columns, and the drain perimeter PD is the sum of 2 (length + w) over them, with the gate edges counted, as the sign-off's extraction writes them. AS and PS follow in the same way from the source columns. With N odd there are (N - 1) / 2 inner drains and one end drain, and as many sources. With N even the N / 2 drains are all inner and two of the N / 2 + 1 sources are ends. A tile holds one inner drain and two end sources. These replace equations 2 and 3 of the paper, which give each finger half a drain column and no end terms.
 
@@ -52,7 +56,7 @@ The paper's unconstrained optimum (equation 6) is N* = sqrt(G1 W / ((G0 + G1) p)
 4. Planned devices
 ==================
 
-The table lists every device of every cell in the library architecture (section 5), built or not, as printed by ``python -m uvring.model`` at commit 1d06f38, with the PMOS rows of uvr_clkbuf_x16 as printed at commit f7b1434 and the first-stage PMOS of uvr_buf_x4 as printed at commit 33376b2, after the charge-injection study widened it to 1.44 um (uvring charge injection, section 3). A built cell's widths come from its schematic. Drive xN is N times the widths of uvr_inv_x1, and the buffers' first stages are sized by the charge-injection study (uvring charge injection, section 3): NMOS 0.74 um and PMOS 1.44 um for each unit, one unit in uvr_buf_x2 and uvr_buf_x4, three in uvr_buf_x8 and six in uvr_buf_x16 (commit d301e6f). The output-stage PMOS of uvr_buf_x2 is 2.40 um, widened by the same study, and its row is as printed at commit 3bbb904. The PMOS of every clock cell is sized by its own bench for equal rise and fall delay (uvring characterisation, sections 5 and 6), 2.12 times the NMOS in uvr_clkbuf_x16, 2.05 in uvr_clkbuf_x4, 2.16 in uvr_clkbuf_x8 and 1.81 in uvr_clkinv_x8, and the first stage of uvr_clkbuf_x8 is three units, as in uvr_buf_x8; their rows are as printed at commit 93ea79b. N* (1.03 to 5.98) is printed beside each pick and never decides it.
+The table lists every device of every cell in the library architecture (section 5), built or not, as printed by ``python -m uvring.model`` at commit 1d06f38, with the PMOS rows of uvr_clkbuf_x16 as printed at commit f7b1434 and the first-stage PMOS of uvr_buf_x4 as printed at commit 33376b2, after the charge-injection study widened it to 1.44 um (uvring charge injection, section 3). A built cell's widths come from its schematic. Drive xN is N times the widths of uvr_inv_x1, and the buffers' first stages are sized by the charge-injection study (uvring charge injection, section 3): NMOS 0.74 um and PMOS 1.44 um for each unit, one unit in uvr_buf_x2 and uvr_buf_x4, three in uvr_buf_x8 and six in uvr_buf_x16 (commit d301e6f). The output-stage PMOS of uvr_buf_x2 is 2.40 um, widened by the same study, and its row is as printed at commit 3bbb904. The PMOS of every clock cell is sized by its own bench for equal rise and fall delay (uvring characterisation, sections 5 and 6), 2.12 times the NMOS in uvr_clkbuf_x16, 2.05 in uvr_clkbuf_x4, 2.16 in uvr_clkbuf_x8 and 1.81 in uvr_clkinv_x8, and the first stage of uvr_clkbuf_x8 is three units, as in uvr_buf_x8; their rows are as printed at commit 93ea79b. The rows of the two-input gates are as printed with their schematics, which take the widths of uvr_inv_x1 at x1 and twice them at x2 (the NMOS of sg13g2_nand2_2 is 1.44 um, 0.04 um under twice 0.74 um); the off-rail devices are MN0 of each NAND2 and MP1 of each NOR2. N* (1.03 to 5.98) is printed beside each pick and never decides it.
 
 ==============  ======  ====  ======  ==========  ====  ======  ==  ======  ==========  ========  =======  ========  =======
 Cell            Device  Kind  W (um)  Bound (um)  N*    Style   N   w (um)  Area (um2)  AD (um2)  PD (um)  AS (um2)  PS (um)
@@ -99,6 +103,22 @@ uvr_clkinv_x8   MN0     nmos  5.92    0.80        2.91  finger  8   0.74    8.25
 uvr_clkinv_x8   MP0     pmos  10.72   1.44        3.92  tiled   8   1.34    18.550      2.0368    13.760   3.6448    26.880
 uvr_tielo       MN0     nmos  0.74    0.80        1.03  finger  1   0.74    2.442       0.2516    2.160    0.2516    2.160
 uvr_tielo       MP0     pmos  1.12    1.44        1.27  single  1   1.12    3.351       0.3808    2.920    0.3808    2.920
+uvr_nand2_x1    MN0     nmos  0.74    0.80        1.03  finger  1   0.74    2.769       0.2516    2.160    0.2516    2.160
+uvr_nand2_x1    MN1     nmos  0.74    0.80        1.03  finger  1   0.74    2.442       0.2516    2.160    0.2516    2.160
+uvr_nand2_x1    MP0     pmos  1.12    1.44        1.27  single  1   1.12    3.351       0.3808    2.920    0.3808    2.920
+uvr_nand2_x1    MP1     pmos  1.12    1.44        1.27  single  1   1.12    3.351       0.3808    2.920    0.3808    2.920
+uvr_nand2_x2    MN0     nmos  1.48    0.80        1.46  finger  2   0.74    3.646       0.5032    4.320    0.2812    2.240
+uvr_nand2_x2    MN1     nmos  1.48    0.80        1.46  finger  2   0.74    2.993       0.2812    2.240    0.5032    4.320
+uvr_nand2_x2    MP0     pmos  2.24    1.44        1.79  tiled   2   1.12    4.106       0.4256    3.000    0.7616    5.840
+uvr_nand2_x2    MP1     pmos  2.24    1.44        1.79  tiled   2   1.12    4.106       0.4256    3.000    0.7616    5.840
+uvr_nor2_x1     MN0     nmos  0.74    0.80        1.03  finger  1   0.74    2.442       0.2516    2.160    0.2516    2.160
+uvr_nor2_x1     MN1     nmos  0.74    0.80        1.03  finger  1   0.74    2.442       0.2516    2.160    0.2516    2.160
+uvr_nor2_x1     MP0     pmos  1.12    1.44        1.27  single  1   1.12    3.351       0.3808    2.920    0.3808    2.920
+uvr_nor2_x1     MP1     pmos  1.12    1.44        1.27  single  1   1.12    3.800       0.3808    2.920    0.3808    2.920
+uvr_nor2_x2     MN0     nmos  1.48    0.80        1.46  finger  2   0.74    2.993       0.2812    2.240    0.5032    4.320
+uvr_nor2_x2     MN1     nmos  1.48    0.80        1.46  finger  2   0.74    2.993       0.2812    2.240    0.5032    4.320
+uvr_nor2_x2     MP0     pmos  2.24    1.44        1.79  tiled   2   1.12    4.106       0.4256    3.000    0.7616    5.840
+uvr_nor2_x2     MP1     pmos  2.24    1.44        1.79  split   2   1.12    7.599       0.7616    5.840    0.7616    5.840
 ==============  ======  ====  ======  ==========  ====  ======  ==  ======  ==========  ========  =======  ========  =======
 
 The x16 NMOS takes 16 fingers of 0.74 um, because 15 fingers of 0.789 um are off the 10 nm finger grid. The plain x16 PMOS of uvr_buf_x16 takes 7 tiles of 1.28 um, and the 25.02 um PMOS of uvr_clkbuf_x16 takes 9 tiles of 1.39 um.
@@ -128,7 +148,7 @@ The model's pick for the uvr_inv_x1 PMOS (1.12 um) is one finger, which encloses
 6. Area-model test
 ==================
 
-tests/test_area_model.py builds every cell with devices and ten device-only cases (tests/cases/model, NMOS and PMOS at x1, x2, x4, x8 and x16) with the drivers, extracts them with ``signoff extract`` (tests/cases/model/devices.toml), and compares each device with the model. It checks the ring hole lengths and heights and the drawn finger count from the GDS, the ring-enclosed area of a band with one device to 0.1 %, and AD, PD, AS and PS summed over the extracted fingers to 1 %, which covers the four digits that the extraction writes. A device-only case labels each drain column D and each gate pad G, and the extraction joins them, so the test needs no wiring between tiles. ``make area-model`` runs it alone. A case that disagrees stays in and is listed in signoff/pending as model:case:NAME with its reason.
+tests/test_area_model.py builds every cell with devices and fourteen device-only cases (tests/cases/model, NMOS and PMOS at x1, x2, x4, x8 and x16 with the source on the rail, and at x1 and x2 off the rails) with the drivers, extracts them with ``signoff extract`` (tests/cases/model/devices.toml), and compares each device with the model. It checks the ring hole lengths and heights and the drawn finger count from the GDS, the ring-enclosed area of a band with one device to 0.1 %, and AD, PD, AS and PS summed over the extracted fingers to 1 %, which covers the four digits that the extraction writes. A device-only case labels each drain column D and each gate pad G, and an off-rail case each source column S, and the extraction joins them, so the test needs no wiring between tiles or split fingers. The off-rail NMOS case is also compared with its source-side ring moved 10 nm into the hole (a source 0.39 um from the ring, inside G0) and 10 nm away from it: the test finds the hole length wrong in both copies, and the hardening deck reports a G0 marker in the first and none in the second. ``make area-model`` runs it alone. A case that disagrees stays in and is listed in signoff/pending as model:case:NAME with its reason.
 
 In the test's run at commit 1d06f38 all 11 agreed (uvr_inv_x1 and the ten device cases), and in the CI run of commit fbe9c5c all 14 agreed (the four built cells with devices and the ten device cases). The planted fault tests/faults/double_fingers.patch makes the drivers draw twice the model's finger count. The faults check of ``signoff run``, run with the fault entry before it was committed, found the test failing with 0 of 11 agreeing and "not the model's optimum". With uvr_clkbuf_x16 the test found all 15 agreeing on the tree of commit f7b1434. The doubled count of that cell's x4 PMOS (twelve fingers of 0.525 um) is off the 10 nm finger grid, and the drivers refuse to draw it. Where a group of cells fails to build, the test therefore builds each cell alone, reports a refused cell as a miss and compares the others. The faults check on the same tree found 0 of 15 agreeing, with "not the model's optimum" on every other cell and uvr_clkbuf_x16 refused.
 

@@ -159,7 +159,7 @@ def compare(cell, text, terms, folder=GDS):
     misses = []
     forms = collections.defaultdict(list)
     for device in sch.devices:
-        form = model.pick(schematic.KINDS[device.model], device.nm("w"), terms)
+        form = cells.form_of(device, terms)
         forms[form.kind].append(form)
         figures, count = diffusion_of(device, rows)
         if count != form.N:
@@ -177,7 +177,7 @@ def compare(cell, text, terms, folder=GDS):
         if holes and heights != {terms.height[kind]}:
             misses.append("%s %s band: ring holes %s nm high, the model gives %d" % (cell, kind, sorted(heights), terms.height[kind]))
         if len(forms[kind]) == 1 and holes:
-            area = (max(h.right for h in holes) - min(h.left for h in holes)) * min(heights) / 1e6
+            area = sum(h.width() * h.height() for h in holes) / 1e6
             value = forms[kind][0].area(terms)
             if abs(area - value) > AREA_TOLERANCE * value:
                 misses.append("%s %s band: ring-enclosed area %.3f um2, the model gives %.3f" % (cell, kind, area, value))
@@ -185,8 +185,9 @@ def compare(cell, text, terms, folder=GDS):
 
 
 def hole_lengths(form, terms):
-    """Tiles share one hole, with their tap columns hanging into it from the top ring."""
-    return [form.extent(terms)]
+    """Tiles share one hole, with their tap columns hanging into it from the top ring; the
+    single fingers of a split form have a hole each."""
+    return form.holes(terms)
 
 
 def test_every_built_cell_with_devices_is_compared():
@@ -269,3 +270,53 @@ def test_hole_just_past_the_model_is_a_miss(extracted, tmp_path, grow, words):
     else:
         assert any(words in line for line in misses), misses
         assert any("ring-enclosed area" in line for line in misses), misses
+
+
+# ----------------------------------------------------------------------------
+# Device off the rails
+# ----------------------------------------------------------------------------
+
+def test_off_rail_device_takes_g0_on_both_sides():
+    terms = model.Terms()
+    form = model.pick("nmos", 740, terms, off_rail=True)
+    assert form.holes(terms) == [2 * terms.G0 + terms.activ(1)]
+    assert model.pick("nmos", 740, terms).holes(terms) == [terms.gap["nmos"] + terms.activ(1) + terms.G0]
+    assert (model.pick("pmos", 2240, terms, off_rail=True).style, model.pick("pmos", 2240, terms).style) == ("split", "tiled")
+
+
+def moved_source_side(tmp_path, shift):
+    """dev_n_off_x1 with the tap Activ on its source side moved shift nm into the hole (a
+    negative shift widens the hole); returns the copy's folder."""
+    layout = db.Layout()
+    layout.read(str(GDS / "dev_n_off_x1.gds"))
+    top = layout.top_cells()[0]
+    activ = layout.find_layer(*kit.layer("Activ.drawing"))
+    hole = measure("dev_n_off_x1")["nmos"][2][0]
+    region = db.Region(top.shapes(activ))
+    if shift > 0:
+        region += db.Region(db.Box(hole.left, hole.bottom, hole.left + shift, hole.top))
+    else:
+        region -= db.Region(db.Box(hole.left + shift, hole.bottom, hole.left, hole.top))
+    top.shapes(activ).clear()
+    top.shapes(activ).insert(region.merged())
+    layout.write(str(tmp_path / "dev_n_off_x1.gds"))
+    return tmp_path
+
+
+def deck_markers(folder, cell):
+    report = folder / ("%s.lyrdb" % cell)
+    result = subprocess.run(["klayout", "-b", "-r", str(TOP / "decks" / "hardening.drc"), "-rd", "input=%s" % (folder / ("%s.gds" % cell)),
+                             "-rd", "cell=%s" % cell, "-rd", "report=%s" % report, "-rd", "figures=0"],
+                            cwd=TOP, capture_output=True, text=True, timeout=300)
+    assert result.returncode in (0, 1), result.stdout + result.stderr
+    return dict(re.findall(r"^hardening: rule (\S+) (\d+)$", result.stdout, re.M))
+
+
+@pytest.mark.parametrize("shift, g0_markers", [(10, "1"), (-10, "0")])
+def test_off_rail_source_just_inside_and_outside_g0(extracted, tmp_path, shift, g0_markers):
+    """The source of an off-rail device 10 nm inside G0 is a hole shorter than the model's and a
+    G0 marker of the deck; 10 nm outside it is a longer hole that the deck passes."""
+    folder = moved_source_side(tmp_path, shift)
+    misses = compare("dev_n_off_x1", extracted["dev_n_off_x1"], model.Terms(), folder)
+    assert any("ring holes" in line for line in misses), misses
+    assert deck_markers(folder, "dev_n_off_x1")["G0"] == g0_markers

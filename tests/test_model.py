@@ -90,7 +90,7 @@ def test_pick_is_the_same_in_both_orders(terms, kind, W):
 
 
 def test_least_area_is_the_fewest_legal_fingers(terms):
-    for cell, name, kind, W in model.planned_devices():
+    for cell, name, kind, W, _ in model.planned_devices():
         legal = [f for f in model.candidates(kind, W, terms) if f.legal(terms)]
         assert model.pick(kind, W, terms).N == min(f.N for f in legal), (cell, name)
 

@@ -5,7 +5,7 @@
 import klayout.db as db
 
 from uvring import devices, kit, model, schematic
-from uvring.layout import Drawing, LayoutError
+from uvring.layout import Drawing, LayoutError, Rules
 from uvring.template import Template
 
 
@@ -87,7 +87,7 @@ def tap(layout):
 
 def form_of(device, terms):
     """The layout model's form for a schematic device, whose model the schematic reader has checked."""
-    return model.pick(schematic.KINDS[device.model], device.nm("w"), terms)
+    return model.pick(schematic.KINDS[device.model], device.nm("w"), terms, model.off_rail(device))
 
 
 def sites_for(t, terms, forms, side):
@@ -97,12 +97,11 @@ def sites_for(t, terms, forms, side):
 
 
 def sources_to_rails(d, device):
-    for placed in device.pcells:
-        for x0, x1 in placed.sources:
-            if device.kind == "nmos":
-                d.box("metal1", x0, 0, x1, placed.activ.y1)
-            else:
-                d.box("metal1", x0, placed.activ.y0, x1, d.t.height)
+    for x0, x1 in device.sources:
+        if device.kind == "nmos":
+            d.box("metal1", x0, 0, x1, device.activ.y1)
+        else:
+            d.box("metal1", x0, device.activ.y0, x1, d.t.height)
 
 
 def side_width(t):
@@ -368,6 +367,307 @@ def tielo(layout):
     return tie(layout, "uvr_tielo", "LO", high=False)
 
 
+# ----------------------------------------------------------------------------
+# Two-input gates
+# ----------------------------------------------------------------------------
+
+# a Via1 pad may sit this far beside the centre of the drain column it lands on
+VIA_OFFSET = 140
+
+
+def track_near(d, x):
+    return max(0, int(round((x - d.t.site // 2) / d.t.site)))
+
+
+def columns_of(form, x, terms, mirror=False):
+    """(role, x0, x1) of the contact columns that Ringed draws for a form whose hole starts at x."""
+    result = []
+    for piece_x, piece in zip(piece_starts(form, x, terms), form.pieces()):
+        left, right = piece.gaps(terms)
+        if piece.style == "tiled":
+            pitch = 2 * terms.gap[piece.kind] + terms.activ(2) + terms.ring
+            starts = [piece_x + k * pitch + terms.gap[piece.kind] for k in range(piece.tiles)]
+            counts = [2] * piece.tiles
+        else:
+            starts = [piece_x + (right if mirror else left)]
+            counts = [piece.N]
+        for start, count in zip(starts, counts):
+            roles = piece.roles(count)
+            if mirror:
+                roles = roles[::-1]
+            for k, role in enumerate(roles):
+                x0 = start + terms.e + k * terms.pitch
+                result.append((role, x0, x0 + terms.c))
+    return result
+
+
+def piece_starts(form, x, terms):
+    starts = []
+    for length in form.holes(terms):
+        starts.append(x)
+        x += length + terms.ring
+    return starts
+
+
+def drains_of(form, x, terms, mirror=False):
+    return [(x0, x1) for role, x0, x1 in columns_of(form, x, terms, mirror) if role == "D"]
+
+
+def via_offset(d, column):
+    centre = (column[0] + column[1]) // 2
+    return abs(track(d, track_near(d, centre)) - centre)
+
+
+def rise(d, net, device, columns):
+    """Metal1 from drain columns into the device's gate contact row."""
+    (ny0, ny1), (py0, py1) = contact_rows(d)
+    for x0, x1 in columns:
+        if device.kind == "nmos":
+            d.wire(net, x0, device.activ.y1 - d.r.cnt, x1, ny1)
+        else:
+            d.wire(net, x0, py0, x1, device.activ.y0 + d.r.cnt)
+
+
+def row_bar(d, net, kind, x0, x1):
+    (ny0, ny1), (py0, py1) = contact_rows(d)
+    y0, y1 = (ny0, ny1) if kind == "nmos" else (py0, py1)
+    d.wire(net, x0, y0, x1, y1)
+
+
+def band_pad(d, net, device, column, k):
+    """A Via1 pad on a drain column in the band, on track k; returns the via's centre height."""
+    r = d.r
+    x = track(d, k)
+    centre = (column[0] + column[1]) // 2
+    if abs(x - centre) > VIA_OFFSET:
+        raise LayoutError("%s: track %d is %d nm beside the %s drain column at %d" % (d.name, k, x - centre, net, column[0]))
+    y = (device.activ.y0 + device.activ.y1) // 2
+    half_x, half_y = r.via // 2 + r.via_m1, r.via // 2 + r.via_m1_end
+    d.wire(net, min(x - half_x, column[0]), y - half_y, max(x + half_x, column[1]), y + half_y)
+    return y
+
+
+def row_pad(d, net, kind, k):
+    """A Via1 pad on a drain bar in the gate contact row, on track k, grown away from the band;
+    returns the via's centre height."""
+    r = d.r
+    x = track(d, k)
+    (ny0, ny1), (py0, py1) = contact_rows(d)
+    half_x, tall = r.via // 2 + r.via_m1_end, r.via + 2 * r.via_m1
+    y0, y1 = (ny0, ny0 + tall) if kind == "nmos" else (py1 - tall, py1)
+    d.wire(net, x - half_x, y0, x + half_x, y1)
+    return (y0 + y1) // 2
+
+
+def contacts_on(d, net, placed, k):
+    """Gate contacts at (device, x) joined by stubs in their rows to a vertical wire on track k."""
+    r = d.r
+    contacts = [devices.gate_contact(d, device, x, nmos_side=device.kind == "nmos") for device, x in placed]
+    x = vertical(d, net, k, min(c.y0 for c in contacts), max(c.y1 for c in contacts))
+    for contact in contacts:
+        d.wire(net, min(x, contact.x0 - r.m1_end), contact.y0, max(x + r.wire, contact.x1 + r.m1_end), contact.y1)
+    return x
+
+
+def tracks_of(d, columns):
+    return [track_near(d, (x0 + x1) // 2) for x0, x1 in columns]
+
+
+def on_a_track(t, column, x, step):
+    """x moved right by the least multiple of step that brings the column's centre within
+    VIA_OFFSET of a track's centre; column is given for the hole at x."""
+    centre = (column[0] + column[1]) // 2
+    for shift in range(0, 2 * t.site, step):
+        off = (centre + shift - t.site // 2) % t.site
+        if min(off, t.site - off) <= VIA_OFFSET:
+            return x + shift
+    raise LayoutError("no shift puts the drain column at %d nm on a track" % column[0])
+
+
+def pair_plan(t, terms, side, first, second, mirror, tracks, limit):
+    """Holes of the parallel pair, the first from the side column and the second one ring or more
+    to its right, such that each output track lands on a drain column of either device or on
+    the drain bar between them. Returns (x_first, x_second, landings) of the narrowest plan,
+    a landing being the column's index in the pair's drains or None for the bar."""
+    step = 2 * kit.grid_nm()
+    rules = Rules()
+    best = None
+    for x_first in range(side, side + 2 * t.site, step):
+        start = x_first + first.extent(terms) + terms.ring
+        for x_second in range(start, start + 2 * t.site, step):
+            end = x_second + second.extent(terms) + side
+            if end > limit or best and end > best[0]:
+                continue
+            drains = drains_of(first, x_first, terms) + drains_of(second, x_second, terms, mirror)
+            bar = (drains[0][0], drains[-1][1])
+            landings = []
+            for k in tracks:
+                x = k * t.site + t.site // 2
+                near = [j for j, (x0, x1) in enumerate(drains) if abs(x - (x0 + x1) // 2) <= VIA_OFFSET]
+                half = rules.via // 2 + rules.via_m1_end
+                if near:
+                    landings.append(near[0])
+                elif bar[0] <= x - half and x + half <= bar[1]:
+                    landings.append(None)
+                else:
+                    break
+            else:
+                key = (end, landings.count(None))
+                if best is None or key < best[:2]:
+                    best = (end, landings.count(None), x_first, x_second, landings)
+    if best is None:
+        raise LayoutError("no place for the parallel pair lands every output track")
+    return best[2], best[3], best[4]
+
+
+def free_track(d, low, high, leftmost):
+    """The track nearest the left (or the right) whose wire lies between low and high."""
+    t, r = d.t, d.r
+    ks = [k for k in range(d.width // t.site)
+          if low <= track(d, k) - r.wire // 2 and track(d, k) + r.wire // 2 <= high]
+    if not ks:
+        raise LayoutError("%s: no track between %d and %d nm" % (d.name, low, high))
+    return ks[0] if leftmost else ks[-1]
+
+
+def two_input(layout, name, stack_kind):
+    """A two-input gate: the series stack in the stack_kind band (the device on the rail, then the
+    one off the rails, whose output drains each sit on a track), the parallel pair in the other
+    band with one drain bar in its gate row. The output joins the bands on Metal2, because in
+    Metal1 it would cross an input; both inputs and the inner node stay in Metal1."""
+    sch = schematic.read(name)
+    terms = model.Terms()
+    t = Template()
+    side = side_width(t)
+    nand = stack_kind == "nmos"
+    pair_kind = "pmos" if nand else "nmos"
+    low_name, up_name = ("MN1", "MN0") if nand else ("MP0", "MP1")
+    first_name, second_name = ("MP1", "MP0") if nand else ("MN0", "MN1")
+    low, up = form_of(sch.device(low_name), terms), form_of(sch.device(up_name), terms)
+    first, second = form_of(sch.device(first_name), terms), form_of(sch.device(second_name), terms)
+    if low.off_rail or not up.off_rail or first.off_rail or second.off_rail:
+        raise LayoutError("%s: %s is not a rail device under an off-rail one beside a parallel pair" % (name, [low_name, up_name]))
+    step = 2 * kit.grid_nm()
+
+    # the stack: each piece of the off-rail device with an output column on a track; a second
+    # piece is mirrored, its output facing the first's
+    x_low = side
+    pieces = up.pieces()
+    starts, x = [], x_low + low.extent(terms) + terms.ring
+    for k, piece in enumerate(pieces):
+        mirror = k % 2 == 1
+        x = on_a_track(t, drains_of(piece, x, terms, mirror)[0], x, step)
+        starts.append(x)
+        x += piece.extent(terms) + terms.ring
+    outputs = [c for piece, x, k in zip(pieces, starts, range(len(pieces))) for c in drains_of(piece, x, terms, k % 2 == 1)]
+    tracks = [int(round(((c[0] + c[1]) // 2 - t.site // 2) / t.site)) for c in outputs]
+    stack_end = starts[-1] + pieces[-1].extent(terms) + side
+
+    # the pair, within the narrowest width that holds both bands
+    mirror_second = second.style != "tiled" and second.N % 2 == 1
+    for sites in range(-(-stack_end // t.site), -(-stack_end // t.site) + 6):
+        try:
+            x_first, x_second, landings = pair_plan(t, terms, side, first, second, mirror_second, tracks, sites * t.site)
+            break
+        except LayoutError:
+            continue
+    else:
+        raise LayoutError("%s: no width up to six sites past the stack holds the pair" % name)
+
+    d = Drawing(layout, name, sites)
+    d.rails()
+    d.tap_strips()
+    r = d.r
+    bottom = devices.Ringed(d, low, x_low)
+    tops = [devices.Ringed(d, piece, x, mirror=k % 2 == 1) for k, (piece, x) in enumerate(zip(pieces, starts))]
+    one = devices.Ringed(d, first, x_first)
+    two = devices.Ringed(d, second, x_second, mirror=mirror_second)
+    stack_holes = bottom.holes + [h for top in tops for h in top.holes]
+
+    # a second piece's inner node is joined above the band, over a tap column cut short there
+    join = None
+    short = {}
+    if len(tops) == 2:
+        if nand:
+            raise LayoutError("%s: a split NMOS off the rails is not drawn" % name)
+        join = tops[0].activ.y1 + r.m1_space
+        short[tops[0].holes[0][1]] = tops[0].activ.y1
+    if nand:
+        d.ptap_ring(stack_holes)
+        d.ntap_ring(one.holes + two.holes, one.columns + two.columns)
+    else:
+        d.ptap_ring(one.holes + two.holes)
+        d.ntap_ring(stack_holes, bottom.columns, short)
+    for device in (bottom, one, two):
+        sources_to_rails(d, device)
+
+    # inner node: beside each other in the NMOS band a plate joins the two columns; otherwise
+    # both go into the gate row and a bar joins them
+    if nand and bottom.drains[-1] == max(bottom.drains + bottom.sources) and len(tops[0].sources) == 1:
+        d.wire("n1", bottom.drains[-1][0], bottom.activ.y0, tops[0].sources[0][1], bottom.activ.y1)
+        inner_bar = None
+    else:
+        centre = bottom.drains[-1]
+        rise(d, "n1", bottom, [centre])
+        rise(d, "n1", tops[0], [tops[0].sources[0]])
+        row_bar(d, "n1", stack_kind, centre[0], tops[0].sources[0][1])
+        inner_bar = (centre[0], tops[0].sources[0][1])
+    if join is not None:
+        ends = [tops[0].sources[0], tops[1].sources[-1]]
+        for x0, x1 in ends:
+            d.wire("n1", x0, tops[0].activ.y1 - r.cnt, x1, join + r.cnt)
+        d.wire("n1", ends[0][0], join, ends[1][1], join + r.cnt)
+
+    # output: the pair's drains on one bar, Metal2 from each stack output to a pair drain or the bar
+    pair_drains = one.drains + two.drains
+    rise(d, "Y", one, one.drains)
+    rise(d, "Y", two, two.drains)
+    row_bar(d, "Y", pair_kind, pair_drains[0][0], pair_drains[-1][1])
+    stack_outputs = [(top, c) for top in tops for c in top.drains]
+    label_at = None
+    for (top, column), k, landing in zip(stack_outputs, tracks, landings):
+        y_stack = band_pad(d, "Y", top, column, k)
+        if landing is None:
+            y_pair = row_pad(d, "Y", pair_kind, k)
+        else:
+            owner = one if landing < len(one.drains) else two
+            y_pair = band_pad(d, "Y", owner, pair_drains[landing], k)
+        d.jumper("Y", track(d, k), [y_stack, y_pair])
+        label_at = label_at or (track(d, k), y_stack)
+
+    # inputs: the rail device's gate on the left, the off-rail device's on the right
+    left_input, right_input = ("B", "A") if nand else ("A", "B")
+    first_metal = min(pair_drains[0][0], inner_bar[0] if inner_bar else d.width)
+    k_left = free_track(d, t.keepout, first_metal - r.m1_space, leftmost=False)
+    contacts_on(d, left_input, [(bottom, bottom.sources[0][0]), (one, one.sources[0][0])], k_left)
+    last_metal = max(pair_drains[-1][1], inner_bar[1] if inner_bar else 0)
+    placed = [(top, top.drains[-1][0]) for top in tops]
+    k_right = free_track(d, last_metal + r.m1_space, d.width - t.keepout, leftmost=True)
+    contacts_on(d, right_input, placed + [(two, two.sources[-1][0])], k_right)
+
+    d.straps()
+    d.label(left_input, track(d, k_left), label_row(t))
+    d.label(right_input, track(d, k_right), label_row(t))
+    d.label("Y", *label_at)
+    return d.finish()
+
+
+def nand2_x1(layout):
+    return two_input(layout, "uvr_nand2_x1", "nmos")
+
+
+def nand2_x2(layout):
+    return two_input(layout, "uvr_nand2_x2", "nmos")
+
+
+def nor2_x1(layout):
+    return two_input(layout, "uvr_nor2_x1", "pmos")
+
+
+def nor2_x2(layout):
+    return two_input(layout, "uvr_nor2_x2", "pmos")
+
+
 RECIPES = {
     "uvr_fill1":      fill1,
     "uvr_fill4":      fill4,
@@ -386,6 +686,10 @@ RECIPES = {
     "uvr_clkbuf_x8":  clkbuf_x8,
     "uvr_clkbuf_x16": clkbuf_x16,
     "uvr_clkinv_x8":  clkinv_x8,
+    "uvr_nand2_x1":   nand2_x1,
+    "uvr_nand2_x2":   nand2_x2,
+    "uvr_nor2_x1":    nor2_x1,
+    "uvr_nor2_x2":    nor2_x2,
 }
 
 
@@ -394,17 +698,21 @@ RECIPES = {
 # ----------------------------------------------------------------------------
 
 def device_only(layout, name, path, style=None, fingers=None):
-    """Device M0 of the schematic at path, drains and gate pads each labelled D and G; in the
-    layout model's form, or in the style and finger count given where it is legal."""
+    """Device M0 of the schematic at path, drains and gate pads each labelled D and G, and the
+    source S where it is off the rails; in the layout model's form, or in the style and finger
+    count given where it is legal. A split form is drawn as its pieces side by side."""
     sch = schematic.read(name, path)
-    if sch.ports != ["D", "G", "VDD", "VSS"] or [m.name for m in sch.devices] != ["M0"]:
-        raise LayoutError("%s: a device-only schematic has ports D G VDD VSS and one device M0" % name)
+    off = sch.ports == ["D", "G", "S", "VDD", "VSS"]
+    if sch.ports != ["D", "G", "VDD", "VSS"] and not off or [m.name for m in sch.devices] != ["M0"]:
+        raise LayoutError("%s: a device-only schematic has ports D G VDD VSS, or D G S VDD VSS, and one device M0" % name)
     terms = model.Terms()
+    device = sch.device("M0")
+    if model.off_rail(device) != off:
+        raise LayoutError("%s: M0's source is %s, but the ports %s" % (name, device.nets[2], " ".join(sch.ports)))
     if style is None:
-        form = form_of(sch.device("M0"), terms)
+        form = form_of(device, terms)
     else:
-        device = sch.device("M0")
-        form = model.Form(schematic.KINDS[device.model], style, device.nm("w"), fingers)
+        form = model.Form(schematic.KINDS[device.model], style, device.nm("w"), fingers, off)
         if not form.legal(terms):
             raise LayoutError("%s: %s is no legal form; its fingers are off the grid, under Act.a or over the band" % (name, form))
     t = Template()
@@ -414,23 +722,32 @@ def device_only(layout, name, path, style=None, fingers=None):
     d.rails()
     d.tap_strips()
 
-    device = devices.Ringed(d, form, side)
+    placed, x = [], side
+    for piece in form.pieces():
+        placed.append(devices.Ringed(d, piece, x))
+        x += piece.extent(terms) + terms.ring
     nmos = form.kind == "nmos"
-    d.ptap_ring(device.holes if nmos else [])
-    d.ntap_ring([] if nmos else device.holes)
-    sources_to_rails(d, device)
+    holes = [hole for ringed in placed for hole in ringed.holes]
+    columns = [column for ringed in placed for column in ringed.columns]
+    d.ptap_ring(holes if nmos else [])
+    d.ntap_ring([] if nmos else holes, columns)
 
-    # a gate pad long enough for M1.d on each PCell, and every drain column as a pin
+    # a gate pad long enough for M1.d on each PCell, and every drain (and off-rail source) column as a pin
     pad = -(-r.m1_area // r.cnt)
     pad += -pad % kit.grid_nm()
-    for placed in device.pcells:
-        contact = devices.gate_contact(d, placed, placed.sources[0][0], nmos_side=nmos)
-        x0 = contact.x0 - r.m1_end
-        d.wire("G", x0, contact.y0, x0 + pad, contact.y1)
-        d.label("G", x0 + pad // 2, (contact.y0 + contact.y1) // 2, db.Region(db.Box(x0, contact.y0, x0 + pad, contact.y1)))
-        for x_0, x_1 in placed.drains:
-            box = db.Box(x_0, placed.activ.y0, x_1, placed.activ.y1)
-            d.label("D", box.center().x, box.center().y, db.Region(box))
+    for ringed in placed:
+        if not off:
+            sources_to_rails(d, ringed)
+        for cell in ringed.pcells:
+            contact = devices.gate_contact(d, cell, cell.sources[0][0], nmos_side=nmos)
+            x0 = contact.x0 - r.m1_end
+            d.wire("G", x0, contact.y0, x0 + pad, contact.y1)
+            d.label("G", x0 + pad // 2, (contact.y0 + contact.y1) // 2, db.Region(db.Box(x0, contact.y0, x0 + pad, contact.y1)))
+        pins = [("D", ringed.drains)] + ([("S", ringed.sources)] if off else [])
+        for net, columns in pins:
+            for x_0, x_1 in columns:
+                box = db.Box(x_0, ringed.activ.y0, x_1, ringed.activ.y1)
+                d.label(net, box.center().x, box.center().y, db.Region(box))
 
     d.straps()
     return d.finish()

@@ -53,7 +53,8 @@ SPECIFY_POINT     = (1, 1)
 CAPACITANCE_POINT = (3, 3)
 MIDDLE_POINT      = (3, 3)
 
-# output functions in Liberty syntax and the drive in multiples of uvr_inv_x1
+# output functions in Liberty syntax, the drive in multiples of uvr_inv_x1 and, for a gate,
+# the devices in series in its stack, which slow the output's settling by that much
 LOGIC = {
     "uvr_inv_x1":     {"drive": 1,  "functions": {"Y": "!A"}},
     "uvr_inv_x2":     {"drive": 2,  "functions": {"Y": "!A"}},
@@ -69,6 +70,10 @@ LOGIC = {
     "uvr_clkbuf_x8":  {"drive": 8,  "functions": {"X": "A"}},
     "uvr_clkinv_x8":  {"drive": 8,  "functions": {"Y": "!A"}},
     "uvr_tielo":      {"drive": 1,  "functions": {"LO": "0"}},
+    "uvr_nand2_x1":   {"drive": 1,  "functions": {"Y": "!(A&B)"}, "stack": 2},
+    "uvr_nand2_x2":   {"drive": 2,  "functions": {"Y": "!(A&B)"}, "stack": 2},
+    "uvr_nor2_x1":    {"drive": 1,  "functions": {"Y": "!(A|B)"}, "stack": 2},
+    "uvr_nor2_x2":    {"drive": 2,  "functions": {"Y": "!(A|B)"}, "stack": 2},
 }
 
 
@@ -268,10 +273,10 @@ def hold(process, load_pf, drive):
     return HOLD_LEAST_NS + HOLD_SHARE * slopes(process)[1] * load_pf / drive
 
 
-def edges(slew_ns, load_pf, drive, process):
+def edges(slew_ns, load_pf, drive, process, stack=1):
     """Ramp, start of the input's first and second edge, and stop time in ns, for one grid point."""
     ramp = round(slew_ns / (HIGH - LOW), 6)
-    after = math.ceil(100 * hold(process, load_pf, drive)) / 100
+    after = math.ceil(100 * hold(process, load_pf, drive / stack)) / 100
     first = 0.2
     second = first + ramp + after
     return ramp, first, second, second + ramp + after
@@ -282,14 +287,14 @@ def point_step(process, slew_ns, load_pf, drive):
     return step_rule(ramp, expected_transition(process, slew_ns, load_pf, drive))
 
 
-def timing_deck(netlist, cell, ports, corner, pin, side, slews_ns, loads_pf, drive, step_ps=None, share=1.0, first_rising=True):
+def timing_deck(netlist, cell, ports, corner, pin, side, slews_ns, loads_pf, drive, step_ps=None, share=1.0, first_rising=True, stack=1):
     """One ngspice run of every load at each of the given input slews.
 
     Each transient gets edges and a step for its own grid point, or the fixed step_ps. The
     input rises first, then falls, or the reverse where first_rising is false."""
     vdd = corner["vdd"]
     process = corner["process"]
-    ramp, first, second, _ = edges(slews_ns[0], loads_pf[0], drive, process)
+    ramp, first, second, _ = edges(slews_ns[0], loads_pf[0], drive, process, stack)
     lines = ["* %s %s arc from %s, slews %s ns" % (cell, corner["name"], pin, " ".join("%g" % s for s in slews_ns))]
     lines += spice.models(corner)
     lines += [".param tramp=%gn tsecond=%gn" % (ramp, second),
@@ -311,7 +316,7 @@ def timing_deck(netlist, cell, ports, corner, pin, side, slews_ns, loads_pf, dri
     times = []
     for slew in slews_ns:
         for load in loads_pf:
-            ramp, first, second, stop = edges(slew, load, drive, process)
+            ramp, first, second, stop = edges(slew, load, drive, process, stack)
             step = (step_ps or point_step(process, slew, load, drive)) * share
             times.append((first, second, stop))
             lines += ["alterparam tramp=%gn" % ramp, "alterparam tsecond=%gn" % second, "reset"]
@@ -399,6 +404,7 @@ class Cell:
             except spice.SpiceError as error:
                 raise CharacteriseError(str(error))
         self.drive = self.logic["drive"] if self.logic else 1
+        self.stack = self.logic.get("stack", 1) if self.logic else 1
         self.size = sum(1 for line in self.netlist.read_text().splitlines() if line.startswith(("X", "x", "M", "m"))) if self.has_devices else 0
         self.arcs = arcs(self.inputs, self.logic["functions"]) if self.logic else []
 
@@ -418,7 +424,7 @@ def timing_job(cell, corner, arc, side, slew_indices, folder, step_ps=None, load
     slews = [SLEWS[n] for n in slew_indices]
     for share in RETRIES:
         deck, outputs, times = timing_deck(netlist or cell.netlist, cell.name, cell.ports, corner, arc.pin, side,
-                                           slews, loads, cell.drive, step_ps, share, input_rises_first(arc))
+                                           slews, loads, cell.drive, step_ps, share, input_rises_first(arc), cell.stack)
         log = spice.run_ngspice(folder, deck, usage)
         if "simulation(s) aborted" not in log:
             break

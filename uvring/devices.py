@@ -58,21 +58,26 @@ def pcell(drawing, kind, width, fingers):
 # ----------------------------------------------------------------------------
 
 class Ringed:
-    """One device of the layout model's form, placed in its ring hole with its first source
-    on the left; x is the left edge of the hole."""
+    """One device of the layout model's form, placed in its ring hole; x is the left edge of the
+    hole. Its first source is on the left, or on the right where mirror is set (a single finger
+    whose drain faces the left). A split form is drawn by its pieces, each a Ringed of its own."""
 
-    def __init__(self, drawing, form, x):
+    def __init__(self, drawing, form, x, mirror=False):
         terms = model.Terms()
         t = drawing.t
+        if form.style == "split":
+            raise LayoutError("%s: %s is drawn piece by piece" % (drawing.name, form))
+        if mirror and (form.style == "tiled" or form.N % 2 == 0):
+            raise LayoutError("%s: %s is the same either way round; only a single finger is mirrored" % (drawing.name, form))
         self.kind = form.kind
         width = form.W // form.N
         y = t.nband_y1 - width if form.kind == "nmos" else t.pband_y0
-        gap = terms.gap[form.kind]
         self.pcells, self.columns = [], []
 
         # tiles share one hole; the tap columns between them hang from the top ring and
         # stop at the band, so that one GatPoly bar joins every gate in the gate row
         if form.style == "tiled":
+            gap = terms.gap[form.kind]
             pitch = 2 * gap + terms.activ(2) + terms.ring
             for k in range(form.tiles):
                 x0 = x + k * pitch
@@ -81,8 +86,10 @@ class Ringed:
                     self.columns.append((x0 - terms.ring, x0))
             end = gap
         else:
-            self.pcells.append(pcell(drawing, form.kind, form.W, form.N).place(x + gap, y))
-            end = terms.G0 if form.N % 2 else gap
+            left, end = form.gaps(terms)
+            if mirror:
+                left, end = end, left
+            self.pcells.append(pcell(drawing, form.kind, form.W, form.N).place(x + left, y))
         self.holes = [(x, x + form.extent(terms))]
 
         # the drawn Activ and its end gap must fill the model's hole exactly
@@ -90,8 +97,16 @@ class Ringed:
         if drawn != form.extent(terms):
             raise LayoutError("%s: %s drawn %d nm long, the model gives %d nm" % (drawing.name, form, drawn, form.extent(terms)))
 
-        self.sources = sorted(c for device in self.pcells for c in device.sources)
-        self.drains = sorted(c for device in self.pcells for c in device.drains)
+        # columns by role: an off-rail device with N even has its drain at both ends
+        sources, drains = [], []
+        for device in self.pcells:
+            columns = sorted(device.sources + device.drains)
+            roles = form.roles(device.fingers)
+            if mirror:
+                roles = roles[::-1]
+            for role, column in zip(roles, columns):
+                (sources if role == "S" else drains).append(column)
+        self.sources, self.drains = sorted(sources), sorted(drains)
         self.gates = sorted(g for device in self.pcells for g in device.gates)
 
     @property

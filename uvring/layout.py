@@ -31,6 +31,11 @@ class Rules:
         self.psd_pmos = kit.rule_nm("pSD_c")
         self.psd_ntap = kit.rule_nm("pSD_d1")
         self.wire = self.cnt + 2 * self.m1_end
+        self.via = kit.rule_nm("V1_a")
+        self.via_m1 = kit.rule_nm("V1_c")
+        self.via_m1_end = kit.rule_nm("V1_c1")
+        self.m2_width = kit.rule_nm("Mn_a")
+        self.m2_via = kit.rule_nm("Mn_c")
         self.source_gap = self.psd_ptap + self.psd_nactiv
         self.tile_gap = self.psd_pmos + self.psd_ntap
 
@@ -55,6 +60,8 @@ class Drawing:
         "metal1":   "Metal1.drawing",
         "m1pin":    "Metal1.pin",
         "m1text":   "Metal1.text",
+        "via1":     "Via1.drawing",
+        "metal2":   "Metal2.drawing",
         "psd":      "pSD.drawing",
         "nwell":    "NWell.drawing",
         "boundary": "prBoundary.boundary",
@@ -88,6 +95,15 @@ class Drawing:
         """Signal Metal1, kept per net for strap cuts, pins and labels."""
         self.box("metal1", x0, y0, x1, y1)
         self.signal.setdefault(net, db.Region()).insert(db.Box(x0, y0, x1, y1))
+
+    def jumper(self, net, x, ys):
+        """Metal2 at x through Via1 at each y of ys; the Metal1 pads under the vias are the caller's."""
+        r = self.r
+        half = r.via // 2
+        for y in ys:
+            self.box("via1", x - half, y - half, x + half, y + half)
+        width = max(r.m2_width, r.via + 2 * r.m2_via)
+        self.box("metal2", x - width // 2, min(ys) - half - r.via_m1_end, x + width // 2, max(ys) + half + r.via_m1_end)
 
     def label(self, net, x, y, shape=None):
         self.labels.append((net, x, y, shape))
@@ -132,12 +148,14 @@ class Drawing:
             region -= db.Region(hole)
         self.cell.shapes(self.index["psd"]).insert(region)
 
-    def ntap_ring(self, holes, hanging=()):
+    def ntap_ring(self, holes, hanging=(), short=None):
         """PMOS ring: tap columns from the middle to the top ntap ring between and beside the holes,
         and columns (hanging) from the top ring down to the PMOS band inside a hole.
 
         A column carries contacts 0.07 um inside each edge that borders a hole,
-        or one centred row where it is too narrow for two."""
+        or one centred row where it is too narrow for two. short maps the left edge of a
+        column between two holes to the height where its contacts and Metal1 stop."""
+        short = short or {}
         t, r, w = self.t, self.r, self.width
         for x0, x1 in hanging:
             self.box("activ", x0, t.pband_y0 + r.m1_end - r.cnt_activ, x1, t.top_y1)
@@ -162,16 +180,18 @@ class Drawing:
                 x -= x % kit.grid_nm()
                 if x < t.keepout or x + r.cnt > w - t.keepout:
                     raise LayoutError("%s: ntap contact at x = %d nm inside the Metal1 keep-out" % (self.name, x))
-                self.contact_column(x)
+                self.contact_column(x, short.get(x0))
 
-    def contact_column(self, x):
+    def contact_column(self, x, top=None):
+        """Contacts up the column at x and their Metal1, to the VDD rail or, where top is given,
+        only up to top, so that a wire can pass above."""
         t, r = self.t, self.r
-        top_contacts = (t.top_y0 + t.top_y1 - r.cnt) // 2
+        last = (t.top_y0 + t.top_y1 - r.cnt) // 2 - r.cnt_space if top is None else top - r.m1_end
         y = t.pband_y0 + r.m1_end
-        while y + r.cnt + r.cnt_space <= top_contacts:
+        while y + r.cnt <= last:
             self.contact(x, y)
             y += r.cnt_pitch
-        self.box("metal1", x, t.pband_y0, x + r.cnt, t.height)
+        self.box("metal1", x, t.pband_y0, x + r.cnt, t.height if top is None else top)
 
     def straps(self):
         """Metal1 over the middle rings, cut where signal Metal1 crosses."""
@@ -181,7 +201,13 @@ class Drawing:
             signal += region
         for y0 in (t.ptap_y0, t.ntap_y0):
             row = db.Region(db.Box(t.keepout, y0, w - t.keepout, y0 + t.ring))
-            pieces = row - signal.sized(r.m1_space)
+
+            # a wire that only grazes the row cuts it over the row's whole height
+            cuts = db.Region()
+            for near in (signal.sized(r.m1_space) & row).merged().each():
+                box = near.bbox()
+                cuts.insert(db.Box(box.left, y0, box.right, y0 + t.ring))
+            pieces = row - cuts
             for piece in pieces.merged().each():
                 box = piece.bbox()
                 if box.area() < r.m1_area or box.width() < r.cnt:

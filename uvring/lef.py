@@ -30,7 +30,7 @@ def rectangles(region):
         for piece in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
             box = piece.bbox()
             if piece.area() != box.area():
-                raise LefError("Metal1 shape %s is not a rectangle after decomposition" % piece)
+                raise LefError("metal shape %s is not a rectangle after decomposition" % piece)
             boxes.append(box)
     return sorted(boxes, key=lambda b: (b.bottom, b.left, b.top, b.right))
 
@@ -68,6 +68,17 @@ def diffusion_area(layout, cell, metal):
     return diffusion.merged().interacting(contacts).area() / 1e6
 
 
+def joined(first, metal1, vias, metal2):
+    """The Metal1 and Metal2 of one net, grown from its labelled Metal1 through Via1."""
+    second = db.Region()
+    while True:
+        grown2 = metal2.interacting(vias.interacting(first))
+        grown1 = first + metal1.interacting(vias.interacting(grown2))
+        if grown2.count() == second.count() and grown1.merged().count() == first.count():
+            return first, second
+        first, second = grown1.merged(), grown2.merged()
+
+
 def macro(gds, template):
     layout = db.Layout()
     try:
@@ -94,12 +105,15 @@ def macro(gds, template):
     if metal is None or text is None:
         raise LefError("%s: no Metal1 or no Metal1 labels" % name)
     shapes = db.Region(cell.begin_shapes_rec(metal)).merged()
+    upper = {}
+    for layer in ("Via1.drawing", "Metal2.drawing"):
+        index = layout.find_layer(*kit.layer(layer))
+        upper[layer] = db.Region(cell.begin_shapes_rec(index)).merged() if index is not None else db.Region()
     labels = {}
     for shape in cell.shapes(text).each():
         if shape.is_text():
             labels.setdefault(shape.text.string, []).append(shape.text.trans.disp)
-
-    pins, used = {}, db.Region()
+    pins, used, used2 = {}, db.Region(), db.Region()
     for port in sch.ports:
         if port not in labels:
             raise LefError("%s: port %s has no Metal1 label" % (name, port))
@@ -110,15 +124,16 @@ def macro(gds, template):
                 raise LefError("%s: label %s at %s is on no Metal1" % (name, port, point))
             for polygon in hit:
                 region.insert(polygon)
-        if not (region & used).is_empty():
-            raise LefError("%s: pin %s shares Metal1 with another pin" % (name, port))
-        pins[port] = region.merged()
+        region, second = joined(region.merged(), shapes, upper["Via1.drawing"], upper["Metal2.drawing"])
+        if not (region & used).is_empty() or not (second & used2).is_empty():
+            raise LefError("%s: pin %s shares metal with another pin" % (name, port))
+        pins[port] = (region, second)
         used += region
+        used2 += second
     extra = set(labels) - set(sch.ports)
     if extra:
         raise LefError("%s: labels %s are not ports of the schematic" % (name, ", ".join(sorted(extra))))
-    obstruction = shapes - used
-
+    obstruction = {"Metal1": shapes - used, "Metal2": upper["Metal2.drawing"] - used2}
     lines = ["MACRO %s" % name,
              "  CLASS CORE WELLTAP ;" if name == library.TAP_CELL else "  CLASS CORE ;",
              "  ORIGIN 0 0 ;",
@@ -136,21 +151,27 @@ def macro(gds, template):
             lines.append("    ANTENNAMODEL OXIDE1 ;")
             lines.append("      ANTENNAGATEAREA %.4f LAYER Metal1 ;" % gate_area(sch, port))
         elif sch.directions[port] == "O":
-            area = diffusion_area(layout, cell, pins[port])
+            area = diffusion_area(layout, cell, pins[port][0])
             if area <= 0:
                 raise LefError("%s: output %s reaches no diffusion" % (name, port))
             lines.append("    ANTENNADIFFAREA %.4f LAYER Metal1 ;" % area)
         lines.append("    PORT")
-        lines.append("      LAYER Metal1 ;")
-        for rect in rectangles(pins[port]):
-            lines.append("        RECT %s %s %s %s ;" % (um(rect.left), um(rect.bottom), um(rect.right), um(rect.top)))
+        for layer, region in zip(("Metal1", "Metal2"), pins[port]):
+            if region.is_empty():
+                continue
+            lines.append("      LAYER %s ;" % layer)
+            for rect in rectangles(region):
+                lines.append("        RECT %s %s %s %s ;" % (um(rect.left), um(rect.bottom), um(rect.right), um(rect.top)))
         lines.append("    END")
         lines.append("  END %s" % port)
-    if not obstruction.is_empty():
+    if any(not region.is_empty() for region in obstruction.values()):
         lines.append("  OBS")
-        lines.append("    LAYER Metal1 ;")
-        for rect in rectangles(obstruction):
-            lines.append("      RECT %s %s %s %s ;" % (um(rect.left), um(rect.bottom), um(rect.right), um(rect.top)))
+        for layer, region in obstruction.items():
+            if region.is_empty():
+                continue
+            lines.append("    LAYER %s ;" % layer)
+            for rect in rectangles(region):
+                lines.append("      RECT %s %s %s %s ;" % (um(rect.left), um(rect.bottom), um(rect.right), um(rect.top)))
         lines.append("  END")
     lines.append("END %s" % name)
     return name, lines

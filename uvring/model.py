@@ -10,6 +10,7 @@ from uvring import kit, schematic, tables
 from uvring.template import Template, TemplateError
 
 KINDS = ("nmos", "pmos")
+RAILS = ("VDD", "VSS")
 
 
 class ModelError(Exception):
@@ -57,13 +58,17 @@ class Terms:
 
 
 class Form:
-    """One way to draw a device of total width W: finger-type, one PMOS finger, or PMOS tiles.
-    A finger-type PMOS is drawn only by the tiled study: its plain fingers miss tap.reach, so
-    candidates() never offers it."""
+    """One way to draw a device of total width W: finger-type, one PMOS finger, PMOS tiles, or
+    PMOS single fingers in parallel, each in a hole of its own (split). A finger-type PMOS is
+    drawn only by the tiled study: its plain fingers miss tap.reach, so candidates() never
+    offers it.
 
-    STYLES = ("finger", "single", "tiled")
+    A device off the rails (a series device with neither diffusion on VDD or VSS) has drains
+    at both ends, each beside a G0 gap; with N even its end columns are the drain."""
 
-    def __init__(self, kind, style, W, fingers):
+    STYLES = ("finger", "single", "tiled", "split")
+
+    def __init__(self, kind, style, W, fingers, off_rail=False):
         if kind not in KINDS:
             raise ModelError("kind %s is neither nmos nor pmos" % kind)
         if style not in self.STYLES or (kind == "nmos" and style != "finger"):
@@ -72,10 +77,14 @@ class Form:
             raise ModelError("total width %d nm; it must be positive" % W)
         if fingers < 1 or (style == "single" and fingers != 1) or (style == "tiled" and fingers % 2):
             raise ModelError("%s %s form with %d fingers" % (kind, style, fingers))
-        self.kind, self.style, self.W, self.N = kind, style, W, fingers
+        if off_rail and style == "tiled":
+            raise ModelError("a %s off the rails has no tiled form; its centre drain misses tap.reach" % kind)
+        if style == "split" and (not off_rail or fingers < 2):
+            raise ModelError("a split form is a device off the rails in two or more holes")
+        self.kind, self.style, self.W, self.N, self.off_rail = kind, style, W, fingers, off_rail
 
     def __repr__(self):
-        return "Form(%s, %s, W=%d, N=%d)" % (self.kind, self.style, self.W, self.N)
+        return "Form(%s, %s, W=%d, N=%d%s)" % (self.kind, self.style, self.W, self.N, ", off rail" if self.off_rail else "")
 
     @property
     def tiles(self):
@@ -93,23 +102,52 @@ class Form:
 
     def pcells(self):
         """Finger count of each PCell, left to right."""
-        return [2] * self.tiles if self.style == "tiled" else [self.N]
+        if self.style == "tiled":
+            return [2] * self.tiles
+        return [1] * self.N if self.style == "split" else [self.N]
+
+    def pieces(self):
+        """The forms drawn each in a hole of its own: the single fingers of a split form, or itself."""
+        if self.style != "split":
+            return [self]
+        return [Form(self.kind, "single", self.W // self.N, 1, off_rail=True) for _ in range(self.N)]
+
+    def gaps(self, terms):
+        """Gaps between the ring and the left and right end columns, first source on the left."""
+        gap = terms.gap[self.kind]
+        if self.off_rail:
+            return terms.G0, terms.G0
+        return gap, terms.G0 if self.N % 2 else gap
+
+    def holes(self, terms):
+        """Ring-enclosed length of each hole: gaps, end diffusions and, between tiles, the tap columns."""
+        if self.style == "tiled":
+            gap = terms.gap[self.kind]
+            return [self.tiles * (2 * gap + terms.activ(2)) + (self.tiles - 1) * terms.ring]
+        if self.style == "split":
+            return [length for piece in self.pieces() for length in piece.holes(terms)]
+        left, right = self.gaps(terms)
+        return [left + terms.activ(self.N) + right]
 
     def extent(self, terms):
-        """Ring-enclosed length: gaps, end diffusions and, between tiles, the tap columns."""
-        gap = terms.gap[self.kind]
-        if self.style == "tiled":
-            return self.tiles * (2 * gap + terms.activ(2)) + (self.tiles - 1) * terms.ring
-        end = terms.G0 if self.N % 2 else gap
-        return gap + terms.activ(self.N) + end
+        """Length from the first hole's left edge to the last one's right edge."""
+        holes = self.holes(terms)
+        return sum(holes) + (len(holes) - 1) * terms.ring
 
     def area(self, terms):
-        return self.extent(terms) * terms.height[self.kind] / 1e6
+        return sum(self.holes(terms)) * terms.height[self.kind] / 1e6
+
+    def roles(self, fingers):
+        """Roles of a PCell's columns: source first, or the drain at both ends where the device
+        is off the rails with an even finger count."""
+        flip = self.off_rail and fingers % 2 == 0
+        return [("D" if (k % 2 == 0) == flip else "S") for k in range(fingers + 1)]
 
     def diffusion(self, terms, role):
         """Area (um2) and perimeter (um) of the drain or source columns, gate edges counted."""
         w = self.W / self.N / 1000.0
-        lengths = [length / 1000.0 for count in self.pcells() for r, length in terms.columns(count) if r == role]
+        lengths = [length / 1000.0 for count in self.pcells()
+                   for r, (_, length) in zip(self.roles(count), terms.columns(count)) if r == role]
         return w * sum(lengths), sum(2 * (length + w) for length in lengths)
 
     def figures(self, terms):
@@ -122,13 +160,16 @@ class Form:
 # Optimum
 # ----------------------------------------------------------------------------
 
-def candidates(kind, W, terms):
-    """Every form of the kind whose fingers are no narrower than the kit's least width."""
+def candidates(kind, W, terms, off_rail=False):
+    """Every form of the kind whose fingers are no narrower than the kit's least width. A PMOS
+    off the rails is one finger or single fingers in holes of their own, never tiles."""
     if W <= 0:
         raise ModelError("total width %d nm; it must be positive" % W)
     most = max(1, W // terms.least)
     if kind == "nmos":
-        return [Form(kind, "finger", W, n) for n in range(1, most + 1)]
+        return [Form(kind, "finger", W, n, off_rail) for n in range(1, most + 1)]
+    if off_rail:
+        return [Form(kind, "single", W, 1, True)] + [Form(kind, "split", W, n, True) for n in range(2, most + 1)]
     return [Form(kind, "single", W, 1)] + [Form(kind, "tiled", W, 2 * t) for t in range(1, most // 2 + 1)]
 
 
@@ -137,12 +178,18 @@ def optimum(forms, terms):
     legal = [form for form in forms if form.legal(terms)]
     if not legal:
         raise ModelError("no legal form among %d candidates" % len(forms))
-    return min(legal, key=lambda f: (f.extent(terms), f.N, Form.STYLES.index(f.style)))
+    return min(legal, key=lambda f: (f.area(terms), f.N, Form.STYLES.index(f.style)))
 
 
-def pick(kind, W, terms=None):
+def pick(kind, W, terms=None, off_rail=False):
     terms = terms or Terms()
-    return optimum(candidates(kind, W, terms), terms)
+    return optimum(candidates(kind, W, terms, off_rail), terms)
+
+
+def off_rail(device):
+    """A device with neither its drain nor its source on a rail."""
+    drain, _, source = device.nets[:3]
+    return drain not in RAILS and source not in RAILS
 
 
 def n_star(kind, W, terms):
@@ -170,11 +217,16 @@ PLAN = {
     "uvr_clkbuf_x8":  [("MN0", "nmos", 2), ("MP0", "pmos", 2), ("MN1", "nmos", 8), ("MP1", "pmos", 8)],
     "uvr_clkinv_x8":  [("MN0", "nmos", 8), ("MP0", "pmos", 8)],
     "uvr_tielo":      [("MN0", "nmos", 1), ("MP0", "pmos", 1)],
+    "uvr_nand2_x1":   [("MN0", "nmos", 1), ("MN1", "nmos", 1), ("MP0", "pmos", 1), ("MP1", "pmos", 1)],
+    "uvr_nand2_x2":   [("MN0", "nmos", 2), ("MN1", "nmos", 2), ("MP0", "pmos", 2), ("MP1", "pmos", 2)],
+    "uvr_nor2_x1":    [("MN0", "nmos", 1), ("MN1", "nmos", 1), ("MP0", "pmos", 1), ("MP1", "pmos", 1)],
+    "uvr_nor2_x2":    [("MN0", "nmos", 2), ("MN1", "nmos", 2), ("MP0", "pmos", 2), ("MP1", "pmos", 2)],
 }
 
 
 def planned_devices():
-    """(cell, device, kind, W in nm) of every planned cell; a built cell's widths come from its schematic."""
+    """(cell, device, kind, W in nm, off the rails) of every planned cell; a built cell's widths and
+    connections come from its schematic."""
     x1 = schematic.read("uvr_inv_x1")
     unit = {"nmos": x1.device("MN0").nm("w"), "pmos": x1.device("MP0").nm("w")}
     rows = []
@@ -183,7 +235,7 @@ def planned_devices():
         sch = schematic.read(cell) if built else None
         for name, kind, drive in devices:
             W = sch.device(name).nm("w") if built else drive * unit[kind]
-            rows.append((cell, name, kind, W))
+            rows.append((cell, name, kind, W, off_rail(sch.device(name)) if built else False))
     return rows
 
 
@@ -192,8 +244,8 @@ def table(terms=None):
     head = "%-15s %-4s %-4s %7s %6s %5s %-6s %4s %5s %8s %7s %7s %7s %7s" % (
         "cell", "dev", "kind", "W um", "bound", "N*", "style", "N", "w um", "area um2", "AD um2", "PD um", "AS um2", "PS um")
     lines = [head, "-" * len(head)]
-    for cell, name, kind, W in planned_devices():
-        form = pick(kind, W, terms)
+    for cell, name, kind, W, beside in planned_devices():
+        form = pick(kind, W, terms, beside)
         f = form.figures(terms)
         lines.append("%-15s %-4s %-4s %7.2f %6.2f %5.2f %-6s %4d %5.2f %8.3f %7.4f %7.3f %7.4f %7.3f" % (
             cell, name, kind, W / 1000.0, terms.bound[kind] / 1000.0, n_star(kind, W, terms), form.style,

@@ -16,7 +16,8 @@ module uvring_block (
     output buffer_x8_out,
     output buffer_x16_out,
     output tied_low_out,
-    output inverted_clock_out
+    output inverted_clock_out,
+    output gate_out
 );
 
   wire clock_trunk;
@@ -56,6 +57,9 @@ module uvring_block (
   wire tied_low_node_0;
   wire tied_low_node_1;
   wire inverted_clock_node_1;
+  wire gate_node_1;
+  wire gate_node_2;
+  wire gate_node_3;
 
   // Clock tree
   uvr_clkbuf_x16 clock_root         (.A(clock), .X(clock_trunk));
@@ -112,5 +116,11 @@ module uvring_block (
   uvr_tielo      tie_low_0          (.LO(tied_low_node_0));
   uvr_inv_x1     tied_low_0         (.A(tied_low_node_0), .Y(tied_low_node_1));
   uvr_inv_x1     tied_low_1         (.A(tied_low_node_1), .Y(tied_low_out));
+
+  // Two-input gates
+  uvr_nand2_x1   gate_nand2_x1      (.A(inverter_x2_node_1), .B(inverter_x4_node_1), .Y(gate_node_1));
+  uvr_nor2_x1    gate_nor2_x1       (.A(gate_node_1), .B(buffer_x2_node_1), .Y(gate_node_2));
+  uvr_nand2_x2   gate_nand2_x2      (.A(gate_node_2), .B(buffer_x8_node_1), .Y(gate_node_3));
+  uvr_nor2_x2    gate_nor2_x2       (.A(gate_node_3), .B(mixed_node_1), .Y(gate_out));
 
 endmodule

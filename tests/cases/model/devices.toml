@@ -7,10 +7,11 @@ kit  = "ihp-sg13g2"
 
 [library]
 cells     = ["dev_n_x1", "dev_n_x2", "dev_n_x4", "dev_n_x8", "dev_n_x16",
-             "dev_p_x1", "dev_p_x2", "dev_p_x4", "dev_p_x8", "dev_p_x16"]
+             "dev_p_x1", "dev_p_x2", "dev_p_x4", "dev_p_x8", "dev_p_x16",
+             "dev_n_off_x1", "dev_n_off_x2", "dev_p_off_x1", "dev_p_off_x2"]
 layout    = "build/model/gds/{cell}.gds"
 schematic = "tests/cases/model/{cell}.cdl"
-joined    = ["D", "G"]
+joined    = ["D", "G", "S"]
 
 [[cell]]
 name      = "uvr_inv_x1"
@@ -80,4 +81,24 @@ joined    = []
 [[cell]]
 name      = "uvr_tielo"
 schematic = "cells/uvr_tielo.cdl"
+joined    = []
+
+[[cell]]
+name      = "uvr_nand2_x1"
+schematic = "cells/uvr_nand2_x1.cdl"
+joined    = []
+
+[[cell]]
+name      = "uvr_nand2_x2"
+schematic = "cells/uvr_nand2_x2.cdl"
+joined    = []
+
+[[cell]]
+name      = "uvr_nor2_x1"
+schematic = "cells/uvr_nor2_x1.cdl"
+joined    = []
+
+[[cell]]
+name      = "uvr_nor2_x2"
+schematic = "cells/uvr_nor2_x2.cdl"
 joined    = []
