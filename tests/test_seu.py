@@ -90,6 +90,23 @@ def test_family_must_rise_with_drive(leasts, missed):
     assert [larger[1] for _, larger in misses] == missed
 
 
+@pytest.mark.parametrize("family, leasts, missed", [
+    ("uvr_nand2", {"uvr_nand2_x1": 15.9, "uvr_nand2_x2": 27.7}, []),
+    ("uvr_nand2", {"uvr_nand2_x2": 27.7, "uvr_nand2_x1": 15.9}, []),
+    ("uvr_nand2", {"uvr_nand2_x1": 27.7, "uvr_nand2_x2": 15.9}, ["uvr_nand2_x2"]),
+    ("uvr_nand2", {"uvr_nand2_x2": 15.9, "uvr_nand2_x1": 27.7}, ["uvr_nand2_x2"]),
+    ("uvr_nor2", {"uvr_nor2_x1": 12.5, "uvr_nor2_x2": 21.9}, []),
+    ("uvr_nor2", {"uvr_nor2_x2": 21.9, "uvr_nor2_x1": 12.5}, []),
+    ("uvr_nor2", {"uvr_nor2_x1": 21.9, "uvr_nor2_x2": 12.5}, ["uvr_nor2_x2"]),
+    ("uvr_nor2", {"uvr_nor2_x2": 12.5, "uvr_nor2_x1": 21.9}, ["uvr_nor2_x2"]),
+])
+def test_gate_family_must_rise_with_drive(family, leasts, missed):
+    """A gate's family, whose name holds a digit, is told from the drive, in both orders."""
+    members, misses = seu.family_order(leasts)[family]
+    assert [drive for drive, _, _ in members] == [1, 2]
+    assert [larger[1] for _, larger in misses] == missed
+
+
 def test_family_of_one_is_not_judged():
     report = seu.family_order({"uvr_buf_x4": 29.0, "uvr_inv_x1": 17.5, "uvr_inv_x8": 90.0})
     assert report["uvr_buf"][1] is None
@@ -235,7 +252,7 @@ def test_families_of_the_library_are_judged():
         if row["corner"] == seu.TYPICAL and row["cell"].startswith("uvr_") and row["qcrit_fc"]:
             leasts[row["cell"]] = min(leasts.get(row["cell"], float("inf")), float(row["qcrit_fc"]))
     report = seu.family_order(leasts)
-    for family, drives in (("uvr_inv", [1, 2, 4, 8]), ("uvr_buf", [2, 4, 8, 16])):
+    for family, drives in (("uvr_inv", [1, 2, 4, 8]), ("uvr_buf", [2, 4, 8, 16]), ("uvr_nand2", [1, 2]), ("uvr_nor2", [1, 2])):
         members, misses = report[family]
         assert [drive for drive, _, _ in members] == drives
         assert misses == []
@@ -299,3 +316,17 @@ def struck(value, state=0, status="critical", node="Y"):
 def test_record_that_differs_from_the_run_is_named(fresh, recorded, words):
     found = seu.record_differences(fresh, recorded)
     assert found == ([] if words is None else [found[0]]) and (words is None or words in found[0])
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_kit_match_takes_the_same_input_state(reverse):
+    """A gate's output struck in one state meets the kit gate's strike in that state, whichever
+    order the kit's rows come in; with no such state it meets the kit's first of its role."""
+    kit = [seu.Strike("sg13g2_nand2_1", seu.TYPICAL, "Y", "output", "n", state, True, 1e-15)
+           for state in ({"A": 0, "B": 0}, {"A": 0, "B": 1})]
+    if reverse:
+        kit.reverse()
+    mine = seu.Strike("uvr_nand2_x1", seu.TYPICAL, "Y", "output", "n", {"A": 0, "B": 1}, True, 1e-15)
+    assert seu.kit_match(kit, mine).state == {"A": 0, "B": 1}
+    other = seu.Strike("uvr_nand2_x1", seu.TYPICAL, "Y", "output", "n", {"A": 1, "B": 0}, True, 1e-15)
+    assert seu.kit_match(kit, other) is kit[0]

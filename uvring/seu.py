@@ -434,12 +434,13 @@ def let_estimate(qcrit_fc):
 
 
 def kit_match(rows, row):
-    """The kit cell's strike of the same role and junction at the same corner, or None."""
+    """The kit cell's strike of the same role and junction at the same corner, in the same input
+    state where the kit cell has it, or None."""
     partner = KIT.get(row.cell)
-    for other in rows:
-        if other.cell == partner and other.corner == row.corner and other.role == row.role and other.junction == row.junction:
-            return other
-    return None
+    found = [other for other in rows
+             if other.cell == partner and other.corner == row.corner and other.role == row.role and other.junction == row.junction]
+    same = [other for other in found if other.state == row.state]
+    return (same or found or [None])[0]
 
 
 def analytic(strike, cell, load, corner, extracted, folder):
