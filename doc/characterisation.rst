@@ -225,23 +225,119 @@ Least critical charge, typ (fC)     29.51          29.50          22.59
 
 The wider PMOS makes the rising output 3.2 % faster at the middle point and the falling output 0.6 % slower, and it fits the cell's existing width, so the area and the input capacitance do not move.
 
+The two-input gates compare with the kit's gates of the same drive as below, from lib/uvring_typ_1p20V_25C.lib as written at commit 3b68c52 and the kit's typical Liberty, at the three points named above, for the arc from each input (A and B) to Y. Energy is the sum of rise and fall internal energy of that arc. The kit's sg13g2_nor2_2 is tabulated on the load grid of drive 1 (up to 0.3 pF), so uvr_nor2_x2 is read at the kit's loads (0.0648 pF and 0.3 pF at the middle and largest points), interpolated linearly in load between its own grid points. The other three kit gates share their uvring cell's grid.
+
+======================  =========  ===========  =========  ======  ===========  =========  ======
+Figure                  Point      A nand2_x1   A kit      Ratio   B nand2_x1   B kit      Ratio
+======================  =========  ===========  =========  ======  ===========  =========  ======
+Cell rise (ns)          smallest   0.0250       0.0227     1.10    0.0283       0.0265     1.07
+Cell fall (ns)          smallest   0.0328       0.0301     1.09    0.0385       0.0351     1.10
+Rise transition (ns)    smallest   0.0190       0.0143     1.32    0.0227       0.0176     1.29
+Fall transition (ns)    smallest   0.0259       0.0190     1.36    0.0259       0.0183     1.41
+Energy (pJ)             smallest   0.00627      0.00402    1.56    0.00788      0.00601    1.31
+Cell rise (ns)          middle     0.3369       0.3654     0.92    0.3410       0.3698     0.92
+Cell fall (ns)          middle     0.4172       0.4555     0.92    0.4139       0.4382     0.94
+Rise transition (ns)    middle     0.2844       0.3119     0.91    0.2882       0.3155     0.91
+Fall transition (ns)    middle     0.3733       0.3991     0.94    0.3730       0.3877     0.96
+Energy (pJ)             middle     0.00656      0.00429    1.53    0.00809      0.00597    1.36
+Cell rise (ns)          largest    1.9296       2.0565     0.94    1.9346       2.0621     0.94
+Cell fall (ns)          largest    2.2562       2.4716     0.91    2.1732       2.3178     0.94
+Rise transition (ns)    largest    1.4507       1.6709     0.87    1.4537       1.6734     0.87
+Fall transition (ns)    largest    1.7691       2.0401     0.87    1.7404       1.9194     0.91
+Energy (pJ)             largest    0.00943      0.00625    1.51    0.01070      0.00770    1.39
+Input capacitance (pF)  all        0.00369      0.00289    1.28    0.00338      0.00298    1.14
+Leakage (pW)            mean       55.48        81.25      0.68
+======================  =========  ===========  =========  ======  ===========  =========  ======
+
+======================  =========  ===========  =========  ======  ===========  =========  ======
+Figure                  Point      A nand2_x2   A kit      Ratio   B nand2_x2   B kit      Ratio
+======================  =========  ===========  =========  ======  ===========  =========  ======
+Cell rise (ns)          smallest   0.0211       0.0204     1.03    0.0242       0.0246     0.98
+Cell fall (ns)          smallest   0.0269       0.0278     0.97    0.0323       0.0335     0.96
+Rise transition (ns)    smallest   0.0138       0.0122     1.13    0.0171       0.0155     1.11
+Fall transition (ns)    smallest   0.0187       0.0164     1.14    0.0187       0.0156     1.20
+Energy (pJ)             smallest   0.00986      0.00736    1.34    0.01296      0.01165    1.11
+Cell rise (ns)          middle     0.3346       0.3656     0.92    0.3384       0.3703     0.91
+Cell fall (ns)          middle     0.4137       0.4675     0.88    0.4100       0.4509     0.91
+Rise transition (ns)    middle     0.2814       0.3126     0.90    0.2849       0.3162     0.90
+Fall transition (ns)    middle     0.3690       0.4135     0.89    0.3686       0.4021     0.92
+Energy (pJ)             middle     0.01073      0.00820    1.31    0.01353      0.01168    1.16
+Cell rise (ns)          largest    1.9271       2.0593     0.94    1.9318       2.0649     0.94
+Cell fall (ns)          largest    2.2527       2.5331     0.89    2.1692       2.3782     0.91
+Rise transition (ns)    largest    1.4483       1.6748     0.86    1.4510       1.6772     0.87
+Fall transition (ns)    largest    1.7653       2.1056     0.84    1.7365       1.9857     0.87
+Energy (pJ)             largest    0.01649      0.01197    1.38    0.01877      0.01482    1.27
+Input capacitance (pF)  all        0.00669      0.00559    1.20    0.00629      0.00571    1.10
+Leakage (pW)            mean       110.97       160.60     0.69
+======================  =========  ===========  =========  ======  ===========  =========  ======
+
+======================  =========  ===========  =========  ======  ===========  =========  ======
+Figure                  Point      A nor2_x1    A kit      Ratio   B nor2_x1    B kit      Ratio
+======================  =========  ===========  =========  ======  ===========  =========  ======
+Cell rise (ns)          smallest   0.0464       0.0419     1.11    0.0393       0.0354     1.11
+Cell fall (ns)          smallest   0.0246       0.0251     0.98    0.0219       0.0219     1.00
+Rise transition (ns)    smallest   0.0368       0.0272     1.36    0.0367       0.0274     1.34
+Fall transition (ns)    smallest   0.0172       0.0146     1.18    0.0132       0.0114     1.16
+Energy (pJ)             smallest   0.00808      0.00635    1.27    0.00583      0.00400    1.46
+Cell rise (ns)          middle     0.5151       0.5289     0.97    0.5209       0.5492     0.95
+Cell fall (ns)          middle     0.3088       0.3438     0.90    0.3045       0.3395     0.90
+Rise transition (ns)    middle     0.5480       0.5501     1.00    0.5478       0.5565     0.98
+Fall transition (ns)    middle     0.2211       0.2615     0.85    0.2173       0.2579     0.84
+Energy (pJ)             middle     0.00831      0.00618    1.34    0.00616      0.00431    1.43
+Cell rise (ns)          largest    2.5574       2.6819     0.95    2.6851       2.8965     0.93
+Cell fall (ns)          largest    1.8009       1.9318     0.93    1.7948       1.9266     0.93
+Rise transition (ns)    largest    2.4877       2.6049     0.96    2.4981       2.6959     0.93
+Fall transition (ns)    largest    1.1776       1.4353     0.82    1.1749       1.4309     0.82
+Energy (pJ)             largest    0.01082      0.00803    1.35    0.00891      0.00640    1.39
+Input capacitance (pF)  all        0.00338      0.00304    1.11    0.00370      0.00292    1.27
+Leakage (pW)            mean       51.63        82.92      0.62
+======================  =========  ===========  =========  ======  ===========  =========  ======
+
+======================  =========  ===========  =========  ======  ===========  =========  ======
+Figure                  Point      A nor2_x2    A kit      Ratio   B nor2_x2    B kit      Ratio
+======================  =========  ===========  =========  ======  ===========  =========  ======
+Cell rise (ns)          smallest   0.0396       0.0394     1.00    0.0333       0.0311     1.07
+Cell fall (ns)          smallest   0.0219       0.0236     0.92    0.0196       0.0198     0.99
+Rise transition (ns)    smallest   0.0286       0.0221     1.29    0.0285       0.0225     1.27
+Fall transition (ns)    smallest   0.0138       0.0132     1.04    0.0105       0.0096     1.09
+Energy (pJ)             smallest   0.01413      0.01278    1.11    0.01005      0.00716    1.40
+Cell rise (ns)          middle     0.3243       0.3380     0.96    0.3327       0.3543     0.94
+Cell fall (ns)          middle     0.2302       0.2462     0.94    0.2253       0.2398     0.94
+Rise transition (ns)    middle     0.2937       0.3038     0.97    0.2974       0.3186     0.93
+Fall transition (ns)    middle     0.1468       0.1752     0.84    0.1449       0.1716     0.84
+Energy (pJ)             middle     0.01452      0.01266    1.15    0.01078      0.00811    1.33
+Cell rise (ns)          largest    1.6604       1.7275     0.96    1.7987       1.9020     0.95
+Cell fall (ns)          largest    1.3077       1.3616     0.96    1.2988       1.3526     0.96
+Rise transition (ns)    largest    1.4181       1.5102     0.94    1.4870       1.6438     0.90
+Fall transition (ns)    largest    0.8909       1.0017     0.89    0.8891       1.0032     0.89
+Energy (pJ)             largest    0.02283      0.01966    1.16    0.01991      0.01633    1.22
+Input capacitance (pF)  all        0.00639      0.00580    1.10    0.00729      0.00560    1.30
+Leakage (pW)            mean       103.25       165.86     0.62
+======================  =========  ===========  =========  ======  ===========  =========  ======
+
+The gates have the kit's widths (uvr_nand2_x2 has 1.48 um NMOS against 1.44 um in sg13g2_nand2_2), and at the middle and largest points they are 3 to 12 % faster than the kit's gates in every arc and edge, as the inverters are. At the smallest point the output's own capacitance dominates, and the split stack's inner node and the output's Metal2 make them up to 10 % slower with transitions up to 41 % longer. Each cycle costs 11 to 56 % more energy, most in uvr_nand2_x1, whose off-rail NMOS drains and wiring double the kit's small output capacitance, and the inputs carry 10 to 30 % more capacitance. They leak 31 to 38 % less than the kit's gates.
+
 The table below sets every sized cell beside its kit cell: the area ratio, and the ratio of the cell rise and fall delay and of the sum of rise and fall energy at the middle point, from the Liberty of commit d301e6f (uvr_buf_x2 from that of commit 3bbb904).
 
-==============  =============  ==========  ==========  ======  =======  =======  ======
-Cell            Kit cell       Area (um2)  Kit (um2)   Area    Rise     Fall     Energy
-==============  =============  ==========  ==========  ======  =======  =======  ======
-uvr_inv_x1      sg13g2_inv_1   13.10       5.44        2.41    0.92     0.89     1.27
-uvr_inv_x2      sg13g2_inv_2   15.72       7.26        2.17    0.91     0.89     1.12
-uvr_inv_x4      sg13g2_inv_4   26.21       10.89       2.41    0.91     0.89     1.15
-uvr_inv_x8      sg13g2_inv_8   47.17       18.14       2.60    0.91     0.89     1.17
-uvr_buf_x2      sg13g2_buf_2   26.21       9.07        2.89    0.94     0.91     1.11
-uvr_buf_x4      sg13g2_buf_4   34.07       14.52       2.35    0.96     1.00     0.98
-uvr_buf_x8      sg13g2_buf_8   70.76       23.59       3.00    0.97     0.89     1.02
-uvr_buf_x16     sg13g2_buf_16  115.32      45.36       2.54    0.97     0.88     1.01
-uvr_clkbuf_x16  sg13g2_buf_16  136.28      45.36       3.00    0.93     0.99     1.13
-==============  =============  ==========  ==========  ======  =======  =======  ======
+==============  ==============  ==========  ==========  ======  =======  =======  ======
+Cell            Kit cell        Area (um2)  Kit (um2)   Area    Rise     Fall     Energy
+==============  ==============  ==========  ==========  ======  =======  =======  ======
+uvr_inv_x1      sg13g2_inv_1    13.10       5.44        2.41    0.92     0.89     1.27
+uvr_inv_x2      sg13g2_inv_2    15.72       7.26        2.17    0.91     0.89     1.12
+uvr_inv_x4      sg13g2_inv_4    26.21       10.89       2.41    0.91     0.89     1.15
+uvr_inv_x8      sg13g2_inv_8    47.17       18.14       2.60    0.91     0.89     1.17
+uvr_buf_x2      sg13g2_buf_2    26.21       9.07        2.89    0.94     0.91     1.11
+uvr_buf_x4      sg13g2_buf_4    34.07       14.52       2.35    0.96     1.00     0.98
+uvr_buf_x8      sg13g2_buf_8    70.76       23.59       3.00    0.97     0.89     1.02
+uvr_buf_x16     sg13g2_buf_16   115.32      45.36       2.54    0.97     0.88     1.01
+uvr_nand2_x1    sg13g2_nand2_1  23.59       7.26        3.25    0.92     0.92     1.53
+uvr_nand2_x2    sg13g2_nand2_2  28.83       10.89       2.65    0.92     0.88     1.31
+uvr_nor2_x1     sg13g2_nor2_1   23.59       7.26        3.25    0.97     0.90     1.34
+uvr_nor2_x2     sg13g2_nor2_2   36.69       10.89       3.37    0.96     0.94     1.15
+uvr_clkbuf_x16  sg13g2_buf_16   136.28      45.36       3.00    0.93     0.99     1.13
+==============  ==============  ==========  ==========  ======  =======  =======  ======
 
-The rings cost 2.2 to 3.0 times the kit's area. At the middle point the delays lie within 12 % below and none above the kit's, and the energy from 2 % below to 27 % above.
+The rings cost 2.2 to 3.4 times the kit's area. At the middle point the delays lie within 12 % below and none above the kit's, and the energy from 2 % below to 53 % above. The gates' rows are those of the arc from A, from the Liberty of commit 3b68c52.
 
 4. Time
 =======

@@ -8,7 +8,7 @@ uvring charge injection
 ``python -m uvring.seu`` strikes every drain node of every cell with devices and searches for the least charge that upsets the cell. The netlists are those that ``signoff extract signoff/uvring.toml CELL`` writes, for the kit's cells too, and the models are the kit's, loaded as the characteriser loads them. The same search runs in two ways.
 
 * ``make seu``, in CI on every landing, strikes the library's cells at the typical corner, which the spec rows and the family orders need, and writes build/seu/seu.csv. It takes the kit cells' figures from the study's record.
-* ``make seu-study``, the named study, strikes the library's cells at the typical and the slow corner and the kit cells beside which the library is set (sg13g2_inv_1, sg13g2_inv_2, sg13g2_inv_4, sg13g2_inv_8, sg13g2_buf_2, sg13g2_buf_4, sg13g2_buf_8, sg13g2_buf_16, sg13g2_tiehi and sg13g2_tielo) at the typical corner, where the comparison is specified. It writes the record doc/charge_injection.csv, which is committed and names the commit of the code it ran on.
+* ``make seu-study``, the named study, strikes the library's cells at the typical and the slow corner and the kit cells beside which the library is set (sg13g2_inv_1, sg13g2_inv_2, sg13g2_inv_4, sg13g2_inv_8, sg13g2_buf_2, sg13g2_buf_4, sg13g2_buf_8, sg13g2_buf_16, sg13g2_tiehi, sg13g2_tielo, sg13g2_nand2_1, sg13g2_nand2_2, sg13g2_nor2_1 and sg13g2_nor2_2) at the typical corner, where the comparison is specified. It writes the record doc/charge_injection.csv, which is committed and names the commit of the code it ran on.
 
 The study is run again when the cells, the search or the kit's models change. ``test_record_holds_the_library_as_built`` compares the record's typical strikes of the library's cells with those of the landing's own run and fails where a strike is missing on either side, changes status or moves by more than the search's 1 %, so a cell changed without a new study does not pass CI.
 
@@ -82,9 +82,38 @@ uvr_tielo       LO    output    any    -     not exposed  not exposed  not expos
 uvr_tielo       n1    internal  any    -     not exposed  not exposed  not exposed         2.120         -
 ==============  ====  ========  =====  ====  ===========  ===========  ==========  =====  ============  =====
 
+The two-input gates are struck over their four input states, the inner node n1 of each series stack included, beside the kit's gates of the same drive, in the record of ``make seu-study`` on the code of commit b21e02a. A state names both inputs held, and a gate's node meets the kit gate's node of the same role and junction in the same state.
+
+==============  ====  ========  =======  ====  ========  =========  ========  =====  ============  ====
+Cell            Node  Role      State    Type  typ (fC)  slow (fC)  Kit (fC)  Ratio  Spacing (um)  LET
+==============  ====  ========  =======  ====  ========  =========  ========  =====  ============  ====
+uvr_nand2_x1    Y     output    A=0,B=0  n+    31.68     20.47      30.33     1.04   1.570         3.08
+uvr_nand2_x1    Y     output    A=0,B=1  n+    19.07     12.92      17.89     1.07   1.570         1.85
+uvr_nand2_x1    Y     output    A=1,B=0  n+    19.20     13.00      18.01     1.07   1.570         1.86
+uvr_nand2_x1    Y     output    A=1,B=1  p+    15.89     10.61      14.70     1.08   1.570         1.54
+uvr_nand2_x1    n1    internal  A=1,B=0  n+    20.18     14.03      18.58     1.09   1.570         1.96
+uvr_nand2_x2    Y     output    A=0,B=0  n+    58.68     37.14      57.06     1.03   1.430         5.70
+uvr_nand2_x2    Y     output    A=0,B=1  n+    33.92     22.36      32.31     1.05   1.430         3.29
+uvr_nand2_x2    Y     output    A=1,B=0  n+    34.15     22.51      32.75     1.04   1.430         3.32
+uvr_nand2_x2    Y     output    A=1,B=1  p+    27.68     18.00      25.67     1.08   1.430         2.69
+uvr_nand2_x2    n1    internal  A=1,B=0  n+    35.75     24.38      34.16     1.05   1.430         3.47
+uvr_nor2_x1     Y     output    A=0,B=0  n+    12.51     8.88       11.45     1.09   1.570         1.21
+uvr_nor2_x1     Y     output    A=0,B=1  p+    23.15     14.65      22.08     1.05   1.570         2.25
+uvr_nor2_x1     Y     output    A=1,B=0  p+    23.31     14.75      22.23     1.05   1.570         2.26
+uvr_nor2_x1     Y     output    A=1,B=1  p+    39.79     23.86      38.47     1.03   1.570         3.86
+uvr_nor2_x1     n1    internal  A=1,B=0  p+    25.32     16.58      22.97     1.10   1.570         2.46
+uvr_nor2_x2     Y     output    A=0,B=0  n+    21.86     15.11      20.02     1.09   1.610         2.12
+uvr_nor2_x2     Y     output    A=0,B=1  p+    42.44     26.32      40.75     1.04   1.610         4.12
+uvr_nor2_x2     Y     output    A=1,B=0  p+    43.02     26.50      41.03     1.05   1.610         4.18
+uvr_nor2_x2     Y     output    A=1,B=1  p+    75.45     44.33      73.44     1.03   1.610         7.32
+uvr_nor2_x2     n1    internal  A=1,B=0  p+    46.54     29.86      43.29     1.08   1.610         4.52
+==============  ====  ========  =======  ====  ========  =========  ========  =====  ============  ====
+
+Each gate's output holds 3 to 9 % more charge than the kit gate's in every state, and its inner node 5 to 10 % more. The least charge of every gate is that of its output where the series stack alone restores it: a p+ strike on the NAND2 output held low with both inputs high, restored by the two NMOS in series, and an n+ strike on the NOR2 output held high with both inputs low, restored by the two PMOS in series. A state that leaves two parallel devices on restores the same node with twice their drive (the NOR2 output against a p+ strike holds 1.7 times more with both inputs high than with one). The inner node is exposed in one state each, when the device at the output is on and the device on the rail off. n1 then follows the output through the device that is on, held by the output's own restoring devices, so a strike on it moves the output with it, and it holds a little more than the output struck in the same state, with the on device's resistance between.
+
 The kit cells' drain spacings are 0.640 um for sg13g2_buf_2 and sg13g2_buf_4 and 0.971 um for sg13g2_buf_8 and sg13g2_buf_16, and their inverters have one drain net. The kit's tie cells have no tap Activ in their cells, so the deck stops on them and their spacing is not measured. The rings keep every uvring drain at least 1.38 um from a drain of another net, which lowers the charge that one track shares between two nodes.
 
-Each uvring cell's least critical charge over its nodes lies at or above its kit cell's, as the table below gives it at the typical corner, with the least at the slow corner beside. The tie cells expose no node, because each junction on their nodes pushes its node toward the level it holds. At the slow corner every figure is 27 to 41 % lower, the least being 11.61 fC on uvr_inv_x1.
+Each uvring cell's least critical charge over its nodes lies at or above its kit cell's, as the table below gives it at the typical corner, with the least at the slow corner beside. The tie cells expose no node, because each junction on their nodes pushes its node toward the level it holds. At the slow corner every figure is 27 to 41 % lower, the least being 8.88 fC on uvr_nor2_x1. The gates' rows are those of the record of commit b21e02a.
 
 ==============  ==============  ==============  ==============  ==============
 Cell            Least, typ      Least, slow     Kit cell        Kit least, typ
@@ -101,6 +130,10 @@ uvr_clkbuf_x16  146.87          103.60          sg13g2_buf_16   143.31
 uvr_clkbuf_x4   37.13           26.55           sg13g2_buf_4    33.93
 uvr_clkbuf_x8   98.54           67.19           sg13g2_buf_8    73.39
 uvr_clkinv_x8   136.85          86.03           sg13g2_inv_8    114.11
+uvr_nand2_x1    15.89           10.61           sg13g2_nand2_1  14.70
+uvr_nand2_x2    27.68           18.00           sg13g2_nand2_2  25.67
+uvr_nor2_x1     12.51           8.88            sg13g2_nor2_1   11.45
+uvr_nor2_x2     21.86           15.11           sg13g2_nor2_2   20.02
 ==============  ==============  ==============  ==============  ==============
 
 The rings and the wider drains buy little charge on their own: with the kit's widths, the inverters hold 1 to 3 % more than the kit's, from their larger drain and wiring capacitance. Where the sizing differs the charge follows it. The output of uvr_clkbuf_x16 against an n+ strike holds 45 % more than sg13g2_buf_16's, because its PMOS is 2.12 times its NMOS against 1.51 in the kit's cell, and its first stage against a p+ strike holds 14 % less, because its x4 first stage is narrower than the kit's. The first stages of the buffers hold 4 to 31 % more than the kit's, except uvr_buf_x4's against an n+ strike, 7 % less, whose kit counterpart has a wider first-stage PMOS (1.68 um); its least charge still lies above the kit buffer's least. The clock cells of the second group follow uvr_clkbuf_x16: their outputs against an n+ strike hold 20 to 43 % more than their kit cells' (uvr_clkinv_x8 1.20, uvr_clkbuf_x4 1.36 and uvr_clkbuf_x8 1.43 times), from PMOS 1.81 to 2.16 times the NMOS against 1.51 in the kit's cells, and their least charges lie 9 to 34 % above the kit's.
@@ -147,7 +180,7 @@ The buffers of the second group take that stage, NMOS 0.74 um and PMOS 1.44 um f
 4. Families
 ===========
 
-Within each family the least critical charge must rise with drive, at the typical corner, and ``make seu`` judges it on every landing. In the record of commit 05a169c the family uvr_inv rises from 17.50 fC (x1) through 31.00 fC (x2) and 59.41 fC (x4) to 116.45 fC (x8), and the family uvr_buf from 29.50 fC (x2) through 34.29 fC (x4) and 89.50 fC (x8) to 176.33 fC (x16). The family uvr_clkbuf rises from 37.13 fC (x4) through 98.54 fC (x8) to 146.87 fC (x16). The family uvr_clkinv has one cell, uvr_clkinv_x8 (136.85 fC), and is reported as not judged, as a family of one is.
+Within each family the least critical charge must rise with drive, at the typical corner, and ``make seu`` judges it on every landing. In the record of commit 05a169c the family uvr_inv rises from 17.50 fC (x1) through 31.00 fC (x2) and 59.41 fC (x4) to 116.45 fC (x8), and the family uvr_buf from 29.50 fC (x2) through 34.29 fC (x4) and 89.50 fC (x8) to 176.33 fC (x16). The family uvr_clkbuf rises from 37.13 fC (x4) through 98.54 fC (x8) to 146.87 fC (x16). The family uvr_clkinv has one cell, uvr_clkinv_x8 (136.85 fC), and is reported as not judged, as a family of one is. In the record of commit b21e02a the family uvr_nand2 rises from 15.89 fC (x1) to 27.68 fC (x2) and the family uvr_nor2 from 12.51 fC (x1) to 21.86 fC (x2).
 
 5. Checks
 =========
@@ -159,4 +192,4 @@ The search itself is tested on stand-in netlists whose threshold is known (tests
 6. Sign-off rows
 ================
 
-The critical charge of each uvring output is a row of the sign-off at the typical corner, twelve rows in all (the tie cells expose no output). ``make benches`` writes benches/seu_CELL.sp from the extracted netlist: the same search as ngspice control lines, one for each junction that an input state exposes, printing each figure and the least in fC. The sign-off simulates them on its own extraction, and each row's minimum is the least critical charge of the kit cell's output from the study's record (17.06, 30.66, 58.57 and 114.11 fC for sg13g2_inv_1, sg13g2_inv_2, sg13g2_inv_4 and sg13g2_inv_8, and 32.94, 65.17, 123.90 and 245.28 fC for sg13g2_buf_2, sg13g2_buf_4, sg13g2_buf_8 and sg13g2_buf_16, the kit cells of the clock cells too: sg13g2_buf_4 for uvr_clkbuf_x4, sg13g2_buf_8 for uvr_clkbuf_x8, sg13g2_inv_8 for uvr_clkinv_x8 and sg13g2_buf_16 for uvr_clkbuf_x16). Every row holds, that of uvr_buf_x2 since its output PMOS was widened (section 2). ``test_spec_rows_hold_the_kit_outputs`` holds the minimums to the record's kit figures, and ``test_committed_benches_are_the_generated_ones`` the committed benches to the generator. The planted fault tests/faults/buf_x4_output_narrowed.patch draws the PMOS of the x4 stage of uvr_buf_x4 at three quarters of its width, and the faults check found its output at 50.35 fC, below the 65.17 fC of its row.
+The critical charge of each uvring output is a row of the sign-off at the typical corner, sixteen rows in all (the tie cells expose no output). ``make benches`` writes benches/seu_CELL.sp from the extracted netlist: the same search as ngspice control lines, one for each junction that an input state exposes, printing each figure and the least in fC. The sign-off simulates them on its own extraction, and each row's minimum is the least critical charge of the kit cell's output from the study's record (17.06, 30.66, 58.57 and 114.11 fC for sg13g2_inv_1, sg13g2_inv_2, sg13g2_inv_4 and sg13g2_inv_8, and 32.94, 65.17, 123.90 and 245.28 fC for sg13g2_buf_2, sg13g2_buf_4, sg13g2_buf_8 and sg13g2_buf_16, the kit cells of the clock cells too: sg13g2_buf_4 for uvr_clkbuf_x4, sg13g2_buf_8 for uvr_clkbuf_x8, sg13g2_inv_8 for uvr_clkinv_x8 and sg13g2_buf_16 for uvr_clkbuf_x16, and 14.70, 25.67, 11.45 and 20.02 fC for sg13g2_nand2_1, sg13g2_nand2_2, sg13g2_nor2_1 and sg13g2_nor2_2). A gate's bench searches its output in every state that exposes it, and names each figure by its state where one junction is exposed in more than one (qcrit_y_p_a0b1_fc). Every row holds, that of uvr_buf_x2 since its output PMOS was widened (section 2). ``test_spec_rows_hold_the_kit_outputs`` holds the minimums to the record's kit figures, and ``test_committed_benches_are_the_generated_ones`` the committed benches to the generator. The planted fault tests/faults/buf_x4_output_narrowed.patch draws the PMOS of the x4 stage of uvr_buf_x4 at three quarters of its width, and the faults check found its output at 50.35 fC, below the 65.17 fC of its row.

@@ -5,7 +5,7 @@ uvring design review
 1. Findings
 ===========
 
-The findings R1 to R11 come from the design review of the library architecture, held before any cell was drawn, and are tracked here with the state of this project. R12 and R13 come from the cases of a second review of the plan, and R14 was found while drawing uvr_inv_x1. R15 to R17 come from a first review of the project as a new user would meet it, on a clean clone of commit ddca7e8, and R18 was found while drawing to the layout model. P1 to P5 come from the review of the plan for steps 7 to 11. R19 to R23 come from a second review of the project, which scored the hardening deck with planted faults and tried the project as a new user would, on a clean clone of commit 7b560fa. P6 to P12 come from the review of the plan of the next release (steps 12 to 16), R27 was found while building the tap cell, and R24 to R26 come from a third review of the project at commit 82ae57e, which searched the critical charges again by a method of its own, scored the hardening deck with random planted faults and tried the project as a new user would. Where the covering test belongs to a later part of the work, the row says so and signoff/pending keeps the item open.
+The findings R1 to R11 come from the design review of the library architecture, held before any cell was drawn, and are tracked here with the state of this project. R12 and R13 come from the cases of a second review of the plan, and R14 was found while drawing uvr_inv_x1. R15 to R17 come from a first review of the project as a new user would meet it, on a clean clone of commit ddca7e8, and R18 was found while drawing to the layout model. P1 to P5 come from the review of the plan for steps 7 to 11. R19 to R23 come from a second review of the project, which scored the hardening deck with planted faults and tried the project as a new user would, on a clean clone of commit 7b560fa. P6 to P12 come from the review of the plan of the next release (steps 12 to 16), R27 was found while building the tap cell and R28 while drawing the two-input gates, and R24 to R26 come from a third review of the project at commit 82ae57e, which searched the critical charges again by a method of its own, scored the hardening deck with random planted faults and tried the project as a new user would. Where the covering test belongs to a later part of the work, the row says so and signoff/pending keeps the item open.
 
 .. list-table::
    :header-rows: 1
@@ -211,3 +211,8 @@ The findings R1 to R11 come from the design review of the library architecture, 
      - high
      - uvr_tap is not named in [library] tap. It is a row cell like any other to the sign-off, judged by its rail bench, and only its LEF abstract marks it as a well tap (CLASS CORE WELLTAP) for the flow, from uvring.library.TAP_CELL, which the platform's TAP_CELL_NAME must equal.
      - The faults check of ``signoff run``, where LVS catches ptap_ties_removed again (7 of 7 faults caught without the setting), and ``test_platform_names_both_fillers_and_the_tap_cell`` of tests/test_block.py.
+   * - R28
+     - The template's signal pins are Metal1, and in Metal1 alone no two-input gate can be drawn. The parallel pair's gate row holds the two inputs on either side of the output, because its drains face each other between the gate contacts, while the stack's gate row holds both inputs on the same side of the output, so in one metal the output must cross an input. At x2 the lower stack device's middle drain is also shut in by its source columns.
+     - high
+     - The output of each two-input gate joins its NMOS and PMOS halves on Metal2, a 0.20 um wire on an M2 track through Via1 pads, and the LEF gives the pin Y on Metal1 and Metal2 (uvring cell template, section 5). The inputs and the inner node stay in Metal1. The middle straps are now cut over their full height wherever signal Metal1 comes within M1.b of them, because a Via1 pad in a gate row only grazes the strap and left a 0.13 um notch that the kit's DRC reported (M1.b).
+     - The kit's DRC, LVS, LEF, abutment and original checks of ``signoff run`` on all four gates, the routed test block with every gate (0 routing violations), and ``make hardening`` on the cells, the arrays and the block.

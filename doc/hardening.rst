@@ -55,7 +55,7 @@ The first array, uvr_edges, puts every cell's left and right edge against every 
 5. Measured figures
 ===================
 
-The table gives the figures that ``make hardening`` printed for the built cells and their arrays (at commit 9a5cb5e for the first five cells, with uvr_clkbuf_x16 at commit f7b1434, on the routed block in the CI run of commit 7172aa1, and on the edge array in the CI runs of commit f9767c2, which printed the same figures for the cells, the rows and the block; and the second group's inverters and buffers, the rows and the edge array at commit d301e6f; the second group's clock, tie-low, filler and tap cells, both arrays and the routed block at commit 93ea79b, where every figure of the earlier cells, arrays and block was printed again unchanged), beside the worked figures of the uvring cell template (section 4). The kit's cells were measured by the deck of commit a4cf9d4, one run for each cell, as ``klayout -b -r decks/hardening.drc -rd input=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds -rd cell=sg13g2_inv_1 -rd report=REPORT`` (and the same for sg13g2_inv_8).
+The table gives the figures that ``make hardening`` printed for the built cells and their arrays (at commit 9a5cb5e for the first five cells, with uvr_clkbuf_x16 at commit f7b1434, on the routed block in the CI run of commit 7172aa1, and on the edge array in the CI runs of commit f9767c2, which printed the same figures for the cells, the rows and the block; and the second group's inverters and buffers, the rows and the edge array at commit d301e6f; the second group's clock, tie-low, filler and tap cells, both arrays and the routed block at commit 93ea79b, where every figure of the earlier cells, arrays and block was printed again unchanged; the two-input gates at commit 3b68c52), beside the worked figures of the uvring cell template (section 4). The kit's cells were measured by the deck of commit a4cf9d4, one run for each cell, as ``klayout -b -r decks/hardening.drc -rd input=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds -rd cell=sg13g2_inv_1 -rd report=REPORT`` (and the same for sg13g2_inv_8).
 
 ==============  ================  ================  ==========  ==============  ==================================
 Layout          NMOS reach (um)   PMOS reach (um)   G0 (um)     Drain spacing   Worked reach (um)
@@ -77,6 +77,10 @@ uvr_clkinv_x8   0.956             0.945             0.460       one net         
 uvr_tielo       0.956             0.786             0.400       2.120 um        as uvr_tiehi
 uvr_fill4       none              none              none        none            no devices
 uvr_tap         none              none              none        none            no devices
+uvr_nand2_x1    0.964             0.786             0.400       1.570 um        not worked out
+uvr_nand2_x2    0.964             0.945             0.400       1.430 um        not worked out
+uvr_nor2_x1     0.964             0.815             0.400       1.570 um        not worked out
+uvr_nor2_x2     0.956             0.950             0.400       1.610 um        not worked out
 uvr_edges       not searched      not searched      0.400       1.380 um        as its cells
 uvr_rows        not searched      not searched      0.400       1.105 um        as its cells
 uvring_block    not searched      not searched      0.400       1.220 um        as its cells

@@ -102,7 +102,7 @@ Two crossings over one finger-type NMOS must not merge into one cut. A contacted
 5. Cells
 ========
 
-The table compares the central cells and the second group's clock, tie-low, filler and tap cells with the kit's nearest cells (the second group's inverters and buffers are compared in the uvring characterisation document, section 3). The uvring sizes are the signoff figures CELL.area_um2 of the CI run recorded in uvring CI times (commit 93ea79b for the cells of the second group), and the kit's sizes come from its sg13g2_stdcell.lef.
+The table compares the central cells and the second group's clock, tie-low, filler and tap cells with the kit's nearest cells (the second group's inverters and buffers are compared in the uvring characterisation document, section 3). The uvring sizes are the signoff figures CELL.area_um2 of the CI run recorded in uvring CI times (commit 93ea79b for the cells of the second group), those of the two-input gates the LVS figures of ``signoff run`` on their layouts of commit 3b68c52, and the kit's sizes come from its sg13g2_stdcell.lef.
 
 ===============  ============  ===========  ===============  ============  ==============  ==========
 uvring cell      Width (um)    Area (um2)   Kit cell         Width (um)    Area (um2)      Ratio
@@ -119,6 +119,10 @@ uvr_clkinv_x8    8.64          47.17        sg13g2_inv_8     4.80          18.14
 uvr_tielo        2.40          13.10        sg13g2_tielo     1.92          7.26            1.81
 uvr_fill4        1.92          10.48        sg13g2_fill_4    1.92          7.26            1.44
 uvr_tap          0.48          2.62         none             -             -               -
+uvr_nand2_x1     4.32          23.59        sg13g2_nand2_1   1.92          7.26            3.25
+uvr_nand2_x2     5.28          28.83        sg13g2_nand2_2   2.88          10.89           2.65
+uvr_nor2_x1      4.32          23.59        sg13g2_nor2_1    1.92          7.26            3.25
+uvr_nor2_x2      6.72          36.69        sg13g2_nor2_2    2.88          10.89           3.37
 ===============  ============  ===========  ===============  ============  ==============  ==========
 
 Every uvring cell is 5.46 um high, against the kit's 3.78 um. uvr_inv_x1 is five sites wide. Its PMOS is one 1.12 um finger and its NMOS one 0.74 um finger, the layout model's picks, each in a ring hole from x = 0.34 to 1.76 um with the source on the left, so the two drains line up. Tap Activ fills the band right of both holes. The output Y runs straight up the drain column on track 2, and the input A joins the two gate contacts, each above the left source column, through a wire on track 0.
@@ -128,6 +132,8 @@ uvr_tiehi is drawn as uvr_inv_x1, with a diode-connected NMOS whose drain column
 uvr_clkbuf_x16 is drawn by the same buffer recipe. Its x4 stage holds an NMOS of four 0.74 um fingers and a PMOS of three tiles of two 1.05 um fingers, and its x16 stage an NMOS of sixteen 0.74 um fingers and a PMOS of nine tiles of two 1.39 um fingers. The PMOS is 2.12 times the NMOS in both stages, the ratio that its bench found for equal rise and fall delay (uvring characterisation, section 5). The first stage's drains are joined by bars in the gate rows, so A enters on track 0, and the wire n1 on track 4 carries the first stage's output to the second stage's gate contacts. The output X runs on track 29, the rightmost track that both drain bars of the x16 stage reach. The nine PMOS tiles set the width of 52 sites, and tap Activ fills the NMOS band right of the x16 NMOS. The cell is three times the area of sg13g2_buf_16, whose PMOS is 1.51 times its NMOS.
 
 The clock cells of the second group are drawn by the same recipes. uvr_clkbuf_x4 and uvr_clkbuf_x8 are buffers with x1 and x3 first stages, and uvr_clkinv_x8 an inverter drawn as uvr_inv_x8, each with its PMOS at the ratio that its own bench found for equal rise and fall delay (2.05, 2.16 and 1.81, uvring characterisation, section 6). The first stage of uvr_clkbuf_x8 is three units, as in uvr_buf_x8: with two units its first stage's single NMOS drain column and the PMOS's two tile drains share no track, and uvr_buf_x8 with two units held less critical charge than sg13g2_buf_8 (uvring charge injection, section 3). uvr_tielo mirrors uvr_tiehi, with a diode-connected PMOS whose drain column (n1) runs down through both gate rows to the NMOS gate contact and stops 0.18 um above the NMOS drain column, which is the output LO. uvr_fill4 is uvr_fill1 four sites wide.
+
+The two-input gates are drawn by one recipe (``two_input`` in uvring/cells.py), with the series stack in one band and the parallel pair in the other. The stack's device on the rail sits at the left, and its device off the rails one ring segment to its right, its drains keeping G0 at both ends. The inner node n1 is a drain on two islands, joined by a Metal1 plate across the NMOS ring segment, or in the PMOS gate row under the tap column, whose Metal1 starts at the band. The pair's drains face each other and are joined by a bar in their gate row, and the inputs join their gate contacts through wires on the tracks left and right of that bar. In Metal1 alone the output would have to cross an input: the pair's gate row holds the inputs on either side of the output, while the stack's gate row holds both inputs on the same side of it. The output therefore joins the two bands on Metal2, a 0.20 um wire on an M2 track through Via1 pads on the stack's output columns and on the pair's drain column or bar, and the LEF gives the pin Y on both metals. The holes of the stack and of the pair are moved right, in 10 nm steps, until every output column lies within 0.14 um of a track and each track lands on the pair's metal. The x2 gates differ in their forms: uvr_nand2_x2's off-rail NMOS is two 0.74 um fingers with the output at both ends and n1 in the middle, joined to the lower NMOS's middle column by a bar in the NMOS gate row, and uvr_nor2_x2's off-rail PMOS is two single 1.12 um fingers in holes of their own, the second mirrored, whose n1 columns are joined above the band over a tap column whose contacts stop at the top of the PMOS Activ. The B contacts of the two fingers are joined in the PMOS gate row.
 
 uvr_tap exists because the flow's tap insertion (``tapcell`` in OpenROAD) places a tap cell in every row and expects a master to place, although every uvring cell ties its own wells in its rings. It is one site wide. Both bands are solid tap diffusion of their ring's type, ptap from the bottom ring to the middle ptap segment and ntap from the middle ntap segment to the top ring, each with a column of contacts at the cell's middle and a Metal1 column, 0.09 um inside both edges, that joins the contacts, the middle strap and the rail. The platform (platform/uvring/tapcell.tcl) places it with ``tapcell -distance 20``, one tap every 40 um in a row and the next row offset by 20 um, 20 um being the kit's latch-up distance to a tie (LU.a and LU.b). The rings of every cell keep each point of diffusion within 1.00 um of a tying contact (tap.reach), so the rows' ties do not rest on the tap cells.
 

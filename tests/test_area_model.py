@@ -159,7 +159,7 @@ def compare(cell, text, terms, folder=GDS):
     misses = []
     forms = collections.defaultdict(list)
     for device in sch.devices:
-        form = cells.form_of(device, terms)
+        form = model.pick(schematic.KINDS[device.model], device.nm("w"), terms, model.off_rail(device))
         forms[form.kind].append(form)
         figures, count = diffusion_of(device, rows)
         if count != form.N:
