@@ -5,7 +5,7 @@ uvring design review
 1. Findings
 ===========
 
-The findings R1 to R11 come from the design review of the library architecture, held before any cell was drawn, and are tracked here with the state of this project. R12 and R13 come from the cases of a second review of the plan, and R14 was found while drawing uvr_inv_x1. R15 to R17 come from a first review of the project as a new user would meet it, on a clean clone of commit ddca7e8, and R18 was found while drawing to the layout model. P1 to P5 come from the review of the plan for steps 7 to 11. R19 to R23 come from a second review of the project, which scored the hardening deck with planted faults and tried the project as a new user would, on a clean clone of commit 7b560fa. P6 to P12 come from the review of the plan of the next release (steps 12 to 16), R27 was found while building the tap cell and R28 while drawing the two-input gates, and R24 to R26 come from a third review of the project at commit 82ae57e, which searched the critical charges again by a method of its own, scored the hardening deck with random planted faults and tried the project as a new user would. Where the covering test belongs to a later part of the work, the row says so and signoff/pending keeps the item open.
+The findings R1 to R11 come from the design review of the library architecture, held before any cell was drawn, and are tracked here with the state of this project. R12 and R13 come from the cases of a second review of the plan, and R14 was found while drawing uvr_inv_x1. R15 to R17 come from a first review of the project as a new user would meet it, on a clean clone of commit ddca7e8, and R18 was found while drawing to the layout model. P1 to P5 come from the review of the plan for steps 7 to 11. R19 to R23 come from a second review of the project, which scored the hardening deck with planted faults and tried the project as a new user would, on a clean clone of commit 7b560fa. P6 to P12 come from the review of the plan of the next release (steps 12 to 16), R27 was found while building the tap cell, R28 while drawing the two-input gates and R29 while sizing the flip-flop with its write bench, and R24 to R26 come from a third review of the project at commit 82ae57e, which searched the critical charges again by a method of its own, scored the hardening deck with random planted faults and tried the project as a new user would. Where the covering test belongs to a later part of the work, the row says so and signoff/pending keeps the item open.
 
 .. list-table::
    :header-rows: 1
@@ -216,3 +216,8 @@ The findings R1 to R11 come from the design review of the library architecture, 
      - high
      - The output of each two-input gate joins its NMOS and PMOS halves on Metal2, a 0.20 um wire on an M2 track through Via1 pads, and the LEF gives the pin Y on Metal1 and Metal2 (uvring cell template, section 5). The inputs and the inner node stay in Metal1. The middle straps are now cut over their full height wherever signal Metal1 comes within M1.b of them, because a Via1 pad in a gate row only grazes the strap and left a 0.13 um notch that the kit's DRC reported (M1.b).
      - The kit's DRC, LVS, LEF, abutment and original checks of ``signoff run`` on all four gates, the routed test block with every gate (0 routing violations), and ``make hardening`` on the cells, the arrays and the block.
+   * - R29
+     - The flip-flop's width chain of P6 (x6 data inverters, x3 master core, x0.5 slave core and x1 transmission gates) did not write the master at fast_1p32V_m40C in the write bench on the schematic: with D changed 1 ns before the clock's edge, Q kept its first value and the master's nodes stood at the opposite rails. At the typical and the slow corner it passed, with the master's nodes 6.1 % and 5.6 % from their rails while the slave was written.
+     - high
+     - The master's transmission gates are x1.5 (NMOS 1.11 um, PMOS 1.68 um). With them the master is written at all three corners and its nodes stay 5.5 %, 5.2 % and 5.6 % from their rails at the typical, slow and fast corners. x8 data inverters with x1 gates also passed, at more area.
+     - ``test_schematic_is_written_and_holds_its_master`` of tests/test_dff.py at the three corners, and ``test_x1_throughout_is_never_written`` on the planted fault tests/faults/dff_x1_throughout.patch. The bench's rows of the sign-off wait for the cell's layout (signoff/pending, cell:uvr_dff_x1).

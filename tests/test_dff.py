@@ -1,0 +1,87 @@
+# ----------------------------------------------------------------------------
+# test_dff.py    write bench of the hardened flip-flop
+# ----------------------------------------------------------------------------
+
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from conftest import TOP
+from uvring import spice
+
+BENCH = TOP / "benches" / "dff_write.sp"
+CASES = TOP / "tests" / "cases" / "bench"
+
+
+def transistor_netlist(cdl, out):
+    """The schematic as ngspice reads it: the kit's MOS are subcircuits."""
+    lines = []
+    for line in cdl.read_text().splitlines():
+        if line.startswith("M"):
+            line = "X" + line.replace(" m=1", "")
+        lines.append(line.replace("*.PININFO", "*PININFO"))
+    out.write_text("\n".join(lines) + "\n")
+    return out
+
+
+def run_bench(folder, cell_file, corner=None, vdd=1.2):
+    """The bench as signoff runs it: the cell included, {vdd} set and, with a corner, the kit's models."""
+    lines = BENCH.read_text().splitlines()
+    deck = [lines[0], ".param vdd=%g" % (corner["vdd"] if corner else vdd)]
+    deck += spice.models(corner) if corner else []
+    if cell_file is not None:
+        deck.append(".include %s" % cell_file)
+    deck += lines[1:]
+    text = spice.run_ngspice(folder, "\n".join(deck) + "\n")
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.M)}
+
+
+def corner(name):
+    return next(c for c in spice.corners() if c["name"] == name)
+
+
+# ----------------------------------------------------------------------------
+# The bench's measurement on stand-ins
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("case", ["dff_known.sp", "dff_known_late.sp"])
+def test_worst_droop_of_a_known_master(tmp_path, case):
+    """One master node dips 10 % and another 5 %, in either window: the bench reports the 10 %."""
+    figures = run_bench(tmp_path, CASES / case)
+    assert figures["master_droop_pct"] == pytest.approx(10.0, abs=0.05)
+    assert figures["q_high_pct"] == pytest.approx(100.0, abs=0.01)
+    assert figures["q_low_pct"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_bench_without_the_cell_fails(tmp_path):
+    with pytest.raises(spice.SpiceError):
+        run_bench(tmp_path, None)
+
+
+# ----------------------------------------------------------------------------
+# The schematic
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", ["typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C"])
+def test_schematic_is_written_and_holds_its_master(tmp_path, name):
+    netlist = transistor_netlist(TOP / "cells" / "uvr_dff_x1.cdl", tmp_path / "uvr_dff_x1.spice")
+    figures = run_bench(tmp_path / "run", netlist, corner(name))
+    assert figures["master_droop_pct"] <= 10.0
+    assert figures["q_high_pct"] >= 90.0
+    assert figures["q_low_pct"] <= 10.0
+
+
+def test_x1_throughout_is_never_written(tmp_path):
+    """The planted fault, on a copy: with every device at x1 the master keeps its first value."""
+    copy = tmp_path / "tree"
+    (copy / "cells").mkdir(parents=True)
+    shutil.copy(TOP / "cells" / "uvr_dff_x1.cdl", copy / "cells")
+    patch = subprocess.run(["patch", "-p1", "-i", str(TOP / "tests" / "faults" / "dff_x1_throughout.patch")],
+                           cwd=copy, capture_output=True, text=True)
+    assert patch.returncode == 0, patch.stdout + patch.stderr
+    netlist = transistor_netlist(copy / "cells" / "uvr_dff_x1.cdl", tmp_path / "uvr_dff_x1.spice")
+    figures = run_bench(tmp_path / "run", netlist, corner("slow_1p08V_125C"))
+    assert figures["q_high_pct"] < 10.0
+    assert figures["master_droop_pct"] > 90.0
