@@ -19,6 +19,8 @@ foreach file [list $liberty $result/6_final.def $result/6_final.spef] {
     }
 }
 
+source $root/block/spread.tcl
+
 read_lef $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 read_lef $views/lef/uvr_site.lef
 foreach lef [lsort [glob $views/lef/uvr_*.lef]] {
@@ -49,7 +51,4 @@ foreach pin [get_pins -of_objects [get_nets clock_inverted] -filter "direction =
     puts [format "inverted leaf %-20s rise %.4f fall %.4f" [get_full_name $pin] \
               [get_property $pin arrival_max_rise] [get_property $pin arrival_max_fall]]
 }
-set rises [lsort -real $rises]
-set falls [lsort -real $falls]
-puts [format "spread rise %.4f fall %.4f over %d leaves" \
-          [expr {[lindex $rises end] - [lindex $rises 0]}] [expr {[lindex $falls end] - [lindex $falls 0]}] [llength $rises]]
+puts [format "spread rise %.4f fall %.4f over %d leaves" [spread $rises] [spread $falls] [llength $rises]]

@@ -193,3 +193,25 @@ def test_sta_of_an_unknown_corner_fails():
     result = run_sta("nokit")
     assert result.returncode != 0
     assert "sta.tcl: no %s" % (TOP / "build" / "lib" / "uvring_nokit.lib") in result.stdout + result.stderr
+
+
+def run_spread(folder, values):
+    import subprocess
+    script = folder / "spread_test.tcl"
+    script.write_text("source %s\nputs [spread {%s}]\n" % (TOP / "block" / "spread.tcl", values))
+    return subprocess.run(["tclsh", str(script)], capture_output=True, text=True, timeout=60)
+
+
+@pytest.mark.parametrize("values, spread", [("0.30 0.10 0.25", 0.20), ("0.10 0.25 0.30", 0.20),
+                                            ("0.25 0.30 0.10", 0.20), ("0.42", 0.0)])
+def test_spread_of_the_leaves_in_any_order(tmp_path, values, spread):
+    """The spread that sta.tcl prints is the latest arrival less the earliest, whatever order the leaves come in."""
+    result = run_spread(tmp_path, values)
+    assert result.returncode == 0, result.stderr
+    assert float(result.stdout) == pytest.approx(spread)
+
+
+def test_spread_of_no_leaves_fails(tmp_path):
+    result = run_spread(tmp_path, "")
+    assert result.returncode != 0
+    assert "no leaves to measure" in result.stderr

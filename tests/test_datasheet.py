@@ -124,6 +124,27 @@ def test_tables_one_line_past_the_page_fail(tmp_path):
     assert not (tmp_path / "page.pdf").exists()
 
 
+def wide_table(characters):
+    """One table whose line takes the given number of characters."""
+    return [("Wide", ["Name", "Value"], [["x" * (characters - 2 - len("0.0000")), "0.0000"]])]
+
+
+def test_table_just_inside_the_width_fits(tmp_path):
+    sheet = sheet_of("uvr_inv_x1")
+    found = wide_table(datasheet.PAGE_COLUMNS)
+    assert max(len(line) for line in datasheet.aligned(*found[0][1:])[1]) == datasheet.PAGE_COLUMNS
+    (tmp_path / "work").mkdir()
+    datasheet.page(sheet, found, "test", tmp_path / "page.pdf", tmp_path / "work")
+    assert datasheet.page_count(tmp_path / "page.pdf") == 1
+
+
+def test_table_one_character_past_the_width_fails(tmp_path):
+    sheet = sheet_of("uvr_inv_x1")
+    with pytest.raises(datasheet.DatasheetError, match="characters, the page holds"):
+        datasheet.page(sheet, wide_table(datasheet.PAGE_COLUMNS + 1), "test", tmp_path / "page.pdf", tmp_path)
+    assert not (tmp_path / "page.pdf").exists()
+
+
 # ----------------------------------------------------------------------------
 # Missing or stale sources
 # ----------------------------------------------------------------------------

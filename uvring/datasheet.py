@@ -31,8 +31,12 @@ MARGIN, HEADER, PICTURE, PLOT, GAP = 0.45, 0.75, 1.6, 2.0, 0.75
 FONT = 6.2
 LINE = FONT * 1.32 / 72.0
 
-# text lines of tables that the page holds below the picture and the plot
-PAGE_LINES = int((PAGE[1] - 2 * MARGIN - HEADER - PICTURE - PLOT - GAP) / LINE)
+# text lines of tables that the page holds below the picture and the plot, and characters of
+# a table's line between the margins, at the advance of matplotlib's monospace font (DejaVu
+# Sans Mono, 0.602 em)
+PAGE_LINES   = int((PAGE[1] - 2 * MARGIN - HEADER - PICTURE - PLOT - GAP) / LINE)
+MONO_ADVANCE = 0.602
+PAGE_COLUMNS = int((PAGE[0] - 2 * MARGIN) * 72.0 / (MONO_ADVANCE * FONT))
 
 # drawn in this order, the last on top
 PICTURE_LAYERS = [
@@ -355,6 +359,10 @@ def check_fits(name, found):
     if needed > PAGE_LINES:
         raise DatasheetError("%s: the tables take %d lines, the page holds %d; the datasheet would spill onto a second page"
                              % (name, needed, PAGE_LINES))
+    widest = max((len(line) for _, header, rows in found for line in aligned(header, rows)[1]), default=0)
+    if widest > PAGE_COLUMNS:
+        raise DatasheetError("%s: a table line takes %d characters, the page holds %d between its margins"
+                             % (name, widest, PAGE_COLUMNS))
 
 
 def page(sheet, found, source, out, work):

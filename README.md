@@ -42,6 +42,7 @@ The project needs the tools below on the PATH or in the environment. `.ci/run` c
 | OpenROAD-flow-scripts, in the folder named by `FLOW_HOME` (its flow folder, which holds its Makefile) | `make block`, which places and routes the test block on the project's platform |
 | Yosys (`yosys`) | `make block`, whose first step reads the written netlist, and `python -m uvring.synthesis` with its test |
 | Icarus Verilog (`iverilog`) | the test that compiles the Verilog models |
+| Tcl (`tclsh`) | the test of the clock spread that `make sta` prints |
 | Magic (`magic`) and Netgen (`netgen`) | the sign-off |
 | `signoff`, the sign-off command | `make` (the extraction that the characteriser simulates), `make check`, the tests and CI |
 | GNU make (`make`) | every build, and the tests of the Makefile |
