@@ -136,3 +136,25 @@ At the loaded machine's factor of 1.69 the run comes to about 1,360 s, 23 minute
 ==============
 
 ``make tiled-study`` is a named study and not part of CI. It drew, extracted and measured 101 forms in 4 minutes 40 s on eight cores at commit b82a147 (uvring layout model, section 7). Its tests, tests/test_forms.py, draw and extract five forms in CI, which added about 15 s to the test stage on eight cores.
+
+10. Two-input gates
+===================
+
+With the four gates built (twenty-one cells), the clean-clone run of commit 505717c on two cores (``taskset -c 0,1``, empty HOME, its clone beside the shared folder) took 1341 s and ended in SIGNOFF PASS with lock compared. The machine was not idle: pytest runs of this project and ngspice runs that sized the flip-flop ran beside it, unpinned, so the run counts as a loaded one. The table sets its stages beside the two-core run of commit 435676f (section 8).
+
+============  ==========  ==========  =======================================================
+Stage         435676f     505717c     Grew with
+============  ==========  ==========  =======================================================
+install       10 s        13 s        nothing
+build         36 s        65 s        four cells, and the load
+characterise  142 s       278 s       four cells of two arcs each, whose stacks settle slower
+block         28 s        43 s        four gates in the block
+seu           70 s        112 s       four cells of four input states each
+hardening     99 s        178 s       the edge array, 14 profiles among 21 cells against 11 among 17
+datasheets    19 s        29 s        four pages
+test          181 s       292 s       623 tests against 507 (area-model cases, synthesis, the write bench)
+signoff       191 s       331 s       arcs 183 s, spec 166 s, logic 158 s, faults 147 s, side by side
+Total         776 s       1341 s
+============  ==========  ==========  =======================================================
+
+Counted as in section 7, the flip-flop still adds about 340 s for its Liberty and 240 s for its typical single strikes. Taken as an idle run and scaled by the loaded machine's factor of 1.69, this run comes to about 2,270 s, 38 minutes, and with the flip-flop about 3,250 s, 54 minutes, over the 50 minutes of the library architecture (section 7). Because the run was itself loaded, the factor counts the load twice, and the projection is an upper bound. The hardening stage grew most (79 s), with the edge array, and the sign-off's checks that simulate every cell (arcs, spec and logic) now run about 170 s each side by side; these are the first candidates for a cut before the flip-flop lands, beside those named in section 6.
