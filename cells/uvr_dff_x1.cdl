@@ -22,13 +22,13 @@ MPM3 m3 m2 VDD VDD sg13_lv_pmos m=1 w=3.36u l=130.00n
 MNM3 m3 m4 VSS VSS sg13_lv_nmos m=1 w=2.22u l=130.00n
 MPM4 m4 m3 VDD VDD sg13_lv_pmos m=1 w=3.36u l=130.00n
 MNM4 m4 m1 VSS VSS sg13_lv_nmos m=1 w=2.22u l=130.00n
-MNW1 m1 ckb dt VSS sg13_lv_nmos m=1 w=1.11u l=130.00n
+MNW1 m1 ckb dt VSS sg13_lv_nmos m=1 w=800.00n l=130.00n
 MPW1 m1 ck dt VDD sg13_lv_pmos m=1 w=1.68u l=130.00n
-MNW2 m2 ckb db VSS sg13_lv_nmos m=1 w=1.11u l=130.00n
+MNW2 m2 ckb db VSS sg13_lv_nmos m=1 w=800.00n l=130.00n
 MPW2 m2 ck db VDD sg13_lv_pmos m=1 w=1.68u l=130.00n
-MNW3 m3 ckb dt VSS sg13_lv_nmos m=1 w=1.11u l=130.00n
+MNW3 m3 ckb dt VSS sg13_lv_nmos m=1 w=800.00n l=130.00n
 MPW3 m3 ck dt VDD sg13_lv_pmos m=1 w=1.68u l=130.00n
-MNW4 m4 ckb db VSS sg13_lv_nmos m=1 w=1.11u l=130.00n
+MNW4 m4 ckb db VSS sg13_lv_nmos m=1 w=800.00n l=130.00n
 MPW4 m4 ck db VDD sg13_lv_pmos m=1 w=1.68u l=130.00n
 * slave latch, written from the master while CLK is high
 MPS1 s1 s4 VDD VDD sg13_lv_pmos m=1 w=560.00n l=130.00n

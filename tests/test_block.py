@@ -215,3 +215,58 @@ def test_spread_of_no_leaves_fails(tmp_path):
     result = run_spread(tmp_path, "")
     assert result.returncode != 0
     assert "no leaves to measure" in result.stderr
+
+
+# ----------------------------------------------------------------------------
+# Final netlist with the clock tree builder's buffers
+# ----------------------------------------------------------------------------
+
+TREE_BUFFERS = ("uvr_clkbuf_x4", "uvr_clkbuf_x8", "uvr_clkbuf_x16")
+
+
+def with_tree_buffer(final_text, leaf, instance, net="clknet_leaf_0"):
+    """A builder's buffer on a leaf net, and the input A of one written instance moved onto its output."""
+    text, count = re.subn(r"(\b%s\s+\(\.A\()%s\)" % (instance, leaf), r"\g<1>%s)" % net, final_text)
+    assert count == 1
+    return text.replace("endmodule", " uvr_clkbuf_x4 clkbuf_leaf_0 (.A(%s),\n    .X(%s));\nendmodule" % (leaf, net))
+
+
+def test_tree_buffer_on_a_leaf_net_passes(tmp_path, final_text):
+    text = with_tree_buffer(final_text, "clock_leaf", "inverter_x2_0")
+    final = final_from(tmp_path, text)
+    assert block.compare(block.read_netlist(WRITTEN), final, buffers=TREE_BUFFERS, leaves=("clock_leaf",)) == []
+
+
+def test_tree_buffer_on_a_net_that_is_no_leaf_fails(tmp_path, final_text):
+    """The same buffer is an added instance and a rewired pin where its net is not named a leaf."""
+    text = with_tree_buffer(final_text, "clock_leaf", "inverter_x2_0")
+    differences = block.compare(block.read_netlist(WRITTEN), final_from(tmp_path, text), buffers=TREE_BUFFERS, leaves=("clock_left",))
+    assert "instance clkbuf_leaf_0 (uvr_clkbuf_x4) was added" in differences
+    assert any(line.startswith("instance inverter_x2_0 is connected") for line in differences)
+
+
+def test_other_master_on_a_leaf_net_fails(tmp_path, final_text):
+    text = with_tree_buffer(final_text, "clock_leaf", "inverter_x2_0")
+    text = text.replace("uvr_clkbuf_x4 clkbuf_leaf_0", "uvr_buf_x4 clkbuf_leaf_0")
+    differences = block.compare(block.read_netlist(WRITTEN), final_from(tmp_path, text), buffers=TREE_BUFFERS, leaves=("clock_leaf",))
+    assert "instance clkbuf_leaf_0 (uvr_buf_x4) was added" in differences
+
+
+def test_missing_instance_fails_beside_tree_buffers(tmp_path, final_text):
+    text = with_tree_buffer(final_text, "clock_leaf", "inverter_x2_0")
+    text, count = re.subn(r"\n\s*uvr_inv_x1 tied_1 \([^;]*;", "\n", text)
+    assert count == 1
+    assert block.compare(block.read_netlist(WRITTEN), final_from(tmp_path, text), buffers=TREE_BUFFERS, leaves=("clock_leaf",)) == \
+        ["instance tied_1 (uvr_inv_x1) is missing"]
+
+
+@pytest.mark.parametrize("first_declared", ["clkbuf_leaf_0", "clkbuf_leaf_1"])
+def test_chain_of_tree_buffers_passes_in_either_order(tmp_path, final_text, first_declared):
+    """Two buffers in a chain from the leaf net are the builder's whichever is declared first."""
+    text, count = re.subn(r"(\binverter_x2_0\s+\(\.A\()clock_leaf\)", r"\g<1>clknet_leaf_1)", final_text)
+    assert count == 1
+    buffers = {"clkbuf_leaf_0": " uvr_clkbuf_x8 clkbuf_leaf_0 (.A(clock_leaf),\n    .X(clknet_leaf_0));\n",
+               "clkbuf_leaf_1": " uvr_clkbuf_x4 clkbuf_leaf_1 (.A(clknet_leaf_0),\n    .X(clknet_leaf_1));\n"}
+    order = [first_declared] + [name for name in buffers if name != first_declared]
+    text = text.replace("endmodule", "".join(buffers[name] for name in order) + "endmodule")
+    assert block.compare(block.read_netlist(WRITTEN), final_from(tmp_path, text), buffers=TREE_BUFFERS, leaves=("clock_leaf",)) == []

@@ -82,25 +82,48 @@ def platform_cells(path=PLATFORM):
     return tuple(found["FILL_CELLS"]), found["TAP_CELL_NAME"][0]
 
 
-def compare(written, final, added=None):
+def compare(written, final, added=None, buffers=(), leaves=()):
     """Differences of the final netlist from the written one, the flow's added cells (the
-    platform's fillers and tap cell where added is not given) aside."""
+    platform's fillers and tap cell where added is not given) aside. Instances of the clock
+    tree builder's buffers are allowed where their chain starts on one of the leaf nets, and a
+    written pin on a leaf net may then hang on any net of that chain."""
     if added is None:
         fillers, tap = platform_cells()
         added = fillers + (tap,)
     kept = {name: cell for name, cell in final.items() if cell[0] not in added}
+    chains, tree = tree_nets(written, kept, buffers, leaves)
     differences = []
     for name in sorted(set(written) - set(kept)):
         differences.append("instance %s (%s) is missing" % (name, written[name][0]))
-    for name in sorted(set(kept) - set(written)):
+    for name in sorted(set(kept) - set(written) - tree):
         differences.append("instance %s (%s) was added" % (name, kept[name][0]))
     for name in sorted(set(written) & set(kept)):
         (master, pins), (final_master, final_pins) = written[name], kept[name]
         if master != final_master:
             differences.append("instance %s is a %s, not the written %s" % (name, final_master, master))
-        elif pins != final_pins:
+        elif set(pins) != set(final_pins) or any(final_pins[pin] != net and final_pins[pin] not in chains.get(net, ())
+                                                 for pin, net in pins.items()):
             differences.append("instance %s is connected %s, not as written %s" % (name, final_pins, pins))
     return differences
+
+
+def tree_nets(written, kept, buffers, leaves):
+    """The nets that the builder's buffers drive from each leaf net, and those buffers. A buffer
+    is the builder's where its master is one of buffers, it is not written, and its input
+    reaches a leaf net through such buffers alone."""
+    candidates = {name: cell for name, cell in kept.items() if name not in written and cell[0] in buffers}
+    chains, tree = {}, set()
+    for leaf in leaves:
+        reached, grown = {leaf}, True
+        while grown:
+            grown = False
+            for name, (_, pins) in candidates.items():
+                if name not in tree and pins.get("A") in reached and pins.get("X"):
+                    reached.add(pins["X"])
+                    tree.add(name)
+                    grown = True
+        chains[leaf] = reached
+    return chains, tree
 
 
 # ----------------------------------------------------------------------------
