@@ -375,10 +375,6 @@ def tielo(layout):
 VIA_OFFSET = 140
 
 
-def track_near(d, x):
-    return max(0, int(round((x - d.t.site // 2) / d.t.site)))
-
-
 def columns_of(form, x, terms, mirror=False):
     """(role, x0, x1) of the contact columns that Ringed draws for a form whose hole starts at x."""
     result = []
@@ -411,11 +407,6 @@ def piece_starts(form, x, terms):
 
 def drains_of(form, x, terms, mirror=False):
     return [(x0, x1) for role, x0, x1 in columns_of(form, x, terms, mirror) if role == "D"]
-
-
-def via_offset(d, column):
-    centre = (column[0] + column[1]) // 2
-    return abs(track(d, track_near(d, centre)) - centre)
 
 
 def rise(d, net, device, columns):
@@ -467,10 +458,6 @@ def contacts_on(d, net, placed, k):
     for contact in contacts:
         d.wire(net, min(x, contact.x0 - r.m1_end), contact.y0, max(x + r.wire, contact.x1 + r.m1_end), contact.y1)
     return x
-
-
-def tracks_of(d, columns):
-    return [track_near(d, (x0 + x1) // 2) for x0, x1 in columns]
 
 
 def on_a_track(t, column, x, step):
@@ -559,7 +546,7 @@ def two_input(layout, name, stack_kind):
         x = on_a_track(t, drains_of(piece, x, terms, mirror)[0], x, step)
         starts.append(x)
         x += piece.extent(terms) + terms.ring
-    outputs = [c for piece, x, k in zip(pieces, starts, range(len(pieces))) for c in drains_of(piece, x, terms, k % 2 == 1)]
+    outputs = [c for k, (piece, x) in enumerate(zip(pieces, starts)) for c in drains_of(piece, x, terms, k % 2 == 1)]
     tracks = [int(round(((c[0] + c[1]) // 2 - t.site // 2) / t.site)) for c in outputs]
     stack_end = starts[-1] + pieces[-1].extent(terms) + side
 
