@@ -195,3 +195,15 @@ def test_missing_plotting_package_fails_in_one_line(tmp_path):
     assert result.returncode == 1
     assert "matplotlib is not installed" in result.stderr
     assert not list(tmp_path.iterdir())
+
+
+def test_cell_without_a_bench_into_a_new_folder(tmp_path):
+    """A cell that has no bench, asked for alone into a folder that does not exist yet, gets its one page."""
+    import subprocess
+    import sys
+    out = tmp_path / "new"
+    result = subprocess.run([sys.executable, "-m", "uvring.datasheet", "--out", str(out), "uvr_nand2_x1"], cwd=TOP,
+                            capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert datasheet.page_count(out / "uvr_nand2_x1.pdf") == 1
+    assert (out / "uvr_nand2_x1.rst").read_text() == (TOP / "doc" / "datasheets" / "uvr_nand2_x1.rst").read_text()

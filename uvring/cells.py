@@ -619,7 +619,7 @@ def two_input(layout, name, stack_kind):
         else:
             owner = one if landing < len(one.drains) else two
             y_pair = band_pad(d, "Y", owner, pair_drains[landing], k)
-        d.jumper("Y", track(d, k), [y_stack, y_pair])
+        d.jumper(track(d, k), [y_stack, y_pair])
         label_at = label_at or (track(d, k), y_stack)
 
     # inputs: the rail device's gate on the left, the off-rail device's on the right

@@ -46,6 +46,8 @@ PICTURE_LAYERS = [
     ("GatPoly.drawing", "#e00000", 0),
     ("Metal1.drawing",  "#3050ff", 3),
     ("Cont.drawing",    "#000000", 0),
+    ("Metal2.drawing",  "#c000c0", 5),
+    ("Via1.drawing",    "#600060", 0),
     ("Metal1.text",     "#000000", 1),
 ]
 
@@ -333,7 +335,7 @@ def text(sheet, found):
 # ----------------------------------------------------------------------------
 
 def picture(gds, name, out, width=1600):
-    """PNG of the cell's layout: wells, implants, diffusion, poly, contacts, Metal1 and labels."""
+    """PNG of the cell's layout: wells, implants, diffusion, poly, contacts, Metal1, Metal2 and labels."""
     import klayout.lay as lay
     view = lay.LayoutView()
     view.load_layout(str(gds), 0)
@@ -388,7 +390,7 @@ def page(sheet, found, source, out, work):
     axes = figure.add_axes([MARGIN / width, y0, span, PICTURE / height])
     axes.imshow(image)
     axes.set_axis_off()
-    axes.set_title("Layout (build/gds/%s.gds): Activ green, GatPoly red, Cont black, Metal1 blue, pSD pink, NWell yellow"
+    axes.set_title("Layout (build/gds/%s.gds): Activ green, GatPoly red, Cont black, Metal1 blue, Metal2 purple, pSD pink, NWell yellow"
                    % sheet.name, fontsize=6.5)
 
     # delay against load
@@ -460,7 +462,7 @@ def main(argv):
         kits = kit_sizes()
         sheets = [Sheet(name, args.lib, args.gds, args.hardening, args.record, benches, kits) for name in names]
         source = None if args.text_only else seu.describe_source()
-        out.mkdir(parents=True, exist_ok=True)
+        work.mkdir(parents=True, exist_ok=True)
         for sheet in sheets:
             found = tables(sheet, bench_values)
             (out / ("%s.rst" % sheet.name)).write_text(text(sheet, found))

@@ -96,7 +96,7 @@ class Drawing:
         self.box("metal1", x0, y0, x1, y1)
         self.signal.setdefault(net, db.Region()).insert(db.Box(x0, y0, x1, y1))
 
-    def jumper(self, net, x, ys):
+    def jumper(self, x, ys):
         """Metal2 at x through Via1 at each y of ys; the Metal1 pads under the vias are the caller's."""
         r = self.r
         half = r.via // 2
