@@ -27,6 +27,10 @@ The table lists the cells built so far. Every other cell of the library is liste
 | uvr_tielo | LO = 0, an NMOS to VSS whose gate a diode-connected PMOS holds high | 2.40 x 5.46 |
 | uvr_fill4 | filler of four sites | 1.92 x 5.46 |
 | uvr_tap | tap cell of one site, both bands solid tap diffusion tied to their rails, for the flow's tap insertion | 0.48 x 5.46 |
+| uvr_nand2_x1 | Y = !(A & B), the widths of the kit's sg13g2_nand2_1, each transistor of the series stack in its own ring and the output joined across the bands on Metal2 | 4.32 x 5.46 |
+| uvr_nand2_x2 | Y = !(A & B), twice the widths of uvr_nand2_x1 | 5.28 x 5.46 |
+| uvr_nor2_x1 | Y = !(A \| B), the widths of the kit's sg13g2_nor2_1, built as uvr_nand2_x1 with the stack in the PMOS band | 4.32 x 5.46 |
+| uvr_nor2_x2 | Y = !(A \| B), twice the widths of uvr_nor2_x1, the series PMOS as two single 1.12 um fingers in rings of their own | 6.72 x 5.46 |
 
 ## 2. Tools
 
