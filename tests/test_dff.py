@@ -85,3 +85,46 @@ def test_x1_throughout_is_never_written(tmp_path):
     figures = run_bench(tmp_path / "run", netlist, corner("slow_1p08V_125C"))
     assert figures["q_high_pct"] < 10.0
     assert figures["master_droop_pct"] > 90.0
+
+
+# ----------------------------------------------------------------------------
+# The layout
+# ----------------------------------------------------------------------------
+
+FOLDER = TOP / "build" / "dff"
+
+
+@pytest.fixture(scope="module")
+def layout():
+    """The flip-flop drawn by its recipe, and its LEF abstract."""
+    import os
+    from uvring import kit
+    (FOLDER / "tmp").mkdir(parents=True, exist_ok=True)
+    env = dict(os.environ, KLAYOUT_PATH=str(kit.klayout_path()), TMPDIR=str(FOLDER / "tmp"))
+    build = subprocess.run(["klayout", "-zz", "-r", str(TOP / "uvring" / "build.py"), "-rd", "cells_to_build=uvr_dff_x1",
+                            "-rd", "out=%s" % (FOLDER / "gds")], cwd=TOP, capture_output=True, text=True, env=env, timeout=600)
+    assert build.returncode == 0, build.stdout + build.stderr
+    import sys
+    lef = subprocess.run([sys.executable, "-m", "uvring.lef", "--gds", str(FOLDER / "gds"), "--out", str(FOLDER / "lef"), "uvr_dff_x1"],
+                         cwd=TOP, capture_output=True, text=True, timeout=300)
+    assert lef.returncode == 0, lef.stdout + lef.stderr
+    return FOLDER / "gds" / "uvr_dff_x1.gds"
+
+
+def test_layout_is_clean_in_the_hardening_deck(layout):
+    result = subprocess.run(["klayout", "-b", "-r", str(TOP / "decks" / "hardening.drc"), "-rd", "input=%s" % layout,
+                             "-rd", "cell=uvr_dff_x1", "-rd", "report=%s" % (FOLDER / "uvr_dff_x1.lyrdb"), "-rd", "figures=0"],
+                            cwd=TOP, capture_output=True, text=True, timeout=600)
+    assert result.returncode == 0, result.stdout + result.stderr
+    rules = dict(re.findall(r"^hardening: rule (\S+) (\d+)$", result.stdout, re.M))
+    assert len(rules) == 7 and set(rules.values()) == {"0"}
+
+
+def test_layout_passes_the_kits_drc_and_lvs(layout):
+    """The sign-off's drc, lvs, lef and original checks on the drawn cell, which is not in the
+    library's list until its views exist."""
+    result = subprocess.run(["signoff", "run", "tests/cases/dff/dff.toml", "--only", "drc,lvs,lef,original"],
+                            cwd=TOP, capture_output=True, text=True, timeout=900)
+    assert result.stdout.rstrip().splitlines()[-1].startswith("SIGNOFF PARTIAL"), result.stdout + result.stderr
+    for check in ("drc", "lvs", "lef", "original"):
+        assert re.search(r"^PASS\s+%s\b" % check, result.stdout, re.M), result.stdout

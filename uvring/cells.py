@@ -433,21 +433,26 @@ def band_pad(d, net, device, column, k):
     if abs(x - centre) > VIA_OFFSET:
         raise LayoutError("%s: track %d is %d nm beside the %s drain column at %d" % (d.name, k, x - centre, net, column[0]))
     y = (device.activ.y0 + device.activ.y1) // 2
+    y -= y % kit.grid_nm()
     half_x, half_y = r.via // 2 + r.via_m1, r.via // 2 + r.via_m1_end
     d.wire(net, min(x - half_x, column[0]), y - half_y, max(x + half_x, column[1]), y + half_y)
     return y
 
 
-def row_pad(d, net, kind, k):
-    """A Via1 pad on a drain bar in the gate contact row, on track k, grown away from the band;
-    returns the via's centre height."""
+def row_pad(d, net, kind, k, alone=False):
+    """A Via1 pad on a drain bar in the gate contact row, on track k, grown away from the band,
+    and grown to Metal1's least area where it stands alone; returns the via's centre height."""
     r = d.r
     x = track(d, k)
     (ny0, ny1), (py0, py1) = contact_rows(d)
     half_x, tall = r.via // 2 + r.via_m1_end, r.via + 2 * r.via_m1
+    if alone:
+        tall = max(tall, -(-r.m1_area // (2 * half_x)))
+        tall += -tall % kit.grid_nm()
     y0, y1 = (ny0, ny0 + tall) if kind == "nmos" else (py1 - tall, py1)
     d.wire(net, x - half_x, y0, x + half_x, y1)
-    return (y0 + y1) // 2
+    y = (y0 + y1) // 2
+    return y - y % kit.grid_nm()
 
 
 def contacts_on(d, net, placed, k):
@@ -655,6 +660,206 @@ def nor2_x2(layout):
     return two_input(layout, "uvr_nor2_x2", "pmos")
 
 
+# ----------------------------------------------------------------------------
+# Flip-flop
+# ----------------------------------------------------------------------------
+
+# devices from left to right in both bands: clock and data inverters, then each node's core
+# device and write gate, master before slave, then the output inverter
+DFF_ORDER = (["C0", "C1", "D0", "D1"] + [g for i in range(1, 5) for g in ("M%d" % i, "W%d" % i)]
+             + [g for i in range(1, 5) for g in ("S%d" % i, "T%d" % i)] + ["Q"])
+
+# Metal3 tracks of the trunks, in track pitches above the VSS rail: the lower ones for nets
+# whose NMOS terminals may share a track with an upper net's PMOS terminal
+LOWER_TRUNKS = range(1, 7)
+UPPER_TRUNKS = range(7, 13)
+
+
+class Terminal:
+    """One net's landing of a device: a Via1 pad at the centre of track k, height y."""
+
+    def __init__(self, net, k, y):
+        self.net, self.k, self.y = net, k, y
+
+
+def site_centre(t, k):
+    return k * t.site + t.site // 2
+
+
+def nearest_track(t, x):
+    return int(round((x - t.site // 2) / t.site))
+
+
+def piece_terminals(t, terms, r, form, x, nets, mirror=False):
+    """Tracks of the terminals of one piece whose hole starts at x, or None where a terminal has
+    no track: (net, track, place) with place "band" (a pad on the column given), "bar" (a pad on
+    the column given, whose device's drains are joined by a bar in the gate row) or "gate" (the
+    gate contact's pad). nets is (drain, gate, source) and a source on a rail has no terminal."""
+    drain, gate, source = nets
+    columns = columns_of(form, x, terms, mirror)
+    hole_end = x + form.extent(terms)
+    found = []
+    single = form.style != "tiled" and form.N == 1
+    if single:
+        for role, x0, x1 in columns:
+            net = drain if role == "D" else source
+            if net in model.RAILS:
+                continue
+            k = nearest_track(t, (x0 + x1) // 2)
+            if abs(site_centre(t, k) - (x0 + x1) // 2) > VIA_OFFSET:
+                return None
+            found.append((net, k, ("band", (x0, x1))))
+        taken = {k for _, k, _ in found}
+        near = [k for k in range(nearest_track(t, x) - 1, nearest_track(t, hole_end) + 2) if k not in taken]
+        reach = [k for k in near if x + 140 <= site_centre(t, k) and site_centre(t, k) <= hole_end + 160]
+        if not reach:
+            return None
+        k = min(reach, key=lambda k: abs(site_centre(t, k) - (x + hole_end) // 2))
+        found.append((gate, k, ("gate", None)))
+        return found
+    drains = [(x0, x1) for role, x0, x1 in columns if role == "D"]
+    half = r.via // 2 + r.via_m1_end
+    landing = [(nearest_track(t, (x0 + x1) // 2), (x0, x1)) for x0, x1 in drains
+               if abs(site_centre(t, nearest_track(t, (x0 + x1) // 2)) - (x0 + x1) // 2) <= VIA_OFFSET]
+    before = [k for k in range(nearest_track(t, x), nearest_track(t, drains[0][0]) + 1)
+              if x + 220 <= site_centre(t, k) <= drains[0][0] - r.m1_space - half]
+    if not landing or not before:
+        return None
+    return [(drain, landing[0][0], ("bar", landing[0][1])), (gate, before[-1], ("gate", None))]
+
+
+def dff(layout, name):
+    """Master and slave DICE latches, every MOS in its own ring hole. Each terminal of a device
+    lands through Via1 on a track of its own, NMOS and PMOS terminals never sharing a track,
+    and Metal2 on that track reaches the net's Metal3 trunk, so that no two nets meet on
+    Metal2; the trunks share Metal3 tracks where their spans do not overlap."""
+    sch = schematic.read(name)
+    terms = model.Terms()
+    t = Template()
+    r = Rules()
+    side = side_width(t)
+    step = 2 * kit.grid_nm()
+
+    # each net's trunk below or above the middle: lower where it has more NMOS terminals, the
+    # ties alternating; an NMOS terminal of a lower net and a PMOS terminal of an upper one may
+    # share a track, their Metal2 each reaching its trunk without crossing the other's pad
+    counts = {}
+    for device in sch.devices:
+        kind = schematic.KINDS[device.model]
+        for net in set(device.nets[:3]) - set(model.RAILS):
+            counts.setdefault(net, {"nmos": 0, "pmos": 0})[kind] += 1
+    lower, tie = set(), 0
+    for net in sorted(counts):
+        n, p = counts[net]["nmos"], counts[net]["pmos"]
+        if n > p or n == p and tie % 2 == 0:
+            lower.add(net)
+        tie += n == p
+
+    def shareable(kind, net, other_kind, other_net):
+        below, above = (net, other_net) if kind == "nmos" else (other_net, net)
+        return kind != other_kind and below in lower and above not in lower
+
+    # holes of both bands, NMOS first, PMOS where its terminals share no track but as allowed
+    plan = {"nmos": [], "pmos": []}
+    used = {}
+    reached = {"nmos": side, "pmos": side}
+    ends = {"nmos": side - terms.ring, "pmos": side - terms.ring}
+
+    # a PMOS tap column between two holes is the ring's width, or wide enough for a contact
+    # row at each edge: one centred row stands too far from the tiles' drains
+    wide = 2 * (r.cnt_activ + r.cnt) + r.cnt_space - terms.ring
+    for group in DFF_ORDER:
+        start = max(reached.values())
+        for kind in ("nmos", "pmos"):
+            x = start
+            device = sch.device(("MN" if kind == "nmos" else "MP") + group)
+            form = form_of(device, terms)
+            nets = tuple(device.nets[:3])
+            for index, piece in enumerate(form.pieces()):
+                mirror = form.style == "split" and index % 2 == 1
+                for shift in range(0, 24 * t.site, step):
+                    if kind == "pmos" and plan["pmos"] and terms.ring < x + shift - ends["pmos"] < terms.ring + wide:
+                        continue
+                    found = piece_terminals(t, terms, r, piece, x + shift, nets, mirror)
+                    if found and all(shareable(kind, net, *used[k]) for net, k, _ in found if k in used):
+                        break
+                else:
+                    raise LayoutError("%s: no place for %s of %s near x = %d nm" % (name, piece, device.name, x))
+                plan[kind].append((device, piece, x + shift, mirror, found))
+                used.update({k: (kind, net) for net, k, _ in found})
+                ends[kind] = x + shift + piece.extent(terms)
+                x = ends[kind] + terms.ring
+            reached[kind] = x
+    end = max(x + piece.extent(terms) for kind in plan for _, piece, x, _, _ in plan[kind]) + side
+    highest = max(k for kind in plan for *_, found in plan[kind] for _, k, _ in found)
+    sites = max(-(-end // t.site), highest + 1 + -(-t.keepout // t.site))
+
+    d = Drawing(layout, name, sites)
+    d.rails()
+    d.tap_strips()
+    placed = {"nmos": [], "pmos": []}
+    for kind in plan:
+        for device, piece, x, mirror, found in plan[kind]:
+            placed[kind].append((device, devices.Ringed(d, piece, x, mirror), found))
+    d.ptap_ring([h for _, ringed, _ in placed["nmos"] for h in ringed.holes])
+    d.ntap_ring([h for _, ringed, _ in placed["pmos"] for h in ringed.holes],
+                [c for _, ringed, _ in placed["pmos"] for c in ringed.columns])
+
+    # rails, drain bars and the pads of every terminal
+    (ny0, ny1), (py0, py1) = contact_rows(d)
+    landings = []
+    for kind in placed:
+        for device, ringed, found in placed[kind]:
+            if device.nets[2] in model.RAILS:
+                sources_to_rails(d, ringed)
+            for net, k, (place, column) in found:
+                x = track(d, k)
+                if place == "band":
+                    landings.append(Terminal(net, k, band_pad(d, net, ringed, column, k)))
+                    continue
+                if place == "bar":
+                    rise(d, net, ringed, ringed.drains)
+                    row_bar(d, net, kind, ringed.drains[0][0], ringed.drains[-1][1])
+                    landings.append(Terminal(net, k, band_pad(d, net, ringed, column, k)))
+                    continue
+                low, high = ringed.holes[0][0] + 140 + r.cnt // 2, ringed.holes[0][1] - 140 - r.cnt // 2
+                centre = min(max(x, low), high)
+                contact = devices.gate_contact(d, ringed, centre - r.cnt // 2, nmos_side=kind == "nmos")
+                y = row_pad(d, net, kind, k, alone=True)
+                d.wire(net, min(contact.x0 - r.m1_end, x - r.via // 2 - r.via_m1_end), contact.y0,
+                       max(contact.x1 + r.m1_end, x + r.via // 2 + r.via_m1_end), contact.y1)
+                landings.append(Terminal(net, k, y))
+
+    # trunks: each net's span on the lowest Metal3 track free there
+    nets = {}
+    for landing in landings:
+        nets.setdefault(landing.net, []).append(landing)
+    spans = sorted((min(l.k for l in ls), max(l.k for l in ls), net) for net, ls in nets.items())
+    free_from = {j: -10 for j in list(LOWER_TRUNKS) + list(UPPER_TRUNKS)}
+    trunk = {}
+    for first, last, net in spans:
+        fits = [j for j in (LOWER_TRUNKS if net in lower else UPPER_TRUNKS) if free_from[j] < first - 1]
+        if not fits:
+            raise LayoutError("%s: no Metal3 track is free for the trunk of %s" % (name, net))
+        trunk[net] = fits[0]
+        free_from[fits[0]] = last
+    for net, ls in nets.items():
+        y = trunk[net] * t.track
+        d.trunk([track(d, l.k) for l in ls], y)
+        for l in ls:
+            d.stub(track(d, l.k), l.y, y)
+
+    d.straps()
+    for pin in ("CLK", "D", "Q"):
+        first = min(nets[pin], key=lambda l: l.k)
+        d.label(pin, track(d, first.k), first.y)
+    return d.finish()
+
+
+def dff_x1(layout):
+    return dff(layout, "uvr_dff_x1")
+
+
 RECIPES = {
     "uvr_fill1":      fill1,
     "uvr_fill4":      fill4,
@@ -677,6 +882,7 @@ RECIPES = {
     "uvr_nand2_x2":   nand2_x2,
     "uvr_nor2_x1":    nor2_x1,
     "uvr_nor2_x2":    nor2_x2,
+    "uvr_dff_x1":     dff_x1,
 }
 
 

@@ -36,6 +36,7 @@ class Rules:
         self.via_m1_end = kit.rule_nm("V1_c1")
         self.m2_width = kit.rule_nm("Mn_a")
         self.m2_via = kit.rule_nm("Mn_c")
+        self.m2_area = round(kit.rules()["Mn_d"] * 1e6)
         self.source_gap = self.psd_ptap + self.psd_nactiv
         self.tile_gap = self.psd_pmos + self.psd_ntap
 
@@ -62,6 +63,8 @@ class Drawing:
         "m1text":   "Metal1.text",
         "via1":     "Via1.drawing",
         "metal2":   "Metal2.drawing",
+        "via2":     "Via2.drawing",
+        "metal3":   "Metal3.drawing",
         "psd":      "pSD.drawing",
         "nwell":    "NWell.drawing",
         "boundary": "prBoundary.boundary",
@@ -104,6 +107,34 @@ class Drawing:
             self.box("via1", x - half, y - half, x + half, y + half)
         width = max(r.m2_width, r.via + 2 * r.m2_via)
         self.box("metal2", x - width // 2, min(ys) - half - r.via_m1_end, x + width // 2, max(ys) + half + r.via_m1_end)
+
+    def stub(self, x, y_pad, y_trunk):
+        """Via1 at the pad, Metal2 up or down to the trunk and Via2 there; the Metal2 is grown at
+        its far end to the least area (Mn.d)."""
+        r = self.r
+        half = r.via // 2
+        width = max(r.m2_width, r.via + 2 * r.m2_via)
+        self.box("via1", x - half, y_pad - half, x + half, y_pad + half)
+        self.box("via2", x - half, y_trunk - half, x + half, y_trunk + half)
+        y0, y1 = min(y_pad, y_trunk) - half - r.via_m1_end, max(y_pad, y_trunk) + half + r.via_m1_end
+        least = -(-r.m2_area // width)
+        if y1 - y0 < least:
+            if y_trunk >= y_pad:
+                y1 = y0 + least
+            else:
+                y0 = y1 - least
+        self.box("metal2", x - width // 2, y0, x + width // 2, y1)
+
+    def trunk(self, xs, y):
+        """Metal3 at height y over the Via2 at each x of xs."""
+        r = self.r
+        half = r.via // 2 + r.via_m1_end
+        width = max(r.m2_width, r.via + 2 * r.m2_via)
+        x0, x1 = min(xs) - half, max(xs) + half
+        least = -(-r.m2_area // width)
+        if x1 - x0 < least:
+            x1 = x0 + least
+        self.box("metal3", x0, y - width // 2, x1, y + width // 2)
 
     def label(self, net, x, y, shape=None):
         self.labels.append((net, x, y, shape))

@@ -12,6 +12,7 @@ from uvring import kit, library, schematic, tables
 from uvring.template import Template, TemplateError
 
 USE = {"VDD": "POWER", "VSS": "GROUND"}
+METALS = ("Metal1", "Metal2", "Metal3")
 DIRECTION = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 
 
@@ -68,15 +69,20 @@ def diffusion_area(layout, cell, metal):
     return diffusion.merged().interacting(contacts).area() / 1e6
 
 
-def joined(first, metal1, vias, metal2):
-    """The Metal1 and Metal2 of one net, grown from its labelled Metal1 through Via1."""
-    second = db.Region()
+def joined(first, metals, vias):
+    """The metal of one net on each layer, grown from its labelled Metal1 through the vias
+    between each layer and the next."""
+    found = [first] + [db.Region() for _ in metals[1:]]
     while True:
-        grown2 = metal2.interacting(vias.interacting(first))
-        grown1 = first + metal1.interacting(vias.interacting(grown2))
-        if grown2.count() == second.count() and grown1.merged().count() == first.count():
-            return first, second
-        first, second = grown1.merged(), grown2.merged()
+        grown = [found[0]]
+        for k in range(1, len(metals)):
+            grown.append(found[k] + metals[k].interacting(vias[k - 1].interacting(grown[k - 1])))
+        for k in range(len(metals) - 2, -1, -1):
+            grown[k] = grown[k] + metals[k].interacting(vias[k].interacting(grown[k + 1]))
+        grown = [region.merged() for region in grown]
+        if [region.count() for region in grown] == [region.count() for region in found]:
+            return found
+        found = grown
 
 
 def macro(gds, template):
@@ -105,15 +111,16 @@ def macro(gds, template):
     if metal is None or text is None:
         raise LefError("%s: no Metal1 or no Metal1 labels" % name)
     shapes = db.Region(cell.begin_shapes_rec(metal)).merged()
-    upper = {}
-    for layer in ("Via1.drawing", "Metal2.drawing"):
+    def merged(layer):
         index = layout.find_layer(*kit.layer(layer))
-        upper[layer] = db.Region(cell.begin_shapes_rec(index)).merged() if index is not None else db.Region()
+        return db.Region(cell.begin_shapes_rec(index)).merged() if index is not None else db.Region()
+    metals = [shapes] + [merged(layer) for layer in ("Metal2.drawing", "Metal3.drawing")]
+    vias = [merged(layer) for layer in ("Via1.drawing", "Via2.drawing")]
     labels = {}
     for shape in cell.shapes(text).each():
         if shape.is_text():
             labels.setdefault(shape.text.string, []).append(shape.text.trans.disp)
-    pins, used, used2 = {}, db.Region(), db.Region()
+    pins, used = {}, [db.Region() for _ in metals]
     for port in sch.ports:
         if port not in labels:
             raise LefError("%s: port %s has no Metal1 label" % (name, port))
@@ -124,16 +131,15 @@ def macro(gds, template):
                 raise LefError("%s: label %s at %s is on no Metal1" % (name, port, point))
             for polygon in hit:
                 region.insert(polygon)
-        region, second = joined(region.merged(), shapes, upper["Via1.drawing"], upper["Metal2.drawing"])
-        if not (region & used).is_empty() or not (second & used2).is_empty():
+        regions = joined(region.merged(), metals, vias)
+        if any(not (region & taken).is_empty() for region, taken in zip(regions, used)):
             raise LefError("%s: pin %s shares metal with another pin" % (name, port))
-        pins[port] = (region, second)
-        used += region
-        used2 += second
+        pins[port] = regions
+        used = [taken + region for taken, region in zip(used, regions)]
     extra = set(labels) - set(sch.ports)
     if extra:
         raise LefError("%s: labels %s are not ports of the schematic" % (name, ", ".join(sorted(extra))))
-    obstruction = {"Metal1": shapes - used, "Metal2": upper["Metal2.drawing"] - used2}
+    obstruction = {layer: metal - taken for layer, metal, taken in zip(METALS, metals, used)}
     lines = ["MACRO %s" % name,
              "  CLASS CORE WELLTAP ;" if name == library.TAP_CELL else "  CLASS CORE ;",
              "  ORIGIN 0 0 ;",
@@ -156,7 +162,7 @@ def macro(gds, template):
                 raise LefError("%s: output %s reaches no diffusion" % (name, port))
             lines.append("    ANTENNADIFFAREA %.4f LAYER Metal1 ;" % area)
         lines.append("    PORT")
-        for layer, region in zip(("Metal1", "Metal2"), pins[port]):
+        for layer, region in zip(METALS, pins[port]):
             if region.is_empty():
                 continue
             lines.append("      LAYER %s ;" % layer)

@@ -102,3 +102,8 @@ joined    = []
 name      = "uvr_nor2_x2"
 schematic = "cells/uvr_nor2_x2.cdl"
 joined    = []
+
+[[cell]]
+name      = "uvr_dff_x1"
+schematic = "cells/uvr_dff_x1.cdl"
+joined    = []
