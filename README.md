@@ -47,6 +47,7 @@ The project needs the tools below on the PATH or in the environment. `.ci/run` c
 | Yosys (`yosys`) | `make block`, whose first step reads the written netlist, and `python -m uvring.synthesis` with its test |
 | Icarus Verilog (`iverilog`) | the test that compiles the Verilog models |
 | Tcl (`tclsh`) | the test of the clock spread that `make sta` prints |
+| GNU patch (`patch`) | the test that plants the flip-flop's x1 fault in a copy of its schematic |
 | Magic (`magic`) and Netgen (`netgen`) | the sign-off |
 | `signoff`, the sign-off command | `make` (the extraction that the characteriser simulates), `make check`, the tests and CI |
 | GNU make (`make`) | every build, and the tests of the Makefile |
