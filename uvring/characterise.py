@@ -7,10 +7,10 @@ import itertools
 import math
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import Future, ThreadPoolExecutor, as_completed
 from pathlib import Path
 
-from uvring import kit, schematic, spice
+from uvring import constraint, kit, schematic, spice
 
 TOP = Path(__file__).resolve().parent.parent
 
@@ -53,6 +53,10 @@ SPECIFY_POINT     = (1, 1)
 CAPACITANCE_POINT = (3, 3)
 MIDDLE_POINT      = (3, 3)
 
+# constraint table point (data index, clock index) of the Verilog timing checks: the kit
+# grid's fastest transitions, the nearest to the specify delays' input transition
+SPECIFY_CONSTRAINT_POINT = (0, 0)
+
 # output functions in Liberty syntax, the drive in multiples of uvr_inv_x1 and, for a gate,
 # the devices in series in its stack, which slow the output's settling by that much
 LOGIC = {
@@ -76,9 +80,20 @@ LOGIC = {
     "uvr_nor2_x2":    {"drive": 2,  "functions": {"Y": "!(A|B)"}, "stack": 2},
 }
 
+# flip-flops: the ff group, the outputs as functions of its state, and the drive; kept apart
+# from LOGIC, whose every cell the layout model must plan
+SEQUENTIAL = {
+    "uvr_dff_x1": {"drive": 1, "ff": {"next_state": "D", "clocked_on": "CLK"}, "functions": {"Q": "IQ"}},
+}
+
 
 class CharacteriseError(Exception):
     pass
+
+
+def logic_of(name):
+    """The cell's entry in LOGIC or SEQUENTIAL, or None."""
+    return LOGIC.get(name) or SEQUENTIAL.get(name)
 
 
 # ----------------------------------------------------------------------------
@@ -394,9 +409,9 @@ class Cell:
         self.has_devices = bool(sch.devices)
         self.inputs = [p for p in sch.ports if sch.directions[p] == "I"]
         self.outputs = [p for p in sch.ports if sch.directions[p] == "O"]
-        self.logic = LOGIC.get(name)
+        self.logic = logic_of(name)
         if self.has_devices and self.logic is None:
-            raise CharacteriseError("%s has devices but no Liberty function in uvring.characterise.LOGIC" % name)
+            raise CharacteriseError("%s has devices but no Liberty function in uvring.characterise.LOGIC or SEQUENTIAL" % name)
         self.netlist = Path(netlist).resolve()
         if self.has_devices:
             try:
@@ -406,7 +421,9 @@ class Cell:
         self.drive = self.logic["drive"] if self.logic else 1
         self.stack = self.logic.get("stack", 1) if self.logic else 1
         self.size = sum(1 for line in self.netlist.read_text().splitlines() if line.startswith(("X", "x", "M", "m"))) if self.has_devices else 0
-        self.arcs = arcs(self.inputs, self.logic["functions"]) if self.logic else []
+        self.sequential = bool(self.logic) and "ff" in self.logic
+        self.clock, self.data = flip_flop_pins(name, self.logic, self.inputs, self.outputs) if self.sequential else (None, None)
+        self.arcs = arcs(self.inputs, self.logic["functions"]) if self.logic and not self.sequential else []
 
     def loads(self):
         return [FIRST_LOAD] + [load * self.drive for load in LOADS]
@@ -483,6 +500,8 @@ def fold(tables, n, points):
 def submit_corner(cell, corner, folder, pool, usage=None):
     """Start the runs of one cell at one corner: one for each side state of each arc, holding every
     slew, and one for the leakage."""
+    if cell.sequential:
+        return submit_sequential(cell, corner, folder, pool, usage)
     jobs = {"leakage": None, "timing": []}
     if not cell.logic:
         return jobs
@@ -497,6 +516,8 @@ def submit_corner(cell, corner, folder, pool, usage=None):
 
 def collect_corner(cell, corner, folder, jobs):
     """Tables, capacitance and leakage of one cell at one corner, from its finished runs."""
+    if cell.sequential:
+        return collect_sequential(cell, corner, folder, jobs)
     result = {"arcs": [], "capacitance": {}, "leakage": {}}
     if not cell.logic:
         return result
@@ -527,6 +548,451 @@ def leakage_after(leakage, inputs, arc, out_rising):
     in_high = out_rising if arc.sense == "positive_unate" else not out_rising
     state = dict(arc.sides[0], **{arc.pin: int(in_high)})
     return leakage["".join(str(state[p]) for p in inputs)]
+
+
+# ----------------------------------------------------------------------------
+# Flip-flops
+# ----------------------------------------------------------------------------
+
+# push-out of clock-to-Q that defines setup and hold (see constraint_job)
+PUSHOUT = 0.10
+
+# the kit's flip-flop, whose grid the constraint tables take and whose values start a search
+# where the committed Liberty has none
+KIT_FLIP_FLOP = "sg13g2_dfrbp_1"
+KIT_LIBERTY   = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_%s.lib"
+COMMITTED     = TOP / "lib" / "uvring_%s.lib"
+
+# checks of the constraint tables: setup and hold on the data pin, each data edge
+CONSTRAINTS = (("setup", True), ("setup", False), ("hold", True), ("hold", False))
+PULSES      = (("pulse width", True), ("pulse width", False))
+
+# the clock run's edges, one a period: the pin that moves, its new level and the state after
+CLOCK_EDGES = (
+    ("clock", 1, 0),
+    ("clock", 0, 0),
+    ("data",  1, 0),
+    ("clock", 1, 1),
+    ("clock", 0, 1),
+    ("clock", 1, 1),
+    ("clock", 0, 1),
+    ("data",  0, 1),
+    ("clock", 1, 0),
+)
+
+# edges of the clock run that are measured: the state rising and falling with the clock, and
+# each pin's edges with the state held (the data's with the clock low)
+STATE_RISE, STATE_FALL = 3, 8
+PASSIVE = {"clock": {"rise": 5, "fall": 4}, "data": {"rise": 2, "fall": 7}}
+
+# time in ns added to each period of the clock run, beyond an inverter's hold, for the
+# flip-flop's own delay before Q moves: the kit's sg13g2_dfrbp_1 takes 0.77 ns from the
+# clock's 50 % point at the slow corner, the slowest clock and the least load
+CLOCK_LEAD_NS = 1.0
+
+# leakage run: the clock and data levels held in turn, each state of clock, data and the
+# flip-flop's state reached at least once; the current is averaged over each hold's end
+LEAKAGE_LEVELS    = ((1, 0), (0, 0), (0, 1), (1, 1), (1, 0), (0, 0), (0, 1), (0, 0), (1, 0), (1, 1))
+LEAKAGE_HOLD_NS   = 2.0
+LEAKAGE_WINDOW_NS = 0.5
+LEAKAGE_STEP_PS   = 10.0
+
+
+def flip_flop_pins(name, logic, inputs, outputs):
+    """The clock and data pins of a flip-flop entry, which must name the cell's two inputs; its
+    one output is the state, as the benches read it."""
+    ff = logic["ff"]
+    clock, data = ff.get("clocked_on"), ff.get("next_state")
+    if clock == data or sorted([str(clock), str(data)]) != sorted(inputs):
+        raise CharacteriseError("%s: the ff group's clocked_on %s and next_state %s must be the cell's inputs %s"
+                                % (name, clock, data, ", ".join(inputs)))
+    functions = [logic["functions"].get(output) for output in outputs]
+    if functions != ["IQ"]:
+        raise CharacteriseError("%s: a flip-flop needs one output whose function is IQ; outputs %s have %s"
+                                % (name, ", ".join(outputs) or "none", ", ".join(map(str, functions)) or "none"))
+    return clock, data
+
+
+def ramp_of(slew_ns):
+    """Ramp in ns, 0 to 100 %, of a 20 to 80 % transition."""
+    return round(slew_ns / (HIGH - LOW), 6)
+
+
+# ----------------------------------------------------------------------------
+# Flip-flops: constraint grid and starting values
+# ----------------------------------------------------------------------------
+
+def kit_liberty(corner):
+    return kit.root() / (KIT_LIBERTY % corner["name"])
+
+
+def axis(group, key, template):
+    """Values of index_1 or index_2 of a table, else of its template, in ns."""
+    words = group.attributes.get(key) or (template.attributes.get(key) if template else None)
+    if not words:
+        return None
+    try:
+        return tuple(float(word) for word in ",".join(words).split(","))
+    except ValueError:
+        raise CharacteriseError("%s of %s %s not understood: %s" % (key, group.kind, group.args, words))
+
+
+def constraint_grid(library, path):
+    """The constraint grid of the kit's sg13g2_dfrbp_1 in a Liberty read from path: its
+    CONSTRAINT_4x4 template, whose index_1 is the data (constrained pin) transition and index_2
+    the clock (related pin) transition, both 0.0186, 0.51636, 1.263 and 2.5074 ns at
+    typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C, and its mpw_CONSTRAINT_4x4 template of
+    the clock transition, the same four values. Setup and hold tables must share one grid, as
+    must the pulse widths."""
+    top = library.find("library")
+    cells = top[0].find("cell", KIT_FLIP_FLOP) if top else []
+    if not cells:
+        raise CharacteriseError("%s holds no cell %s, whose constraint grid the flip-flops take" % (path, KIT_FLIP_FLOP))
+    templates = {group.args[0]: group for group in top[0].find("lu_table_template") if group.args}
+    expected = ("constrained_pin_transition", "related_pin_transition")
+
+    def indices(pin, timing_type, count):
+        groups = [timing for found in cells[0].find("pin", pin) for timing in found.find("timing")
+                  if timing.attributes.get("timing_type") == timing_type and timing.attributes.get("related_pin") == "CLK"]
+        if len(groups) != 1:
+            raise CharacteriseError("%s: %s pin %s has %d %s groups, one expected" % (path, KIT_FLIP_FLOP, pin, len(groups), timing_type))
+        found = set()
+        for name in ("rise_constraint", "fall_constraint"):
+            tables = groups[0].find(name)
+            if len(tables) != 1:
+                raise CharacteriseError("%s: %s %s of pin %s has %d %s tables, one expected" % (path, KIT_FLIP_FLOP, timing_type, pin, len(tables), name))
+            template = templates.get(tables[0].args[0] if tables[0].args else None)
+            variables = tuple(template.attributes.get("variable_%d" % (k + 1)) for k in range(count)) if template else None
+            if variables != expected[:count]:
+                raise CharacteriseError("%s: %s %s %s has variables %s, %s expected" % (
+                    path, KIT_FLIP_FLOP, timing_type, name, variables, ", ".join(expected[:count])))
+            axes = tuple(axis(tables[0], "index_%d" % (k + 1), template) for k in range(count))
+            if None in axes:
+                raise CharacteriseError("%s: %s %s %s has no index values" % (path, KIT_FLIP_FLOP, timing_type, name))
+            found.add(axes)
+        if len(found) != 1:
+            raise CharacteriseError("%s: the rise and fall tables of %s %s lie on different grids" % (path, KIT_FLIP_FLOP, timing_type))
+        return found.pop()
+
+    setup, hold = indices("D", "setup_rising", 2), indices("D", "hold_rising", 2)
+    if setup != hold:
+        raise CharacteriseError("%s: setup and hold of %s lie on different grids" % (path, KIT_FLIP_FLOP))
+    return {"data": setup[0], "clock": setup[1], "pulse": indices("CLK", "min_pulse_width", 1)[0]}
+
+
+def read_library(path):
+    try:
+        return constraint.read_library(path)
+    except constraint.ConstraintError as error:
+        raise CharacteriseError(str(error))
+
+
+def starting_value(cell, check, point, committed, committed_path, kit_library, kit_path):
+    """Start of a search in s: the committed Liberty's value at the point where it holds the
+    cell and arc, else the default, the kit's sg13g2_dfrbp_1 value at the same corner and
+    point. A pulse width's point is (0, clock index)."""
+    try:
+        default = constraint.library_value(kit_library, kit_path, KIT_FLIP_FLOP, check, point, None)
+        if default is None:
+            raise CharacteriseError("%s: %s has no %s at point %s, the default start" % (kit_path, KIT_FLIP_FLOP, check, point))
+        return constraint.library_value(committed, committed_path, cell.name, check, point, default, cell.data, cell.clock)
+    except constraint.ConstraintError as error:
+        raise CharacteriseError(str(error))
+
+
+# ----------------------------------------------------------------------------
+# Flip-flops: runs
+# ----------------------------------------------------------------------------
+
+def instance(cell):
+    """The flip-flop on the nets clk, d, q, vdd and vss, as every flip-flop deck places it."""
+    nets = {cell.clock: constraint.CLOCK, cell.data: constraint.DATA, cell.outputs[0]: constraint.OUTPUT, "VDD": "vdd", "VSS": "vss"}
+    others = [port for port in cell.ports if port not in nets]
+    if others:
+        raise CharacteriseError("%s: ports %s have no net in the flip-flop's benches" % (cell.name, ", ".join(others)))
+    return ["xdut %s %s" % (" ".join(nets[port] for port in cell.ports), cell.name)]
+
+
+def clock_period(slew_ns, load_pf, drive, process):
+    """Ramp and period in ns of the clock run at one grid point."""
+    ramp = ramp_of(slew_ns)
+    return ramp, ramp + math.ceil(100 * hold(process, load_pf, drive)) / 100 + CLOCK_LEAD_NS
+
+
+def clock_deck(cell, corner, slews_ns, loads_pf, share=1.0):
+    """One ngspice run of the clock run at every load of each slew, the clock and data ramps
+    alike. The step follows the rule at the least load, as the flip-flop's inner nodes are
+    loaded no more than that, or that share of it."""
+    vdd, process = corner["vdd"], corner["process"]
+    ramp, period = clock_period(slews_ns[0], loads_pf[0], cell.drive, process)
+    first = 0.2
+    lines = ["* %s %s clock run, slews %s ns" % (cell.name, corner["name"], " ".join("%g" % s for s in slews_ns))]
+    lines += spice.models(corner)
+    lines += [".param tramp=%gn tperiod=%gn" % (ramp, period), ".include %s" % cell.netlist] + instance(cell)
+    lines += ["vvdd vdd 0 %g" % vdd, "vvss vss 0 0"]
+    for role, net in (("clock", constraint.CLOCK), ("data", constraint.DATA)):
+        level, points = 0, ["0 0"]
+        for k, (pin, new, _) in enumerate(CLOCK_EDGES):
+            if pin == role:
+                points += ["{%gn+%d*tperiod} %g" % (first, k, level * vdd), "{%gn+%d*tperiod+tramp} %g" % (first, k, new * vdd)]
+                level = new
+        lines.append("v%s %s 0 pwl(%s)" % (net, net, " ".join(points)))
+    lines.append("cload %s 0 %gp" % (constraint.OUTPUT, loads_pf[0]))
+    lines += [".control", "set appendwrite", "set wr_singlescale"]
+    vectors = "v(%s) v(%s) v(%s) i(vvdd) i(v%s) i(v%s)" % (constraint.CLOCK, constraint.DATA, constraint.OUTPUT, constraint.CLOCK, constraint.DATA)
+    times = []
+    for slew in slews_ns:
+        for load in loads_pf:
+            ramp, period = clock_period(slew, load, cell.drive, process)
+            step = point_step(process, slew, FIRST_LOAD, cell.drive) * share
+            stop = constraint.off_grid(first + len(CLOCK_EDGES) * period, step / 1000)
+            times.append((first, period, stop))
+            lines += ["alterparam tramp=%gn" % ramp, "alterparam tperiod=%gn" % period, "reset",
+                      "alter cload c=%gp" % load, "tran %gp %.12gn 0 %gp" % (step, stop, step), "wrdata waves.txt %s" % vectors]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", times
+
+
+def measure_clock_point(t, columns, vdd, load_f, times, where):
+    """Clock-to-Q, output transitions, and each edge's supply energy, window and pin charge."""
+    vclock, _, vq, ivdd, iclock, idata = columns
+    first, period, stop = (value * 1e-9 for value in times)
+    starts = [first + k * period for k in range(len(CLOCK_EDGES))]
+    ends = starts[1:] + [stop]
+    for (_, _, level), end in zip(CLOCK_EDGES, ends):
+        value = vq[max(k for k in range(len(t)) if t[k] <= end)]
+        if abs(value - vdd * level) > SETTLE * vdd:
+            raise CharacteriseError("%s: output %.3f V at %.3g s has not settled to %s" % (where, value, end, "VDD" if level else "VSS"))
+    point = {"load": load_f, "energy": [], "window": [], "charge": []}
+    for k, (start, end) in enumerate(zip(starts, ends)):
+        pin = CLOCK_EDGES[k][0]
+        current = iclock if pin == "clock" else idata
+        point["energy"].append(supply_energy(t, ivdd, vdd, start, end))
+        point["window"].append(end - start)
+        point["charge"].append(abs(integral(t, [-i for i in current], start, end)))
+    for k, edge in ((STATE_RISE, "rise"), (STATE_FALL, "fall")):
+        out_rising = edge == "rise"
+        point["cell_" + edge] = delay(t, vclock, vq, vdd, True, out_rising, starts[k]) * 1e9
+        point[edge + "_transition"] = transition(t, vq, vdd, out_rising, starts[k]) * 1e9
+        point[edge + "_swing"] = load_swing(t, vq, starts[k], ends[k], out_rising)
+    return point
+
+
+def clock_job(cell, corner, slew_indices, load_indices, folder, usage=None):
+    """Points of the given slews, each a dict over the given load indices, from one ngspice run."""
+    loads = [cell.loads()[m] for m in load_indices]
+    slews = [SLEWS[n] for n in slew_indices]
+    for share in RETRIES:
+        deck, times = clock_deck(cell, corner, slews, loads, share)
+        log = spice.run_ngspice(folder, deck, usage)
+        if "simulation(s) aborted" not in log:
+            break
+    else:
+        raise CharacteriseError("%s: ngspice aborted a transient at every step tried" % folder)
+    waves = read_waves(folder / "waves.txt", 7, len(times))
+    check_ends(waves, [(0, 0, stop) for _, _, stop in times], folder)
+    points = {}
+    pairs = [(n, m) for n in slew_indices for m in load_indices]
+    for (n, m), wave, load, point_times in zip(pairs, waves, loads * len(slews), times):
+        points[(n, m)] = measure_clock_point(wave[0], wave[1:], corner["vdd"], load * 1e-12, point_times, folder)
+    return points
+
+
+def leakage_states(levels=LEAKAGE_LEVELS):
+    """(clock, data, state) of each hold of the leakage run, the state taking the data at each
+    rising clock."""
+    states, clock, state = [], 0, None
+    for new_clock, data in levels:
+        if new_clock and not clock:
+            state = data
+        clock = new_clock
+        states.append((clock, data, state))
+    return states
+
+
+def sequential_leakage_deck(cell, corner):
+    """Clock and data held at each level in turn; prints the leakage of each state once."""
+    vdd = corner["vdd"]
+    ramp = ramp_of(SLEWS[0])
+    first = 0.2
+    lines = ["* %s %s leakage" % (cell.name, corner["name"])] + spice.models(corner)
+    lines += [".include %s" % cell.netlist] + instance(cell) + ["vvdd vdd 0 %g" % vdd, "vvss vss 0 0"]
+    for k, net in enumerate((constraint.CLOCK, constraint.DATA)):
+        level, points = 0, ["0 0"]
+        for hold_index, levels in enumerate(LEAKAGE_LEVELS):
+            if levels[k] != level:
+                at = first + hold_index * LEAKAGE_HOLD_NS
+                points += ["%gn %g" % (at, level * vdd), "%gn %g" % (at + ramp, levels[k] * vdd)]
+                level = levels[k]
+        lines.append("v%s %s 0 pwl(%s)" % (net, net, " ".join(points)))
+    stop = constraint.off_grid(first + len(LEAKAGE_LEVELS) * LEAKAGE_HOLD_NS, LEAKAGE_STEP_PS / 1000)
+    lines += [".control", "tran %g %.12g 0 %g" % (LEAKAGE_STEP_PS * 1e-12, stop * 1e-9, LEAKAGE_STEP_PS * 1e-12)]
+    seen = set()
+    for hold_index, state in enumerate(leakage_states()):
+        if state in seen:
+            continue
+        seen.add(state)
+        name = "".join(map(str, state))
+        end = first + (hold_index + 1) * LEAKAGE_HOLD_NS
+        lines += ["meas tran average_%s avg i(vvdd) from=%gn to=%gn" % (name, end - LEAKAGE_WINDOW_NS, end),
+                  "let leak = -average_%s" % name, 'echo "leak_%s = $&leak"' % name]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def leakage_job(cell, corner, folder, usage=None):
+    """The leakage run's log; its stop moves as a constraint trial's does where ngspice aborts."""
+    deck = sequential_leakage_deck(cell, corner)
+    for share in constraint.RETRIES:
+        log = spice.run_ngspice(folder, constraint.later(deck, share * LEAKAGE_STEP_PS * 1e-12), usage)
+        if "simulation(s) aborted" not in log:
+            return log
+    raise CharacteriseError("%s: ngspice aborted the leakage run at every stop tried; see run.log" % folder)
+
+
+def constraint_job(cell, corner, check, point, data_slew, clock_slew, start, folder, usage=None):
+    """One check's search at one grid point; one that finds no value stops the characterisation.
+
+    Setup and hold are defined by the push-out of clock-to-Q. A trial passes where Q takes the
+    intended value and its clock-to-Q, from the 50 % point of the clock edge to the last 50 %
+    crossing of Q, is at most 1 + PUSHOUT times the reference. The reference is the clock-to-Q
+    of the same bench with the data edge a whole gap of the bench (uvring.constraint.GAP and
+    both ramps) before the clock edge for setup, or after it for hold. The setup time is then
+    the least time from the data edge to the clock edge, and the hold time the least time from
+    the clock edge to the data edge, at which a trial passes. A pulse width is the least width
+    at which the value is captured, as uvring.constraint defines it. Q bears the least load of
+    the grid, and Q is read uvring.constraint.AFTER plus the clock ramp after the clock edge."""
+    data_ramp, clock_ramp = ramp_of(data_slew) * 1e-9, ramp_of(clock_slew) * 1e-9
+    after = constraint.AFTER + clock_ramp
+    circuit = [".include %s" % cell.netlist] + instance(cell) + ["cload %s 0 %gp" % (constraint.OUTPUT, FIRST_LOAD)]
+    models = spice.models(corner)
+    where = "%s: %s at %s, data transition %g ns and clock transition %g ns (point %d, %d)" % (
+        cell.name, check, corner["name"], data_slew, clock_slew, point[0], point[1])
+    try:
+        if check.kind == "pulse width":
+            found = constraint.search_check(check, circuit, corner["vdd"], start, folder, data_ramp, clock_ramp, models, usage, after)
+        else:
+            gap = constraint.GAP + data_ramp + clock_ramp
+            found = constraint.search_pushed(check, circuit, corner["vdd"], start, folder, data_ramp, clock_ramp,
+                                             PUSHOUT, gap, models, usage, after)
+    except (constraint.ConstraintError, spice.SpiceError) as error:
+        raise CharacteriseError("%s: %s" % (where, error))
+    if found.status != "found":
+        raise CharacteriseError("%s: the search from %.4g ns ends '%s' after %d trials, last bracket %.4g to %.4g ns; see %s"
+                                % (where, start * 1e9, found.status, len(found.trials), found.low * 1e9, found.high * 1e9, folder))
+    return found
+
+
+# ----------------------------------------------------------------------------
+# Flip-flops: one cell at one corner
+# ----------------------------------------------------------------------------
+
+def submit_sequential(cell, corner, folder, pool, usage=None, slews=None, loads=None, points=None, pulses=None, committed=None):
+    """Start the runs of a flip-flop at one corner: one clock run for each slew holding every
+    load, the leakage run, and a search for each check at each point of the constraint grid,
+    started from the committed Liberty lib/uvring_CORNER.lib or the one given. slews and loads
+    index the 7 x 7 grid, points (data, clock) and pulses (clock) the kit's constraint grid;
+    each is every index unless given, for a coarse run."""
+    kit_path = kit_liberty(corner)
+    kit_library = read_library(kit_path)
+    grid = constraint_grid(kit_library, kit_path)
+    committed_path = Path(committed or str(COMMITTED) % corner["name"])
+    committed = read_library(committed_path)
+    slews = list(range(len(SLEWS))) if slews is None else list(slews)
+    loads = list(range(len(cell.loads()))) if loads is None else list(loads)
+    points = [(n, m) for n in range(len(grid["data"])) for m in range(len(grid["clock"]))] if points is None else list(points)
+    pulses = list(range(len(grid["pulse"]))) if pulses is None else list(pulses)
+    jobs = {"grid": grid, "slews": slews, "loads": loads, "clock": [], "searches": {}}
+    for n in slews:
+        jobs["clock"].append(pool.submit(clock_job, cell, corner, [n], loads, folder / ("clock_slew%d" % n), usage))
+    jobs["leakage"] = pool.submit(leakage_job, cell, corner, folder / "leakage", usage)
+    searches = [(kind, rising, point, grid["data"][point[0]], grid["clock"][point[1]]) for kind, rising in CONSTRAINTS for point in points]
+    searches += [(kind, rising, (0, k), grid["data"][0], grid["pulse"][k]) for kind, rising in PULSES for k in pulses]
+    for kind, rising, point, data_slew, clock_slew in searches:
+        check = constraint.Check(kind, rising)
+        start = starting_value(cell, check, point, committed, committed_path, kit_library, kit_path)
+        name = "%s_%s_%d_%d" % (kind.replace(" ", "_"), "rising" if rising else "falling", point[0], point[1])
+        jobs["searches"][(kind, rising, point)] = pool.submit(constraint_job, cell, corner, check, point, data_slew, clock_slew,
+                                                              start, folder / name, usage)
+    return jobs
+
+
+def futures(jobs):
+    """Every future in a nest of job lists, tuples and dicts."""
+    if isinstance(jobs, Future):
+        return [jobs]
+    if isinstance(jobs, dict):
+        jobs = list(jobs.values())
+    if isinstance(jobs, (list, tuple)):
+        return [future for item in jobs for future in futures(item)]
+    return []
+
+
+def cancel(jobs):
+    """Cancel every run not yet started."""
+    for future in futures(jobs):
+        future.cancel()
+
+
+def collect_sequential(cell, corner, folder, jobs):
+    """Tables, capacitance, constraints and leakage of a flip-flop at one corner; an entry not
+    run is None."""
+    vdd = corner["vdd"]
+    grid = jobs["grid"]
+    pins = [cell.clock, cell.data]
+    leakage = read_leakage(jobs["leakage"].result(), pins + ["IQ"], folder / "leakage")
+    leakage = {state: current * vdd * 1e12 for state, current in leakage.items()}
+    points = {}
+    for future in jobs["clock"]:
+        points.update(future.result())
+
+    def leaking(k):
+        """Leakage in W of the state after edge k."""
+        levels = {"clock": 0, "data": 0}
+        for pin, level, _ in CLOCK_EDGES[:k + 1]:
+            levels[pin] = level
+        return leakage["%d%d%d" % (levels["clock"], levels["data"], CLOCK_EDGES[k][2])] * 1e-12
+
+    def internal(point, k, swing):
+        return internal_energy(point["energy"][k], leaking(k), point["window"][k], point["load"], vdd, swing) * 1e12
+
+    rows, columns = range(len(SLEWS)), range(len(cell.loads()))
+    tables = {key: [[None for _ in columns] for _ in rows]
+              for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")}
+    for (n, m), point in points.items():
+        for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            tables[key][n][m] = point[key]
+        tables["rise_power"][n][m] = internal(point, STATE_RISE, point["rise_swing"])
+        tables["fall_power"][n][m] = internal(point, STATE_FALL, point["fall_swing"])
+
+    passive = {pin: {edge: [None for _ in rows] for edge in ("rise", "fall")} for pin in pins}
+    charges = {pin: {edge: {} for edge in ("rise", "fall")} for pin in pins}
+    for (n, m), point in points.items():
+        for role, pin in (("clock", cell.clock), ("data", cell.data)):
+            for edge, k in PASSIVE[role].items():
+                charges[pin][edge][(n, m)] = point["charge"][k] / vdd * 1e12
+                if m == 0:
+                    passive[pin][edge][n] = internal(point, k, 0.0)
+    capacitance = {}
+    for pin in pins:
+        every = [value for edge in ("rise", "fall") for value in charges[pin][edge].values()]
+        rise, fall = (charges[pin][edge].get(CAPACITANCE_POINT) for edge in ("rise", "fall"))
+        capacitance[pin] = (rise, fall, min(every) if every else None, max(every) if every else None)
+
+    # a failed search stops the rest as soon as it ends, not after the searches before it
+    constraints = {(kind, rising): [[None for _ in grid["clock"]] for _ in grid["data"]] for kind, rising in CONSTRAINTS}
+    constraints.update({(kind, rising): [[None for _ in grid["pulse"]]] for kind, rising in PULSES})
+    for future in as_completed(jobs["searches"].values()):
+        if future.exception() is not None:
+            cancel(jobs)
+            future.result()
+    searches = {}
+    for (kind, rising, (n, m)), future in jobs["searches"].items():
+        found = future.result()
+        searches[(kind, rising, (n, m))] = found
+        constraints[(kind, rising)][n][m] = found.value * 1e9
+    return {"sequential": True, "grid": grid, "leakage": leakage, "tables": tables, "passive": passive,
+            "capacitance": capacitance, "constraints": constraints, "searches": searches}
 
 
 # ----------------------------------------------------------------------------
@@ -609,13 +1075,143 @@ def liberty(corner, cells, results, lef_folder):
                       '    index_1 ("%s");' % numbers(SLEWS),
                       '    index_2 ("%s");' % numbers(loads),
                       "  }"]
+    lines += sequential_templates([results[cell.name] for cell in cells if cell.sequential])
     for cell in cells:
         lines += liberty_cell(cell, results[cell.name], cell_area(cell.name, lef_folder))
     lines += ["}", ""]
     return "\n".join(lines)
 
 
+def sequential_templates(results):
+    """Templates of the flip-flops' constraint, pulse-width and pin power tables, on the one
+    grid that every flip-flop at the corner shares."""
+    if not results:
+        return []
+    grids = {tuple(tuple(result["grid"][key]) for key in ("data", "clock", "pulse")) for result in results}
+    if len(grids) != 1:
+        raise CharacteriseError("the flip-flops at one corner lie on different constraint grids")
+    data, clock, pulse = grids.pop()
+    return ["  lu_table_template (constraint_%dx%d) {" % (len(data), len(clock)),
+            "    variable_1 : constrained_pin_transition;",
+            "    variable_2 : related_pin_transition;",
+            '    index_1 ("%s");' % numbers(data),
+            '    index_2 ("%s");' % numbers(clock),
+            "  }",
+            "  lu_table_template (pulse_%d) {" % len(pulse),
+            "    variable_1 : constrained_pin_transition;",
+            '    index_1 ("%s");' % numbers(pulse),
+            "  }",
+            "  power_lut_template (passive_%d) {" % len(SLEWS),
+            "    variable_1 : input_transition_time;",
+            '    index_1 ("%s");' % numbers(SLEWS),
+            "  }"]
+
+
+def complete(rows, what):
+    """Rows of a table with every entry measured."""
+    if any(value is None for row in rows for value in row):
+        raise CharacteriseError("%s is incomplete; every grid point must be run for the Liberty" % what)
+    return rows
+
+
+def grid_table(name, template, indices, rows, indent):
+    pad = " " * indent
+    lines = ["%s%s (%s) {" % (pad, name, template)]
+    lines += ['%s  index_%d ("%s");' % (pad, k + 1, numbers(index)) for k, index in enumerate(indices)]
+    lines += ["%s  values ( \\" % pad]
+    lines += ['%s    "%s"%s \\' % (pad, numbers(row), "," if k < len(rows) - 1 else "") for k, row in enumerate(rows)]
+    lines += ["%s  );" % pad, "%s}" % pad]
+    return lines
+
+
+def input_pin(pin, capacitance, clock=False):
+    rise, fall, least, most = capacitance
+    lines = ["    pin (%s) {" % pin, '      direction : "input";']
+    lines += ["      clock : true;"] if clock else ['      nextstate_type : "data";']
+    lines += ['      related_power_pin : "VDD";',
+              '      related_ground_pin : "VSS";',
+              "      max_transition : %g;" % SLEWS[-1],
+              "      capacitance : %.6g;" % ((rise + fall) / 2),
+              "      rise_capacitance : %.6g;" % rise,
+              "      fall_capacitance : %.6g;" % fall,
+              "      rise_capacitance_range (%.6g, %.6g);" % (least, most),
+              "      fall_capacitance_range (%.6g, %.6g);" % (least, most)]
+    return lines
+
+
+def passive_power(name, passive, indent):
+    lines = [" " * indent + "internal_power () {"]
+    for edge in ("rise", "fall"):
+        lines += grid_table(edge + "_power", "passive_%d" % len(SLEWS), [SLEWS], [complete([passive[edge]], name)[0]], indent + 2)
+    return lines + [" " * indent + "}"]
+
+
+def liberty_flip_flop(cell, result, area):
+    """A flip-flop's cell group: the ff group, the clock's pulse widths, the data's setup and
+    hold on the rising clock, clock-to-Q and internal power, and leakage by state."""
+    name, grid = cell.name, result["grid"]
+    for pin in (cell.clock, cell.data):
+        if None in result["capacitance"][pin]:
+            raise CharacteriseError("%s pin %s capacitance is incomplete; every grid point must be run for the Liberty" % (name, pin))
+    output = cell.outputs[0]
+    lines = ["  cell (%s) {" % name, "    area : %.4f;" % area]
+    values = result["leakage"]
+    lines.append("    cell_leakage_power : %.6g;" % (sum(values.values()) / len(values)))
+    for state, value in sorted(values.items()):
+        when = "&".join(("" if bit == "1" else "!") + pin for pin, bit in zip((cell.clock, cell.data, output), state))
+        lines += ["    leakage_power () {", "      value : %.6g;" % value, '      when : "%s";' % when, "    }"]
+    for supply, kind in (("VDD", "primary_power"), ("VSS", "primary_ground")):
+        lines += ["    pg_pin (%s) {" % supply, '      voltage_name : "%s";' % supply, "      pg_type : %s;" % kind, "    }"]
+    ff = cell.logic["ff"]
+    lines += ["    ff (IQ, IQN) {", '      clocked_on : "%s";' % ff["clocked_on"], '      next_state : "%s";' % ff["next_state"], "    }"]
+
+    # clock
+    pulse = "pulse_%d" % len(grid["pulse"])
+    lines += input_pin(cell.clock, result["capacitance"][cell.clock], clock=True)
+    lines += ["      timing () {", '        related_pin : "%s";' % cell.clock, "        timing_type : min_pulse_width;"]
+    for table_name, rising in (("rise_constraint", True), ("fall_constraint", False)):
+        rows = complete(result["constraints"][("pulse width", rising)], "%s pulse width %s" % (name, "high" if rising else "low"))
+        lines += grid_table(table_name, pulse, [grid["pulse"]], rows, 8)
+    lines += ["      }"] + passive_power("%s pin %s power" % (name, cell.clock), result["passive"][cell.clock], 6) + ["    }"]
+
+    # data
+    constraint_template = "constraint_%dx%d" % (len(grid["data"]), len(grid["clock"]))
+    lines += input_pin(cell.data, result["capacitance"][cell.data])
+    for kind in ("setup", "hold"):
+        lines += ["      timing () {", '        related_pin : "%s";' % cell.clock, "        timing_type : %s_rising;" % kind]
+        for table_name, rising in (("rise_constraint", True), ("fall_constraint", False)):
+            rows = complete(result["constraints"][(kind, rising)], "%s %s %s" % (name, kind, "rising" if rising else "falling"))
+            lines += grid_table(table_name, constraint_template, [grid["data"], grid["clock"]], rows, 8)
+        lines += ["      }"]
+    lines += passive_power("%s pin %s power" % (name, cell.data), result["passive"][cell.data], 6) + ["    }"]
+
+    # output
+    loads = cell.loads()
+    delay_template, energy_template = "delay_7x7_x%d" % cell.drive, "energy_7x7_x%d" % cell.drive
+    lines += ["    pin (%s) {" % output,
+              '      direction : "output";',
+              '      function : "%s";' % cell.logic["functions"][output],
+              '      related_power_pin : "VDD";',
+              '      related_ground_pin : "VSS";',
+              "      min_capacitance : %g;" % loads[0],
+              "      max_capacitance : %g;" % loads[-1],
+              "      timing () {",
+              '        related_pin : "%s";' % cell.clock,
+              "        timing_sense : non_unate;",
+              "        timing_type : rising_edge;"]
+    tables = result["tables"]
+    for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+        lines += table(key, delay_template, complete(tables[key], "%s %s" % (name, key)), loads, 8)
+    lines += ["      }", "      internal_power () {", '        related_pin : "%s";' % cell.clock]
+    for key in ("rise_power", "fall_power"):
+        lines += table(key, energy_template, complete(tables[key], "%s %s" % (name, key)), loads, 8)
+    lines += ["      }", "    }", "  }"]
+    return lines
+
+
 def liberty_cell(cell, result, area):
+    if cell.sequential:
+        return liberty_flip_flop(cell, result, area)
     lines = ["  cell (%s) {" % cell.name, "    area : %.4f;" % area]
     if result["leakage"]:
         values = result["leakage"]
@@ -679,15 +1275,24 @@ def characterise(names, out, work, extracted, lef_folder, workers):
     found = spice.corners()
     libraries = {}
 
+    # every abstract is read before the runs, which take hours for a flip-flop
+    for cell in cells:
+        cell_area(cell.name, lef_folder)
+
     # the largest cells start first, so that no long run is left alone at the end
     order = sorted(((cell, corner) for cell in cells for corner in found), key=lambda pair: -pair[0].size)
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        jobs = {(cell.name, corner["name"]): submit_corner(cell, corner, Path(work) / cell.name / corner["name"], pool)
-                for cell, corner in order}
-        for corner in found:
-            results = {cell.name: collect_corner(cell, corner, Path(work) / cell.name / corner["name"],
-                                                 jobs[(cell.name, corner["name"])]) for cell in cells}
-            libraries["uvring_%s.lib" % corner["name"]] = liberty(corner, cells, results, lef_folder)
+        jobs = {}
+        try:
+            for cell, corner in order:
+                jobs[(cell.name, corner["name"])] = submit_corner(cell, corner, Path(work) / cell.name / corner["name"], pool)
+            for corner in found:
+                results = {cell.name: collect_corner(cell, corner, Path(work) / cell.name / corner["name"],
+                                                     jobs[(cell.name, corner["name"])]) for cell in cells}
+                libraries["uvring_%s.lib" % corner["name"]] = liberty(corner, cells, results, lef_folder)
+        except BaseException:
+            cancel(jobs)
+            raise
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     for file_name, text in libraries.items():

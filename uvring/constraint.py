@@ -15,10 +15,16 @@ SPAN, WIDEN, WIDENINGS = 25e-12, 2.0, 4
 TOLERANCE, STEPS      = 1e-12, 20
 
 # bench timing: the first clock pulse, the preparing data edge and the checked edges lie GAP
-# plus both ramps apart, and the output is read AFTER the last clock edge; STEP is the largest
-# time step, and pwl corners closer than SAME_TIME are one
+# plus both ramps apart, and the output is read AFTER, or the time given, after the last
+# clock edge; STEP is the largest time step, and pwl corners closer than SAME_TIME are one
 GAP, AFTER, STEP = 0.5e-9, 1.0e-9, 1e-12
 SAME_TIME        = 1e-15
+
+# ngspice now and then gives up at the stop time itself, on a last step of about 1e-24 s,
+# mostly where the stop lies on the grid of the time step; a stop lies a third of a step off
+# that grid, and an aborted trial runs again with its stop later by these shares of the step
+OFF_GRID = 1 / 3
+RETRIES  = (0.0, 0.25, 0.5)
 
 KINDS  = ("setup", "hold", "pulse width")
 STATUS = ("found", "never passes", "always passes", "undecided")
@@ -79,9 +85,10 @@ class Check:
 # Benches
 # ----------------------------------------------------------------------------
 
-def timing(check, value, data_ramp, clock_ramp):
+def timing(check, value, data_ramp, clock_ramp, after=AFTER):
     """Edges of one trial, in s: (data start level, data edges, clock start level, clock edges,
-    time of reading), each edge a (time of its 50 % point, level) with levels 0 or 1.
+    time of reading), each edge a (time of its 50 % point, level) with levels 0 or 1. The
+    reading lies after the last clock edge.
 
     A first clock pulse sets Q to the value that the checked edges must change, so that a
     flip-flop that never captures fails."""
@@ -100,14 +107,14 @@ def timing(check, value, data_ramp, clock_ramp):
             clock_edge = start + max(-value, 0)
             data_start, data = new, [(prepare, old), (clock_edge + value, new)]
         clock = [(first, 1), (first + gap, 0), (clock_edge, 1)]
-        return data_start, data, 0, clock, clock_edge + AFTER
+        return data_start, data, 0, clock, clock_edge + after
 
     # pulse width
     if check.rising:
         clock = [(first, 1), (first + gap, 0), (start, 1), (start + value, 0)]
     else:
         clock = [(first, 1), (start, 0), (start + value, 1)]
-    return 0, [(prepare, 1)], 0, clock, start + value + AFTER
+    return 0, [(prepare, 1)], 0, clock, start + value + after
 
 
 def pwl(start, edges, ramp, vdd):
@@ -129,19 +136,24 @@ def pwl(start, edges, ramp, vdd):
     return "pwl(%s)" % " ".join("%.12g %.6g" % point for point in points)
 
 
-def bench(check, value, circuit, vdd, data_ramp, clock_ramp, models=()):
+def bench(check, value, circuit, vdd, data_ramp, clock_ramp, models=(), after=AFTER, timed=False):
     """One trial's deck: the caller's lines place the flip-flop on the nets d, clk, q, vdd and
-    vss with its load; it prints the voltage of q at the time of reading."""
-    data_start, data, clock_start, clock, reading = timing(check, value, data_ramp, clock_ramp)
+    vss with its load; it prints the voltage of q at the time of reading and, where timed, the
+    50 % points of the last rising clock edge and of the last crossing of q."""
+    data_start, data, clock_start, clock, reading = timing(check, value, data_ramp, clock_ramp, after)
     lines = ["* %s trial at %.4g ps" % (check, value * 1e12)] + list(models) + list(circuit)
     lines += ["vvdd vdd 0 %g" % vdd, "vvss vss 0 0",
               "v%s %s 0 %s" % (DATA, DATA, pwl(data_start, data, data_ramp, vdd)),
               "v%s %s 0 %s" % (CLOCK, CLOCK, pwl(clock_start, clock, clock_ramp, vdd))]
     lines += [".control",
-              "tran %g %g 0 %g" % (STEP, reading + AFTER / 10, STEP),
+              "tran %g %.12g 0 %g" % (STEP, off_grid(reading + AFTER / 10, STEP), STEP),
               "meas tran captured find v(%s) at=%.6g" % (OUTPUT, reading),
-              "echo \"constraint: captured $&captured\"",
-              "quit", ".endc", ".end"]
+              "echo \"constraint: captured $&captured\""]
+    if timed:
+        lines += ["meas tran clocked when v(%s)=%g rise=last" % (CLOCK, vdd / 2),
+                  "meas tran switched when v(%s)=%g cross=last" % (OUTPUT, vdd / 2),
+                  "echo \"constraint: clock-to-q from $&clocked to $&switched\""]
+    lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -171,17 +183,47 @@ def captured(check, vdd):
     return judge
 
 
+def read_clock_to_q(text, where):
+    """Seconds from the last rising clock edge to the last crossing of q, from a timed bench."""
+    found = re.findall(r"^constraint: clock-to-q from (\S*) to (\S*)\s*$", text, re.M)
+    if len(found) != 1:
+        raise ConstraintError("%s: the trial printed %d clock-to-q lines, one expected; see run.log" % (where, len(found)))
+    try:
+        clocked, switched = float(found[0][0]), float(found[0][1])
+    except ValueError:
+        raise ConstraintError("%s: clock-to-q not understood: from '%s' to '%s'; q may never have switched" % (where, found[0][0], found[0][1]))
+    if not (math.isfinite(clocked) and math.isfinite(switched)):
+        raise ConstraintError("%s: clock-to-q from %s to %s" % (where, found[0][0], found[0][1]))
+    return switched - clocked
+
+
+def pushed_out(check, vdd, reference, share):
+    """A judge of timed trials: a pass where q is captured and its clock-to-q is at most
+    1 + share times the reference clock-to-q in s."""
+    if not reference > 0:
+        raise ConstraintError("a reference clock-to-q of %r s; it must be above zero" % reference)
+    capture = captured(check, vdd)
+
+    def judge(text, where):
+        if not capture(text, where):
+            return False
+        return read_clock_to_q(text, where) <= (1 + share) * reference
+    return judge
+
+
 # ----------------------------------------------------------------------------
 # Search
 # ----------------------------------------------------------------------------
 
 class Search:
     """One search's course: every trial as (value in s, passed) in order, the widenings of the
-    bracket, its status and its last bracket (low fails, high passes)."""
+    bracket, its status and its last bracket (low fails, high passes), and the reference
+    clock-to-q in s of a search judged by push-out."""
 
     def __init__(self):
         self.status, self.low, self.high = None, None, None
         self.trials, self.widenings = [], 0
+        self.reference = None
 
     @property
     def value(self):
@@ -194,11 +236,31 @@ class Search:
         return self
 
 
+def off_grid(stop, step):
+    """The stop moved up to a third of a step off the grid of the step."""
+    return (math.floor(stop / step) + OFF_GRID) * step
+
+
+def later(deck, delay):
+    """The deck with the stop of its transient later by delay in s."""
+    if not delay:
+        return deck
+    return re.sub(r"^tran (\S+) (\S+) 0 (\S+)$",
+                  lambda match: "tran %s %.12g 0 %s" % (match.group(1), float(match.group(2)) + delay, match.group(3)), deck, flags=re.M)
+
+
+def run_trial(deck, folder, usage=None):
+    """One ngspice transient in its own folder; one aborted at every stop tried fails."""
+    for share in RETRIES:
+        text = spice.run_ngspice(Path(folder), later(deck, share * STEP), usage)
+        if "simulation(s) aborted" not in text:
+            return text
+    raise ConstraintError("%s: ngspice aborted the transient at every stop tried; see run.log" % folder)
+
+
 def trial(deck, judge, folder, usage=None):
     """One ngspice transient in its own folder, judged: True where it passes."""
-    text = spice.run_ngspice(Path(folder), deck, usage)
-    if "simulation(s) aborted" in text:
-        raise ConstraintError("%s: ngspice aborted the transient; see run.log" % folder)
+    text = run_trial(deck, folder, usage)
     passed = judge(text, folder)
     if passed is not True and passed is not False:
         raise ConstraintError("%s: the judge returned %r, neither a pass nor a fail" % (folder, passed))
@@ -254,10 +316,32 @@ def search(deck_of, judge, start, folder, span=SPAN, least=None, usage=None):
     return result.end("found", low, high)
 
 
-def search_check(check, circuit, vdd, start, folder, data_ramp, clock_ramp, models=(), usage=None):
+def search_check(check, circuit, vdd, start, folder, data_ramp, clock_ramp, models=(), usage=None, after=AFTER):
     """The search of one check on the bench, judged by the value captured on q."""
-    deck_of = lambda value: bench(check, value, circuit, vdd, data_ramp, clock_ramp, models)
+    deck_of = lambda value: bench(check, value, circuit, vdd, data_ramp, clock_ramp, models, after)
     return search(deck_of, captured(check, vdd), start, folder, least=check.least(clock_ramp), usage=usage)
+
+
+def search_pushed(check, circuit, vdd, start, folder, data_ramp, clock_ramp, share, reference_value,
+                  models=(), usage=None, after=AFTER):
+    """The search of a setup or hold check judged by capture and the push-out of clock-to-q,
+    and the reference clock-to-q in s: that of the trial at reference_value, far from the
+    limit, which must capture. The reference trial runs in the folder's own reference folder."""
+    if check.kind == "pulse width":
+        raise ConstraintError("%s: push-out judges setup and hold only" % check)
+    deck_of = lambda value: bench(check, value, circuit, vdd, data_ramp, clock_ramp, models, after, True)
+    where = Path(folder) / "reference"
+    text = run_trial(deck_of(reference_value), where, usage)
+    if not captured(check, vdd)(text, where):
+        raise ConstraintError("%s: the reference trial at %.4g ps does not capture; no clock-to-q to push out"
+                              % (where, reference_value * 1e12))
+    reference = read_clock_to_q(text, where)
+    if (1 + share) * reference >= after:
+        raise ConstraintError("%s: a pushed-out clock-to-q of %.4g ps would pass the reading %.4g ps after the clock edge"
+                              % (where, (1 + share) * reference * 1e12, after * 1e12))
+    found = search(deck_of, pushed_out(check, vdd, reference, share), start, folder, usage=usage)
+    found.reference = reference
+    return found
 
 
 # ----------------------------------------------------------------------------
@@ -274,17 +358,29 @@ def liberty_arc(check):
     return "clock", "min_pulse_width", table
 
 
+def read_library(path):
+    """A Liberty file as groups; one that cannot be read fails."""
+    # imported here: verilog imports characterise, which imports this module
+    from uvring import verilog
+
+    try:
+        return verilog.read_liberty(path)
+    except verilog.VerilogError as error:
+        raise ConstraintError(str(error))
+
+
 def starting_value(path, cell, check, point, default, data="D", clock="CLK"):
     """The committed Liberty's value of a check at a table point, in s, or default where the
     library has no such cell or arc. A Liberty that cannot be read or a table not understood
     fails."""
-    # imported here: verilog imports characterise, which will import this module
+    return library_value(read_library(path), path, cell, check, point, default, data, clock)
+
+
+def library_value(library, path, cell, check, point, default, data="D", clock="CLK"):
+    """starting_value on a Liberty already read from path."""
+    # imported here, as in read_library
     from uvring import verilog
 
-    try:
-        library = verilog.read_liberty(path)
-    except verilog.VerilogError as error:
-        raise ConstraintError(str(error))
     groups = library.find("library")
     if not groups:
         raise ConstraintError("%s holds no library group" % path)
