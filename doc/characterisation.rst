@@ -458,3 +458,14 @@ uvr_tap        rail capacitance (fF)               0.237            0.237       
 =============  ==================================  ===============  ===============  ===============  ============
 
 The tie-low's output holds within 1.5 mV of VSS, closer than the tie-high's to VDD, because its 0.74 um NMOS pulls harder than the tie-high's 1.12 um PMOS. The fillers and the tap cell hold no device, so their extracted netlists carry only the wiring capacitance between the rails. Beside the kit, uvr_tielo is 13.10 um2 against 7.26 um2 for sg13g2_tielo (1.81 times) and leaks 20.47 pW against 57.85 pW at the typical corner (the Liberty's mean of states), and uvr_fill4 is 10.48 um2 against 7.26 um2 for sg13g2_fill_4 (1.44 times). The kit has no tap cell.
+
+7. Flip-flop
+============
+
+The characteriser's sequential path writes, for a flip-flop at each corner, the ff group (next_state D, clocked_on CLK), CLK as a clock pin, clock-to-Q cell_rise, cell_fall, rise_transition and fall_transition tables on the rising edge of CLK over the kit's 7 x 7 grid of drive 1 (clock transition and Q load), setup_rising and hold_rising groups on D for both data edges, the least pulse width of CLK high and low, internal energy and leakage. The constraint tables take the grid of the kit's sg13g2_dfrbp_1 at the same corner, read from the kit's Liberty: data and clock transitions of 0.0186, 0.51636, 1.263 and 2.5074 ns at all three corners.
+
+Setup and hold are defined by a 10 % push-out of clock-to-Q. A trial passes when Q takes the intended value and its clock-to-Q, from the clock's 50 % point to Q's last 50 % crossing, is at most 1.1 times that of the same bench with the data edge a whole bench gap away from the clock edge, Q carrying 0.001 pF. The setup time is the least time from the data edge to the clock edge (50 % points) that passes, and the hold time the least time from the clock edge to the data edge at which the old value is still captured without the push-out. A plain pass-or-fail capture would make setup plus hold about zero and let clock-to-Q grow without bound near the limit. The least pulse width is the least clock pulse, between its 50 % points, after which the value that D held before the pulse is captured. Each search (uvring.constraint) starts from a bracket of 25 ps either side of the committed Liberty's value, or of sg13g2_dfrbp_1's at the same corner and point where the committed Liberty does not hold the cell, widens the failing side twice its width at most four times, and bisects to 1 ps within 20 trials. A search that never passes, always passes or does not reach 1 ps stops the characterisation with the cell, check, corner and point, and no number is written for it.
+
+On the schematic of uvr_dff_x1 of commit aa49d39 at the typical corner, with both transitions 0.0186 ns (the test's run of tests/test_sequential.py on that schematic), clock-to-Q was 0.1506 ns rising and 0.1344 ns falling at 0.001 pF, setup 0.1534 ns for a rising and 0.2266 ns for a falling data edge, hold -0.0258 ns and -0.1958 ns, and the least pulse width 0.0866 ns high and 0.2516 ns low. The input capacitance of D is about 22.6 fF, from the x6 data inverter, and of CLK about 3.75 fF. These are schematic figures; the cell's Liberty is characterised on its extraction and compared with sg13g2_dfrbp_1 when the cell enters the library.
+
+Two things keep it out so far. At the clock transitions of 0.51636 ns and more, every pulse that the bench can draw is at least the clock's ramp and is captured, so the pulse-width searches end as always passing, which stops the run; the least pulse width there is bounded by the ramp and is not yet written as such. And one trial takes from about 2.5 s at the fastest transitions to about 21 s at the slowest, one ngspice process each, so a full characterisation of the three corners is of the order of an hour on eight workers, far over the share of CI that section 7 of the library architecture gives the flip-flop's Liberty (about 340 s on two cores). Searches that run whole inside one ngspice process, as the charge-injection benches do, are the first step to bring it down.
