@@ -5,7 +5,8 @@
 # ----------------------------------------------------------------------------
 #
 # klayout -b -r decks/hardening.drc -rd input=GDS -rd cell=CELL -rd report=LYRDB
-#     [-rd table=tech/hardening.csv] [-rd summary=TXT] [-rd devices=0] [-rd figures=0]
+#     [-rd table=tech/hardening.csv] [-rd pairs=tech/pairs.csv] [-rd summary=TXT] [-rd devices=0]
+#     [-rd figures=0]
 
 require 'csv'
 
@@ -26,6 +27,7 @@ INPUT   = $input
 CELL    = $cell
 REPORT  = $report
 TABLE   = $table.to_s.empty? ? 'tech/hardening.csv' : $table
+PAIRS   = $pairs.to_s.empty? ? 'tech/pairs.csv' : $pairs
 SUMMARY = $summary.to_s.empty? ? REPORT.sub(/\.lyrdb\z/, '') + '.txt' : $summary
 DEVICES = $devices.to_s != '0'
 REACHES = $figures.to_s != '0'
@@ -80,6 +82,24 @@ end
 
 RULE = read_table(TABLE)
 
+# the cell's node pairs whose drains must stand apart: [first, second, nm]
+def read_pairs(path, cell)
+  stop("cannot read the pair table #{path}") unless File.file?(path)
+  lines = File.readlines(path).reject { |line| line.start_with?('#') || line.strip.empty? }
+  begin
+    rows = CSV.parse(lines.join, headers: true)
+  rescue CSV::MalformedCSVError => error
+    stop("#{path}: #{error.message}")
+  end
+  stop("#{path}: header is not cell,first,second,value,unit,reason") unless rows.headers == %w[cell first second value unit reason]
+  rows.select { |row| row['cell'] == cell }.map do |row|
+    stop("#{path}: #{row['first']}, #{row['second']}: unit '#{row['unit']}', um expected") unless row['unit'] == 'um'
+    [row['first'], row['second'], table_value("#{row['first']} #{row['second']}", row['value'].to_s.strip, 'um')]
+  end
+end
+
+PAIR = read_pairs(PAIRS, CELL)
+
 # ----------------------------------------------------------------------------
 # Layers
 # ----------------------------------------------------------------------------
@@ -99,6 +119,8 @@ cont_l  = input(6, 0)
 m1_l    = input(8, 0)
 via1_l  = input(19, 0)
 m2_l    = input(10, 0)
+via2_l  = input(29, 0)
+m3_l    = input(30, 0)
 psd_l   = input(14, 0)
 nwell_l = input(31, 0)
 sd_l    = activ_l.interacting(poly_l) - poly_l
@@ -110,7 +132,10 @@ connect(tap_l, cont_l)
 connect(cont_l, m1_l)
 connect(m1_l, via1_l)
 connect(via1_l, m2_l)
+connect(m2_l, via2_l)
+connect(via2_l, m3_l)
 connect(m1_l, labels(8, 25))
+connect(m1_l, labels(63, 0))
 connect(m2_l, labels(10, 25))
 netlist
 
@@ -146,6 +171,18 @@ circuit&.each_net do |net|
 end
 ndrain = drains & nmos
 pdrain = drains & pmos
+
+# diffusion of each node that the pair table names, by the node's label
+named = {}
+PAIR.each do |first, second, _|
+  [first, second].each do |node|
+    next if named.key?(node)
+    net = circuit&.net_by_name(node)
+    stop("#{CELL}: the pair table names node #{node}, which no label in the layout names") unless net
+    named[node] = l2n.shapes_of_net(net, sd_l.data, true).merged
+    stop("#{CELL}: node #{node} of the pair table has no diffusion") if named[node].is_empty?
+  end
+end
 
 if !DEVICES
   stop("#{CELL} is given as a cell without devices but holds MOS diffusion") unless mos.is_empty?
@@ -349,6 +386,13 @@ markers['tap.reach'] = uncovered(nsd, ncontacts, RULE['tap.reach']) + uncovered(
 # drain.spacing: drains of different nets on different islands
 markers['drain.spacing'] = spacing_pairs(drains, mos, RULE['drain.spacing'])
 
+# pair.spacing: the drains of each pair of the cell's rows in the pair table at least the
+# row's spacing apart; a cell without rows has no such rule
+unless PAIR.empty?
+  markers['pair.spacing'] = PAIR.map { |first, second, value| named[first].separation_check(named[second], value) }
+                                .reduce(RBA::EdgePairs.new, :+)
+end
+
 figures = {
   'tap.reach.nmos'      => REACHES ? worst_reach(nsd, ncontacts, RULE['tap.reach']) : :skipped,
   'tap.reach.pmos'      => REACHES ? worst_reach(psdf, pcontacts, RULE['tap.reach']) : :skipped,
@@ -356,6 +400,9 @@ figures = {
                             least(RULE['G0']) { |d| pdrain.separation_check(ntap, d) }].compact.min,
   'drain.spacing.least' => least(RULE['drain.spacing']) { |d| spacing_pairs(drains, mos, d) }
 }
+PAIR.each do |first, second, value|
+  figures["pair.#{first}.#{second}"] = least(value) { |d| named[first].separation_check(named[second], d) }
+end
 
 # ----------------------------------------------------------------------------
 # Report and summary
@@ -376,7 +423,7 @@ trans = RBA::CplxTrans.new(source.layout.dbu)
 lines = ["cell #{CELL}"]
 markers.each do |rule, shapes|
   category = rdb.create_category(rule)
-  category.description = "#{rule}: #{RULE[rule] == '-' ? 'closed' : RULE[rule]} (#{UNITS[rule]})"
+  category.description = RULE.key?(rule) ? "#{rule}: #{RULE[rule] == '-' ? 'closed' : RULE[rule]} (#{UNITS[rule]})" : "#{rule}: from #{PAIRS}"
   rdb.create_items(rdb_cell.rdb_id, category.rdb_id, trans, shapes) unless shapes.is_empty?
   lines << "rule #{rule} #{shapes.count}"
 end

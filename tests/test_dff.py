@@ -111,13 +111,40 @@ def layout():
     return FOLDER / "gds" / "uvr_dff_x1.gds"
 
 
+def run_deck(layout, pairs=None):
+    options = ["-rd", "pairs=%s" % pairs] if pairs else []
+    return subprocess.run(["klayout", "-b", "-r", str(TOP / "decks" / "hardening.drc"), "-rd", "input=%s" % layout,
+                           "-rd", "cell=uvr_dff_x1", "-rd", "report=%s" % (FOLDER / "uvr_dff_x1.lyrdb"), "-rd", "figures=0"] + options,
+                          cwd=TOP, capture_output=True, text=True, timeout=600)
+
+
 def test_layout_is_clean_in_the_hardening_deck(layout):
-    result = subprocess.run(["klayout", "-b", "-r", str(TOP / "decks" / "hardening.drc"), "-rd", "input=%s" % layout,
-                             "-rd", "cell=uvr_dff_x1", "-rd", "report=%s" % (FOLDER / "uvr_dff_x1.lyrdb"), "-rd", "figures=0"],
-                            cwd=TOP, capture_output=True, text=True, timeout=600)
+    """Every rule and the spacing of the latch pairs of tech/pairs.csv, each pair at least 3 um."""
+    result = run_deck(layout)
     assert result.returncode == 0, result.stdout + result.stderr
     rules = dict(re.findall(r"^hardening: rule (\S+) (\d+)$", result.stdout, re.M))
-    assert len(rules) == 7 and set(rules.values()) == {"0"}
+    assert len(rules) == 8 and set(rules.values()) == {"0"}
+    pairs = dict(re.findall(r"^hardening: figure pair\.(\w+\.\w+) ([0-9.]+)$", result.stdout, re.M))
+    assert sorted(pairs) == ["m1.m3", "m2.m4", "s1.s3", "s2.s4"]
+    assert min(float(value) for value in pairs.values()) >= 3.0
+
+
+@pytest.mark.parametrize("case, marked", [("inside", False), ("outside", True), ("swapped", True)])
+def test_pair_spacing_just_either_side_of_its_figure(layout, case, marked):
+    """m1 and m3 stand 9.890 um apart: a row of 9.885 um holds, one of 9.895 um does not, in
+    either order of the pair."""
+    result = run_deck(layout, TOP / "tests" / "cases" / "dff" / ("pairs_%s.csv" % case))
+    rules = dict(re.findall(r"^hardening: rule (\S+) (\d+)$", result.stdout, re.M))
+    assert (rules["pair.spacing"] != "0") == marked, result.stdout + result.stderr
+    assert re.search(r"^hardening: figure pair\.m[13]\.m[13] 9\.890$", result.stdout, re.M)
+    assert result.returncode == (1 if marked else 0)
+
+
+@pytest.mark.parametrize("case, words", [("unknown", "names node m9"), ("garbled", "header is not")])
+def test_bad_pair_table_stops_the_deck(layout, case, words):
+    result = run_deck(layout, TOP / "tests" / "cases" / "dff" / ("pairs_%s.csv" % case))
+    assert result.returncode == 2
+    assert words in result.stderr
 
 
 def test_layout_passes_the_kits_drc_and_lvs(layout):

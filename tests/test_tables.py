@@ -91,3 +91,38 @@ def test_command_exits_nonzero_on_a_garbled_table(cases):
     result = run_reader(TOP / "tech" / "template.csv", cases / "tables" / "unparsed_value.csv")
     assert result.returncode == 1
     assert "is not a number" in result.stderr
+
+
+# ----------------------------------------------------------------------------
+# Pair table
+# ----------------------------------------------------------------------------
+
+PAIR_HEADER = "cell,first,second,value,unit,reason\n"
+
+
+def test_project_pair_table_reads():
+    assert tables.pairs()["uvr_dff_x1"] == [("m1", "m3", 3000), ("m2", "m4", 3000), ("s1", "s3", 3000), ("s2", "s4", 3000)]
+
+
+@pytest.mark.parametrize("rows, words", [
+    ("uvr_dff_x1,m1,m3,3.00,um,same level\nuvr_dff_x1,m3,m1,3.00,um,again\n", "given twice"),
+    ("uvr_dff_x1,m1,m1,3.00,um,same node\n", "two different nodes"),
+    ("uvr_dff_x1,m1,m3,3.003,um,off grid\n", "off the kit's"),
+    ("uvr_dff_x1,m1,m3,3.00,nm,unit\n", "in um"),
+    ("uvr_dff_x1,m1,m3,3.00,um\n", "fields where"),
+    ("uvr_dff_x1,m1,m3,,um,no value\n", "not a number"),
+])
+def test_bad_pair_table_fails(tmp_path, rows, words):
+    path = tmp_path / "pairs.csv"
+    path.write_text(PAIR_HEADER + rows)
+    with pytest.raises(tables.TableError, match=words):
+        tables.pairs(path)
+
+
+def test_pair_table_with_another_header_or_none_fails(tmp_path):
+    path = tmp_path / "pairs.csv"
+    path.write_text("cell,first,second,spacing\nuvr_dff_x1,m1,m3,3.00\n")
+    with pytest.raises(tables.TableError, match="header must be"):
+        tables.pairs(path)
+    with pytest.raises(tables.TableError, match="cannot read table"):
+        tables.pairs(tmp_path / "nosuch.csv")

@@ -2,9 +2,11 @@
 # cells.py    recipes of the uvring cells
 # ----------------------------------------------------------------------------
 
+import math
+
 import klayout.db as db
 
-from uvring import devices, kit, model, schematic
+from uvring import devices, kit, model, schematic, tables
 from uvring.layout import Drawing, LayoutError, Rules
 from uvring.template import Template
 
@@ -853,7 +855,28 @@ def dff(layout, name):
     for pin in ("CLK", "D", "Q"):
         first = min(nets[pin], key=lambda l: l.k)
         d.label(pin, track(d, first.k), first.y)
-    return d.finish()
+    cell = d.finish()
+
+    # the latch pairs of the table: each node named where the hardening deck finds it, on a
+    # text layer that no pin reads, and its drains checked against the pair's spacing
+    columns = {}
+    for kind in placed:
+        for device, ringed, _ in placed[kind]:
+            sides = [(device.nets[0], ringed.drains), (device.nets[2], ringed.sources)]
+            for net, found in sides:
+                columns.setdefault(net, []).extend(db.Box(x0, ringed.activ.y0, x1, ringed.activ.y1) for x0, x1 in found)
+    text = layout.layer(*kit.layer("TEXT.drawing"))
+    for first, second, least in tables.pairs().get(name, []):
+        for node in (first, second):
+            if node not in nets:
+                raise LayoutError("%s: the pair table names node %s, which the cell does not have" % (name, node))
+            landing = min(nets[node], key=lambda l: l.k)
+            cell.shapes(text).insert(db.Text(node, db.Trans(track(d, landing.k), landing.y)))
+        apart = min(math.hypot(max(a.left - b.right, b.left - a.right, 0), max(a.bottom - b.top, b.bottom - a.top, 0))
+                    for a in columns[first] for b in columns[second])
+        if apart < least:
+            raise LayoutError("%s: drains of %s and %s are %d nm apart, the pair table asks %d nm" % (name, first, second, apart, least))
+    return cell
 
 
 def dff_x1(layout):

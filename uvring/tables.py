@@ -12,6 +12,7 @@ from uvring import kit
 TOP = Path(__file__).resolve().parent.parent
 TEMPLATE = TOP / "tech" / "template.csv"
 HARDENING = TOP / "tech" / "hardening.csv"
+PAIRS = TOP / "tech" / "pairs.csv"
 COLUMNS = ["name", "value", "unit", "reason"]
 
 # ----------------------------------------------------------------------------
@@ -127,6 +128,41 @@ def read(path, expected):
     if missing:
         raise TableError("%s: missing rows %s" % (path, ", ".join(missing)))
     return Table(path, rows)
+
+
+PAIR_COLUMNS = ["cell", "first", "second", "value", "unit", "reason"]
+
+
+def pairs(path=PAIRS):
+    """The node pairs of each cell whose drains must stand apart: cell -> [(first, second, nm)]."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise TableError("cannot read table %s: %s" % (path, error.strerror or error))
+    numbered = [(number, line) for number, line in enumerate(text.splitlines(), 1)
+                if line.strip() and not line.lstrip().startswith("#")]
+    records = list(csv.reader([line for _, line in numbered]))
+    if not records or records[0] != PAIR_COLUMNS:
+        raise TableError("%s: header must be %s" % (path, ",".join(PAIR_COLUMNS)))
+    found, seen = {}, set()
+    for (line, _), record in zip(numbered[1:], records[1:]):
+        if len(record) != len(PAIR_COLUMNS):
+            raise TableError("%s:%d: %d fields where %d are expected" % (path, line, len(record), len(PAIR_COLUMNS)))
+        cell, first, second, value, unit, reason = [field.strip() for field in record]
+        if not cell or not first or not second or first == second:
+            raise TableError("%s:%d: a pair names a cell and two different nodes" % (path, line))
+        key = (cell, frozenset((first, second)))
+        if key in seen:
+            raise TableError("%s:%d: the pair %s, %s of %s is given twice" % (path, line, first, second, cell))
+        seen.add(key)
+        if unit != "um":
+            raise TableError("%s:%d: a pair's spacing is in um, not '%s'" % (path, line, unit))
+        if not reason:
+            raise TableError("%s:%d: the pair %s, %s has no reason" % (path, line, first, second))
+        distance = parse_value(path, line, "%s %s %s" % (cell, first, second), value, unit, kit.grid_nm())
+        found.setdefault(cell, []).append((first, second, int(distance * 1000)))
+    return found
 
 
 def template(path=TEMPLATE):
