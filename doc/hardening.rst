@@ -22,11 +22,13 @@ drain.spacing  1.00 um   space, Euclidean, between drain diffusions of different
 2. Layers and nets
 ==================
 
-The deck works on the flattened layout. Tap Activ is Activ that no GatPoly crosses, taken as ptap where it has pSD outside NWell and as ntap where it lies inside NWell without pSD. MOS islands are the Activ islands that GatPoly crosses, NMOS outside NWell and PMOS inside it, and source and drain diffusion is their Activ less GatPoly. Nets come from the deck's own connectivity through Cont, Metal1, Via1 and Metal2, named by the Metal1 and Metal2 labels. Tap Activ joins the nets through its contacts as source and drain diffusion does. A drain is source or drain diffusion on a net other than VDD and VSS, and an uncontacted inner node of a series stack is a drain of its own net. Two instances of one cell keep separate nets, because the deck tells nets apart by their connectivity and not by their label names. No file written by the drivers is read.
+The deck works on the flattened layout. Tap Activ is Activ that no GatPoly crosses, taken as ptap where it has pSD outside NWell and as ntap where it lies inside NWell without pSD. MOS islands are the Activ islands that GatPoly crosses, NMOS outside NWell and PMOS inside it, and source and drain diffusion is their Activ less GatPoly. Nets come from the deck's own connectivity through Cont, Metal1, Via1, Metal2, Via2 and Metal3, named by the Metal1 and Metal2 labels and by the node names that a recipe writes on the kit's TEXT layer (63/0), which no pin and no LVS reads. Tap Activ joins the nets through its contacts as source and drain diffusion does. A drain is source or drain diffusion on a net other than VDD and VSS, and an uncontacted inner node of a series stack is a drain of its own net. Two instances of one cell keep separate nets, because the deck tells nets apart by their connectivity and not by their label names. No file written by the drivers is read.
 
 A contact ties a ring only where the tap Activ under it reaches the ring's own rail through this connectivity: ptap on the net named VSS and ntap on the net named VDD. The Metal1 above a contact need not join the rail itself, because a contact whose pad stands alone still reaches the rail through the ring's Activ (three of the eight ptap contacts of uvr_inv_x1 do so). A tap island cut from its ring and rail, whose contacts sit on a floating net, ties nothing, and neither does a ring whose net carries the other rail's label or both labels (a short, which KLayout names VDD,VSS). Only tying contacts count in ring.tie and in tap.reach and its figures.
 
 The deck fails (exit status 2) when a layout given as a cell with devices holds no MOS diffusion, no tap Activ or no drain, and when a layout given as a cell without devices (``-rd devices=0``, the filler) holds MOS diffusion.
+
+A cell whose rows stand in tech/pairs.csv also has the rule pair.spacing: the drain diffusion of the two nodes of each row must stand at least the row's spacing apart, measured Euclidean between the diffusion of the two named nets, and each row's least distance is printed as the figure pair.FIRST.SECOND. The table (cell, first, second, value, unit, reason) is read by the deck and by the recipe, which names the nodes and refuses a placement that brings a pair closer. A node that the table names and no label names, or a table that cannot be read, stops the deck. The flip-flop's rows ask 3.00 um between the master's nodes m1 and m3 and m2 and m4 and between the slave's s1 and s3 and s2 and s4, the nodes of a DICE latch that hold the same level and that a track through both could upset together. In the run of tests/test_dff.py at commit 068458a they stand 9.890, 9.890, 7.075 and 7.534 um apart, and ``make hardening`` at that commit printed every other cell's, both arrays' and the routed block's figures unchanged by the joins through Via2 and Metal3.
 
 3. Measurements
 ===============
