@@ -304,13 +304,13 @@ def worst_reach(diffusion, contacts, limit)
   worst
 end
 
-# least distance of the pairs a check finds, searching out from twice the rule
-def least(limit)
+# least distance of the pairs a check finds, searching out from twice the rule up to far
+def least(limit, far = FAR)
   distance = 2 * limit
   loop do
     pairs = yield(distance)
     return pairs.each.map(&:distance).min unless pairs.is_empty?
-    return nil if distance >= FAR
+    return nil if distance >= far
     distance *= 2
   end
 end
@@ -401,7 +401,8 @@ figures = {
   'drain.spacing.least' => least(RULE['drain.spacing']) { |d| spacing_pairs(drains, mos, d) }
 }
 PAIR.each do |first, second, value|
-  figures["pair.#{first}.#{second}"] = least(value) { |d| named[first].separation_check(named[second], d) }
+  span = (named[first] + named[second]).bbox
+  figures["pair.#{first}.#{second}"] = least(value, span.width + span.height) { |d| named[first].separation_check(named[second], d) }
 end
 
 # ----------------------------------------------------------------------------

@@ -119,24 +119,24 @@ def run_deck(layout, pairs=None):
 
 
 def test_layout_is_clean_in_the_hardening_deck(layout):
-    """Every rule and the spacing of the latch pairs of tech/pairs.csv, each pair at least 3 um."""
+    """Every rule and the spacing of the latch pairs of tech/pairs.csv, all six of each latch at least 3 um apart."""
     result = run_deck(layout)
     assert result.returncode == 0, result.stdout + result.stderr
     rules = dict(re.findall(r"^hardening: rule (\S+) (\d+)$", result.stdout, re.M))
     assert len(rules) == 8 and set(rules.values()) == {"0"}
     pairs = dict(re.findall(r"^hardening: figure pair\.(\w+\.\w+) ([0-9.]+)$", result.stdout, re.M))
-    assert sorted(pairs) == ["m1.m3", "m2.m4", "s1.s3", "s2.s4"]
+    assert sorted(pairs) == ["%s%d.%s%d" % (latch, a, latch, b) for latch in "ms" for a in range(1, 5) for b in range(a + 1, 5)]
     assert min(float(value) for value in pairs.values()) >= 3.0
 
 
 @pytest.mark.parametrize("case, marked", [("inside", False), ("outside", True), ("swapped", True)])
 def test_pair_spacing_just_either_side_of_its_figure(layout, case, marked):
-    """m1 and m3 stand 9.890 um apart: a row of 9.885 um holds, one of 9.895 um does not, in
+    """m1 and m3 stand 18.661 um apart: a row of 18.655 um holds, one of 18.665 um does not, in
     either order of the pair."""
     result = run_deck(layout, TOP / "tests" / "cases" / "dff" / ("pairs_%s.csv" % case))
     rules = dict(re.findall(r"^hardening: rule (\S+) (\d+)$", result.stdout, re.M))
     assert (rules["pair.spacing"] != "0") == marked, result.stdout + result.stderr
-    assert re.search(r"^hardening: figure pair\.m[13]\.m[13] 9\.890$", result.stdout, re.M)
+    assert re.search(r"^hardening: figure pair\.m[13]\.m[13] 18\.661$", result.stdout, re.M)
     assert result.returncode == (1 if marked else 0)
 
 

@@ -101,7 +101,10 @@ PAIR_HEADER = "cell,first,second,value,unit,reason\n"
 
 
 def test_project_pair_table_reads():
-    assert tables.pairs()["uvr_dff_x1"] == [("m1", "m3", 3000), ("m2", "m4", 3000), ("s1", "s3", 3000), ("s2", "s4", 3000)]
+    pairs = tables.pairs()["uvr_dff_x1"]
+    assert [(first, second) for first, second, _ in pairs] == [("%s%d" % (latch, a), "%s%d" % (latch, b)) for latch in "ms"
+                                                               for a in range(1, 5) for b in range(a + 1, 5)]
+    assert {least for _, _, least in pairs} == {3000}
 
 
 @pytest.mark.parametrize("rows, words", [

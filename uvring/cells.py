@@ -668,8 +668,8 @@ def nor2_x2(layout):
 
 # devices from left to right in both bands: clock and data inverters, then each node's core
 # device and write gate, master before slave, then the output inverter
-DFF_ORDER = (["C0", "C1", "D0", "D1"] + [g for i in range(1, 5) for g in ("M%d" % i, "W%d" % i)]
-             + [g for i in range(1, 5) for g in ("S%d" % i, "T%d" % i)] + ["Q"])
+DFF_ORDER = (["C0", "C1", "D0", "D1"] + [g for i in range(1, 5) for g in ("M%d" % i, "W%d" % i, "T%d" % i, "S%d" % i)]
+             + ["Q"])
 
 # Metal3 tracks of the trunks, in track pitches above the VSS rail: the lower ones for nets
 # whose NMOS terminals may share a track with an upper net's PMOS terminal
