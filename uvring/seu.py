@@ -5,13 +5,14 @@
 import argparse
 import csv
 import itertools
+import math
 import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from uvring import kit, library, spice
+from uvring import kit, library, schematic, spice
 
 TOP = Path(__file__).resolve().parent.parent
 
@@ -672,6 +673,458 @@ def write_benches(names, extracted, folder, work):
 
 
 # ----------------------------------------------------------------------------
+# Sequential cells
+# ----------------------------------------------------------------------------
+
+# ports of a flip-flop whose Q takes D at the rising edge of CLK
+CLOCK, DATA = "CLK", "D"
+
+# bench in ns: CLK rises at EDGE to store D and, where the strike finds CLK low, falls at FALL;
+# D turns to the complement at TURN where the strike needs it. The strike starts at STRIKE, Q
+# is read READ after it and again a PERIOD later, after one full cycle whose edges lie an
+# eighth and five eighths into it; every edge ramps over RAMP_PS. At the slow corner the open
+# master takes 0.5 ns to follow D and Q is still rising 250 ps after a clock edge, so the
+# strike comes 1 ns after TURN and the second read 375 ps after the last edge.
+EDGE_NS, FALL_NS, TURN_NS, STRIKE_NS = 0.1, 0.4, 0.5, 1.5
+READ_NS, PERIOD_NS, RAMP_PS          = 1.0, 1.0, 20
+
+# a drain node as the strike starts must lie within this share of the supply from a rail
+SETTLED = 0.1
+
+# a single strike on a latch node must not upset up to this charge, so its widening stops there
+LATCH_CAP_FC = 1000.0
+
+ROLES = ("clock", "data", "latch", "output")
+
+SEQUENTIAL_COLUMNS = ["cell", "corner", "node", "role", "junction", "clk", "stored", "d", "status", "qcrit_fc",
+                      "transient", "transient_fc", "trials"]
+
+
+def is_sequential(netlist):
+    return CLOCK in netlist.ports and DATA in netlist.ports
+
+
+def schematic_netlist(name, out, path=None):
+    """A cell's schematic as ngspice reads it: the kit's MOS as subcircuits, widths in um."""
+    try:
+        drawn = schematic.read(name, path, sizes=False)
+    except schematic.SchematicError as error:
+        raise SeuError(str(error))
+    lines = ["* %s    schematic of %s as ngspice reads it" % (Path(out).name, name),
+             ".subckt %s %s" % (name, " ".join(drawn.ports))]
+    for device in drawn.devices:
+        if device.params.get("m", 1) != 1 or "w" not in device.params or "l" not in device.params:
+            raise SeuError("%s: MOS %s needs w and l and no multiplier" % (name, device.name))
+        sizes = "w=%.6gu l=%.6gu" % (device.params["w"] * 1e6, device.params["l"] * 1e6)
+        if "ng" in device.params:
+            sizes += " ng=%d" % device.params["ng"]
+        lines.append("X%s %s %s %s" % (device.name, " ".join(device.nets), device.model, sizes))
+    lines.append(".ends %s" % name)
+    out = Path(out).resolve()
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(lines) + "\n")
+    return Netlist(name, out)
+
+
+def sequential_roles(cell):
+    """Role of each drain node: 'output' for a port, 'clock' or 'data' for a node that only
+    inverters lead to from CLK or D, and 'latch' for the rest."""
+    pulls = {}
+    for _, drain, gate, source, _, _ in cell.devices:
+        for net, other in ((drain, source), (source, drain)):
+            if other in RAILS and net not in RAILS:
+                pulls.setdefault(net, set()).add(gate)
+    nodes = cell.nodes()
+    roles = {CLOCK: "clock", DATA: "data"}
+    while True:
+        found = {net: roles[next(iter(pulls[net]))] for net in nodes
+                 if net not in roles and net not in cell.ports and len(pulls.get(net, ())) == 1 and next(iter(pulls[net])) in roles}
+        if not found:
+            break
+        roles.update(found)
+    return {net: "output" if net in cell.ports else roles.get(net, "latch") for net in nodes}
+
+
+def latches(cell, roles):
+    """The latch nodes in groups that hold each other through gates, in netlist order."""
+    group = {net: [net] for net, role in roles.items() if role == "latch"}
+    for _, drain, gate, source, _, _ in cell.devices:
+        for net, other in ((drain, source), (source, drain)):
+            if gate in group and net in group and other in RAILS and group[gate] is not group[net]:
+                joined = group[gate] + group[net]
+                for member in joined:
+                    group[member] = joined
+    order, found = list(group), []
+    for net in order:
+        if group[net] not in found:
+            found.append(group[net])
+    return [sorted(members, key=order.index) for members in found]
+
+
+class Sequential:
+    """One strike on a sequential cell at a corner: a node, or a pair of one latch's nodes struck
+    with equal charges, with CLK held at clock, stored held and D held at data. upset and
+    transient are each search's (status, low C, high C); returns is True where Q, at the least
+    charge that crosses half the supply, comes back."""
+
+    def __init__(self, cell, corner, nodes, role, junctions, clock, stored, data, capacitance):
+        self.cell, self.corner, self.nodes, self.role, self.junctions = cell, corner, tuple(nodes), role, tuple(junctions)
+        self.clock, self.stored, self.data, self.capacitance = clock, stored, data, capacitance
+        self.cap = LATCH_CAP_FC * 1e-15 if role == "latch" else None
+        self.upset, self.transient, self.returns, self.trials = None, None, None, 0
+
+    @property
+    def node(self):
+        return "+".join(self.nodes)
+
+    @property
+    def qcrit(self):
+        """Least charge in fC that changes the stored value, or None where the search found none."""
+        return (self.upset[1] * self.upset[2]) ** 0.5 * 1e15 if self.upset and self.upset[0] == "critical" else None
+
+    @property
+    def transient_fc(self):
+        """Least charge in fC at which Q crosses half the supply and comes back, or None."""
+        if not self.transient or self.transient[0] != "critical" or not self.returns:
+            return None
+        return (self.transient[1] * self.transient[2]) ** 0.5 * 1e15
+
+    def state_text(self):
+        return "%s=%d stored=%d %s=%d" % (CLOCK, self.clock, self.stored, DATA, self.data)
+
+    def status_text(self):
+        return result_text(self.upset, "upset")
+
+    def transient_text(self):
+        if self.transient and self.transient[0] == "critical":
+            return "transient" if self.returns else "with the upset"
+        return result_text(self.transient, "transient")
+
+
+def result_text(result, what):
+    if result is None:
+        return "not searched"
+    status, low, high = result
+    if status == "never":
+        return "no %s up to %.0f fC" % (what, high * 1e15)
+    if status == "always":
+        return "%s at any charge down to %.3g fC" % (what, low * 1e15)
+    return status
+
+
+def pulse_line(label, node, junction):
+    """The strike as strike_line gives it, starting at STRIKE_NS, every pulse of a deck at the
+    same charge q."""
+    ends = (node, "0") if junction == "n" else ("0", node)
+    start = STRIKE_NS * 1000
+    return "iseu%s %s %s exp(0 {q/%gp} %gp %gp %gp %gp)" % (label, ends[0], ends[1], FALL_PS - RISE_PS, start, RISE_PS, start, FALL_PS)
+
+
+def read_times():
+    """Times in ns of the two reads of Q."""
+    first = STRIKE_NS + READ_NS
+    return first, first + PERIOD_NS
+
+
+def signal(start, edges, vdd):
+    """pwl text of a logic signal from the level start, each edge (ns, level) a ramp about its time."""
+    points = [(0.0, start)]
+    for time, level in edges:
+        points += [(time * 1000 - RAMP_PS / 2, points[-1][1]), (time * 1000 + RAMP_PS / 2, level)]
+    return "pwl(%s)" % " ".join("%gp %g" % (time, level * vdd) for time, level in points)
+
+
+def sequential_deck(title, models, circuit_lines, struck, output, clock, stored, data, vdd, charge, probes=()):
+    """One trial: the caller's lines place the cell with the nets clk and d and its load and
+    supplies; struck is [(node, junction)], each struck with the charge. It prints Q at both
+    reads and Q's least and most from the strike to the first read, and each probe's level as
+    the strike starts."""
+    first, second = read_times()
+    clock_edges = [(EDGE_NS, 1)] + ([(FALL_NS, 0)] if clock == 0 else [])
+    clock_edges += [(first + PERIOD_NS / 8, 1 - clock), (first + 5 * PERIOD_NS / 8, clock)]
+    data_edges = [(TURN_NS, data)] if data != stored else []
+    lines = ["* %s" % title] + list(models) + [".param q=%g" % charge] + list(circuit_lines)
+    lines += ["v%s %s 0 %s" % (CLOCK.lower(), CLOCK.lower(), signal(0, clock_edges, vdd)),
+              "v%s %s 0 %s" % (DATA.lower(), DATA.lower(), signal(stored, data_edges, vdd))]
+    lines += [pulse_line(k, node, junction) for k, (node, junction) in enumerate(struck)]
+    lines += [".control", "tran %gp %gn 0 %gp" % (STEP_PS / 5, second + 0.01, STEP_PS),
+              "meas tran seu_first find v(%s) at=%gn" % (output, first),
+              "meas tran seu_second find v(%s) at=%gn" % (output, second),
+              "meas tran seu_least min v(%s) from=%gn to=%gn" % (output, STRIKE_NS, first),
+              "meas tran seu_most max v(%s) from=%gn to=%gn" % (output, STRIKE_NS, first),
+              "echo seu: $&seu_first $&seu_second $&seu_least $&seu_most"]
+    for k, probe in enumerate(probes):
+        lines += ["meas tran seu_level%d find v(%s) at=%gn" % (k, probe, STRIKE_NS), "echo level %s $&seu_level%d" % (probe, k)]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_trial(text, where):
+    """(Q at the first read, Q at the second, Q's least, Q's most) in volts from a trial's echo."""
+    if "simulation(s) aborted" in text:
+        raise SeuError("%s: ngspice aborted the transient; see run.log" % where)
+    found = re.findall(r"^seu: (.*?)\s*$", text, re.M)
+    if len(found) != 1:
+        raise SeuError("%s: the trial printed %d result lines, one expected; see run.log" % (where, len(found)))
+    words = found[0].split()
+    try:
+        values = [float(word) for word in words]
+    except ValueError:
+        values = []
+    if len(values) != 4 or not all(math.isfinite(value) for value in values):
+        raise SeuError("%s: trial result not understood: %s" % (where, found[0]))
+    return tuple(values)
+
+
+def read_probes(text, probes, where):
+    found = dict(re.findall(r"^level (\S+) (\S+)\s*$", text, re.M))
+    levels = {}
+    for probe in probes:
+        try:
+            levels[probe] = float(found[probe])
+        except (KeyError, ValueError):
+            raise SeuError("%s: no level of %s understood; see run.log" % (where, probe))
+    return levels
+
+
+def judged(reads, stored, data, vdd):
+    """(upset, crossed) of one trial: the stored value changed at the first read, or Q differs
+    from the held D after the full cycle; Q crossed half the supply before the first read."""
+    first, second, least, most = reads
+    half = vdd / 2
+    upset = (first > half) != bool(stored) or (second > half) != bool(data)
+    crossed = least < half if stored else most > half
+    return upset, crossed
+
+
+def bracket_search(upsets, low, high, cap=None, tolerance=TOLERANCE, steps=STEPS):
+    """The search of the combinational decks done trial by trial: upsets(charge) is True where a
+    strike of that charge upsets. A cap stops the widening of the high end there, however many
+    widenings that takes. Returns (status, low, high) in coulombs."""
+    if cap is not None:
+        high = min(high, cap)
+        low = min(low, high / WIDEN)
+    count = 0
+
+    def tried(charge):
+        nonlocal count
+        count += 1
+        return upsets(charge)
+
+    # low end
+    widened = 0
+    while tried(low):
+        if widened >= WIDENINGS:
+            return "always", low, high
+        low, high = low / WIDEN, low
+        widened += 1
+
+    # high end
+    widened = 0
+    widenings = WIDENINGS if cap is None else max(WIDENINGS, math.ceil(math.log(cap / high, WIDEN) - 1e-9))
+    while not tried(high):
+        if widened >= widenings or (cap is not None and high >= cap):
+            return "never", low, high
+        low, high = high, high * WIDEN if cap is None else min(high * WIDEN, cap)
+        widened += 1
+
+    # bisection
+    while high / low > 1 + tolerance:
+        if count >= steps:
+            return "undecided", low, high
+        middle = (low * high) ** 0.5
+        if tried(middle):
+            high = middle
+        else:
+            low = middle
+    return "critical", low, high
+
+
+def search_trials(strike, deck_of, vdd, folder, tolerance=TOLERANCE, steps=STEPS, usage=None):
+    """Both searches of one strike from a bracket on its capacitance, each trial an ngspice run
+    of deck_of(charge) in its own folder, a charge tried once: the least charge that changes
+    the stored value, then the least at which Q crosses half the supply."""
+    known = {}
+
+    def verdict(charge):
+        if charge not in known:
+            where = Path(folder) / ("trial%02d" % (len(known) + 1))
+            known[charge] = judged(read_trial(spice.run_ngspice(where, deck_of(charge), usage), where),
+                                   strike.stored, strike.data, vdd)
+        return known[charge]
+
+    low, high = bracket(strike, vdd)
+    strike.upset = bracket_search(lambda charge: verdict(charge)[0], low, high, strike.cap, tolerance, steps)
+    strike.transient = bracket_search(lambda charge: verdict(charge)[1], low, high, strike.cap, tolerance, steps)
+    if strike.transient[0] == "critical":
+        strike.returns = not verdict(strike.transient[2])[0]
+    strike.trials = len(known)
+    for what, result in (("upset", strike.upset), ("transient", strike.transient)):
+        if result[0] == "undecided":
+            raise SeuError("%s: the %s search of %s %s did not reach %g %% within %d simulations" % (
+                folder, what, strike.cell, strike.node, 100 * tolerance, steps))
+    return strike
+
+
+def sequential_levels(cell, load, corner, folder, mapper=map, usage=None):
+    """Each drain node's level as the strike starts, by (CLK held, value stored, D held), from
+    runs without a strike, in each of which every node must have settled at a rail and Q must
+    hold the stored value and take D in the cycle."""
+    vdd = corner["vdd"]
+    lines = circuit(cell, load, {}, vdd, [cell.path, load.path])
+    probes = [node_ref(cell, net) for net in cell.nodes()]
+    output = node_ref(cell, cell.outputs()[0])
+
+    def run(state):
+        clock, stored, data = state
+        where = Path(folder) / ("clk%d_stored%d_d%d" % state)
+        deck = sequential_deck("%s levels" % cell.name, spice.models(corner), lines, [], output, clock, stored, data, vdd, 0, probes)
+        text = spice.run_ngspice(where, deck, usage)
+        reads = read_trial(text, where)
+        if judged(reads, stored, data, vdd)[0]:
+            raise SeuError("%s: without a strike %s does not hold %d with %s=%d and take %s=%d in the cycle (Q %.3f V, then %.3f V)" % (
+                where, cell.name, stored, CLOCK, clock, DATA, data, reads[0], reads[1]))
+        levels = read_probes(text, probes, where)
+        for net, probe in zip(cell.nodes(), probes):
+            if SETTLED * vdd < levels[probe] < (1 - SETTLED) * vdd:
+                raise SeuError("%s: %s is at %.3f V as the strike starts, not yet at a rail; the bench gives the cell too little time" % (
+                    where, net, levels[probe]))
+        return {net: levels[probe] for net, probe in zip(cell.nodes(), probes)}
+
+    states = list(itertools.product((0, 1), repeat=3))
+    return dict(zip(states, mapper(run, states)))
+
+
+def exposed(cell, corner, levels, struck, role, load_width):
+    """The strikes of nodes struck together in the four states, each node with the junction its
+    level exposes; D is held at the stored value or, for a clock or data node, at its
+    complement, or a latch opened by the strike would pass the value it already holds."""
+    nodes = cell.nodes()
+    found = []
+    for clock, stored in itertools.product((0, 1), repeat=2):
+        data = stored if role in ("latch", "output") else 1 - stored
+        level = levels[(clock, stored, data)]
+        junctions = ["n" if level[net] > corner["vdd"] / 2 else "p" for net in struck]
+        if any(junction not in nodes[net] for net, junction in zip(struck, junctions)):
+            continue
+        capacitance = min(cell.capacitance(net, load_width if net in cell.ports else 0.0) for net in struck)
+        found.append(Sequential(cell.name, corner["name"], struck, role, junctions, clock, stored, data, capacitance))
+    return found
+
+
+def sequential_strikes(cell, load, corner, levels):
+    """Every drain node of a sequential cell struck alone in each of the four states."""
+    roles = sequential_roles(cell)
+    load_width = sum(w for _, _, g, _, _, w in load.devices if g == load.inputs()[0])
+    return [strike for net in cell.nodes() for strike in exposed(cell, corner, levels, (net,), roles[net], load_width)]
+
+
+def pair_strikes(cell, corner, levels):
+    """Every pair of one latch's nodes struck together with equal charges in each of the four
+    states, for the named study only."""
+    groups = latches(cell, sequential_roles(cell))
+    return [strike for members in groups for pair in itertools.combinations(members, 2)
+            for strike in exposed(cell, corner, levels, pair, "latch", 0.0)]
+
+
+def search_sequential(strike, cell, load, corner, folder, tolerance=TOLERANCE, steps=STEPS, usage=None):
+    """Run one strike's searches on the cell and fill in its results."""
+    vdd = corner["vdd"]
+    lines = circuit(cell, load, {}, vdd, [cell.path, load.path])
+    struck = [(node_ref(cell, net), junction) for net, junction in zip(strike.nodes, strike.junctions)]
+    deck_of = lambda charge: sequential_deck("%s %s %s %s %s" % (cell.name, corner["name"], strike.node, "+".join(strike.junctions),
+                                                                 strike.state_text()), spice.models(corner), lines, struck,
+                                             node_ref(cell, cell.outputs()[0]), strike.clock, strike.stored, strike.data, vdd, charge)
+    return search_trials(strike, deck_of, vdd, folder, tolerance, steps, usage)
+
+
+def sequential_study(cells, load, corners, work, pool, pairs=False):
+    """Every strike of every sequential cell at its corners and, with pairs, every latch pair's,
+    searched in the pool; cells maps a name to its netlist."""
+    jobs = []
+    for name, cell in cells.items():
+        for corner in corners[name]:
+            folder = Path(work) / name / corner["name"]
+            levels = sequential_levels(cell, load, corner, folder / "levels", pool.map)
+            for k, strike in enumerate(sequential_strikes(cell, load, corner, levels)):
+                jobs.append(pool.submit(search_sequential, strike, cell, load, corner, folder / ("strike%d" % k)))
+            for k, strike in enumerate(pair_strikes(cell, corner, levels) if pairs else []):
+                jobs.append(pool.submit(search_sequential, strike, cell, load, corner, folder / ("pair%d" % k)))
+    return [job.result() for job in jobs]
+
+
+def sequential_rows(found):
+    rows = []
+    for strike in found:
+        rows.append({
+            "cell": strike.cell, "corner": strike.corner, "node": strike.node, "role": strike.role,
+            "junction": "+".join(strike.junctions), "clk": strike.clock, "stored": strike.stored, "d": strike.data,
+            "status": strike.status_text(), "qcrit_fc": "%.2f" % strike.qcrit if strike.qcrit is not None else "",
+            "transient": strike.transient_text(),
+            "transient_fc": "%.2f" % strike.transient_fc if strike.transient_fc is not None else "",
+            "trials": strike.trials,
+        })
+    return rows
+
+
+def write_sequential(path, found):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as out:
+        out.write("# %s    strikes of the sequential cells; written by python -m uvring.seu\n" % path.name)
+        writer = csv.DictWriter(out, fieldnames=SEQUENTIAL_COLUMNS)
+        writer.writeheader()
+        writer.writerows(sequential_rows(found))
+
+
+def sequential_misses(found):
+    """Single strikes on a latch node that change the stored value below the cap."""
+    return [strike for strike in found if strike.role == "latch" and len(strike.nodes) == 1 and strike.upset[0] != "never"]
+
+
+def sequential_summary(found, out=sys.stdout):
+    print("%-12s %-16s %-7s %-6s %-5s %-22s %-28s %s" % ("cell", "corner", "node", "role", "junc", "state", "upset", "transient"), file=out)
+    for strike in found:
+        upset = "%.2f fC" % strike.qcrit if strike.qcrit is not None else strike.status_text()
+        transient = "%.2f fC" % strike.transient_fc if strike.transient_fc is not None else strike.transient_text()
+        print("%-12s %-16s %-7s %-6s %-5s %-22s %-28s %s" % (strike.cell, strike.corner, strike.node, strike.role,
+              "+".join(strike.junctions), strike.state_text(), upset, transient), file=out)
+
+
+def sequential_cells(names, extracted, schematic_folder=None):
+    """The named cells that are sequential, each with its netlist: the extracted one or, given a
+    folder, its schematic written there, in which case every named cell must be sequential. A
+    cell whose extracted netlist cannot be read is left to the combinational run, which names
+    the fault."""
+    found = {}
+    for name in names:
+        if schematic_folder is not None:
+            cell = schematic_netlist(name, Path(schematic_folder) / ("%s.spice" % name))
+            if not is_sequential(cell):
+                raise SeuError("--schematic strikes sequential cells only, and %s has no %s and %s" % (name, CLOCK, DATA))
+            found[name] = cell
+            continue
+        try:
+            cell = netlist_of(name, Path(extracted).resolve())
+        except SeuError:
+            continue
+        if is_sequential(cell):
+            found[name] = cell
+    return found
+
+
+def run_sequential(cells, corners, extracted, work, pairs):
+    """The sequential cells' strikes at the corners, written to seu_sequential.csv in work and
+    shown; returns the single latch strikes that upset."""
+    load = netlist_of(LOAD, Path(extracted).resolve())
+    with ThreadPoolExecutor(max_workers=spice.worker_count()) as pool:
+        found = sequential_study(cells, load, {name: corners for name in cells}, Path(work).resolve() / "sequential", pool, pairs)
+    write_sequential(Path(work) / "seu_sequential.csv", found)
+    print("uvring: wrote %s" % (Path(work) / "seu_sequential.csv"))
+    sequential_summary(found)
+    return sequential_misses(found)
+
+
+# ----------------------------------------------------------------------------
 # Command
 # ----------------------------------------------------------------------------
 
@@ -686,8 +1139,13 @@ def main(argv):
     parser.add_argument("--benches", metavar="FOLDER", help="write the sign-off benches of the cells' outputs to FOLDER instead")
     parser.add_argument("--kit-cells", action="store_true", help="print the kit cells that the study extracts, and stop")
     parser.add_argument("--load-cell", action="store_true", help="print the kit cell that loads every output, and stop")
+    parser.add_argument("--schematic", action="store_true",
+                        help="strike the named sequential cells on their schematic, for a cell without a layout")
+    parser.add_argument("--pairs", action="store_true", help="with --study: strike each pair of a sequential cell's latch nodes too")
     parser.add_argument("cells", nargs="*", help="cells of the library (default: every cell with devices)")
     args = parser.parse_args(argv)
+    if args.pairs and not args.study:
+        parser.error("--pairs is for the named study only; give --study too")
     if args.kit_cells:
         print(" ".join(sorted(set(KIT.values()) | {LOAD})))
         return 0
@@ -697,7 +1155,11 @@ def main(argv):
     work = Path(args.work or ("build/seu-study" if args.study else "build/seu"))
     try:
         names = args.cells or library.logic_cells()
+        sequential = sequential_cells(names, args.extracted, work / "schematic" if args.schematic else None)
+        names = [name for name in names if name not in sequential]
         if args.benches:
+            for name in sequential:
+                print("uvring: %s is sequential; its strikes have no sign-off bench" % name)
             for path in write_benches(names, args.extracted, args.benches, work):
                 print("uvring: wrote %s" % path)
             return 0
@@ -705,29 +1167,33 @@ def main(argv):
         needed = [TYPICAL, SLOW] if args.study else [TYPICAL]
         if [name for name in needed if name not in found]:
             raise SeuError("the %s needs the corners %s" % ("study" if args.study else "typical run", " and ".join(needed)))
-        kits = list(dict.fromkeys(KIT[name] for name in names if name in KIT))
-        source = describe_source() if args.study else None
+        below, misses, latch_misses = [], [], []
+        if names:
+            kits = list(dict.fromkeys(KIT[name] for name in names if name in KIT))
+            source = describe_source() if args.study else None
 
-        # the typical run strikes the library's cells and takes the kit's from the record
-        recorded, kit_spacings = ([], {}) if args.study else read_record(args.record, kits)
-        struck = names + kits if args.study else names
-        corners_by_cell = {name: [found[corner] for corner in needed] for name in names}
-        corners_by_cell.update({name: [found[TYPICAL]] for name in kits})
-        with ThreadPoolExecutor(max_workers=spice.worker_count()) as pool:
-            rows = study(struck, corners_by_cell, args.extracted, work, pool)
-            gds = {name: Path(args.gds) / ("%s.gds" % name) for name in names}
-            gds.update({name: kit_gds() for name in kits if args.study})
-            spacings = dict(zip(gds, pool.map(lambda name: drain_spacing(name, gds[name], work / "spacing" / name), gds)))
-        spacings.update(kit_spacings)
-        table = table_rows(rows + recorded, spacings)
-        write_csv(work / "seu.csv", [row for row in table if args.study or row["cell"] in names])
-        print("uvring: wrote %s" % (work / "seu.csv"))
-        if args.study:
-            write_csv(Path(args.record), table, "%s    critical charge of every drain node, the library's and the kit's; "
-                      "written by python -m uvring.seu --study (make seu-study) on the code of commit %s, never edited"
-                      % (Path(args.record).name, source))
-            print("uvring: wrote %s" % args.record)
-        below, misses = summary(rows + recorded, names)
+            # the typical run strikes the library's cells and takes the kit's from the record
+            recorded, kit_spacings = ([], {}) if args.study else read_record(args.record, kits)
+            struck = names + kits if args.study else names
+            corners_by_cell = {name: [found[corner] for corner in needed] for name in names}
+            corners_by_cell.update({name: [found[TYPICAL]] for name in kits})
+            with ThreadPoolExecutor(max_workers=spice.worker_count()) as pool:
+                rows = study(struck, corners_by_cell, args.extracted, work, pool)
+                gds = {name: Path(args.gds) / ("%s.gds" % name) for name in names}
+                gds.update({name: kit_gds() for name in kits if args.study})
+                spacings = dict(zip(gds, pool.map(lambda name: drain_spacing(name, gds[name], work / "spacing" / name), gds)))
+            spacings.update(kit_spacings)
+            table = table_rows(rows + recorded, spacings)
+            write_csv(work / "seu.csv", [row for row in table if args.study or row["cell"] in names])
+            print("uvring: wrote %s" % (work / "seu.csv"))
+            if args.study:
+                write_csv(Path(args.record), table, "%s    critical charge of every drain node, the library's and the kit's; "
+                          "written by python -m uvring.seu --study (make seu-study) on the code of commit %s, never edited"
+                          % (Path(args.record).name, source))
+                print("uvring: wrote %s" % args.record)
+            below, misses = summary(rows + recorded, names)
+        if sequential:
+            latch_misses = run_sequential(sequential, [found[name] for name in needed], args.extracted, work, args.pairs)
     except (SeuError, spice.SpiceError, library.LibraryError, kit.KitError) as error:
         print("uvring: %s" % error, file=sys.stderr)
         return 1
@@ -736,6 +1202,10 @@ def main(argv):
     for family, smaller, larger in misses:
         print("miss: in family %s, %s (%s) does not hold more than %s (%s)" % (
             family, larger[1], larger[2], smaller[1], smaller[2]))
+    for strike in latch_misses:
+        print("miss: %s %s at %s with %s: a single strike on a latch node gives %s, where none may upset up to %.0f fC" % (
+            strike.cell, strike.node, strike.corner, strike.state_text(),
+            "%.2f fC" % strike.qcrit if strike.qcrit is not None else strike.status_text(), LATCH_CAP_FC))
     return 0
 
 
