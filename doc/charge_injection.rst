@@ -193,3 +193,29 @@ The search itself is tested on stand-in netlists whose threshold is known (tests
 ================
 
 The critical charge of each uvring output is a row of the sign-off at the typical corner, sixteen rows in all (the tie cells expose no output). ``make benches`` writes benches/seu_CELL.sp from the extracted netlist: the same search as ngspice control lines, one for each junction that an input state exposes, printing each figure and the least in fC. The sign-off simulates them on its own extraction, and each row's minimum is the least critical charge of the kit cell's output from the study's record (17.06, 30.66, 58.57 and 114.11 fC for sg13g2_inv_1, sg13g2_inv_2, sg13g2_inv_4 and sg13g2_inv_8, and 32.94, 65.17, 123.90 and 245.28 fC for sg13g2_buf_2, sg13g2_buf_4, sg13g2_buf_8 and sg13g2_buf_16, the kit cells of the clock cells too: sg13g2_buf_4 for uvr_clkbuf_x4, sg13g2_buf_8 for uvr_clkbuf_x8, sg13g2_inv_8 for uvr_clkinv_x8 and sg13g2_buf_16 for uvr_clkbuf_x16, and 14.70, 25.67, 11.45 and 20.02 fC for sg13g2_nand2_1, sg13g2_nand2_2, sg13g2_nor2_1 and sg13g2_nor2_2). A gate's bench searches its output in every state that exposes it, and names each figure by its state where one junction is exposed in more than one (qcrit_y_p_a0b1_fc). Every row holds, that of uvr_buf_x2 since its output PMOS was widened (section 2). ``test_spec_rows_hold_the_kit_outputs`` holds the minimums to the record's kit figures, and ``test_committed_benches_are_the_generated_ones`` the committed benches to the generator. The planted fault tests/faults/buf_x4_output_narrowed.patch draws the PMOS of the x4 stage of uvr_buf_x4 at three quarters of its width, and the faults check found its output at 50.35 fC, below the 65.17 fC of its row.
+
+7. Flip-flop
+============
+
+``python -m uvring.seu`` strikes a flip-flop on every drain node with CLK held low and held high and with either value stored, the value set by a clock edge before the strike and D then held. An upset is a change of the stored value, read on Q 1 ns after the strike and again after one more clock period; for the clock-phase and data-inverter nodes D is held at the complement of the stored value, and the upset is decided at the first read. A transient on Q that returns is reported apart as a single-event transient with its least charge. A single strike on a latch node is searched up to 1000 fC and reported as no upset below it, never as a critical charge. In the named study every pair of nodes of each latch (six a latch) is struck together with equal charges. uvr_dff_x1 is not in the library yet, so its strikes run on its schematic (``--schematic``), and the figures below come from the runs ``python -m uvring.seu --schematic uvr_dff_x1`` and ``python -m uvring.seu --study --pairs --schematic uvr_dff_x1`` on the code of commit efcd521, with the schematic of commit aa49d39.
+
+No single strike on a node of either latch upsets the flip-flop up to 1000 fC, at the typical and at the slow corner, in any of the four states (32 searches a corner). A strike on a clock phase opens both latches at once and changes the stored value from 38.46 fC (ckb, CLK low) at the typical corner and from 28.64 fC at the slow corner, and the data inverters' nodes do not upset it. Q, driven from the slave's node s2, shows a transient that returns from 17.25 fC at the typical corner and 11.37 fC at the slow corner, and strikes on s2 itself give transients on Q from 17.01 fC. The table gives the least charge of each latch pair struck together, at the typical and the slow corner.
+
+==========  ===============  ===============  =====================
+Pair        typ (fC)         slow (fC)        Levels
+==========  ===============  ===============  =====================
+m1+m2       38.30            27.20            opposite
+m2+m3       38.30            27.20            opposite
+m3+m4       37.53            27.38            opposite
+m1+m4       37.53            27.38            opposite
+m1+m3       76.39            56.50            same
+m2+m4       76.39            56.88            same
+s1+s2       7.06             5.22             opposite
+s2+s3       7.16             5.26             opposite
+s3+s4       5.80             4.38             opposite
+s1+s4       5.80             4.38             opposite
+s1+s3       13.25            10.07            same
+s2+s4       14.47            11.14            same
+==========  ===============  ===============  =====================
+
+Every pair upsets the latch at some charge, the neighbours of opposite level at the least, and the slave with its x0.5 core at about a sixth of the master's charge. The hardening deck therefore holds all six pairs of each latch at least 3 um apart (uvring hardening deck, section 3), and the layout keeps them at least 4.65 um apart, so that one ion track must cross two drains far apart to strike a pair. The slave's pair charge sets the flip-flop's weakest point, below the kit's inverters' single-node charges.
