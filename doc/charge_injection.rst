@@ -218,4 +218,4 @@ s1+s3       13.25            10.07            same
 s2+s4       14.47            11.14            same
 ==========  ===============  ===============  =====================
 
-Every pair upsets the latch at some charge, the neighbours of opposite level at the least, and the slave with its x0.5 core at about a sixth of the master's charge. The hardening deck therefore holds all six pairs of each latch at least 3 um apart (uvring hardening deck, section 3), and the layout keeps them at least 4.65 um apart, so that one ion track must cross two drains far apart to strike a pair. The slave's pair charge sets the flip-flop's weakest point, below the kit's inverters' single-node charges.
+Every pair upsets the latch at some charge, the neighbours of opposite level at the least, and the slave with its x0.5 core at about a sixth of the master's charge. The hardening deck therefore holds all six pairs of each latch at least 3 um apart (uvring hardening deck, section 2), and the layout keeps them at least 4.65 um apart, so that one ion track must cross two drains far apart to strike a pair. The slave's pair charge sets the flip-flop's weakest point, below the kit's inverters' single-node charges.
