@@ -28,7 +28,7 @@ A contact ties a ring only where the tap Activ under it reaches the ring's own r
 
 The deck fails (exit status 2) when a layout given as a cell with devices holds no MOS diffusion, no tap Activ or no drain, and when a layout given as a cell without devices (``-rd devices=0``, the filler) holds MOS diffusion.
 
-A cell whose rows stand in tech/pairs.csv also has the rule pair.spacing: the drain diffusion of the two nodes of each row must stand at least the row's spacing apart, measured Euclidean between the diffusion of the two named nets, and each row's least distance is printed as the figure pair.FIRST.SECOND. The table (cell, first, second, value, unit, reason) is read by the deck and by the recipe, which names the nodes and refuses a placement that brings a pair closer. A node that the table names and no label names, or a table that cannot be read, stops the deck. The flip-flop's rows ask 3.00 um between the master's nodes m1 and m3 and m2 and m4 and between the slave's s1 and s3 and s2 and s4, the nodes of a DICE latch that hold the same level and that a track through both could upset together. In the run of tests/test_dff.py at commit 068458a they stand 9.890, 9.890, 7.075 and 7.534 um apart, and ``make hardening`` at that commit printed every other cell's, both arrays' and the routed block's figures unchanged by the joins through Via2 and Metal3.
+A cell whose rows stand in tech/pairs.csv also has the rule pair.spacing: the drain diffusion of the two nodes of each row must stand at least the row's spacing apart, measured Euclidean between the diffusion of the two named nets, and each row's least distance is printed as the figure pair.FIRST.SECOND. The table (cell, first, second, value, unit, reason) is read by the deck and by the recipe, which names the nodes and refuses a placement that brings a pair closer. A node that the table names and no label names, or a table that cannot be read, stops the deck. The flip-flop's rows ask 3.00 um between every two nodes of one latch, all six pairs of the master's m1 to m4 and of the slave's s1 to s4: the nodes that hold the same level, which a track through both could upset together, and the neighbours of opposite level, which the study of pair strikes on the schematic (uvring charge injection, section 7) upsets at the least charge of all. In the run of tests/test_dff.py at commit 0de92ec the least pair spacing is 4.651 um (m2 and m3), and the same-level pairs stand 18.661 and 19.615 um apart in the master and 25.279 and 25.757 um in the slave. ``make hardening`` at commit 068458a printed every other cell's, both arrays' and the routed block's figures unchanged by the joins through Via2 and Metal3.
 
 3. Measurements
 ===============
