@@ -1124,10 +1124,11 @@ def grid_table(name, template, indices, rows, indent):
     return lines
 
 
-def input_pin(pin, capacitance, clock=False):
+def input_pin(pin, capacitance, role=None):
+    """An input pin's group, open for the caller's timing; role marks a flip-flop's clock or data pin."""
     rise, fall, least, most = capacitance
     lines = ["    pin (%s) {" % pin, '      direction : "input";']
-    lines += ["      clock : true;"] if clock else ['      nextstate_type : "data";']
+    lines += {"clock": ["      clock : true;"], "data": ['      nextstate_type : "data";'], None: []}[role]
     lines += ['      related_power_pin : "VDD";',
               '      related_ground_pin : "VSS";',
               "      max_transition : %g;" % SLEWS[-1],
@@ -1167,7 +1168,7 @@ def liberty_flip_flop(cell, result, area):
 
     # clock
     pulse = "pulse_%d" % len(grid["pulse"])
-    lines += input_pin(cell.clock, result["capacitance"][cell.clock], clock=True)
+    lines += input_pin(cell.clock, result["capacitance"][cell.clock], "clock")
     lines += ["      timing () {", '        related_pin : "%s";' % cell.clock, "        timing_type : min_pulse_width;"]
     for table_name, rising in (("rise_constraint", True), ("fall_constraint", False)):
         rows = complete(result["constraints"][("pulse width", rising)], "%s pulse width %s" % (name, "high" if rising else "low"))
@@ -1176,7 +1177,7 @@ def liberty_flip_flop(cell, result, area):
 
     # data
     constraint_template = "constraint_%dx%d" % (len(grid["data"]), len(grid["clock"]))
-    lines += input_pin(cell.data, result["capacitance"][cell.data])
+    lines += input_pin(cell.data, result["capacitance"][cell.data], "data")
     for kind in ("setup", "hold"):
         lines += ["      timing () {", '        related_pin : "%s";' % cell.clock, "        timing_type : %s_rising;" % kind]
         for table_name, rising in (("rise_constraint", True), ("fall_constraint", False)):
@@ -1224,18 +1225,7 @@ def liberty_cell(cell, result, area):
     for supply, kind in (("VDD", "primary_power"), ("VSS", "primary_ground")):
         lines += ["    pg_pin (%s) {" % supply, '      voltage_name : "%s";' % supply, "      pg_type : %s;" % kind, "    }"]
     for pin in cell.inputs:
-        rise, fall, least, most = result["capacitance"][pin]
-        lines += ["    pin (%s) {" % pin,
-                  '      direction : "input";',
-                  '      related_power_pin : "VDD";',
-                  '      related_ground_pin : "VSS";',
-                  "      max_transition : %g;" % SLEWS[-1],
-                  "      capacitance : %.6g;" % ((rise + fall) / 2),
-                  "      rise_capacitance : %.6g;" % rise,
-                  "      fall_capacitance : %.6g;" % fall,
-                  "      rise_capacitance_range (%.6g, %.6g);" % (least, most),
-                  "      fall_capacitance_range (%.6g, %.6g);" % (least, most),
-                  "    }"]
+        lines += input_pin(pin, result["capacitance"][pin]) + ["    }"]
     for output in cell.outputs:
         loads = cell.loads()
         lines += ["    pin (%s) {" % output,
