@@ -732,9 +732,9 @@ def piece_terminals(t, terms, r, form, x, nets, mirror=False):
 
 def dff(layout, name):
     """Master and slave DICE latches, every MOS in its own ring hole. Each terminal of a device
-    lands through Via1 on a track of its own, NMOS and PMOS terminals never sharing a track,
-    and Metal2 on that track reaches the net's Metal3 trunk, so that no two nets meet on
-    Metal2; the trunks share Metal3 tracks where their spans do not overlap."""
+    lands through Via1 on a track, and Metal2 on that track reaches the net's Metal3 trunk; an
+    NMOS and a PMOS terminal share a track only where their nets' trunks lie apart, so that no
+    two nets meet on Metal2, and the trunks share Metal3 tracks where their spans do not overlap."""
     sch = schematic.read(name)
     terms = model.Terms()
     t = Template()
@@ -808,7 +808,6 @@ def dff(layout, name):
                 [c for _, ringed, _ in placed["pmos"] for c in ringed.columns])
 
     # rails, drain bars and the pads of every terminal
-    (ny0, ny1), (py0, py1) = contact_rows(d)
     landings = []
     for kind in placed:
         for device, ringed, found in placed[kind]:
