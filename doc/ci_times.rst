@@ -158,3 +158,10 @@ Total         776 s       1341 s
 ============  ==========  ==========  =======================================================
 
 Counted as in section 7, the flip-flop still adds about 340 s for its Liberty and 240 s for its typical single strikes. Taken as an idle run and scaled by the loaded machine's factor of 1.69, this run comes to about 2,270 s, 38 minutes, and with the flip-flop about 3,250 s, 54 minutes, over the 50 minutes of the library architecture (section 7). Because the run was itself loaded, the factor counts the load twice, and the projection is an upper bound. The hardening stage grew most (79 s), with the edge array, and the sign-off's checks that simulate every cell (arcs, spec and logic) now run about 170 s each side by side; these are the first candidates for a cut before the flip-flop lands, beside those named in section 6.
+
+11. The flip-flop's first parts
+===============================
+
+With the flip-flop's schematic, write bench, layout, pair table, sequential characteriser and strikes in the tree, but the cell not yet in the library's list, the clean-clone run of commit a7c9a56 on two cores (``taskset -c 0,1``, empty HOME, its clone beside the shared folder, nothing else running) took 1676 s and ended in SIGNOFF PASS with lock compared. Its stages were install 13 s, build 60 s, characterise 248 s, block 39 s, seu 115 s, hardening 202 s, datasheets 36 s, test 576 s (740 tests) and signoff 387 s, with the sign-off's checks arcs 202 s, spec 184 s, faults 184 s and logic 169 s side by side. The test stage grew by the flip-flop's own tests, which build and check its layout, search its constraints and strikes on its schematic and run its write bench at three corners.
+
+At the loaded machine's factor of 1.69 this run comes to about 2,830 s, 47 minutes, under the 50 minutes of the library architecture (section 7). The flip-flop's Liberty and its typical strikes, counted as in section 7 at 340 s and 240 s, would bring it to about 3,810 s, 64 minutes, over the limit, and the measured cost of its constraint searches is far above the 340 s counted (uvring characterisation, section 7). Before the flip-flop enters the library, its searches must run inside one ngspice process with a step tied to the ramps, and its schematic tests, which the extraction's tests will replace, must leave the test stage.
