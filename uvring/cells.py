@@ -373,8 +373,10 @@ def tielo(layout):
 # Two-input gates
 # ----------------------------------------------------------------------------
 
-# a Via1 pad may sit this far beside the centre of the drain column it lands on
+# a Via1 pad may sit this far beside the centre of the drain column it lands on, and a gate's
+# Via1 this far past its hole's end, over the ring segment, joined to the contact in the row
 VIA_OFFSET = 140
+GATE_JOG   = 160
 
 
 def columns_of(form, x, terms, mirror=False):
@@ -698,6 +700,7 @@ def piece_terminals(t, terms, r, form, x, nets, mirror=False):
     the column given, whose device's drains are joined by a bar in the gate row) or "gate" (the
     gate contact's pad). nets is (drain, gate, source) and a source on a rail has no terminal."""
     drain, gate, source = nets
+    edge = r.cnt_poly + r.poly_activ
     columns = columns_of(form, x, terms, mirror)
     hole_end = x + form.extent(terms)
     found = []
@@ -713,7 +716,7 @@ def piece_terminals(t, terms, r, form, x, nets, mirror=False):
             found.append((net, k, ("band", (x0, x1))))
         taken = {k for _, k, _ in found}
         near = [k for k in range(nearest_track(t, x) - 1, nearest_track(t, hole_end) + 2) if k not in taken]
-        reach = [k for k in near if x + 140 <= site_centre(t, k) and site_centre(t, k) <= hole_end + 160]
+        reach = [k for k in near if x + edge <= site_centre(t, k) <= hole_end + GATE_JOG]
         if not reach:
             return None
         k = min(reach, key=lambda k: abs(site_centre(t, k) - (x + hole_end) // 2))
@@ -724,7 +727,7 @@ def piece_terminals(t, terms, r, form, x, nets, mirror=False):
     landing = [(nearest_track(t, (x0 + x1) // 2), (x0, x1)) for x0, x1 in drains
                if abs(site_centre(t, nearest_track(t, (x0 + x1) // 2)) - (x0 + x1) // 2) <= VIA_OFFSET]
     before = [k for k in range(nearest_track(t, x), nearest_track(t, drains[0][0]) + 1)
-              if x + 220 <= site_centre(t, k) <= drains[0][0] - r.m1_space - half]
+              if x + edge + r.cnt // 2 <= site_centre(t, k) <= drains[0][0] - r.m1_space - half]
     if not landing or not before:
         return None
     return [(drain, landing[0][0], ("bar", landing[0][1])), (gate, before[-1], ("gate", None))]
@@ -823,7 +826,8 @@ def dff(layout, name):
                     row_bar(d, net, kind, ringed.drains[0][0], ringed.drains[-1][1])
                     landings.append(Terminal(net, k, band_pad(d, net, ringed, column, k)))
                     continue
-                low, high = ringed.holes[0][0] + 140 + r.cnt // 2, ringed.holes[0][1] - 140 - r.cnt // 2
+                edge = r.cnt_poly + r.poly_activ + r.cnt // 2
+                low, high = ringed.holes[0][0] + edge, ringed.holes[0][1] - edge
                 centre = min(max(x, low), high)
                 contact = devices.gate_contact(d, ringed, centre - r.cnt // 2, nmos_side=kind == "nmos")
                 y = row_pad(d, net, kind, k, alone=True)

@@ -1124,6 +1124,17 @@ def grid_table(name, template, indices, rows, indent):
     return lines
 
 
+def output_pin(pin, function, loads):
+    """An output pin's group, open for the caller's timing and power."""
+    return ["    pin (%s) {" % pin,
+            '      direction : "output";',
+            '      function : "%s";' % function,
+            '      related_power_pin : "VDD";',
+            '      related_ground_pin : "VSS";',
+            "      min_capacitance : %g;" % loads[0],
+            "      max_capacitance : %g;" % loads[-1]]
+
+
 def input_pin(pin, capacitance, role=None):
     """An input pin's group, open for the caller's timing; role marks a flip-flop's clock or data pin."""
     rise, fall, least, most = capacitance
@@ -1189,14 +1200,8 @@ def liberty_flip_flop(cell, result, area):
     # output
     loads = cell.loads()
     delay_template, energy_template = "delay_7x7_x%d" % cell.drive, "energy_7x7_x%d" % cell.drive
-    lines += ["    pin (%s) {" % output,
-              '      direction : "output";',
-              '      function : "%s";' % cell.logic["functions"][output],
-              '      related_power_pin : "VDD";',
-              '      related_ground_pin : "VSS";',
-              "      min_capacitance : %g;" % loads[0],
-              "      max_capacitance : %g;" % loads[-1],
-              "      timing () {",
+    lines += output_pin(output, cell.logic["functions"][output], loads)
+    lines += ["      timing () {",
               '        related_pin : "%s";' % cell.clock,
               "        timing_sense : non_unate;",
               "        timing_type : rising_edge;"]
@@ -1228,13 +1233,7 @@ def liberty_cell(cell, result, area):
         lines += input_pin(pin, result["capacitance"][pin]) + ["    }"]
     for output in cell.outputs:
         loads = cell.loads()
-        lines += ["    pin (%s) {" % output,
-                  '      direction : "output";',
-                  '      function : "%s";' % cell.logic["functions"][output],
-                  '      related_power_pin : "VDD";',
-                  '      related_ground_pin : "VSS";',
-                  "      min_capacitance : %g;" % loads[0],
-                  "      max_capacitance : %g;" % loads[-1]]
+        lines += output_pin(output, cell.logic["functions"][output], loads)
         for arc, tables in result["arcs"]:
             if arc.output != output:
                 continue

@@ -37,6 +37,8 @@ class Rules:
         self.m2_width = kit.rule_nm("Mn_a")
         self.m2_via = kit.rule_nm("Mn_c")
         self.m2_area = round(kit.rules()["Mn_d"] * 1e6)
+        self.m2_wire = max(self.m2_width, self.via + 2 * self.m2_via)
+        self.m2_least = -(-self.m2_area // self.m2_wire)
         self.source_gap = self.psd_ptap + self.psd_nactiv
         self.tile_gap = self.psd_pmos + self.psd_ntap
 
@@ -105,7 +107,7 @@ class Drawing:
         half = r.via // 2
         for y in ys:
             self.box("via1", x - half, y - half, x + half, y + half)
-        width = max(r.m2_width, r.via + 2 * r.m2_via)
+        width = r.m2_wire
         self.box("metal2", x - width // 2, min(ys) - half - r.via_m1_end, x + width // 2, max(ys) + half + r.via_m1_end)
 
     def stub(self, x, y_pad, y_trunk):
@@ -113,11 +115,11 @@ class Drawing:
         its far end to the least area (Mn.d)."""
         r = self.r
         half = r.via // 2
-        width = max(r.m2_width, r.via + 2 * r.m2_via)
+        width = r.m2_wire
         self.box("via1", x - half, y_pad - half, x + half, y_pad + half)
         self.box("via2", x - half, y_trunk - half, x + half, y_trunk + half)
         y0, y1 = min(y_pad, y_trunk) - half - r.via_m1_end, max(y_pad, y_trunk) + half + r.via_m1_end
-        least = -(-r.m2_area // width)
+        least = r.m2_least
         if y1 - y0 < least:
             if y_trunk >= y_pad:
                 y1 = y0 + least
@@ -129,9 +131,9 @@ class Drawing:
         """Metal3 at height y over the Via2 at each x of xs."""
         r = self.r
         half = r.via // 2 + r.via_m1_end
-        width = max(r.m2_width, r.via + 2 * r.m2_via)
+        width = r.m2_wire
         x0, x1 = min(xs) - half, max(xs) + half
-        least = -(-r.m2_area // width)
+        least = r.m2_least
         if x1 - x0 < least:
             x1 = x0 + least
         self.box("metal3", x0, y - width // 2, x1, y + width // 2)
