@@ -466,6 +466,6 @@ The characteriser's sequential path writes, for a flip-flop at each corner, the 
 
 Setup and hold are defined by a 10 % push-out of clock-to-Q. A trial passes when Q takes the intended value and its clock-to-Q, from the clock's 50 % point to Q's last 50 % crossing, is at most 1.1 times that of the same bench with the data edge a whole bench gap away from the clock edge, Q carrying 0.001 pF. The setup time is the least time from the data edge to the clock edge (50 % points) that passes, and the hold time the least time from the clock edge to the data edge at which the old value is still captured without the push-out. A plain pass-or-fail capture would make setup plus hold about zero and let clock-to-Q grow without bound near the limit. The least pulse width is the least clock pulse, between its 50 % points, after which the value that D held before the pulse is captured. Each search (uvring.constraint) starts from a bracket of 25 ps either side of the committed Liberty's value, or of sg13g2_dfrbp_1's at the same corner and point where the committed Liberty does not hold the cell, widens the failing side twice its width at most four times, and bisects to 1 ps within 20 trials. A search that never passes, always passes or does not reach 1 ps stops the characterisation with the cell, check, corner and point, and no number is written for it.
 
-On the schematic of uvr_dff_x1 of commit aa49d39 at the typical corner, with both transitions 0.0186 ns (the test's run of tests/test_sequential.py on that schematic), clock-to-Q was 0.1506 ns rising and 0.1344 ns falling at 0.001 pF, setup 0.1534 ns for a rising and 0.2266 ns for a falling data edge, hold -0.0258 ns and -0.1958 ns, and the least pulse width 0.0866 ns high and 0.2516 ns low. The input capacitance of D is about 22.6 fF, from the x6 data inverter, and of CLK about 3.75 fF. These are schematic figures; the cell's Liberty is characterised on its extraction and compared with sg13g2_dfrbp_1 when the cell enters the library.
+On the schematic of uvr_dff_x1 of commit aa49d39 at the typical corner, with both transitions 0.0186 ns (a run of the sequential path on that schematic with the code later committed as 757df5e, the same as tests/test_sequential.py makes), clock-to-Q was 0.1506 ns rising and 0.1344 ns falling at 0.001 pF, setup 0.1534 ns for a rising and 0.2266 ns for a falling data edge, hold -0.0258 ns and -0.1958 ns, and the least pulse width 0.0866 ns high and 0.2516 ns low. The input capacitance of D is about 22.6 fF, from the x6 data inverter, and of CLK about 3.75 fF. These are schematic figures; the cell's Liberty is characterised on its extraction and compared with sg13g2_dfrbp_1 when the cell enters the library.
 
 Two things keep it out so far. At the clock transitions of 0.51636 ns and more, every pulse that the bench can draw is at least the clock's ramp and is captured, so the pulse-width searches end as always passing, which stops the run; the least pulse width there is bounded by the ramp and is not yet written as such. And one trial takes from about 2.5 s at the fastest transitions to about 21 s at the slowest, one ngspice process each, so a full characterisation of the three corners is of the order of an hour on eight workers, far over the share of CI that section 7 of the library architecture gives the flip-flop's Liberty (about 340 s on two cores). Searches that run whole inside one ngspice process, as the charge-injection benches do, are the first step to bring it down.

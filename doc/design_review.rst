@@ -217,7 +217,7 @@ The findings R1 to R11 come from the design review of the library architecture, 
      - The output of each two-input gate joins its NMOS and PMOS halves on Metal2, a 0.20 um wire on an M2 track through Via1 pads, and the LEF gives the pin Y on Metal1 and Metal2 (uvring cell template, section 5). The inputs and the inner node stay in Metal1. The middle straps are now cut over their full height wherever signal Metal1 comes within M1.b of them, because a Via1 pad in a gate row only grazes the strap and left a 0.13 um notch that the kit's DRC reported (M1.b).
      - The kit's DRC, LVS, LEF, abutment and original checks of ``signoff run`` on all four gates, the routed test block with every gate (0 routing violations), and ``make hardening`` on the cells, the arrays and the block.
    * - R29
-     - The flip-flop's width chain of P6 (x6 data inverters, x3 master core, x0.5 slave core and x1 transmission gates) did not write the master at fast_1p32V_m40C in the write bench on the schematic: with D changed 1 ns before the clock's edge, Q kept its first value and the master's nodes stood at the opposite rails. At the typical and the slow corner it passed, with the master's nodes 6.1 % and 5.6 % from their rails while the slave was written.
+     - The flip-flop's width chain of P6 (x6 data inverters, x3 master core, x0.5 slave core and x1 transmission gates) did not write the master at fast_1p32V_m40C in the write bench (benches/dff_write.sp, as committed at 0b6f0e8, run by ngspice on schematics that differed only in those widths): with D changed 1 ns before the clock's edge, Q kept its first value and the master's nodes stood at the opposite rails. At the typical and the slow corner it passed, with the master's nodes 6.1 % and 5.6 % from their rails while the slave was written.
      - high
-     - The master's transmission gates are widened to NMOS 0.80 um, the widest single finger of the NMOS band, and PMOS 1.68 um (x1.5). With them the master is written at all three corners and its nodes stay 5.5 %, 5.2 % and 5.6 % from their rails at the typical, slow and fast corners. x1.5 gates with a 1.11 um NMOS gave the same figures, and x8 data inverters with x1 gates also passed, at more area.
+     - The master's transmission gates are widened to NMOS 0.80 um, the widest single finger of the NMOS band, and PMOS 1.68 um (x1.5). With them the master is written at all three corners and its nodes stay 5.5 %, 5.2 % and 5.6 % from their rails at the typical, slow and fast corners, in the bench on the schematic of commit aa49d39. x1.5 gates with a 1.11 um NMOS gave the same figures, and x8 data inverters with x1 gates also passed, at more area.
      - ``test_schematic_is_written_and_holds_its_master`` of tests/test_dff.py at the three corners, and ``test_x1_throughout_is_never_written`` on the planted fault tests/faults/dff_x1_throughout.patch. The bench's rows of the sign-off wait for the cell's layout (signoff/pending, cell:uvr_dff_x1).

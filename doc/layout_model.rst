@@ -56,7 +56,7 @@ The paper's unconstrained optimum (equation 6) is N* = sqrt(G1 W / ((G0 + G1) p)
 4. Planned devices
 ==================
 
-The table lists every device of every cell in the library architecture (section 5), built or not, as printed by ``python -m uvring.model`` at commit 1d06f38, with the PMOS rows of uvr_clkbuf_x16 as printed at commit f7b1434 and the first-stage PMOS of uvr_buf_x4 as printed at commit 33376b2, after the charge-injection study widened it to 1.44 um (uvring charge injection, section 3). A built cell's widths come from its schematic. Drive xN is N times the widths of uvr_inv_x1, and the buffers' first stages are sized by the charge-injection study (uvring charge injection, section 3): NMOS 0.74 um and PMOS 1.44 um for each unit, one unit in uvr_buf_x2 and uvr_buf_x4, three in uvr_buf_x8 and six in uvr_buf_x16 (commit d301e6f). The output-stage PMOS of uvr_buf_x2 is 2.40 um, widened by the same study, and its row is as printed at commit 3bbb904. The PMOS of every clock cell is sized by its own bench for equal rise and fall delay (uvring characterisation, sections 5 and 6), 2.12 times the NMOS in uvr_clkbuf_x16, 2.05 in uvr_clkbuf_x4, 2.16 in uvr_clkbuf_x8 and 1.81 in uvr_clkinv_x8, and the first stage of uvr_clkbuf_x8 is three units, as in uvr_buf_x8; their rows are as printed at commit 93ea79b. The rows of the two-input gates are as printed with their schematics, which take the widths of uvr_inv_x1 at x1 and twice them at x2 (the NMOS of sg13g2_nand2_2 is 1.44 um, 0.04 um under twice 0.74 um); the off-rail devices are MN0 of each NAND2 and MP1 of each NOR2. N* (1.03 to 5.98) is printed beside each pick and never decides it.
+The table lists every device of every cell in the library architecture (section 5), built or not, as printed by ``python -m uvring.model`` at commit 1d06f38, with the PMOS rows of uvr_clkbuf_x16 as printed at commit f7b1434 and the first-stage PMOS of uvr_buf_x4 as printed at commit 33376b2, after the charge-injection study widened it to 1.44 um (uvring charge injection, section 3). A built cell's widths come from its schematic. Drive xN is N times the widths of uvr_inv_x1, and the buffers' first stages are sized by the charge-injection study (uvring charge injection, section 3): NMOS 0.74 um and PMOS 1.44 um for each unit, one unit in uvr_buf_x2 and uvr_buf_x4, three in uvr_buf_x8 and six in uvr_buf_x16 (commit d301e6f). The output-stage PMOS of uvr_buf_x2 is 2.40 um, widened by the same study, and its row is as printed at commit 3bbb904. The PMOS of every clock cell is sized by its own bench for equal rise and fall delay (uvring characterisation, sections 5 and 6), 2.12 times the NMOS in uvr_clkbuf_x16, 2.05 in uvr_clkbuf_x4, 2.16 in uvr_clkbuf_x8 and 1.81 in uvr_clkinv_x8, and the first stage of uvr_clkbuf_x8 is three units, as in uvr_buf_x8; their rows are as printed at commit 93ea79b. The rows of the two-input gates are as printed at commit 3b68c52, from their schematics, which take the widths of uvr_inv_x1 at x1 and twice them at x2 (the NMOS of sg13g2_nand2_2 is 1.44 um, 0.04 um under twice 0.74 um); the off-rail devices are MN0 of each NAND2 and MP1 of each NOR2. N* (1.03 to 5.98) is printed beside each pick and never decides it.
 
 ==============  ======  ====  ======  ==========  ====  ======  ==  ======  ==========  ========  =======  ========  =======
 Cell            Device  Kind  W (um)  Bound (um)  N*    Style   N   w (um)  Area (um2)  AD (um2)  PD (um)  AS (um2)  PS (um)

@@ -275,3 +275,30 @@ def test_verilog_compiles(tmp_path):
     source = TOP / "verilog" / "uvr_inv_x1.v"
     result = subprocess.run(["iverilog", "-o", str(tmp_path / "model"), str(source)], capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
+
+
+def lef_pin(text, port):
+    return text[text.index("  PIN %s\n" % port):text.index("  END %s\n" % port)]
+
+
+@pytest.mark.parametrize("cut", [False, True])
+def test_gate_output_pin_follows_its_vias(tmp_path, cut):
+    """uvr_nand2_x1's Y is labelled on Metal1 and reaches its other half on Metal2 through Via1:
+    the pin holds both metals; with its Via1 cut away, the Metal2 is an obstruction and the pin
+    keeps only the labelled Metal1."""
+    import klayout.db as db
+    from uvring import kit
+    folder = tmp_path / "gds"
+    folder.mkdir()
+    layout = db.Layout()
+    layout.read(str(built("build/gds/uvr_nand2_x1.gds")))
+    if cut:
+        layout.top_cells()[0].shapes(layout.find_layer(*kit.layer("Via1.drawing"))).clear()
+    layout.write(str(folder / "uvr_nand2_x1.gds"))
+    result = run_lef(tmp_path, folder, "uvr_nand2_x1")
+    assert result.returncode == 0, result.stderr
+    text = (tmp_path / "uvr_nand2_x1.lef").read_text()
+    pin = lef_pin(text, "Y")
+    obstruction = text[text.index("  OBS\n"):] if "  OBS\n" in text else ""
+    assert ("LAYER Metal2" in pin) != cut
+    assert ("LAYER Metal2" in obstruction) == cut
