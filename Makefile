@@ -9,7 +9,7 @@ TYPICAL    := build/lib/uvring_typ_1p20V_25C.lib
 TABLES     := tech/template.csv tech/hardening.csv
 SOURCES    := $(wildcard uvring/*.py) $(TABLES)
 VENV       := build/venv
-PYTEST     := pytest==8.3.4
+PYTEST     := pytest==8.3.4 pytest-xdist==3.6.1
 PLOTTING   := matplotlib==3.10.8
 BLOCK      := build/block/results/uvring/uvring_block/base
 
@@ -239,8 +239,9 @@ $(VENV)/bin/python:
 	$(PYTHON_EXE) -m venv --system-site-packages $(VENV)
 	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check $(PYTEST) $(PLOTTING)
 
+# the test files run side by side, one worker a core, each file whole in one worker
 test: all block build/seu/seu.csv build/hardening/done $(DATASHEETS) $(VENV)/bin/python
-	$(VENV)/bin/python -m pytest -q tests
+	$(VENV)/bin/python -m pytest -q -n $(shell nproc) --dist loadfile tests
 
 # every cell, both arrays and the routed block; the stamp is written only when every run is clean
 hardening: build/hardening/done

@@ -4,10 +4,10 @@
 .SUBCKT uvr_dff_x1 CLK D Q VDD VSS
 *.PININFO CLK:I D:I Q:O VDD:B VSS:B
 * clock phases
-MNC0 ckb CLK VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n
-MPC0 ckb CLK VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n
-MNC1 ck ckb VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n
-MPC1 ck ckb VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n
+MNC0 ckb CLK VSS VSS sg13_lv_nmos m=1 w=1.48u l=130.00n
+MPC0 ckb CLK VDD VDD sg13_lv_pmos m=1 w=2.24u l=130.00n
+MNC1 ck ckb VSS VSS sg13_lv_nmos m=1 w=1.48u l=130.00n
+MPC1 ck ckb VDD VDD sg13_lv_pmos m=1 w=2.24u l=130.00n
 * data complement and true
 MND0 db D VSS VSS sg13_lv_nmos m=1 w=4.44u l=130.00n
 MPD0 db D VDD VDD sg13_lv_pmos m=1 w=6.72u l=130.00n

@@ -5,7 +5,7 @@ uvring design review
 1. Findings
 ===========
 
-The findings R1 to R11 come from the design review of the library architecture, held before any cell was drawn, and are tracked here with the state of this project. R12 and R13 come from the cases of a second review of the plan, and R14 was found while drawing uvr_inv_x1. R15 to R17 come from a first review of the project as a new user would meet it, on a clean clone of commit ddca7e8, and R18 was found while drawing to the layout model. P1 to P5 come from the review of the plan for steps 7 to 11. R19 to R23 come from a second review of the project, which scored the hardening deck with planted faults and tried the project as a new user would, on a clean clone of commit 7b560fa. P6 to P12 come from the review of the plan of the next release (steps 12 to 16), R27 was found while building the tap cell, R28 while drawing the two-input gates and R29 while sizing the flip-flop with its write bench, and R24 to R26 come from a third review of the project at commit 82ae57e, which searched the critical charges again by a method of its own, scored the hardening deck with random planted faults and tried the project as a new user would. Where the covering test belongs to a later part of the work, the row says so and signoff/pending keeps the item open.
+The findings R1 to R11 come from the design review of the library architecture, held before any cell was drawn, and are tracked here with the state of this project. R12 and R13 come from the cases of a second review of the plan, and R14 was found while drawing uvr_inv_x1. R15 to R17 come from a first review of the project as a new user would meet it, on a clean clone of commit ddca7e8, and R18 was found while drawing to the layout model. P1 to P5 come from the review of the plan for steps 7 to 11. R19 to R23 come from a second review of the project, which scored the hardening deck with planted faults and tried the project as a new user would, on a clean clone of commit 7b560fa. P6 to P12 come from the review of the plan of the next release (steps 12 to 16), R27 was found while building the tap cell, R28 while drawing the two-input gates, R29 while sizing the flip-flop with its write bench and R30 while characterising its extraction, and R24 to R26 come from a third review of the project at commit 82ae57e, which searched the critical charges again by a method of its own, scored the hardening deck with random planted faults and tried the project as a new user would. Where the covering test belongs to a later part of the work, the row says so and signoff/pending keeps the item open.
 
 .. list-table::
    :header-rows: 1
@@ -160,7 +160,7 @@ The findings R1 to R11 come from the design review of the library architecture, 
      - With every device of the DICE flip-flop at x1, transmission gates included, D rising while CLK is low never writes the master (its N1 stays at 0.03 V at every corner). With x4 data inverters the master is written, but the slave's write pulls the master's N1 to 0.81 V at slow_1p08V_125C, 25 % of the rail.
      - high
      - A width chain of about x6 data inverters, x3 master core, x0.5 slave core and x1 transmission gates, with the area estimate raised to about 114 sites.
-     - The write bench of uvr_dff_x1 at every corner (the master's nodes within 10 % of their rails while the slave is written). Not yet written: the flip-flop is not built (cell:uvr_dff_x1).
+     - The write bench of uvr_dff_x1 at every corner (the master's nodes within 10 % of their rails while the slave is written), as the sign-off's rows dff_write_master_held, dff_write_q_high and dff_write_q_low on the extracted cell (R30).
    * - P7
      - Counted as uvring CI times counts, the next release brings CI to about 67 minutes on two cores, and to 114 minutes at the loaded run's factor of 1.69.
      - high
@@ -220,4 +220,9 @@ The findings R1 to R11 come from the design review of the library architecture, 
      - The flip-flop's width chain of P6 (x6 data inverters, x3 master core, x0.5 slave core and x1 transmission gates) did not write the master at fast_1p32V_m40C in the write bench (benches/dff_write.sp, as committed at 0b6f0e8, run by ngspice on schematics that differed only in those widths): with D changed 1 ns before the clock's edge, Q kept its first value and the master's nodes stood at the opposite rails. At the typical and the slow corner it passed, with the master's nodes 6.1 % and 5.6 % from their rails while the slave was written.
      - high
      - The master's transmission gates are widened to NMOS 0.80 um, the widest single finger of the NMOS band, and PMOS 1.68 um (x1.5). With them the master is written at all three corners and its nodes stay 5.5 %, 5.2 % and 5.6 % from their rails at the typical, slow and fast corners, in the bench on the schematic of commit aa49d39. x1.5 gates with a 1.11 um NMOS gave the same figures, and x8 data inverters with x1 gates also passed, at more area.
-     - ``test_schematic_is_written_and_holds_its_master`` of tests/test_dff.py at the three corners, and ``test_x1_throughout_is_never_written`` on the planted fault tests/faults/dff_x1_throughout.patch. The bench's rows of the sign-off wait for the cell's layout (signoff/pending, cell:uvr_dff_x1).
+     - ``test_schematic_is_written_and_holds_its_master`` of tests/test_dff.py at the three corners, ``test_x1_throughout_is_never_written`` on the planted fault tests/faults/dff_x1_throughout.patch, and the bench's rows of the sign-off on the extracted cell with the faults check's entry of the same patch (R30).
+   * - R30
+     - On the extracted flip-flop, with D changed as late as a setup defined by the push-out of clock-to-Q alone (0.2336 ns for a rising D at the typical corner and the first grid point, from a characterisation of the extraction of the cell with x2 clock inverters), Q took D but the master's nodes stood 70.6 %, 70.1 % and 69.5 % from their rails at the typical, slow and fast corners while the slave was written, in the write bench with that corner's setups. The master was still being written at the clock edge, and its nodes reached the rails only with D 150 ps earlier (6.95 % at the typical corner). With the planned x1 clock inverters the extraction's clock phases, about 24 fF and 32 fF of wiring across the 80 um cell, gave a clock-to-Q of 334 ps at the fastest transitions and least load.
+     - high
+     - Every constraint of the flip-flop's Liberty now also asks that each of the master's four nodes stay within 10 % of a rail from the checked rising clock edge to the reading, in the reference trial too (uvring characterisation, section 7), so the Liberty's setup is the one at which the write bench holds. The clock inverters are x2 (NMOS 1.48 um, PMOS 2.24 um), which made the cell one site wider, and the planted x1-throughout fault sets them back to x1 with the rest.
+     - The sign-off's rows dff_write_master_held, dff_write_q_high and dff_write_q_low at every corner, with D at the committed Liberty's setups, ``test_bench_takes_each_corners_setup_from_the_liberty`` and ``test_extracted_cell_with_d_a_fifth_later_than_its_setup_fails`` of tests/test_dff.py, and the faults check's entry of tests/faults/dff_x1_throughout.patch.

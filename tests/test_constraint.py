@@ -105,10 +105,9 @@ def test_high_pulse_is_the_slave_charge(tmp_path):
 def test_low_pulse_as_short_as_its_ramp_passes(tmp_path):
     """The ideal master takes D in any low pulse, down to a triangle as wide as its ramp."""
     found = run(tmp_path, "slow_slave", "pulse width", False, 100e-12)
-    assert found.status == "always passes"
-    assert found.value is None
-    assert found.low == RAMP
-    assert [passed for _, passed in found.trials] == [True, True]
+    assert found.status == "at the least"
+    assert found.value == found.low == RAMP
+    assert found.trials == [(75e-12, True), (RAMP, True)]
 
 
 def test_data_that_reaches_nothing_never_passes(tmp_path):
@@ -146,11 +145,13 @@ def test_searches_side_by_side_in_a_pool_agree(tmp_path):
     assert [found.trials for found in together] == [alone.trials, alone.trials]
 
 
-def test_each_trial_runs_in_its_own_folder(tmp_path):
+def test_each_run_has_its_own_folder_and_the_first_bracket_one_run(tmp_path):
+    """Both ends of the first bracket run in one ngspice process, every later trial in its own."""
     found = run(tmp_path, "late_data", "setup", True, 20e-12)
-    folders = sorted(path.parent.name for path in tmp_path.glob("trial*/run.sp"))
-    assert folders == ["trial%02d" % (k + 1) for k in range(len(found.trials))]
-    assert (tmp_path / "trial01" / ".spiceinit").read_text().startswith("set num_threads=1\n")
+    folders = sorted(path.parent.name for path in tmp_path.glob("run*/run.sp"))
+    assert folders == ["run%02d" % (k + 1) for k in range(len(found.trials) - 1)]
+    assert (tmp_path / "run01" / "run.sp").read_text().count("\ntran ") == 2
+    assert (tmp_path / "run01" / ".spiceinit").read_text().startswith("set num_threads=1\n")
 
 
 # ----------------------------------------------------------------------------
@@ -201,11 +202,11 @@ def test_unknown_kind_fails():
 # Bounds of the search
 # ----------------------------------------------------------------------------
 
-def threshold_search(monkeypatch, folder, threshold, start=0.0):
+def threshold_search(monkeypatch, folder, threshold, start=0.0, committed=False):
     """The search against a stand-in run that passes from threshold up, without ngspice."""
     monkeypatch.setattr(spice, "run_ngspice", lambda where, deck, usage=None:
                         "constraint: captured %g\n" % (VDD if float(deck) >= threshold else 0.0))
-    return constraint.search(repr, constraint.captured(constraint.Check("setup", True), VDD), start, folder)
+    return constraint.search(repr, constraint.captured(constraint.Check("setup", True), VDD), start, folder, committed=committed)
 
 
 def test_every_threshold_is_found_within_the_steps(tmp_path, monkeypatch):
@@ -232,11 +233,44 @@ def test_every_threshold_is_found_within_the_steps(tmp_path, monkeypatch):
     assert statuses == {"found", "never passes", "always passes"}
 
 
-def test_widest_bracket_fits_the_steps():
-    """Two ends, every widening and the bisection of the widest bracket fit within STEPS."""
-    widest = 2 * constraint.SPAN * constraint.WIDEN ** constraint.WIDENINGS
+@pytest.mark.parametrize("shift", [0.0, 0.4e-12, -0.4e-12, 1.2e-12, -1.2e-12, 30e-12, -30e-12, 2000e-12, -2000e-12],
+                         ids=["same", "within_above", "within_below", "just_above", "just_below", "above", "below", "far_above", "far_below"])
+def test_search_from_a_committed_value(tmp_path, monkeypatch, shift):
+    """A cell whose limit lies within the tolerance below the committed value takes two trials;
+    one whose limit moved searches from the committed value as from any start, and one moved
+    past the widest bracket is reported."""
+    committed = 137e-12
+    threshold = committed - 0.5e-12 + shift
+    found = threshold_search(monkeypatch, tmp_path, threshold, committed, True)
+    assert len(found.trials) <= constraint.STEPS
+    if abs(shift) < 0.5e-12:
+        assert found.status == "found" and found.value == committed
+        assert [passed for _, passed in found.trials] == [False, True]
+    elif abs(shift) < 1000e-12:
+        assert found.status == "found" and found.low < threshold <= found.high
+        assert found.high - found.low <= constraint.TOLERANCE
+    else:
+        assert found.status == ("never passes" if shift > 0 else "always passes")
+
+
+@pytest.mark.parametrize("ramp", [1e-12, 5e-9], ids=["fast", "slower_than_the_grid"])
+def test_widest_bracket_fits_the_steps(ramp):
+    """The committed bracket's two ends, the first bracket's two, every widening and the
+    bisection of the widest bracket fit within STEPS, at a ramp slower than any of the grid's
+    (4.18 ns)."""
+    widest = 2 * constraint.span(ramp, ramp) * constraint.WIDEN ** constraint.WIDENINGS
     bisections = math.ceil(math.log2(widest / constraint.TOLERANCE))
-    assert 2 + constraint.WIDENINGS + bisections <= constraint.STEPS
+    assert 2 + 2 + constraint.WIDENINGS + bisections <= constraint.STEPS
+
+
+@pytest.mark.parametrize("data_ramp, clock_ramp, half", [
+    (1e-12, 1e-12, constraint.SPAN),
+    (0.9 * constraint.SPAN / constraint.SPAN_SHARE, 1e-12, constraint.SPAN),
+    (1e-12, 1.1 * constraint.SPAN / constraint.SPAN_SHARE, 1.1 * constraint.SPAN),
+    (1.1 * constraint.SPAN / constraint.SPAN_SHARE, 1e-12, 1.1 * constraint.SPAN),
+])
+def test_span_follows_the_slower_ramp_above_its_least(data_ramp, clock_ramp, half):
+    assert constraint.span(data_ramp, clock_ramp) == pytest.approx(half, rel=1e-12)
 
 
 # ----------------------------------------------------------------------------
@@ -255,6 +289,7 @@ def test_bench_places_the_edges_by_the_definitions(kind, rising):
     least = check.least(RAMP) or -2e-9
     for value in [least, 0.25e-12 + least, 69.3e-12, 1.5e-9] + ([-69.3e-12, -1.5e-9] if kind != "pulse width" else []):
         data_start, data, clock_start, clock, reading = constraint.timing(check, value, RAMP, RAMP)
+        data, clock = [edge[:2] for edge in data], [edge[:2] for edge in clock]
         if kind == "setup":
             assert clock[-1][0] - data[-1][0] == pytest.approx(value, abs=1e-18)
         elif kind == "hold":
@@ -266,6 +301,93 @@ def test_bench_places_the_edges_by_the_definitions(kind, rising):
         assert reading == pytest.approx(clock[-1][0] + constraint.AFTER, abs=1e-18)
         assert data_start != check.intended_high
         constraint.bench(check, value, stand_in("late_data"), VDD, RAMP, RAMP)
+
+
+@pytest.mark.parametrize("kind, rising", CHECKS)
+def test_only_the_checked_edges_take_the_bench_ramps(kind, rising):
+    """The first clock pulse and a preparing data edge take PREPARE; the checked edges the
+    bench's own ramps, which here are slower and unequal."""
+    data_ramp, clock_ramp = 400e-12, 900e-12
+    check = constraint.Check(kind, rising)
+    _, data, _, clock, _ = constraint.timing(check, 1.1e-9, data_ramp, clock_ramp)
+    prepared = clock[:-2 if kind == "pulse width" else -1]
+    assert [ramp for _, _, ramp in prepared] == [constraint.PREPARE] * len(prepared)
+    assert [ramp for _, _, ramp in clock[len(prepared):]] == [clock_ramp] * (len(clock) - len(prepared))
+    if kind == "pulse width":
+        assert [ramp for _, _, ramp in data] == [constraint.PREPARE]
+    else:
+        assert data[-1][2] == data_ramp and all(ramp == constraint.PREPARE for _, _, ramp in data[:-1])
+
+
+@pytest.mark.parametrize("data_ramp, clock_ramp, step", [
+    (1e-12, 1e-12, constraint.STEP_LEAST),
+    (0.9 * constraint.STEP_LEAST * constraint.STEP_SHARE, 1e-12, constraint.STEP_LEAST),
+    (1e-12, 1.1 * constraint.STEP_LEAST * constraint.STEP_SHARE, 1.1 * constraint.STEP_LEAST),
+    (1.1 * constraint.STEP_LEAST * constraint.STEP_SHARE, 1e-12, 1.1 * constraint.STEP_LEAST),
+    (0.9 * constraint.STEP_MOST * constraint.STEP_SHARE, 1e-12, 0.9 * constraint.STEP_MOST),
+    (1e-12, 1.1 * constraint.STEP_MOST * constraint.STEP_SHARE, constraint.STEP_MOST),
+])
+def test_step_follows_the_slower_ramp_within_its_bounds(data_ramp, clock_ramp, step):
+    assert constraint.trial_step(data_ramp, clock_ramp) == pytest.approx(step, rel=1e-12)
+
+
+@pytest.mark.parametrize("data_ramp, clock_ramp", [(0.0, 1e-12), (1e-12, -1e-12)])
+def test_step_of_a_ramp_not_above_zero_fails(data_ramp, clock_ramp):
+    with pytest.raises(constraint.ConstraintError, match="above zero"):
+        constraint.trial_step(data_ramp, clock_ramp)
+
+
+def test_trials_of_different_corners_share_no_run():
+    """A high pulse as short as its ramp has one corner fewer than a longer one."""
+    check = constraint.Check("pulse width", True)
+    with pytest.raises(constraint.ConstraintError, match="cannot share a run"):
+        constraint.batch(check, [RAMP, 50e-12], stand_in("slow_slave"), VDD, RAMP, RAMP)
+    deck = constraint.batch(check, [20e-12, 50e-12], stand_in("slow_slave"), VDD, RAMP, RAMP)
+    assert deck.count("\nreset\n") == 1 and deck.count("\ntran ") == 2
+
+
+def test_batch_of_a_pulse_as_short_as_its_ramp_runs_one_trial_a_process(tmp_path):
+    check = constraint.Check("pulse width", False)
+    deck_of = lambda value: constraint.bench(check, value, stand_in("slow_slave"), VDD, RAMP, RAMP)
+    batch_of = lambda values: constraint.batch(check, values, stand_in("slow_slave"), VDD, RAMP, RAMP)
+    trials = constraint.Trials(deck_of, tmp_path, batch_of=batch_of)
+    texts = trials.run([RAMP, 50e-12])
+    assert trials.runs == 2 and [trials.where(value).name for value in (RAMP, 50e-12)] == ["run01", "run02"]
+    assert all(constraint.captured(check, VDD)(text, "run") for text in texts)
+
+
+def test_aborted_batch_runs_again_one_trial_a_process(tmp_path, monkeypatch):
+    calls = []
+
+    def run(folder, deck, usage=None):
+        calls.append(deck.count("\ntran "))
+        if len(calls) == 1:
+            return "constraint: trial 0\nconstraint: captured 1.2\ntran simulation(s) aborted\n"
+        return "constraint: trial 0\nconstraint: captured 0\n"
+    monkeypatch.setattr(spice, "run_ngspice", run)
+    check = constraint.Check("setup", True)
+    deck_of = lambda value: constraint.bench(check, value, ["* flip-flop"], VDD, RAMP, RAMP)
+    batch_of = lambda values: constraint.batch(check, values, ["* flip-flop"], VDD, RAMP, RAMP)
+    texts = constraint.Trials(deck_of, tmp_path, batch_of=batch_of).run([10e-12, 20e-12])
+    assert calls == [2, 1, 1]
+    assert texts == ["constraint: trial 0\nconstraint: captured 0\n"] * 2
+
+
+@pytest.mark.parametrize("text, words", [
+    ("", r"printed trials \[\], 2 expected"),
+    ("constraint: trial 0\nconstraint: captured 1.2\n", r"printed trials \['0'\], 2 expected"),
+    ("constraint: trial 1\nconstraint: trial 0\n", r"printed trials \['1', '0'\], 2 expected"),
+    ("constraint: trial 0\nconstraint: trial 1\nconstraint: trial 2\n", r"printed trials \['0', '1', '2'\], 2 expected"),
+])
+def test_batch_output_of_missing_or_garbled_trials_fails(text, words):
+    with pytest.raises(constraint.ConstraintError, match=words):
+        constraint.trial_texts(text, 2, "run01")
+
+
+def test_batch_output_splits_at_each_trial():
+    text = "head\nconstraint: trial 0\nconstraint: captured 1.2\nconstraint: trial 1\nconstraint: captured 0\n"
+    assert constraint.trial_texts(text, 2, "run01") == ["constraint: trial 0\nconstraint: captured 1.2\n",
+                                                         "constraint: trial 1\nconstraint: captured 0\n"]
 
 
 def test_pulse_shorter_than_its_ramp_fails():
@@ -309,3 +431,91 @@ def test_arc_not_in_the_library_gives_the_default(cell, kind, rising):
 def test_garbled_or_missing_library_fails(path, cell, point, words):
     with pytest.raises(constraint.ConstraintError, match=words):
         constraint.starting_value(path, cell, constraint.Check("setup", True), point, 80e-12)
+
+
+# ----------------------------------------------------------------------------
+# Nodes held after the clock edge
+# ----------------------------------------------------------------------------
+
+def held_text(least, most, order=("xdut.m1", "xdut.m2"), captured="1.2"):
+    levels = {"xdut.m1": (least, most), "xdut.m2": ("0", "0")}
+    return "constraint: captured %s\n" % captured + "".join("constraint: held %s from %s to %s\n" % ((node,) + levels[node]) for node in order)
+
+
+@pytest.mark.parametrize("least, most, passed", [
+    ("0", "0.1199", True),
+    ("0", "0.1201", False),
+    ("1.0801", "1.2", True),
+    ("1.0799", "1.2", False),
+    ("0", "1.2", False),
+])
+@pytest.mark.parametrize("order", [("xdut.m1", "xdut.m2"), ("xdut.m2", "xdut.m1")], ids=["in_order", "swapped"])
+def test_held_node_stays_within_the_share_of_one_rail(least, most, passed, order):
+    judge = constraint.held(constraint.captured(constraint.Check("setup", True), VDD), VDD, ["xdut.m1", "xdut.m2"], 0.10)
+    assert judge(held_text(least, most, order), "run") is passed
+
+
+def test_held_nodes_of_a_trial_that_does_not_capture_fail():
+    judge = constraint.held(constraint.captured(constraint.Check("setup", True), VDD), VDD, ["xdut.m1", "xdut.m2"], 0.10)
+    assert judge(held_text("0", "0", captured="0.0"), "run") is False
+
+
+@pytest.mark.parametrize("text, words", [
+    ("constraint: captured 1.2\n", "levels of no node, of xdut.m1, xdut.m2 expected"),
+    ("constraint: captured 1.2\nconstraint: held xdut.m1 from 0 to 0\n", "levels of xdut.m1, of xdut.m1, xdut.m2 expected"),
+    (held_text("0", "0") + "constraint: held xdut.m3 from 0 to 0\n", "levels of xdut.m1, xdut.m2, xdut.m3, of"),
+    (held_text("0", "0") + "constraint: held xdut.m1 from 0 to 0\n", "node xdut.m1 twice"),
+    (held_text("0", "abc"), "levels of xdut.m1 not understood"),
+    (held_text("nan", "0"), "levels of xdut.m1 from nan to 0"),
+])
+def test_garbled_or_missing_held_levels_fail(text, words):
+    judge = constraint.held(constraint.captured(constraint.Check("hold", False), VDD), VDD, ["xdut.m1", "xdut.m2"], 0.10)
+    with pytest.raises(constraint.ConstraintError, match=words):
+        judge(text, "run")
+
+
+def test_bench_measures_each_held_node_from_the_last_rising_clock_edge():
+    check = constraint.Check("pulse width", True)
+    deck = constraint.bench(check, 300e-12, stand_in("slow_slave"), VDD, RAMP, RAMP, held=["xdut.m1"])
+    _, _, _, clock, reading = constraint.timing(check, 300e-12, RAMP, RAMP)
+    rise = [time for time, level, _ in clock if level == 1][-1]
+    assert "meas tran held_least min v(xdut.m1) from=%.12g to=%.12g" % (rise, reading) in deck
+    assert "meas tran held_most max v(xdut.m1) from=%.12g to=%.12g" % (rise, reading) in deck
+
+
+# ----------------------------------------------------------------------------
+# A reference clock-to-q given to the search
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("reference, fails", [(0.0, True), (0.999e-9 / 1.1, False), (1.001e-9 / 1.1, True)],
+                         ids=["zero", "just_inside", "just_past"])
+def test_given_reference_must_stay_below_the_reading_pushed_out(tmp_path, monkeypatch, reference, fails):
+    """A reference whose pushed-out clock-to-q reaches the reading 1 ns after the clock edge fails."""
+    monkeypatch.setattr(spice, "run_ngspice", lambda folder, deck, usage=None: "".join(
+        "constraint: trial %d\nconstraint: captured 1.2\nconstraint: clock-to-q from 1e-09 to 1.05e-09\n" % k
+        for k in range(deck.count("\ntran "))))
+    check = constraint.Check("setup", True)
+    run = lambda: constraint.search_pushed(check, ["* flip-flop"], VDD, 50e-12, tmp_path, RAMP, RAMP, 0.10, None,
+                                           after=1e-9, committed=True, reference=reference)
+    if fails:
+        with pytest.raises(constraint.ConstraintError, match="must be above zero and pushed out stay below the reading"):
+            run()
+    else:
+        assert run().reference == reference
+
+
+def test_reference_of_a_pulse_width_fails(tmp_path):
+    with pytest.raises(constraint.ConstraintError, match="push-out judges setup and hold only"):
+        constraint.reference_trial(constraint.Check("pulse width", True), stand_in("slow_slave"), VDD, 1e-9, tmp_path, RAMP, RAMP, 0.10)
+
+
+@pytest.mark.parametrize("share", [None, 0.0, 0.5])
+def test_held_share_outside_its_range_fails(share):
+    with pytest.raises(constraint.ConstraintError, match="share of the supply above 0 and below 0.5"):
+        constraint.held(constraint.captured(constraint.Check("setup", True), VDD), VDD, ["xdut.m1"], share)
+
+
+def test_search_of_held_nodes_without_their_share_fails(tmp_path):
+    with pytest.raises(constraint.ConstraintError, match="held nodes need the share"):
+        constraint.search_pushed(constraint.Check("setup", True), ["* flip-flop"], VDD, 50e-12, tmp_path, RAMP, RAMP, 0.10, 1e-9,
+                                 nodes=["xdut.m1"])

@@ -8,7 +8,7 @@ import subprocess
 
 import pytest
 
-from conftest import TOP
+from conftest import TOP, built
 from uvring import spice
 
 BENCH = TOP / "benches" / "dff_write.sp"
@@ -26,9 +26,13 @@ def transistor_netlist(cdl, out):
     return out
 
 
-def run_bench(folder, cell_file, corner=None, vdd=1.2):
-    """The bench as signoff runs it: the cell included, {vdd} set and, with a corner, the kit's models."""
+def run_bench(folder, cell_file, corner=None, vdd=1.2, share=1.0):
+    """The bench as signoff runs it: the cell included, {vdd} set and, with a corner, the kit's
+    models; share scales the setups that the bench takes from the Liberty."""
     lines = BENCH.read_text().splitlines()
+    if share != 1.0:
+        lines = [re.sub(r"(tsetup_(?:rise|fall)) = \{(.*)\}$", lambda m: "%s = {(%s) * %g}" % (m.group(1), m.group(2), share), line)
+                 for line in lines]
     deck = [lines[0], ".param vdd=%g" % (corner["vdd"] if corner else vdd)]
     deck += spice.models(corner) if corner else []
     if cell_file is not None:
@@ -58,6 +62,46 @@ def test_worst_droop_of_a_known_master(tmp_path, case):
 def test_bench_without_the_cell_fails(tmp_path):
     with pytest.raises(spice.SpiceError):
         run_bench(tmp_path, None)
+
+
+def bench_setups():
+    """{vdd: (rise, fall)} in ns, as the bench's parameters choose them by the supply."""
+    found = {}
+    for edge in ("rise", "fall"):
+        line = next(line for line in BENCH.read_text().splitlines() if line.startswith(".param tsetup_%s = " % edge))
+        for vdd, value in re.findall(r"abs\(vdd-([0-9.]+)\) < 1e-3 \? ([0-9.]+)n", line):
+            found.setdefault(float(vdd), {})[edge] = float(value)
+    return found
+
+
+def test_bench_takes_each_corners_setup_from_the_liberty():
+    """The setups of a rising and a falling D at the first point of the constraint grid, both
+    transitions 0.0186 ns, the bench's 31 ps ramps, in the committed Liberty of each corner,
+    rounded up to the whole ps."""
+    import math
+    from uvring import constraint
+    setups = bench_setups()
+    assert sorted(setups) == sorted(c["vdd"] for c in spice.corners())
+    for c in spice.corners():
+        path = TOP / "lib" / ("uvring_%s.lib" % c["name"])
+        for edge, rising in (("rise", True), ("fall", False)):
+            value = constraint.starting_value(path, "uvr_dff_x1", constraint.Check("setup", rising), (0, 0), None)
+            assert value is not None, (c["name"], edge)
+            assert setups[c["vdd"]][edge] == pytest.approx(math.ceil(value * 1e12 - 1e-6) / 1000, abs=1e-9), (c["name"], edge)
+
+
+def test_supply_of_no_corner_takes_d_after_the_edge_and_fails(tmp_path):
+    netlist = transistor_netlist(TOP / "cells" / "uvr_dff_x1.cdl", tmp_path / "uvr_dff_x1.spice")
+    figures = run_bench(tmp_path / "run", netlist, dict(corner("typ_1p20V_25C"), vdd=1.26))
+    assert figures["q_low_pct"] > 90.0
+
+
+def test_extracted_cell_with_d_a_fifth_later_than_its_setup_fails(tmp_path):
+    """At four fifths of the Liberty's setups the master is still moving while the slave is
+    written, on the extracted cell at the typical corner, so the setup figures are tight within
+    a fifth; the sign-off's rows dff_write_* hold the cell at the setups themselves."""
+    figures = run_bench(tmp_path, built("build/extracted/uvr_dff_x1.spice"), corner("typ_1p20V_25C"), share=0.8)
+    assert figures["master_droop_pct"] > 10.0
 
 
 # ----------------------------------------------------------------------------
@@ -96,19 +140,9 @@ FOLDER = TOP / "build" / "dff"
 
 @pytest.fixture(scope="module")
 def layout():
-    """The flip-flop drawn by its recipe, and its LEF abstract."""
-    import os
-    from uvring import kit
-    (FOLDER / "tmp").mkdir(parents=True, exist_ok=True)
-    env = dict(os.environ, KLAYOUT_PATH=str(kit.klayout_path()), TMPDIR=str(FOLDER / "tmp"))
-    build = subprocess.run(["klayout", "-zz", "-r", str(TOP / "uvring" / "build.py"), "-rd", "cells_to_build=uvr_dff_x1",
-                            "-rd", "out=%s" % (FOLDER / "gds")], cwd=TOP, capture_output=True, text=True, env=env, timeout=600)
-    assert build.returncode == 0, build.stdout + build.stderr
-    import sys
-    lef = subprocess.run([sys.executable, "-m", "uvring.lef", "--gds", str(FOLDER / "gds"), "--out", str(FOLDER / "lef"), "uvr_dff_x1"],
-                         cwd=TOP, capture_output=True, text=True, timeout=300)
-    assert lef.returncode == 0, lef.stdout + lef.stderr
-    return FOLDER / "gds" / "uvr_dff_x1.gds"
+    """The flip-flop as make gds builds it for the library."""
+    FOLDER.mkdir(parents=True, exist_ok=True)
+    return built("build/gds/uvr_dff_x1.gds")
 
 
 def run_deck(layout, pairs=None):
@@ -145,13 +179,3 @@ def test_bad_pair_table_stops_the_deck(layout, case, words):
     result = run_deck(layout, TOP / "tests" / "cases" / "dff" / ("pairs_%s.csv" % case))
     assert result.returncode == 2
     assert words in result.stderr
-
-
-def test_layout_passes_the_kits_drc_and_lvs(layout):
-    """The sign-off's drc, lvs, lef and original checks on the drawn cell, which is not in the
-    library's list until its views exist."""
-    result = subprocess.run(["signoff", "run", "tests/cases/dff/dff.toml", "--only", "drc,lvs,lef,original"],
-                            cwd=TOP, capture_output=True, text=True, timeout=900)
-    assert result.stdout.rstrip().splitlines()[-1].startswith("SIGNOFF PARTIAL"), result.stdout + result.stderr
-    for check in ("drc", "lvs", "lef", "original"):
-        assert re.search(r"^PASS\s+%s\b" % check, result.stdout, re.M), result.stdout

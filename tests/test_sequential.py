@@ -2,6 +2,7 @@
 # test_sequential.py    tests of the flip-flop's characterisation and model
 # ----------------------------------------------------------------------------
 
+import re
 import shutil
 import subprocess
 import time
@@ -48,10 +49,10 @@ def kit_library():
 # The cell's entry
 # ----------------------------------------------------------------------------
 
-def test_flip_flop_is_in_no_list_that_make_reads(cell):
-    """Without a layout the flip-flop stays out of the library and out of LOGIC."""
-    assert CELL not in CELLS
-    assert CELL not in ch.LOGIC
+def test_flip_flop_is_in_the_library_with_its_sequential_entry(cell):
+    """The flip-flop is in the library's list, and its entry is SEQUENTIAL's, not LOGIC's."""
+    assert CELL in CELLS
+    assert CELL not in ch.LOGIC and CELL in ch.SEQUENTIAL
     assert cell.sequential and (cell.clock, cell.data) == ("CLK", "D")
     assert cell.arcs == [] and cell.size == 42
 
@@ -153,17 +154,23 @@ def test_garbled_or_missing_committed_library_fails(cell, kit_library, case, wor
 # ----------------------------------------------------------------------------
 
 def stand_in_runs(monkeypatch, reference_volts, trial_volts):
-    """ngspice replaced: q at the reading, and a clock-to-q of 100 ps."""
+    """ngspice replaced: q at the reading of each trial of a run, and a clock-to-q of 100 ps;
+    the reference runs alone in its folder, and every held node stays at 0 V."""
     def run(folder, deck, usage=None):
-        volts = reference_volts if folder.name == "reference" else trial_volts
-        return "constraint: captured %g\nconstraint: clock-to-q from 1e-09 to 1.1e-09\n" % volts
+        nodes = list(dict.fromkeys(re.findall(r"^meas tran held_least min v\((\S+)\)", deck, re.M)))
+        text = ""
+        for k in range(deck.count("\ntran ")):
+            volts = reference_volts if folder.name == "reference" else trial_volts
+            text += "constraint: trial %d\nconstraint: captured %g\nconstraint: clock-to-q from 1e-09 to 1.1e-09\n" % (k, volts)
+            text += "".join("constraint: held %s from 0 to 0\n" % node for node in nodes)
+        return text
     monkeypatch.setattr(spice, "run_ngspice", run)
 
 
 @pytest.mark.parametrize("kind, rising, reference, trial, words", [
     ("setup",       True,  1.2, 0.0, "the search from 0.1 ns ends 'never passes' after 6 trials"),
-    ("hold",        False, 0.0, 0.0, "the reference trial at .* does not capture"),
-    ("pulse width", False, 1.2, 1.2, "the search from 0.1 ns ends 'always passes' after 1 trials"),
+    ("hold",        False, 0.0, 0.0, "hold falling reference at .* the reference trial does not capture"),
+    ("pulse width", False, 0.0, 0.0, "the search from 0.1 ns ends 'never passes' after 6 trials"),
 ])
 def test_search_without_a_value_stops_naming_the_check(tmp_path, monkeypatch, cell, kind, rising, reference, trial, words):
     stand_in_runs(monkeypatch, reference, trial)
@@ -171,8 +178,8 @@ def test_search_without_a_value_stops_naming_the_check(tmp_path, monkeypatch, ce
     check = constraint.Check(kind, rising)
     with pytest.raises(ch.CharacteriseError) as error:
         ch.constraint_job(cell, corner, check, (1, 2), 0.51636, 1.263, 0.1e-9, tmp_path)
-    assert str(error.value).startswith("uvr_dff_x1: %s at typ_1p20V_25C, data transition 0.51636 ns and clock "
-                                       "transition 1.263 ns (point 1, 2): " % check)
+    assert str(error.value).startswith("uvr_dff_x1: %s " % check)
+    assert "at typ_1p20V_25C, data transition 0.51636 ns and clock transition 1.263 ns" in str(error.value)
     assert error.match(words)
 
 
@@ -217,8 +224,9 @@ def test_transient_aborted_at_its_stop_runs_again_later(tmp_path, monkeypatch):
     deck = constraint.bench(constraint.Check("setup", True), 50e-12, ["* flip-flop"], 1.2, 1e-12, 1e-12)
     constraint.run_trial(deck, tmp_path)
     stops = [float(line.split()[2]) for text in decks for line in text.splitlines() if line.startswith("tran ")]
-    assert [(stop - stops[0]) / constraint.STEP for stop in stops] == pytest.approx(list(constraint.RETRIES))
-    assert stops[0] / constraint.STEP % 1 == pytest.approx(constraint.OFF_GRID)
+    step = constraint.trial_step(1e-12, 1e-12)
+    assert [(stop - stops[0]) / step for stop in stops] == pytest.approx(list(constraint.RETRIES))
+    assert stops[0] / step % 1 == pytest.approx(constraint.OFF_GRID)
     others = [[line for line in text.splitlines() if not line.startswith("tran ")] for text in decks]
     assert others == [others[0]] * 3
 
@@ -482,17 +490,18 @@ def test_setup_and_hold_are_found_and_span_a_positive_window(coarse):
 
 
 def test_searches_start_from_the_committed_case(cell, coarse, kit_library):
-    """The first two trials are the committed value less and plus the span, the bracket
-    lying above the least pulse."""
+    """The first two trials are the committed value less the tolerance and the committed
+    value, the bracket lying above the least pulse."""
     result, _, _ = coarse
     committed = CASE / "committed.lib"
     library = ch.read_library(committed)
     for (kind, rising, point), found in result["searches"].items():
-        start = ch.starting_value(cell, constraint.Check(kind, rising), point, library, committed, *kit_library)
+        start, known = ch.search_start(cell, constraint.Check(kind, rising), point, library, committed, *kit_library)
+        assert known
         if kind == "pulse width":
-            assert start - constraint.SPAN > ch.ramp_of(KIT_GRID[point[1]]) * 1e-9
-        assert found.trials[0][0] == pytest.approx(start - constraint.SPAN, abs=1e-18)
-        assert found.trials[1][0] == pytest.approx(start + constraint.SPAN, abs=1e-18)
+            assert start - constraint.TOLERANCE > ch.ramp_of(KIT_GRID[point[1]]) * 1e-9
+        assert found.trials[0][0] == pytest.approx(start - constraint.TOLERANCE, abs=1e-18)
+        assert found.trials[1][0] == pytest.approx(start, abs=1e-18)
 
 
 def test_setup_and_hold_push_clock_to_q_out_by_the_stated_share(coarse):

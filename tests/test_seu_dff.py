@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from conftest import CASES, built
+from conftest import CASES, TOP, built
 from uvring import seu, spice
 
 VDD = 1.2
@@ -82,6 +82,22 @@ def test_missing_netlist_fails(tmp_path):
         seu.schematic_netlist("uvr_dff_x1", tmp_path / "uvr_dff_x1.spice", tmp_path / "missing.cdl")
     with pytest.raises(seu.SeuError, match="no extracted netlist .*uvr_dff_x1.spice; run signoff extract"):
         seu.netlist_of("uvr_dff_x1", tmp_path)
+
+
+@pytest.mark.parametrize("asked, left", [(False, ["uvr_dff_x1", "uvr_dff_x2"]), (True, [])], ids=["typical", "asked"])
+def test_typical_run_leaves_the_flip_flops_to_the_study(asked, left):
+    assert seu.left_to_study({"uvr_dff_x2": None, "uvr_dff_x1": None}, asked) == left
+
+
+def test_each_flip_flop_left_out_has_its_pending_row():
+    """Every sequential cell of the library, whose strikes the typical run leaves out, stands
+    in signoff/pending as seu:CELL."""
+    from uvring import characterise, library
+    rows = {line.split()[0] for line in (TOP / "signoff" / "pending").read_text().splitlines()
+            if line.strip() and not line.startswith("#")}
+    sequential = [name for name in library.cells() if name in characterise.SEQUENTIAL]
+    assert sequential
+    assert [name for name in sequential if "seu:%s" % name not in rows] == []
 
 
 def test_pairs_need_the_study():

@@ -83,7 +83,8 @@ LOGIC = {
 # flip-flops: the ff group, the outputs as functions of its state, and the drive; kept apart
 # from LOGIC, whose every cell the layout model must plan
 SEQUENTIAL = {
-    "uvr_dff_x1": {"drive": 1, "ff": {"next_state": "D", "clocked_on": "CLK"}, "functions": {"Q": "IQ"}},
+    "uvr_dff_x1": {"drive": 1, "ff": {"next_state": "D", "clocked_on": "CLK"}, "functions": {"Q": "IQ"},
+                   "master": ("m1", "m2", "m3", "m4")},
 }
 
 
@@ -554,8 +555,15 @@ def leakage_after(leakage, inputs, arc, out_rising):
 # Flip-flops
 # ----------------------------------------------------------------------------
 
-# push-out of clock-to-Q that defines setup and hold (see constraint_job)
-PUSHOUT = 0.10
+# push-out of clock-to-Q that defines setup and hold, and the share of the supply from its
+# rail within which each node of the master must stay while the slave is written, for every
+# constraint (see constraint_job); the write bench holds the master to 10 %, and HELD lies a
+# point inside it, as in the bench the master stood 11.0 % from its rail at a setup found with
+# 10 % and a 5 ps step, and the slave's write alone moves it 8.2 % at the fast corner. The
+# reference trial's data edge lies REFERENCE_NS and both ramps from the clock edge, where the
+# master of the slow corner has settled.
+PUSHOUT, HELD = 0.10, 0.09
+REFERENCE_NS  = 2.0
 
 # the kit's flip-flop, whose grid the constraint tables take and whose values start a search
 # where the committed Liberty has none
@@ -589,6 +597,11 @@ PASSIVE = {"clock": {"rise": 5, "fall": 4}, "data": {"rise": 2, "fall": 7}}
 # flip-flop's own delay before Q moves: the kit's sg13g2_dfrbp_1 takes 0.77 ns from the
 # clock's 50 % point at the slow corner, the slowest clock and the least load
 CLOCK_LEAD_NS = 1.0
+
+# least step in ps of the clock run, above the step rule's at the fast clock slews: the rule's
+# 2 ps there costs four times the processor time and moves clock-to-Q and Q's transition by
+# less than 0.4 ps against this step
+CLOCK_STEP_LEAST_PS = 5.0
 
 # leakage run: the clock and data levels held in turn, each state of clock, data and the
 # flip-flop's state reached at least once; the current is averaged over each hold's end
@@ -691,13 +704,19 @@ def starting_value(cell, check, point, committed, committed_path, kit_library, k
     """Start of a search in s: the committed Liberty's value at the point where it holds the
     cell and arc, else the default, the kit's sg13g2_dfrbp_1 value at the same corner and
     point. A pulse width's point is (0, clock index)."""
+    return search_start(cell, check, point, committed, committed_path, kit_library, kit_path)[0]
+
+
+def search_start(cell, check, point, committed, committed_path, kit_library, kit_path):
+    """starting_value, and True where it is the committed Liberty's."""
     try:
         default = constraint.library_value(kit_library, kit_path, KIT_FLIP_FLOP, check, point, None)
         if default is None:
             raise CharacteriseError("%s: %s has no %s at point %s, the default start" % (kit_path, KIT_FLIP_FLOP, check, point))
-        return constraint.library_value(committed, committed_path, cell.name, check, point, default, cell.data, cell.clock)
+        value = constraint.library_value(committed, committed_path, cell.name, check, point, None, cell.data, cell.clock)
     except constraint.ConstraintError as error:
         raise CharacteriseError(str(error))
+    return (default, False) if value is None else (value, True)
 
 
 # ----------------------------------------------------------------------------
@@ -744,7 +763,7 @@ def clock_deck(cell, corner, slews_ns, loads_pf, share=1.0):
     for slew in slews_ns:
         for load in loads_pf:
             ramp, period = clock_period(slew, load, cell.drive, process)
-            step = point_step(process, slew, FIRST_LOAD, cell.drive) * share
+            step = max(point_step(process, slew, FIRST_LOAD, cell.drive), CLOCK_STEP_LEAST_PS) * share
             stop = constraint.off_grid(first + len(CLOCK_EDGES) * period, step / 1000)
             times.append((first, period, stop))
             lines += ["alterparam tramp=%gn" % ramp, "alterparam tperiod=%gn" % period, "reset",
@@ -850,34 +869,62 @@ def leakage_job(cell, corner, folder, usage=None):
     raise CharacteriseError("%s: ngspice aborted the leakage run at every stop tried; see run.log" % folder)
 
 
-def constraint_job(cell, corner, check, point, data_slew, clock_slew, start, folder, usage=None):
+def bench_of(cell, corner, data_slew, clock_slew):
+    """The circuit, ramps in s, reading time, models and held nodes of a flip-flop's trials."""
+    data_ramp, clock_ramp = ramp_of(data_slew) * 1e-9, ramp_of(clock_slew) * 1e-9
+    circuit = [".include %s" % cell.netlist] + instance(cell) + ["cload %s 0 %gp" % (constraint.OUTPUT, FIRST_LOAD)]
+    nodes = ["xdut.%s" % node for node in cell.logic.get("master", ())]
+    return circuit, data_ramp, clock_ramp, constraint.AFTER + clock_ramp / 2, spice.models(corner), nodes
+
+
+def reference_job(cell, corner, check, data_slew, clock_slew, folder, usage=None):
+    """The reference clock-to-Q in s of a setup or hold check at one clock transition: the data
+    edge REFERENCE_NS and both ramps from the clock edge, at the data transition given."""
+    circuit, data_ramp, clock_ramp, after, models, nodes = bench_of(cell, corner, data_slew, clock_slew)
+    value = REFERENCE_NS * 1e-9 + data_ramp + clock_ramp
+    try:
+        return constraint.reference_trial(check, circuit, corner["vdd"], value, folder, data_ramp, clock_ramp, PUSHOUT,
+                                          models, usage, after, nodes, HELD)
+    except (constraint.ConstraintError, spice.SpiceError) as error:
+        raise CharacteriseError("%s: %s reference at %s, data transition %g ns and clock transition %g ns: %s"
+                                % (cell.name, check, corner["name"], data_slew, clock_slew, error))
+
+
+def constraint_job(cell, corner, check, point, data_slew, clock_slew, start, folder, usage=None, committed=False, reference=None):
     """One check's search at one grid point; one that finds no value stops the characterisation.
 
     Setup and hold are defined by the push-out of clock-to-Q. A trial passes where Q takes the
     intended value and its clock-to-Q, from the 50 % point of the clock edge to the last 50 %
     crossing of Q, is at most 1 + PUSHOUT times the reference. The reference is the clock-to-Q
-    of the same bench with the data edge a whole gap of the bench (uvring.constraint.GAP and
-    both ramps) before the clock edge for setup, or after it for hold. The setup time is then
+    of the same bench at the same clock transition with the data edge REFERENCE_NS and both
+    ramps before the clock edge for setup, or after it for hold, at the reference's own data
+    transition: the first of the grid where the characteriser shares one reference among the
+    points of a clock transition, or this point's where none is given. The setup time is then
     the least time from the data edge to the clock edge, and the hold time the least time from
     the clock edge to the data edge, at which a trial passes. A pulse width is the least width
-    at which the value is captured, as uvring.constraint defines it. Q bears the least load of
-    the grid, and Q is read uvring.constraint.AFTER plus the clock ramp after the clock edge."""
-    data_ramp, clock_ramp = ramp_of(data_slew) * 1e-9, ramp_of(clock_slew) * 1e-9
-    after = constraint.AFTER + clock_ramp
-    circuit = [".include %s" % cell.netlist] + instance(cell) + ["cload %s 0 %gp" % (constraint.OUTPUT, FIRST_LOAD)]
-    models = spice.models(corner)
+    at which the value is captured, as uvring.constraint defines it. In every check, a trial
+    of a cell whose entry names its master's nodes passes only where each of them stays within
+    HELD of the supply from one rail, from the 50 % point of the last rising clock edge to the
+    reading, as the master must while the slave is written; the reference trial must hold them
+    too. Q bears the least load of the grid, and Q is read uvring.constraint.AFTER plus half the
+    clock ramp after the clock edge, the end of its ramp."""
+    circuit, data_ramp, clock_ramp, after, models, nodes = bench_of(cell, corner, data_slew, clock_slew)
     where = "%s: %s at %s, data transition %g ns and clock transition %g ns (point %d, %d)" % (
         cell.name, check, corner["name"], data_slew, clock_slew, point[0], point[1])
     try:
         if check.kind == "pulse width":
-            found = constraint.search_check(check, circuit, corner["vdd"], start, folder, data_ramp, clock_ramp, models, usage, after)
+            found = constraint.search_check(check, circuit, corner["vdd"], start, folder, data_ramp, clock_ramp, models, usage, after,
+                                            committed, nodes, HELD)
         else:
-            gap = constraint.GAP + data_ramp + clock_ramp
+            if reference is None:
+                reference = reference_job(cell, corner, check, data_slew, clock_slew, Path(folder) / "reference", usage)
+            elif isinstance(reference, Future):
+                reference = reference.result()
             found = constraint.search_pushed(check, circuit, corner["vdd"], start, folder, data_ramp, clock_ramp,
-                                             PUSHOUT, gap, models, usage, after)
+                                             PUSHOUT, None, models, usage, after, committed, nodes, reference, HELD)
     except (constraint.ConstraintError, spice.SpiceError) as error:
         raise CharacteriseError("%s: %s" % (where, error))
-    if found.status != "found":
+    if found.value is None:
         raise CharacteriseError("%s: the search from %.4g ns ends '%s' after %d trials, last bracket %.4g to %.4g ns; see %s"
                                 % (where, start * 1e9, found.status, len(found.trials), found.low * 1e9, found.high * 1e9, folder))
     return found
@@ -906,14 +953,21 @@ def submit_sequential(cell, corner, folder, pool, usage=None, slews=None, loads=
     for n in slews:
         jobs["clock"].append(pool.submit(clock_job, cell, corner, [n], loads, folder / ("clock_slew%d" % n), usage))
     jobs["leakage"] = pool.submit(leakage_job, cell, corner, folder / "leakage", usage)
+    references = {}
+    for kind, rising in CONSTRAINTS:
+        for m in sorted({point[1] for point in points}):
+            name = "reference_%s_%s_%d" % (kind, "rising" if rising else "falling", m)
+            references[(kind, rising, m)] = pool.submit(reference_job, cell, corner, constraint.Check(kind, rising), grid["data"][0],
+                                                        grid["clock"][m], folder / name, usage)
+    jobs["references"] = references
     searches = [(kind, rising, point, grid["data"][point[0]], grid["clock"][point[1]]) for kind, rising in CONSTRAINTS for point in points]
     searches += [(kind, rising, (0, k), grid["data"][0], grid["pulse"][k]) for kind, rising in PULSES for k in pulses]
     for kind, rising, point, data_slew, clock_slew in searches:
         check = constraint.Check(kind, rising)
-        start = starting_value(cell, check, point, committed, committed_path, kit_library, kit_path)
+        start, known = search_start(cell, check, point, committed, committed_path, kit_library, kit_path)
         name = "%s_%s_%d_%d" % (kind.replace(" ", "_"), "rising" if rising else "falling", point[0], point[1])
         jobs["searches"][(kind, rising, point)] = pool.submit(constraint_job, cell, corner, check, point, data_slew, clock_slew,
-                                                              start, folder / name, usage)
+                                                              start, folder / name, usage, known, references.get((kind, rising, point[1])))
     return jobs
 
 

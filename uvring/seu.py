@@ -684,9 +684,11 @@ CLOCK, DATA = "CLK", "D"
 # is read READ after it and again a PERIOD later, after one full cycle whose edges lie an
 # eighth and five eighths into it; every edge ramps over RAMP_PS. At the slow corner the open
 # master takes 0.5 ns to follow D and Q is still rising 250 ps after a clock edge, so the
-# strike comes 1 ns after TURN and the second read 375 ps after the last edge.
+# strike comes 1 ns after TURN and the second read 750 ps after the last edge. The cycle's
+# clock phases last 1 ns, above the least pulse widths of the extracted flip-flop, whose
+# clock phases are slower than its schematic's.
 EDGE_NS, FALL_NS, TURN_NS, STRIKE_NS = 0.1, 0.4, 0.5, 1.5
-READ_NS, PERIOD_NS, RAMP_PS          = 1.0, 1.0, 20
+READ_NS, PERIOD_NS, RAMP_PS          = 1.0, 2.0, 20
 
 # a drain node as the strike starts must lie within this share of the supply from a rail
 SETTLED = 0.1
@@ -1112,6 +1114,13 @@ def sequential_cells(names, extracted, schematic_folder=None):
     return found
 
 
+def left_to_study(sequential, asked):
+    """The sequential cells that a run leaves out: every one in the typical run of the whole
+    library, as their strikes take longer than CI's share of the stage, and none in the named
+    study or where cells are named."""
+    return [] if asked else sorted(sequential)
+
+
 def run_sequential(cells, corners, extracted, work, pairs):
     """The sequential cells' strikes at the corners, written to seu_sequential.csv in work and
     shown; returns the single latch strikes that upset."""
@@ -1157,6 +1166,11 @@ def main(argv):
         names = args.cells or library.logic_cells()
         sequential = sequential_cells(names, args.extracted, work / "schematic" if args.schematic else None)
         names = [name for name in names if name not in sequential]
+
+        for name in left_to_study(sequential, args.study or args.schematic or bool(args.cells) or bool(args.benches)):
+            print("uvring: %s is sequential; its strikes run in the named study (make seu-study) or when named, "
+                  "and signoff/pending holds seu:%s" % (name, name))
+            del sequential[name]
         if args.benches:
             for name in sequential:
                 print("uvring: %s is sequential; its strikes have no sign-off bench" % name)

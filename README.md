@@ -31,6 +31,7 @@ The table lists the cells built so far. Every other cell of the library is liste
 | uvr_nand2_x2 | Y = !(A & B), twice the widths of uvr_nand2_x1 | 5.28 x 5.46 |
 | uvr_nor2_x1 | Y = !(A \| B), the widths of the kit's sg13g2_nor2_1, built as uvr_nand2_x1 with the stack in the PMOS band | 4.32 x 5.46 |
 | uvr_nor2_x2 | Y = !(A \| B), twice the widths of uvr_nor2_x1, the series PMOS as two single 1.12 um fingers in rings of their own | 6.72 x 5.46 |
+| uvr_dff_x1 | Q takes D at the rising edge of CLK: master and slave DICE latches whose nodes are each written through a transmission gate of their own, x2 clock inverters, x6 data inverters, an x3 master core and an x0.5 slave core, each pair of nodes of a latch at least 3 um apart | 81.60 x 5.46 |
 
 ## 2. Tools
 
@@ -54,12 +55,12 @@ The project needs the tools below on the PATH or in the environment. `.ci/run` c
 
 ## 3. Setting up
 
-Two commands set up a fresh machine from a clean clone, once the tools above are in place. The first builds the library (GDS under build/gds, the extracted netlists under build/extracted, LEF under build/lef, Liberty at the three corners under build/lib and Verilog under build/verilog), and the second places and routes the test block (build/block), runs the charge-injection search (build/seu), the hardening deck (build/hardening) and the datasheets (build/datasheets) if they are not built, installs pytest and matplotlib in build/venv and runs the tests. Each stops at once with a one-line message when a tool it calls is missing or FLOW_HOME does not name the flow folder.
+Two commands set up a fresh machine from a clean clone, once the tools above are in place. The first builds the library (GDS under build/gds, the extracted netlists under build/extracted, LEF under build/lef, Liberty at the three corners under build/lib and Verilog under build/verilog), and the second places and routes the test block (build/block), runs the charge-injection search (build/seu), the hardening deck (build/hardening) and the datasheets (build/datasheets) if they are not built, installs pytest, pytest-xdist and matplotlib in build/venv and runs the tests. Each stops at once with a one-line message when a tool it calls is missing or FLOW_HOME does not name the flow folder.
 
     make
     make test
 
-In the clean-clone CI runs of commit 5be491c on two cores and of commit 2d24233 on eight (the same cells), whose stages make up the two commands, `make` took 203 s on two cores and 86 s on eight, and `make test` 303 s and 225 s, the routing of the test block and the typical charge-injection run included (uvring CI times, section 7). `make test` installs pytest 8.3.4 and matplotlib 3.10.8 (for the datasheets' plots and pages) from the Python package index into build/venv, a virtual environment of `PYTHON_EXE` that also sees its site packages, so the first run needs that index to be reachable. `make -j N` is supported: each cell's GDS is built by a KLayout run in a temporary folder of its own, the LEF writer and the characteriser are each one rule that writes all of their files, and the flow of the test block runs one job at a time, as its own Makefile needs. On a clean clone of commit e0261f0 with the Makefile of commit b138ca2, `make -j8` took 41 s and `make -j8 test` 176 s on eight cores.
+In the clean-clone CI runs of commit 5be491c on two cores and of commit 2d24233 on eight (the same cells), whose stages make up the two commands, `make` took 203 s on two cores and 86 s on eight, and `make test` 303 s and 225 s, the routing of the test block and the typical charge-injection run included (uvring CI times, section 7). `make test` installs pytest 8.3.4, pytest-xdist 3.6.1 (which runs the test files side by side, one worker a core) and matplotlib 3.10.8 (for the datasheets' plots and pages) from the Python package index into build/venv, a virtual environment of `PYTHON_EXE` that also sees its site packages, so the first run needs that index to be reachable. `make -j N` is supported: each cell's GDS is built by a KLayout run in a temporary folder of its own, the LEF writer and the characteriser are each one rule that writes all of their files, and the flow of the test block runs one job at a time, as its own Makefile needs. On a clean clone of commit e0261f0 with the Makefile of commit b138ca2, `make -j8` took 41 s and `make -j8 test` 176 s on eight cores.
 
 The cells are listed once, in [library] cells of signoff/uvring.toml, which the Makefile and every module read. A cell named twice, or one without a recipe in uvring/cells.py and a schematic under cells/, stops make with a message naming it.
 
