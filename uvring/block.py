@@ -64,22 +64,38 @@ def read_netlist(path):
     return instances
 
 
-def platform_cells(path=PLATFORM):
-    """The fillers and the tap cell that the platform hands the flow, which it adds to a netlist:
-    (fillers, tap)."""
+def platform_setting(path, names):
+    """The words of each named setting of the platform's config.mk, which must be set once."""
     try:
         text = Path(path).read_text()
     except OSError as error:
         raise BlockError("cannot read the platform %s: %s" % (path, error.strerror or error))
     found = {}
-    for name in ("FILL_CELLS", "TAP_CELL_NAME"):
+    for name in names:
         match = re.findall(r"^export\s+%s\s*\??=[ \t]*(.*?)\s*$" % name, text, re.M)
         if len(match) != 1 or not match[0].split():
             raise BlockError("%s: %s is set %d times or empty, once expected" % (path, name, len(match)))
         found[name] = match[0].split()
+    return found
+
+
+def platform_cells(path=PLATFORM):
+    """The fillers and the tap cell that the platform hands the flow, which it adds to a netlist:
+    (fillers, tap)."""
+    found = platform_setting(path, ("FILL_CELLS", "TAP_CELL_NAME"))
     if len(found["TAP_CELL_NAME"]) != 1:
         raise BlockError("%s: TAP_CELL_NAME names %d cells, one expected" % (path, len(found["TAP_CELL_NAME"])))
     return tuple(found["FILL_CELLS"]), found["TAP_CELL_NAME"][0]
+
+
+def tree_buffers(path=PLATFORM):
+    """The masters that the platform gives the clock tree builder (CTS_BUF_LIST)."""
+    return tuple(platform_setting(path, ("CTS_BUF_LIST",))["CTS_BUF_LIST"])
+
+
+def leaf_nets(written, clock="CLK"):
+    """The nets of the written netlist on a flip-flop's clock pin, which the tree builder rewires."""
+    return tuple(sorted({pins[clock] for _, pins in written.values() if clock in pins}))
 
 
 def compare(written, final, added=None, buffers=(), leaves=()):
@@ -179,7 +195,8 @@ def main(argv):
     parser.add_argument("--cts", required=True, help="the clock tree synthesis log")
     args = parser.parse_args(argv)
     try:
-        differences = compare(read_netlist(args.written), read_netlist(args.final))
+        written = read_netlist(args.written)
+        differences = compare(written, read_netlist(args.final), buffers=tree_buffers(), leaves=leaf_nets(written))
         sinks = sink_count(args.cts)
     except BlockError as error:
         print("uvring: %s" % error, file=sys.stderr)

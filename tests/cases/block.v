@@ -4,6 +4,7 @@
 
 module uvring_block (
     input  clock,
+    input  shift_in,
     output inverter_x1_out,
     output inverter_x8_out,
     output buffer_x4_out,
@@ -17,7 +18,8 @@ module uvring_block (
     output buffer_x16_out,
     output tied_low_out,
     output inverted_clock_out,
-    output gate_out
+    output gate_out,
+    output shift_out
 );
 
   wire clock_trunk;
@@ -60,6 +62,11 @@ module uvring_block (
   wire gate_node_1;
   wire gate_node_2;
   wire gate_node_3;
+  wire shift_node_1;
+  wire shift_node_2;
+  wire shift_node_3;
+  wire shift_node_4;
+  wire shift_node_5;
 
   // Clock tree
   uvr_clkbuf_x16 clock_root         (.A(clock), .X(clock_trunk));
@@ -122,5 +129,13 @@ module uvring_block (
   uvr_nor2_x1    gate_nor2_x1       (.A(gate_node_1), .B(buffer_x2_node_1), .Y(gate_node_2));
   uvr_nand2_x2   gate_nand2_x2      (.A(gate_node_2), .B(buffer_x8_node_1), .Y(gate_node_3));
   uvr_nor2_x2    gate_nor2_x2       (.A(gate_node_3), .B(mixed_node_1), .Y(gate_out));
+
+  // Shift register on the leaves of the tree
+  uvr_dff_x1     shift_0            (.CLK(clock_left), .D(shift_in), .Q(shift_node_1));
+  uvr_dff_x1     shift_1            (.CLK(clock_right), .D(shift_node_1), .Q(shift_node_2));
+  uvr_dff_x1     shift_2            (.CLK(clock_leaf), .D(shift_node_2), .Q(shift_node_3));
+  uvr_dff_x1     shift_3            (.CLK(clock_left), .D(shift_node_3), .Q(shift_node_4));
+  uvr_dff_x1     shift_4            (.CLK(clock_right), .D(shift_node_4), .Q(shift_node_5));
+  uvr_dff_x1     shift_5            (.CLK(clock_leaf), .D(shift_node_5), .Q(shift_out));
 
 endmodule
