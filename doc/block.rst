@@ -5,9 +5,11 @@ uvring test block
 1. Design
 =========
 
-The test block shows that the uvring cells place and route in a real block through OpenROAD. Its netlist, tests/cases/block.v (module uvring_block), is written as source and lists every instance, because the library has no sequential cell for synthesis to map to. It holds a clock tree built from the clock cells, a uvr_clkbuf_x16 root, two uvr_clkbuf_x8 branches, a uvr_clkbuf_x4 leaf buffer on the left branch and a uvr_clkinv_x8 that drives an inverted branch, inverter chains of eight uvr_inv_x1 and four each of uvr_inv_x2, uvr_inv_x4 and uvr_inv_x8, buffer chains of three uvr_buf_x2, four uvr_buf_x4 and two each of uvr_buf_x8 and uvr_buf_x16, a mixed chain of inverters and a buffer, all driven from the branches of the tree, a chain of two uvr_inv_x1 on the inverted branch, two uvr_tiehi cells that hold the inputs of a two-inverter chain and of a buffer, and a uvr_tielo that holds the input of another two-inverter chain. The flow places uvr_tap in every row and fills every free site with uvr_fill4 and uvr_fill1, so every row cell of the library is in the block.
+The test block shows that the uvring cells place and route in a real block through OpenROAD. Its netlist, tests/cases/block.v (module uvring_block), is written as source and lists every instance, so that every row cell is placed by name. It holds a clock tree built from the clock cells, a uvr_clkbuf_x16 root, two uvr_clkbuf_x8 branches, a uvr_clkbuf_x4 leaf buffer on the left branch and a uvr_clkinv_x8 that drives an inverted branch, inverter chains of eight uvr_inv_x1 and four each of uvr_inv_x2, uvr_inv_x4 and uvr_inv_x8, buffer chains of three uvr_buf_x2, four uvr_buf_x4 and two each of uvr_buf_x8 and uvr_buf_x16, a mixed chain of inverters and a buffer, all driven from the branches of the tree, a chain of two uvr_inv_x1 on the inverted branch, two uvr_tiehi cells that hold the inputs of a two-inverter chain and of a buffer, and a uvr_tielo that holds the input of another two-inverter chain. A shift register of six uvr_dff_x1 (shift_0 to shift_5) runs from the input shift_in to the output shift_out, each Q driving the next D, and its flip-flops are clocked in turn from the three leaf nets of the tree (clock_left, clock_right and clock_leaf), two on each. The flow places uvr_tap in every row and fills every free site with uvr_fill4 and uvr_fill1, so every row cell of the library is in the block.
 
 ``make block`` runs OpenROAD-flow-scripts (``make -C $FLOW_HOME finish``) on the design configuration in block/ and the platform folder platform/uvring, both written in this project. Every step runs in build/block (the flow's WORK_HOME), which is emptied first, and its output goes to build/block/flow.log. The written netlist is handed to the flow as its synthesis result (SYNTH_NETLIST_FILES), so no synthesis runs. The flow then runs floorplan, placement, clock tree synthesis, global and detailed routing and the filler step, and writes 6_final.odb and 6_final.gds, the routed block merged with the cells' GDS from build/gds.
+
+A flip-flop (80.64 um) is wider than the 40 um pitch of the tap cells in a row, so the placer would find no free span for it once the tap cells are in. block/registers.tcl therefore fixes the flip-flops before the tap cells, one in each R0 row above the bottom one, 23 sites from the row's start, and mirrors every second one so that each Q lies over the next D. At that offset no Metal2 wire of the cell, in either orientation, ends within the Metal2 spacing (M2.b, 0.21 um) of the via stacks that join the Metal4 straps to the rails. At the row's start the wires end 0.13 um from the stacks' Metal2 in 18 places, which the kit's DRC reports and the detailed router does not.
 
 2. Platform
 ===========
@@ -30,16 +32,18 @@ Power grid                  Metal1 rails 0.44 um wide on the cell rows, Metal4 s
 Fill cells                  uvr_fill4 and uvr_fill1, the wider first
 Tie cells                   uvr_tiehi and uvr_tielo, which the flow's tie fan-out repair uses; in the test block the repair runs and leaves the dont_touch ties as written
 Tap cell                    uvr_tap, placed by ``tapcell -distance 20`` (every 40 um in a row, alternate rows offset by 20 um); every cell also taps its wells in its rings
-Kept as written             dont_touch on every instance and signal net, timing-driven placement off, buffer removal off, and every repair, resizing, gate cloning, pin swap and antenna repair step off
-Clock tree synthesis        the tree builder's buffers are uvr_clkbuf_x4, uvr_clkbuf_x8 and uvr_clkbuf_x16; the root net of the written tree is skipped, so the tree is kept as written
+Kept as written             dont_touch on every written instance and signal net but the flip-flops and their leaf nets, timing-driven placement off, buffer removal off, and every repair, resizing, gate cloning, pin swap and antenna repair step off
+Clock tree synthesis        the tree builder's buffers are uvr_clkbuf_x4, uvr_clkbuf_x8 and uvr_clkbuf_x16; in the test block it builds a tree on each leaf net alone, without insertion delays or dummy loads
 ==========================  ==================================================================================
 
 Two repair calls of the flow have no switch of their own, the floorplan's timing repair and the design repair after global placement. The dont_touch set before the floorplan holds both back, and their logs report no change (28 instances before and after). The signal nets are marked dont_touch before the supply pins are connected, and the instances after, because the flow's global connection skips a dont_touch instance.
 
+The flip-flops and the leaf nets that clock them are left out of dont_touch, because the tree builder moves the flip-flops' clock pins onto its buffers and cannot rewrite a dont_touch net (ODB-0370). The builder takes every load of a clock net for a sink, the chains' inputs and the leaf buffer included, so block/clock_tree.tcl skips every dont_touch net but the clock port's, whose skipping would stop the builder's walk through the written tree. The written loads of the leaf nets lose dont_touch while the builder runs and get it back when it ends. The release is made inside the builder's command, because the flow first runs repair_clock_inverters in the same step, which would replace every clock inverter that is not dont_touch by one copy per load. block/config.mk gives the builder the flow's arguments with -no_insertion_delay, which leaves out the latency balancing that would rewrite the dont_touch nets above the leaves, and -dont_use_dummy_load.
+
 3. Results
 ==========
 
-The table gives the figures of ``make block`` on the code of commit 93ea79b, from its floorplan, tap cell, placement and detailed routing logs.
+The table gives the figures of ``make block`` on the code of commit 93ea79b, before the shift register, from its floorplan, tap cell, placement and detailed routing logs. The block with the shift register has a die of 120.00 x 87.36 um and a core of 110.40 x 76.44 um (14 rows of 230 sites). Its figures, the sink count of its clock tree synthesis, the buffers that the builder inserts, and its skew and slack in section 4, are not given yet, because they are made with the flip-flop's Liberty, which is still being characterised.
 
 ==========================  ==============================================
 Figure                      Value
@@ -62,7 +66,7 @@ The picture of the routed block is made by ``make picture``, which runs ``klayou
 4. Timing
 =========
 
-block/block.sdc puts a 10 ns clock on the port clock and an output delay of 2 ns on every output, against that clock, with 0.01 pF on each. ``make sta`` runs OpenSTA (block/sta.tcl, in OpenROAD) on the routed block at each corner: the LEF and the corner's Liberty that ``make`` built, the final DEF, and the parasitics that the flow extracted with the kit platform's OpenRCX rules (6_final.spef). The clock is propagated through the written tree and on through the chains, so each output's path starts at the clock port. The leaves of the tree are the inputs, other than clock cells, that the two branches and the leaf buffer drive, nine in all, and the inverted branch's one input is printed apart. The table gives the worst path and the arrival of both clock edges at the nine leaves in the run of commit 93ea79b.
+block/block.sdc puts a 10 ns clock on the port clock, an input delay of 2 ns on shift_in and an output delay of 2 ns on every output, against that clock, with 0.01 pF on each. ``make sta`` runs OpenSTA (block/sta.tcl, in OpenROAD) on the routed block at each corner: the LEF and the corner's Liberty that ``make`` built, the final DEF, and the parasitics that the flow extracted with the kit platform's OpenRCX rules (6_final.spef). The clock is propagated through the written tree and on through the chains, so each output's path starts at the clock port. sta.tcl reports the worst setup path and the worst hold check. The leaves of the tree are the inputs, other than clock cells, that the two branches and the leaf buffer drive, through the buffers that the tree builder adds, nine in all. The six flip-flops' clock pins are printed apart, with the spread of their arrival, which is the skew of the shift register, and so is the inverted branch's one input. The table gives the worst path and the arrival of both clock edges at the nine leaves in the run of commit 93ea79b, before the shift register.
 
 =================  ====================  ===============  ===========  =====================  =====================
 Corner             Worst path to         Arrival (ns)     Slack (ns)   Leaves, rising edge    Leaves, falling edge
@@ -72,14 +76,14 @@ slow_1p08V_125C    buffer_x4_out         5.6817           2.3183       0.2593 to
 fast_1p32V_m40C    inverter_x1_out       5.3038           2.6962       0.1315 to 0.1979       5.1268 to 5.1944
 =================  ====================  ===============  ===========  =====================  =====================
 
-The worst path starts at the clock's falling edge (5 ns), runs through the root and a branch, and ends at an output that the next rising edge captures, so its slack is half the period less the path and the output delay. At the typical and the slow corner it is the chain of four uvr_buf_x4 from the right branch, and at the fast corner the chain of eight uvr_inv_x1 from the left branch. The spread at the leaves is 98 ps on the rising edge at the typical corner, 155 ps at the slow corner and 66 ps at the fast corner (102, 159 and 68 ps on the falling edge), because the two chains behind the leaf buffer see one stage more than the rest. The tree is written to use every clock cell, not to be balanced, and the balancing of a tree is the tree builder's work once the flip-flop gives it sinks. The inverted branch's input sees the clock's rising edge at 5.1325 ns and its falling edge at 0.1345 ns at the typical corner.
+The worst path starts at the clock's falling edge (5 ns), runs through the root and a branch, and ends at an output that the next rising edge captures, so its slack is half the period less the path and the output delay. At the typical and the slow corner it is the chain of four uvr_buf_x4 from the right branch, and at the fast corner the chain of eight uvr_inv_x1 from the left branch. The spread at the leaves is 98 ps on the rising edge at the typical corner, 155 ps at the slow corner and 66 ps at the fast corner (102, 159 and 68 ps on the falling edge), because the two chains behind the leaf buffer see one stage more than the rest. The tree is written to use every clock cell, not to be balanced. The builder balances the loads of each leaf net, not the three nets against each other, so the loads of clock_leaf keep the leaf buffer's stage over those of the two branches. The inverted branch's input sees the clock's rising edge at 5.1325 ns and its falling edge at 0.1345 ns at the typical corner.
 
 5. Tests
 ========
 
-tests/test_block.py compares the final netlist (6_final.v) with block.v, instance by instance, in name, master and pin connections, with the fillers and the tap cell that platform/uvring/config.mk names (FILL_CELLS, TAP_CELL_NAME) set aside (finding R4 in the uvring design review). The tap cells have no signal pin and are left out of 6_final.v, so the test that every row cell is in the block, and those of the fillers and the tap cells, read the final DEF. The DEF cases under tests/cases/block hold a tap in every row, a row without one, and a component without a placement, which must fail, and a platform file without FILL_CELLS or with TAP_CELL_NAME given twice must fail too. Its cases, made from the final netlist, have one instance removed, one added, one master swapped, one pin moved to another net and two nets joined by an assign statement, and each must fail. A garbled and an unparsed final netlist under tests/cases/block and a missing one must fail too. ``test_sta_times_every_leaf_and_a_path`` runs block/sta.tcl at the typical corner and finds a met path to an output and the arrival at each of the nine leaves that the written netlist gives, and an unknown corner must stop it with the missing Liberty file named.
+tests/test_block.py compares the final netlist (6_final.v) with block.v, instance by instance, in name, master and pin connections, with the fillers and the tap cell that platform/uvring/config.mk names (FILL_CELLS, TAP_CELL_NAME) set aside (finding R4 in the uvring design review). The tree builder's buffers are allowed beside the written instances, where their master is one that CTS_BUF_LIST names and their chain starts on a leaf net, the net of a flip-flop's clock pin in block.v. A written pin on a leaf net may then hang on any net of that chain. The tap cells have no signal pin and are left out of 6_final.v, so the test that every row cell is in the block, and those of the fillers and the tap cells, read the final DEF. The DEF cases under tests/cases/block hold a tap in every row, a row without one, and a component without a placement, which must fail, and a platform file without FILL_CELLS, with TAP_CELL_NAME given twice or without CTS_BUF_LIST must fail too. Its cases, made from the final netlist, have one instance removed (an inverter or a flip-flop), one added, one master swapped, one pin moved to another net and two nets joined by an assign statement, and each must fail. One more uvr_clkbuf_x4 before a chain's input on a leaf net, or two in a chain before a flip-flop's clock pin, declared in either order, must pass. The same buffer fails where its net is not named a leaf, and so does a uvr_buf_x4 in its place. A garbled and an unparsed final netlist under tests/cases/block and a missing one must fail too. ``test_sta_times_every_leaf_and_a_path`` runs block/sta.tcl at the typical corner and finds a met path to an output, the arrival at each of the nine leaves and at the clock pin of each of the six flip-flops that the written netlist gives, and an unknown corner must stop it with the missing Liberty file named.
 
-The same file reads the clock tree synthesis log (4_1_cts.log) and sums the sinks of every clock net that the log reports (CTS-0010 and CTS-0011), after its count of clock nets found (CTS-0008). A log with no such count, or with clock nets found and no sink count, is undecided and fails, and so does a missing log. The test prints the block's sink count, and while it is 0 the row block:clock_tree_synthesis must stand in signoff/pending (finding R5). With no sequential cell in the library there is no register clock pin for the tree builder, so the count stays 0 until the hardened flip-flop exists.
+The same file reads the clock tree synthesis log (4_1_cts.log) and sums the sinks of every clock net that the log reports (CTS-0010 and CTS-0011), after its count of clock nets found (CTS-0008). A net skipped with one sink (CTS-0041) and the summaries after the tree is built (CTS-0099) are not counted. The log cases hold no clock net (0 sinks), two nets with a net for macros (16), and the three leaf nets of the test block (16). A log with no count of clock nets found, or with clock nets found and no sink count, is undecided and fails, and so does a missing log. ``test_block_sink_count_is_not_zero`` prints the block's sink count and fails where it is 0, and ``test_clock_tree_row_has_left_pending`` fails while the row block:clock_tree_synthesis stands in signoff/pending (finding R5).
 
 6. Time
 =======

@@ -40,7 +40,7 @@ The findings R1 to R11 come from the design review of the library architecture, 
      - Clock tree synthesis with no register sinks only warns (CTS-0083) and writes no tree.
      - high
      - Clock tree synthesis stays open until the hardened flip-flop exists.
-     - ``test_block_sink_count_stands_in_its_pending_row`` of tests/test_block.py reads the test block's CTS log, which reports 0 sinks, and holds the row block:clock_tree_synthesis open while the count is 0. A log without the count of clock nets found, or with nets found and no sink count, fails.
+     - ``test_block_sink_count_is_not_zero`` of tests/test_block.py reads the test block's CTS log and fails on a count of 0 sinks, and ``test_clock_tree_row_has_left_pending`` fails while the row block:clock_tree_synthesis stands. A log without the count of clock nets found, or with nets found and no sink count, fails.
    * - R6
      - The paper's finger-type model gives 0.79 um2 for the uvr_inv_x1 NMOS where the ring encloses at least 2.61 um2, and AD differs for a single finger.
      - medium
@@ -170,7 +170,7 @@ The findings R1 to R11 come from the design review of the library architecture, 
      - block/dont_touch.tcl marks every net and instance, and the clock tree builder walks through the written buffers to the leaf nets, which it cannot rewrite (ODB-0370). Skipping those nets leaves zero sinks, and any buffer it inserts breaks the final-netlist test.
      - high
      - The leaf nets and the flip-flops are left out of dont_touch, and the final-netlist test holds the written instances and nets unchanged and allows the builder's buffers.
-     - The CTS log test (a non-zero sink count) and the final-netlist test of tests/test_block.py on the block with its shift register. Not yet written: the block has no flip-flop yet (block:clock_tree_synthesis).
+     - The CTS log test (a non-zero sink count) and the final-netlist test of tests/test_block.py on the block with its shift register. Not yet run: the block is routed with the flip-flop's Liberty once it is characterised (block:clock_tree_synthesis).
    * - P9
      - The 2.24 um series PMOS of uvr_nor2_x2 has drains on both sides, so a tile keeps G0 to both tap columns and its centre drain lies 1.13 um from a contact, over tap.reach. The model's 0.21 um source gap also misdescribes such devices (1.61 um drawn against 1.42 um for the upper NMOS of uvr_nand2_x1).
      - high
