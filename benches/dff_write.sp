@@ -8,8 +8,8 @@
 * setup in ns of a rising and a falling D at the Liberty's first grid point (both transitions
 * 0.0186 ns, the ramps of 31 ps here), rounded up to the whole ps and chosen by the corner's
 * supply; a supply of no locked corner takes D 1 ns after the edge, and the bench fails
-.param tsetup_rise = {abs(vdd-1.20) < 1e-3 ? 0.366n : (abs(vdd-1.08) < 1e-3 ? 0.579n : (abs(vdd-1.32) < 1e-3 ? 0.266n : -1n))}
-.param tsetup_fall = {abs(vdd-1.20) < 1e-3 ? 0.459n : (abs(vdd-1.08) < 1e-3 ? 0.697n : (abs(vdd-1.32) < 1e-3 ? 0.309n : -1n))}
+.param tsetup_rise = {abs(vdd-1.20) < 1e-3 ? 0.365n : (abs(vdd-1.08) < 1e-3 ? 0.579n : (abs(vdd-1.32) < 1e-3 ? 0.266n : -1n))}
+.param tsetup_fall = {abs(vdd-1.20) < 1e-3 ? 0.459n : (abs(vdd-1.08) < 1e-3 ? 0.696n : (abs(vdd-1.32) < 1e-3 ? 0.309n : -1n))}
 X1 clk d q vdd 0 uvr_dff_x1
 Vdd vdd 0 dc {vdd}
 Vclk clk 0 pulse(0 {vdd} 2n 31p 31p 1.969n 4n)
