@@ -183,7 +183,7 @@ DATASHEETS := $(CELLS:%=build/datasheets/%.rst)
 
 datasheets: $(DATASHEETS)
 
-$(DATASHEETS) &: $(LIBS) $(CELLS:%=build/gds/%.gds) build/hardening/done doc/charge_injection.csv signoff/uvring.toml \
+$(DATASHEETS) &: $(LIBS) $(CELLS:%=build/gds/%.gds) build/hardening/done doc/charge_injection.csv tech/pairs.csv signoff/uvring.toml \
                  $(wildcard benches/*.sp) uvring/datasheet.py $(VENV)/bin/python | kit
 	$(VENV)/bin/python -m uvring.datasheet --out build/datasheets
 

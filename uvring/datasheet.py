@@ -16,13 +16,20 @@ from uvring.template import Template
 
 TOP = Path(__file__).resolve().parent.parent
 CONFIG = TOP / "signoff" / "uvring.toml"
+PAIRS  = TOP / "tech" / "pairs.csv"
 
-# the kit's cells beside which each cell is set; the kit has no tap cell
-NEAREST = dict(seu.KIT, uvr_fill1="sg13g2_fill_1", uvr_fill4="sg13g2_fill_4")
+# the kit's cells beside which each cell is set; the kit has no tap cell, and its one
+# flip-flop without a set has a reset
+NEAREST = dict(seu.KIT, uvr_fill1="sg13g2_fill_1", uvr_fill4="sg13g2_fill_4", uvr_dff_x1="sg13g2_dfrbp_1")
 
 # the grid points of the timing table, as (slew index, load index)
 POINTS = (("smallest", (0, 0)), ("middle", (3, 3)), ("largest", (6, 6)))
 TIMING = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+# the constraints of a flip-flop, in the columns' order, as (timing type, table)
+CONSTRAINTS = (("setup_rising", "rise_constraint"), ("setup_rising", "fall_constraint"),
+               ("hold_rising", "rise_constraint"), ("hold_rising", "fall_constraint"),
+               ("min_pulse_width", "rise_constraint"), ("min_pulse_width", "fall_constraint"))
 
 # A4 in inches, the bands of the page from the top and the gaps below the plot, in inches,
 # and the tables' font in points
@@ -98,6 +105,68 @@ def read_liberties(folder, name):
     return found
 
 
+def flip_flop(cell, name):
+    """(clock, data, function text) of a cell with an ff group, or None for a cell without one.
+    The datasheet reads a rising edge of a clock pin that takes a data pin, without a clear or
+    a preset."""
+    groups = cell.find("ff")
+    if not groups:
+        return None
+    ff = groups[0]
+    clock, data = ff.attributes.get("clocked_on", ""), ff.attributes.get("next_state", "")
+    others = sorted(set(ff.attributes) - {"clocked_on", "next_state"})
+    if len(groups) != 1 or len(ff.args) != 2 or not re.fullmatch(r"\w+", clock) or not re.fullmatch(r"\w+", data) or others:
+        raise DatasheetError("%s: the ff group is not one with two states, a pin as clocked_on, a pin as next_state "
+                             "and nothing else%s" % (name, " (it has %s)" % ", ".join(others) if others else ""))
+    output, _ = timing_of(cell)
+    if output is None:
+        raise DatasheetError("%s: a flip-flop without an output pin" % name)
+    function = output.attributes.get("function")
+    values = {ff.args[0]: data, ff.args[1]: "!" + data}
+    if function not in values:
+        raise DatasheetError("%s: the function of %s is %s, neither state of the ff group" % (name, output.args[0], function))
+    return clock, data, "%s = %s at the rising edge of %s" % (output.args[0], values[function], clock)
+
+
+def constraint(cell, name, pin, clock, kind, table):
+    """The one table of a constraint group of a flip-flop's pin."""
+    found = [timing.find(table) for group in cell.find("pin", pin) for timing in group.find("timing")
+             if timing.attributes.get("timing_type") == kind and timing.attributes.get("related_pin") == clock]
+    if len(found) != 1 or len(found[0]) != 1:
+        raise DatasheetError("%s pin %s: %d %s groups related to %s with a %s, one expected"
+                             % (name, pin, len(found), kind, clock, table))
+    return found[0][0]
+
+
+def constraint_points(cell, name, clock, data):
+    """(label, data transition, clock transition, values in the order of CONSTRAINTS) at the first
+    and the last point of the setup table's grid. The pulse widths are read at the same clock
+    transition, which their own grid must hold at that index."""
+    setup = constraint(cell, name, data, clock, "setup_rising", "rise_constraint")
+    slews, clock_slews = numbers(setup, "index_1"), numbers(setup, "index_2")
+    if len(slews) != len(clock_slews):
+        raise DatasheetError("%s pin %s: the setup_rising grid is %d by %d, a square one expected"
+                             % (name, data, len(slews), len(clock_slews)))
+    found = []
+    for label, k in (("first", 0), ("last", len(slews) - 1)):
+        values = []
+        for kind, table in CONSTRAINTS:
+            group = constraint(cell, name, clock if kind == "min_pulse_width" else data, clock, kind, table)
+            if kind == "min_pulse_width":
+                if numbers(group, "index_1")[k:k + 1] != [clock_slews[k]]:
+                    raise DatasheetError("%s pin %s: the %s grid has no transition %g at index %d"
+                                         % (name, clock, kind, clock_slews[k], k))
+                point = (0, k)
+            else:
+                point = (k, k)
+            try:
+                values.append(verilog.table_value(group, point))
+            except (IndexError, ValueError, verilog.VerilogError):
+                raise DatasheetError("%s: the %s %s has no value at %s" % (name, kind, table, point))
+        found.append((label, slews[k], clock_slews[k], values))
+    return found
+
+
 def kit_sizes(path=None):
     """Width and height in um of every macro of the kit's LEF."""
     path = path or kit.root() / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.lef"
@@ -124,10 +193,28 @@ def hardening_figures(folder, gds, name):
             if len(words) != 3:
                 raise DatasheetError("%s: line not understood: %s" % (path, line))
             found[words[1]] = words[2]
-    missing = [key for key in ("tap.reach.nmos", "tap.reach.pmos", "G0.least", "drain.spacing.least") if key not in found]
+    pairs = pair_figures(name)
+    missing = [key for key in ("tap.reach.nmos", "tap.reach.pmos", "G0.least", "drain.spacing.least") + pairs if key not in found]
     if missing:
         raise DatasheetError("%s has no figure %s" % (path, ", ".join(missing)))
+    if pairs:
+        try:
+            found["pair.least"] = min((found[key] for key in pairs), key=float)
+        except ValueError:
+            raise DatasheetError("%s: a pair figure is not a distance: %s" % (path, ", ".join(found[key] for key in pairs)))
     return found
+
+
+def pair_figures(name, path=PAIRS):
+    """The figures of the node pairs that the pair table holds for a cell, as the deck names them."""
+    try:
+        lines = [line for line in Path(path).read_text().splitlines() if line.strip() and not line.startswith("#")]
+    except OSError as error:
+        raise DatasheetError("cannot read the pair table %s: %s" % (path, error.strerror or error))
+    reader = csv.DictReader(lines)
+    if reader.fieldnames != ["cell", "first", "second", "value", "unit", "reason"]:
+        raise DatasheetError("%s: header is not cell,first,second,value,unit,reason" % path)
+    return tuple("pair.%s.%s" % (row["first"], row["second"]) for row in reader if row["cell"] == name)
 
 
 def bench_cells(config=CONFIG):
@@ -167,6 +254,16 @@ def run_bench(bench, work):
     return found
 
 
+def recorded_cells(record):
+    """The cells that the study's record holds strikes of; a record not understood fails."""
+    try:
+        seu.read_record(record, [])
+    except seu.SeuError as error:
+        raise DatasheetError(str(error))
+    lines = [line for line in Path(record).read_text().splitlines() if not line.startswith("#")]
+    return {row["cell"] for row in csv.DictReader(lines)}
+
+
 # ----------------------------------------------------------------------------
 # One cell's figures
 # ----------------------------------------------------------------------------
@@ -189,7 +286,13 @@ class Sheet:
         self.width = round(self.area / self.height, 2)
         self.sites = round(self.width / 0.48)
         output, _ = timing_of(typical)
+        self.output = output.args[0] if output is not None else None
         self.function = ("%s = %s" % (output.args[0], output.attributes["function"])) if output is not None else "no logic, rails only"
+        self.clock = self.data = None
+        sequential = flip_flop(typical, name)
+        if sequential:
+            self.clock, self.data, self.function = sequential
+        self.constraints = []
         self.kit = NEAREST.get(name)
         self.kit_size = kits.get(self.kit) if self.kit else None
         if self.kit and not self.kit_size:
@@ -198,7 +301,9 @@ class Sheet:
         for corner, cell in corners.items():
             self.read_corner(corner, cell)
         self.hardening = hardening_figures(hardening_folder, self.gds, name) if sch.devices else None
-        self.charges = self.read_charges(record) if sch.devices else []
+        self.record = Path(record)
+        self.recorded = not self.clock or name in recorded_cells(record)
+        self.charges = self.read_charges(record) if sch.devices and self.recorded else []
         self.benches = benches.get(name, [])
 
     def read_corner(self, corner, cell):
@@ -208,6 +313,14 @@ class Sheet:
         inputs = [pin for pin in cell.find("pin") if pin.attributes.get("direction") == "input"]
         capacitance = float(inputs[0].attributes["capacitance"]) if inputs else None
         energy = None
+        if (flip_flop(cell, self.name) or (None, None))[:2] != (self.clock, self.data):
+            raise DatasheetError("%s at %s: the ff group is not the typical corner's" % (self.name, corner))
+        if self.clock:
+            if timing is None or timing.attributes.get("timing_type") != "rising_edge" or timing.attributes.get("related_pin") != self.clock:
+                raise DatasheetError("%s at %s: the timing group of %s is not a rising_edge related to %s"
+                                     % (self.name, corner, output.args[0], self.clock))
+            for label, data_slew, clock_slew, values in constraint_points(cell, self.name, self.clock, self.data):
+                self.constraints.append((corner, label, data_slew, clock_slew) + tuple(values))
         if timing is not None:
             tables = {key: timing.find(key)[0] for key in TIMING}
             slews, loads = numbers(tables["cell_rise"], "index_1"), numbers(tables["cell_rise"], "index_2")
@@ -218,10 +331,23 @@ class Sheet:
                                  [verilog.table_value(tables["cell_fall"], (middle, m)) for m in range(len(loads))], slews[middle])
             power = output.find("internal_power")[0]
             energy = sum(verilog.table_value(power.find(key)[0], POINTS[1][1]) for key in ("rise_power", "fall_power"))
+        if self.clock:
+            pins = {pin.args[0]: pin for pin in inputs}
+            if self.clock not in pins or self.data not in pins:
+                raise DatasheetError("%s at %s: no input pins %s and %s" % (self.name, corner, self.clock, self.data))
+            try:
+                clock_power = pins[self.clock].find("internal_power")[0]
+                clock_energy = sum(verilog.table_value(clock_power.find(key)[0], (0, POINTS[1][1][0])) for key in ("rise_power", "fall_power"))
+                self.electrical.append((corner, float(pins[self.data].attributes["capacitance"]),
+                                        float(pins[self.clock].attributes["capacitance"]), mean, energy, clock_energy))
+            except (IndexError, KeyError, ValueError, verilog.VerilogError):
+                raise DatasheetError("%s at %s: the Liberty lacks the capacitance of %s and %s or the internal power of %s"
+                                     % (self.name, corner, self.data, self.clock, self.clock))
+            return
         self.electrical.append((corner, capacitance, mean, energy))
 
     def read_charges(self, record):
-        names = [self.name] + ([self.kit] if self.kit else [])
+        names = [self.name] + ([seu.KIT[self.name]] if self.name in seu.KIT else [])
         try:
             rows, _ = seu.read_record(record, names)
         except seu.SeuError as error:
@@ -246,13 +372,37 @@ def shown(value, form="%.4f"):
     return "-" if value is None else form % value
 
 
+def device_rows(devices):
+    """Rows of the cell table for the devices: each by name while they fit on one line of the
+    page, else the count of each width, one row a kind."""
+    listed = ", ".join("%s %s %.2f um" % (name, kind, w) for name, kind, w in devices) or "none"
+    if len("Devices (W)") + 2 + len(listed) <= PAGE_COLUMNS:
+        return [["Devices (W)", listed]]
+    rows = []
+    for kind in sorted({kind for _, kind, _ in devices}):
+        widths = [round(w, 2) for _, other, w in devices if other == kind]
+        counted = ", ".join("%d x %.2f um" % (widths.count(w), w) for w in sorted(set(widths)))
+        rows.append(["%s (count x W)" % kind, "%s, %d in all" % (counted, len(widths))])
+    return rows
+
+
+def shown_path(path):
+    path = Path(path).resolve()
+    return str(path.relative_to(TOP)) if path.is_relative_to(TOP) else str(path)
+
+
+def note(title, sentence):
+    """A section of one sentence in place of a table."""
+    return (title, None, [sentence])
+
+
 def tables(sheet, bench_values):
-    """The sheet's tables as (title, header, rows) of strings, in the page's order."""
+    """The sheet's tables as (title, header, rows) of strings, in the page's order; a section
+    without a table has no header and its one row is a sentence."""
     found = []
     pins = ", ".join("%s (%s)" % (port, {"I": "input", "O": "output", "B": "supply"}.get(direction, direction))
                      for port, direction in sheet.pins)
-    devices = ", ".join("%s %s %.2f um" % (name, kind, w) for name, kind, w in sheet.devices) or "none"
-    found.append(("Cell", ["Item", "Value"], [["Function", sheet.function], ["Pins", pins], ["Devices (W)", devices]]))
+    found.append(("Cell", ["Item", "Value"], [["Function", sheet.function], ["Pins", pins]] + device_rows(sheet.devices)))
     kit_row = ["-", "-", "-", "-"]
     if sheet.kit_size:
         w, h = sheet.kit_size
@@ -260,21 +410,43 @@ def tables(sheet, bench_values):
     found.append(("Size", ["Width x height (um)", "Sites", "Area (um2)", "Kit cell", "Kit size (um)", "Kit area (um2)", "Area ratio"],
                   [["%.2f x %.2f" % (sheet.width, sheet.height), "%d" % sheet.sites, "%.2f" % sheet.area] + kit_row]))
     if sheet.timing:
-        found.append(("Timing (ns), input transition and load at three grid points",
-                      ["Corner", "Point", "Slew (ns)", "Load (pF)", "Cell rise", "Cell fall", "Rise tran.", "Fall tran."],
+        arc, slew_column = ((("%s to %s at %s transition" % (sheet.clock, sheet.output, sheet.clock)), "%s slew (ns)" % sheet.clock)
+                            if sheet.clock else ("input transition", "Slew (ns)"))
+        found.append(("Timing (ns), %s and load at three grid points" % arc,
+                      ["Corner", "Point", slew_column, "Load (pF)", "Cell rise", "Cell fall", "Rise tran.", "Fall tran."],
                       [[corner, label, "%.4f" % slew, "%.4f" % load] + ["%.4f" % value for value in values]
                        for corner, label, slew, load, *values in sheet.timing]))
-    if sheet.devices:
+    if sheet.constraints:
+        clock, data = sheet.clock, sheet.data
+        found.append(("Constraints (ns) of %s and %s at the first and the last point of the constraint grid" % (data, clock),
+                      ["Corner", "Point", "%s tran. (ns)" % data, "%s tran. (ns)" % clock, "Setup rise", "Setup fall",
+                       "Hold rise", "Hold fall", "%s high" % clock, "%s low" % clock],
+                      [[corner, label, "%.4f" % data_slew, "%.4f" % clock_slew] + ["%.4f" % value for value in values]
+                       for corner, label, data_slew, clock_slew, *values in sheet.constraints]))
+    if sheet.devices and sheet.clock:
+        found.append(("Electrical: input capacitance, mean leakage, and rise plus fall internal energy at the middle point, "
+                      "of %s and of %s alone" % (sheet.output, sheet.clock),
+                      ["Corner", "%s cap. (pF)" % sheet.data, "%s cap. (pF)" % sheet.clock, "Leakage (pW)", "Energy (pJ)",
+                       "%s energy (pJ)" % sheet.clock],
+                      [[corner, shown(data_cap, "%.5f"), shown(clock_cap, "%.5f"), shown(leakage, "%.2f"), shown(energy, "%.5f"),
+                        shown(clock_energy, "%.5f")]
+                       for corner, data_cap, clock_cap, leakage, energy, clock_energy in sheet.electrical]))
+    elif sheet.devices:
         found.append(("Electrical: input capacitance, mean leakage, and rise plus fall internal energy at the middle point",
                       ["Corner", "Input cap. (pF)", "Leakage (pW)", "Energy (pJ)"],
                       [[corner, shown(capacitance, "%.5f"), shown(leakage, "%.2f"), shown(energy, "%.5f")]
                        for corner, capacitance, leakage, energy in sheet.electrical]))
     if sheet.hardening:
         h = sheet.hardening
-        found.append(("Hardening (make hardening)", ["NMOS tap reach (um)", "PMOS tap reach (um)", "Least G0 (um)", "Least drain spacing (um)"],
-                      [[h["tap.reach.nmos"], h["tap.reach.pmos"], h["G0.least"], h["drain.spacing.least"]]]))
+        pair = ["Least latch pair spacing (um)"] if "pair.least" in h else []
+        found.append(("Hardening (make hardening)", ["NMOS tap reach (um)", "PMOS tap reach (um)", "Least G0 (um)", "Least drain spacing (um)"] + pair,
+                      [[h["tap.reach.nmos"], h["tap.reach.pmos"], h["G0.least"], h["drain.spacing.least"]] + ([h["pair.least"]] if pair else [])]))
+    if not sheet.recorded:
+        found.append(note("Critical charge", "The strikes of %s are not in the charge-injection study's record (%s)."
+                          % (sheet.name, shown_path(sheet.record))))
     if sheet.charges:
-        found.append(("Critical charge (fC), the study's record; kit: %s at the typical corner" % sheet.kit,
+        kit = "; kit: %s at the typical corner" % seu.KIT[sheet.name] if sheet.name in seu.KIT else ""
+        found.append(("Critical charge (fC), the study's record%s" % kit,
                       ["Node", "Role", "State", "Junction", "Typical", "Slow", "Kit"],
                       [[node, role, state, {"n": "n+", "p": "p+"}.get(junction, junction),
                         shown(typ, "%.2f") if status == "critical" else status, shown(slow, "%.2f"), shown(kit_q, "%.2f")]
@@ -298,7 +470,18 @@ def tables(sheet, bench_values):
 
 def line_count(found):
     """Text lines that the tables take on the page: a title, a header and the rows of each, and a gap."""
-    return sum(3 + len(rows) for _, _, rows in found)
+    return sum(2 + (header is not None) + len(rows) for _, header, rows in found)
+
+
+def picture_band(sheet):
+    """Height in inches of the layout picture across the page, at most PICTURE; a wide cell
+    leaves the rest of the band to the tables."""
+    return min(PICTURE, (PAGE[0] - 2 * MARGIN) * (sheet.height + 0.6) / (sheet.width + 0.6))
+
+
+def page_lines(sheet):
+    """Text lines of tables that the cell's page holds below its picture and the plot."""
+    return int((PAGE[1] - 2 * MARGIN - HEADER - picture_band(sheet) - PLOT - GAP) / LINE)
 
 
 # ----------------------------------------------------------------------------
@@ -325,7 +508,11 @@ def text(sheet, found):
              "", "=" * len(title), title, "=" * len(title), ""]
     for k, (heading, header, rows) in enumerate(found, 1):
         heading = "%d. %s" % (k, heading)
-        lines += [heading, "=" * len(heading), "", "The table gives the figures that the build wrote.", ""]
+        lines += [heading, "=" * len(heading), ""]
+        if header is None:
+            lines += rows + [""]
+            continue
+        lines += ["The table gives the figures that the build wrote.", ""]
         lines += rst_table(header, rows) + [""]
     return "\n".join(lines)
 
@@ -356,12 +543,17 @@ def picture(gds, name, out, width=1600):
     view.save_image_with_options(str(out), width, height, 0, 0, 0, box, False)
 
 
-def check_fits(name, found):
+def lines_of(header, rows):
+    """The lines of a section below its title: the aligned table, or the sentence of a section without one."""
+    return rows if header is None else aligned(header, rows)[1]
+
+
+def check_fits(name, found, lines=PAGE_LINES):
     needed = line_count(found)
-    if needed > PAGE_LINES:
+    if needed > lines:
         raise DatasheetError("%s: the tables take %d lines, the page holds %d; the datasheet would spill onto a second page"
-                             % (name, needed, PAGE_LINES))
-    widest = max((len(line) for _, header, rows in found for line in aligned(header, rows)[1]), default=0)
+                             % (name, needed, lines))
+    widest = max((len(line) for _, header, rows in found for line in lines_of(header, rows)), default=0)
     if widest > PAGE_COLUMNS:
         raise DatasheetError("%s: a table line takes %d characters, the page holds %d between its margins"
                              % (name, widest, PAGE_COLUMNS))
@@ -369,7 +561,7 @@ def check_fits(name, found):
 
 def page(sheet, found, source, out, work):
     """One A4 page as PDF; tables that would not fit stop it."""
-    check_fits(sheet.name, found)
+    check_fits(sheet.name, found, page_lines(sheet))
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
@@ -385,9 +577,10 @@ def page(sheet, found, source, out, work):
     png = Path(work) / ("%s.png" % sheet.name)
     picture(sheet.gds, sheet.name, png)
     image = matplotlib.image.imread(str(png))
-    y0 = top - (HEADER + PICTURE) / height
+    band = picture_band(sheet)
+    y0 = top - (HEADER + band) / height
     span = (width - 2 * MARGIN) / width
-    axes = figure.add_axes([MARGIN / width, y0, span, PICTURE / height])
+    axes = figure.add_axes([MARGIN / width, y0, span, band / height])
     axes.imshow(image)
     axes.set_axis_off()
     axes.set_title("Layout (build/gds/%s.gds): Activ green, GatPoly red, Cont black, Metal1 blue, Metal2 purple, pSD pink, NWell yellow"
@@ -400,7 +593,8 @@ def page(sheet, found, source, out, work):
         for corner, (loads, rise, fall, slew) in sheet.plot.items():
             line, = axes.plot(loads, rise, marker="o", markersize=2.5, label="%s rise" % corner)
             axes.plot(loads, fall, marker="s", markersize=2.5, linestyle="--", color=line.get_color(), label="%s fall" % corner)
-        axes.set_title("Cell delay against load at input transition %.4f ns" % slew, fontsize=7)
+        axes.set_title(("%s to %s delay against load at %s transition %.4f ns" % (sheet.clock, sheet.output, sheet.clock, slew))
+                       if sheet.clock else ("Cell delay against load at input transition %.4f ns" % slew), fontsize=7)
         axes.set_xlabel("Load (pF)", fontsize=7)
         axes.set_ylabel("Delay (ns)", fontsize=7)
         axes.tick_params(labelsize=6)
@@ -416,8 +610,8 @@ def page(sheet, found, source, out, work):
     for heading, header, rows in found:
         figure.text(MARGIN / width, y, heading, fontsize=FONT + 0.6, weight="bold", va="top")
         y -= step
-        for line in aligned(header, rows)[1]:
-            figure.text(MARGIN / width, y, line, fontsize=FONT, family="monospace", va="top")
+        for line in lines_of(header, rows):
+            figure.text(MARGIN / width, y, line, fontsize=FONT, family="sans-serif" if header is None else "monospace", va="top")
             y -= step
         y -= step
     if y < MARGIN / height:

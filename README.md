@@ -65,6 +65,8 @@ The cells are listed once, in [library] cells of signoff/uvring.toml, which the 
 
 `make datasheets` writes a one-page A4 datasheet of every cell, build/datasheets/CELL.pdf, and the same tables as text, build/datasheets/CELL.rst: the function and pins, a picture of the layout, size and area beside the kit's nearest cell, delays and transitions at three grid points of every corner, a plot of delay against load, input capacitance, leakage and energy, the hardening deck's figures, the critical charge of every node beside the kit's, and the figures of the cell's benches, each read from the file that the build wrote (the Liberty, make hardening's summaries, the charge-injection record doc/charge_injection.csv, and `signoff sim` of each bench); the page names the commit it was built from. It runs `make hardening` first where the deck's summaries are older than the cells. `make views` copies the built LEF, Liberty and Verilog views into lef/, lib/ and verilog/ and the datasheets' text into doc/datasheets/, where they are committed, and `make check` runs the tests and then the sign-off. `make block` places and routes the test block of the uvring test block document through OpenROAD-flow-scripts on the project's platform (platform/uvring). It reads the LEF and Liberty that `make` builds under build/lef and build/lib, which it brings up to date first, and not the committed views, so an edited cell is routed as it is now drawn. `make sta` runs OpenSTA on the routed block at the three corners (block/sta.tcl, with the flow's extraction) and prints each corner's worst slack and the spread of the clock's arrival at the tree's leaves, and `make picture` draws the routed block into build/block/uvring_block.png. `make hardening` runs the project's hardening deck (decks/hardening.drc) on every built cell, on two arrays of them and on the routed block, and `make hardening-cell CELL=uvr_inv_x1` rebuilds one cell and runs the deck on it alone. `make area-model` compares the drawn devices with the layout model, `make ratio` sweeps the PMOS to NMOS ratio of each clock cell and runs each cell's bench on its extraction and on the nearest kit cell at every corner, `make study` runs the transient step study of the uvring characterisation document, `make seu` runs the charge-injection search on the library's cells at the typical corner (build/seu/seu.csv), beside the kit cells' figures in doc/charge_injection.csv, and `make seu-study` runs the named study of the uvring charge injection document, the kit's cells and the slow corner included, and rewrites that record, which is then committed. `make benches` writes the sign-off benches of the outputs' critical charge (benches/seu_CELL.sp) from the extracted netlists. `make tiled-study` draws every device width of the library in its finger-type, single-finger and tiled forms, extracts each and measures its ring-enclosed area, drain diffusion, drain capacitance and critical charge, and rewrites the record doc/tiled_study.csv (uvring layout model, section 7).
 
+The page of a flip-flop gives the delay and transition of its output from the rising clock edge, and a table of the setup and hold of a rising and a falling data input and the least clock pulse widths at the first and the last point of the constraint grid. It also gives the capacitance of the data and clock inputs, the clock's own energy, and the least spacing of the latch node pairs that tech/pairs.csv names for the cell, which make hardening's summary must hold. Where the charge-injection record holds no strike of a flip-flop, the page says so in its critical-charge section.
+
 The characteriser, the ratio sweep and the hardening runner start their ngspice and KLayout runs in a pool of workers, one thread each. `JOBS` sets the number of workers (such as `make JOBS=2`, or `JOBS` in the environment), and is the number of cores the process may run on (the machine's, or fewer under taskset) where it is not set. A value that is not a whole number of at least 1 stops them with a message.
 
 ## 4. Sign-off
