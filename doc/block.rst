@@ -5,7 +5,7 @@ uvring test block
 1. Design
 =========
 
-The test block shows that the uvring cells place and route in a real block through OpenROAD. Its netlist, tests/cases/block.v (module uvring_block), is written as source and lists every instance, so that every row cell is placed by name. It holds a clock tree built from the clock cells, a uvr_clkbuf_x16 root, two uvr_clkbuf_x8 branches, a uvr_clkbuf_x4 leaf buffer on the left branch and a uvr_clkinv_x8 that drives an inverted branch, inverter chains of eight uvr_inv_x1 and four each of uvr_inv_x2, uvr_inv_x4 and uvr_inv_x8, buffer chains of three uvr_buf_x2, four uvr_buf_x4 and two each of uvr_buf_x8 and uvr_buf_x16, a mixed chain of inverters and a buffer, all driven from the branches of the tree, a chain of two uvr_inv_x1 on the inverted branch, two uvr_tiehi cells that hold the inputs of a two-inverter chain and of a buffer, and a uvr_tielo that holds the input of another two-inverter chain. A shift register of six uvr_dff_x1 (shift_0 to shift_5) runs from the input shift_in to the output shift_out, each Q driving the next D, and its flip-flops are clocked in turn from the three leaf nets of the tree (clock_left, clock_right and clock_leaf), two on each. The flow places uvr_tap in every row and fills every free site with uvr_fill4 and uvr_fill1, so every row cell of the library is in the block.
+The test block shows that the uvring cells place and route in a real block through OpenROAD. Its netlist, tests/cases/block.v (module uvring_block), is written as source and lists every instance, so that every row cell is placed by name. It holds a clock tree built from the clock cells, a uvr_clkbuf_x16 root, two uvr_clkbuf_x8 branches, a uvr_clkbuf_x4 leaf buffer on the left branch and a uvr_clkinv_x8 that drives an inverted branch, inverter chains of eight uvr_inv_x1 and four each of uvr_inv_x2, uvr_inv_x4 and uvr_inv_x8, buffer chains of three uvr_buf_x2, four uvr_buf_x4 and two each of uvr_buf_x8 and uvr_buf_x16, a mixed chain of inverters and a buffer, all driven from the branches of the tree, a chain of two uvr_inv_x1 on the inverted branch, two uvr_tiehi cells that hold the inputs of a two-inverter chain and of a buffer, and a uvr_tielo that holds the input of another two-inverter chain. A shift register of six uvr_dff_x1 (shift_0 to shift_5) runs from the input shift_in to the output shift_out, each Q driving the next D, and its flip-flops are clocked from the three leaf nets of the tree, two on each, from the latest to the earliest (section 4). The flow places uvr_tap in every row and fills every free site with uvr_fill4 and uvr_fill1, so every row cell of the library is in the block.
 
 ``make block`` runs OpenROAD-flow-scripts (``make -C $FLOW_HOME finish``) on the design configuration in block/ and the platform folder platform/uvring, both written in this project. Every step runs in build/block (the flow's WORK_HOME), which is emptied first, and its output goes to build/block/flow.log. The written netlist is handed to the flow as its synthesis result (SYNTH_NETLIST_FILES), so no synthesis runs. The flow then runs floorplan, placement, clock tree synthesis, global and detailed routing and the filler step, and writes 6_final.odb and 6_final.gds, the routed block merged with the cells' GDS from build/gds.
 
@@ -43,21 +43,23 @@ The flip-flops and the leaf nets that clock them are left out of dont_touch, bec
 3. Results
 ==========
 
-The table gives the figures of ``make block`` on the code of commit 93ea79b, before the shift register, from its floorplan, tap cell, placement and detailed routing logs. The block with the shift register has a die of 120.00 x 87.36 um and a core of 110.40 x 76.44 um (14 rows of 230 sites). Its figures, the sink count of its clock tree synthesis, the buffers that the builder inserts, and its skew and slack in section 4, are not given yet, because they are made with the flip-flop's Liberty, which is still being characterised.
+The table gives the figures of ``make block`` on the tree of commit 98c7801 with the shift register's clocks as committed after it, from its floorplan, tap cell, placement, clock tree synthesis and detailed routing logs and the final DEF.
 
 ==========================  ==============================================
 Figure                      Value
 ==========================  ==============================================
-Die                         80.64 x 87.36 um
-Core                        71.04 x 76.44 um (14 rows of 148 sites)
-Instances                   50 written, 24 uvr_tap, and 324 uvr_fill4 and 103 uvr_fill1 from the flow
-Utilisation                 32 % (1764 um2 of cells in the core)
-Wire length                 469 um (212 um on Metal2, 257 um on Metal3), 157 vias
+Die                         120.00 x 87.36 um
+Core                        110.40 x 76.44 um (14 rows of 230 sites)
+Instances                   56 written, 9 uvr_clkbuf_x4 from the tree builder, 28 uvr_tap, and 307 uvr_fill4 and 90 uvr_fill1 from the flow
+Utilisation                 54 % before clock tree synthesis (4560 um2 of cells in the core), 59 % after it
+Wire length                 1423 um (422 um on Metal2, 991 um on Metal3, 8 um on Metal4), 236 vias
 Detailed routing            0 violations
-Clock tree synthesis        0 sinks (CTS-0083, no clock nets found)
+Clock tree synthesis        16 sinks on the three leaf nets (6 on clock_left, 6 on clock_right, 4 on clock_leaf), 3 buffers on each
 ==========================  ==============================================
 
-The tap cell step reported 24 tap cells (TAP-0005): three in the bottom row, two in the other even rows and one in each odd row. ``test_every_row_of_the_routed_block_holds_a_tap_cell`` reads the final DEF and finds a tap cell in each of the 14 rows, and ``test_routed_block_holds_fillers_of_both_widths`` finds both fillers that the platform names.
+The sinks are every load of the leaf nets: the six flip-flops' clock pins, the nine inputs of the chains and the leaf buffer. On each leaf net the builder put one uvr_clkbuf_x4 at the root and two below it, so every sink sees two of its buffers beside the written ones. The Metal3 trunks of the flip-flops did not stop the router.
+
+The tap cell step reported 28 tap cells (TAP-0005), placed after the flip-flops are fixed (block/registers.tcl). ``test_every_row_of_the_routed_block_holds_a_tap_cell`` reads the final DEF and finds a tap cell in each of the 14 rows, and ``test_routed_block_holds_fillers_of_both_widths`` finds both fillers that the platform names.
 
 The sign-off check routed of ``signoff run`` holds the routed block to the kit's DRC and LVS, and checks that it uses every row cell as now drawn. It passed in both CI runs of commit 7172aa1. The hardening deck also runs on 6_final.gds through ``make hardening``, with its rules checked in full on the rows as the flow placed and flipped them, and its worst reach not searched, as on the arrays. In the same run it found no marker, a least G0 of 0.400 um and a least drain spacing of 1.220 um.
 
@@ -66,17 +68,17 @@ The picture of the routed block is made by ``make picture``, which runs ``klayou
 4. Timing
 =========
 
-block/block.sdc puts a 10 ns clock on the port clock, an input delay of 2 ns on shift_in and an output delay of 2 ns on every output, against that clock, with 0.01 pF on each. ``make sta`` runs OpenSTA (block/sta.tcl, in OpenROAD) on the routed block at each corner: the LEF and the corner's Liberty that ``make`` built, the final DEF, and the parasitics that the flow extracted with the kit platform's OpenRCX rules (6_final.spef). The clock is propagated through the written tree and on through the chains, so each output's path starts at the clock port. sta.tcl reports the worst setup path and the worst hold check. The leaves of the tree are the inputs, other than clock cells, that the two branches and the leaf buffer drive, through the buffers that the tree builder adds, nine in all. The six flip-flops' clock pins are printed apart, with the spread of their arrival, which is the skew of the shift register, and so is the inverted branch's one input. The table gives the worst path and the arrival of both clock edges at the nine leaves in the run of commit 93ea79b, before the shift register.
+block/block.sdc puts a 10 ns clock on the port clock, an input delay of 2 ns on shift_in and an output delay of 2 ns on every output, against that clock, with 0.01 pF on each. ``make sta`` runs OpenSTA (block/sta.tcl, in OpenROAD) on the routed block at each corner: the LEF and the corner's Liberty that ``make`` built, the final DEF, and the parasitics that the flow extracted with the kit platform's OpenRCX rules (6_final.spef). The clock is propagated through the written tree and on through the chains, so each output's path starts at the clock port. sta.tcl reports the worst setup path and the worst hold check. The leaves of the tree are the inputs, other than clock cells, that the two branches and the leaf buffer drive, through the buffers that the tree builder adds, nine in all. The six flip-flops' clock pins are printed apart, with the spread of their arrival, which is the skew of the shift register, and so is the inverted branch's one input. The table gives the worst setup path, the worst hold check and the spread of the rising edge's arrival at the nine leaves and at the six flip-flops' clock pins, the skew of the shift register, in the run of ``make sta`` on the routed block of section 3.
 
-=================  ====================  ===============  ===========  =====================  =====================
-Corner             Worst path to         Arrival (ns)     Slack (ns)   Leaves, rising edge    Leaves, falling edge
-=================  ====================  ===============  ===========  =====================  =====================
-typ_1p20V_25C      buffer_x4_out         5.4458           2.5542       0.1777 to 0.2760       5.1769 to 5.2785
-slow_1p08V_125C    buffer_x4_out         5.6817           2.3183       0.2593 to 0.4147       5.2545 to 5.4133
-fast_1p32V_m40C    inverter_x1_out       5.3038           2.6962       0.1315 to 0.1979       5.1268 to 5.1944
-=================  ====================  ===============  ===========  =====================  =====================
+=================  =================  ================  ================  ====================  ====================
+Corner             Worst path to      Setup slack (ns)  Hold slack (ns)   Leaves, spread (ns)   Flip-flops, skew (ns)
+=================  =================  ================  ================  ====================  ====================
+typ_1p20V_25C      buffer_x4_out      2.0314            0.2079            0.2673                0.2672
+slow_1p08V_125C    buffer_x4_out      1.4787            0.3738            0.4328                0.4326
+fast_1p32V_m40C    inverter_x1_out    2.3631            0.0970            0.1764                0.1762
+=================  =================  ================  ================  ====================  ====================
 
-The worst path starts at the clock's falling edge (5 ns), runs through the root and a branch, and ends at an output that the next rising edge captures, so its slack is half the period less the path and the output delay. At the typical and the slow corner it is the chain of four uvr_buf_x4 from the right branch, and at the fast corner the chain of eight uvr_inv_x1 from the left branch. The spread at the leaves is 98 ps on the rising edge at the typical corner, 155 ps at the slow corner and 66 ps at the fast corner (102, 159 and 68 ps on the falling edge), because the two chains behind the leaf buffer see one stage more than the rest. The tree is written to use every clock cell, not to be balanced. The builder balances the loads of each leaf net, not the three nets against each other, so the loads of clock_leaf keep the leaf buffer's stage over those of the two branches. The inverted branch's input sees the clock's rising edge at 5.1325 ns and its falling edge at 0.1345 ns at the typical corner.
+The worst setup path starts at the clock's falling edge (5 ns), runs through the root and a branch, and ends at an output that the next rising edge captures, so its slack is half the period less the path and the output delay. The skew of the shift register is that of the written tree: the two flip-flops on clock_leaf see the leaf buffer's stage more than the four on the branches. The builder balances the loads of each leaf net, not the three nets against each other. The shift register therefore runs from the latest clock to the earliest: shift_0 and shift_1 on clock_leaf, shift_2 and shift_3 on clock_right, and shift_4 and shift_5 on clock_left, so that each flip-flop's clock arrives no later than that of the one that drives its D. In the first run, with the clocks in turn from the three nets, the flip-flops on clock_leaf took D from a flip-flop clocked 0.27 ns earlier, and the hold checks failed by 44 ps, 34 ps and 73 ps at the typical, slow and fast corners.
 
 5. Tests
 ========

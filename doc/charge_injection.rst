@@ -197,7 +197,7 @@ The critical charge of each uvring output is a row of the sign-off at the typica
 7. Flip-flop
 ============
 
-``python -m uvring.seu`` strikes a flip-flop on every drain node with CLK held low and held high and with either value stored, the value set by a clock edge before the strike and D then held. An upset is a change of the stored value, read on Q 1 ns after the strike and again after one more clock period; for the clock-phase and data-inverter nodes D is held at the complement of the stored value, and the upset is decided at the first read. A transient on Q that returns is reported apart as a single-event transient with its least charge. A single strike on a latch node is searched up to 1000 fC and reported as no upset below it, never as a critical charge. In the named study every pair of nodes of each latch (six a latch) is struck together with equal charges. uvr_dff_x1 is not in the library yet, so its strikes run on its schematic (``--schematic``), and the figures below come from the runs ``python -m uvring.seu --schematic uvr_dff_x1`` and ``python -m uvring.seu --study --pairs --schematic uvr_dff_x1`` on the code of commit efcd521, with the schematic of commit aa49d39.
+``python -m uvring.seu`` strikes a flip-flop on every drain node with CLK held low and held high and with either value stored, the value set by a clock edge before the strike and D then held. An upset is a change of the stored value, read on Q 1 ns after the strike and again after one more clock period; for the clock-phase and data-inverter nodes D is held at the complement of the stored value, and the upset is decided at the first read. A transient on Q that returns is reported apart as a single-event transient with its least charge. A single strike on a latch node is searched up to 1000 fC and reported as no upset below it, never as a critical charge. In the named study every pair of nodes of each latch (six a latch) is struck together with equal charges. The figures below come from strikes on the schematic of uvr_dff_x1 (``--schematic``), by the runs ``python -m uvring.seu --schematic uvr_dff_x1`` and ``python -m uvring.seu --study --pairs --schematic uvr_dff_x1`` on the code of commit efcd521, with the schematic of commit aa49d39.
 
 No single strike on a node of either latch upsets the flip-flop up to 1000 fC, at the typical and at the slow corner, in any of the four states (32 searches a corner). A strike on a clock phase opens both latches at once and changes the stored value from 38.46 fC (ckb, CLK low) at the typical corner and from 28.64 fC at the slow corner, and the data inverters' nodes do not upset it. Q, driven from the slave's node s2, shows a transient that returns from 17.25 fC at the typical corner and 11.37 fC at the slow corner, and strikes on s2 itself give transients on Q from 17.01 fC. The table gives the least charge of each latch pair struck together, at the typical and the slow corner.
 
@@ -219,3 +219,5 @@ s2+s4       14.47            11.14            same
 ==========  ===============  ===============  =====================
 
 Every pair upsets the latch at some charge, the neighbours of opposite level at the least, and the slave with its x0.5 core at about a sixth of the master's charge. The hardening deck therefore holds all six pairs of each latch at least 3 um apart (uvring hardening deck, section 2), and the layout keeps them at least 4.65 um apart, so that one ion track must cross two drains far apart to strike a pair. The slave's pair charge sets the flip-flop's weakest point, below the kit's inverters' single-node charges.
+
+These figures are of the schematic of commit aa49d39, with x1 clock inverters and a 1 ns clock cycle after the strike. The cell now has x2 clock inverters (design review, R30), and the cycle after the strike is 2 ns, so that its clock phases outlast the extracted cell's least pulse widths (0.82 ns low at the slow corner). The strikes on the schematic have not been run again since. On the extraction the strikes run when the cell is named (``python -m uvring.seu uvr_dff_x1``), but ``make seu`` leaves them out, because a run of them at the typical corner alone had not ended after 15 minutes on two cores. The flip-flop's row in signoff/pending stays open until they have a place in CI or in the named study's record.

@@ -196,10 +196,14 @@ def test_pulse_of_twice_the_charge_fails_the_estimate(estimate, monkeypatch):
 
 
 def test_committed_benches_are_the_generated_ones(tmp_path):
+    """The benches of the cells that make benches writes them for: the sequential ones have none."""
     from uvring import library
     for name in library.logic_cells():
         built("build/extracted/%s.spice" % name)
-    written = seu.write_benches(library.logic_cells(), TOP / "build" / "extracted", tmp_path / "benches", tmp_path / "work")
+    sequential = seu.sequential_cells(library.logic_cells(), TOP / "build" / "extracted")
+    assert sequential
+    names = [name for name in library.logic_cells() if name not in sequential]
+    written = seu.write_benches(names, TOP / "build" / "extracted", tmp_path / "benches", tmp_path / "work")
     assert written
     for path in written:
         committed = TOP / "benches" / path.name

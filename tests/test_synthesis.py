@@ -91,9 +91,16 @@ def test_inverter_line_maps_to_a_wire():
     equivalent(CASES / "inverters16.v", "inverters16", mapping.netlist, liberty)
 
 
-def test_register_is_refused():
-    with pytest.raises(synthesis.SynthesisError, match=r"flip-flops or latches \(\$_DFF_P_ x1\)"):
-        synthesis.synthesise(CASES / "synthesis" / "register.v", "register", built(TYPICAL))
+def test_register_maps_onto_the_flip_flop():
+    mapping = synthesis.synthesise(CASES / "synthesis" / "register.v", "register", built(TYPICAL))
+    assert mapping.cells == {"uvr_dff_x1": 1}
+    assert mapping.area == pytest.approx(445.536, abs=1e-3)
+
+
+def test_register_with_a_reset_is_refused():
+    """The library's flip-flop has no reset, so dfflibmap finds no cell for one with a reset."""
+    with pytest.raises(synthesis.SynthesisError, match=r"flip-flops or latches \(\$_DFF_PN0_ x1\)"):
+        synthesis.synthesise(CASES / "synthesis" / "register_reset.v", "register_reset", built(TYPICAL))
 
 
 def test_command_line_prints_the_cells(capsys):

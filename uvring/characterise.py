@@ -589,8 +589,10 @@ CLOCK_EDGES = (
 )
 
 # edges of the clock run that are measured: the state rising and falling with the clock, and
-# each pin's edges with the state held (the data's with the clock low)
+# each pin's edges with the state held (the data's with the clock low); the edges that can
+# move Q, the first clock edge too, from whatever state the cell starts in
 STATE_RISE, STATE_FALL = 3, 8
+MOVING                 = (0, STATE_RISE, STATE_FALL)
 PASSIVE = {"clock": {"rise": 5, "fall": 4}, "data": {"rise": 2, "fall": 7}}
 
 # time in ns added to each period of the clock run, beyond an inverter's hold, for the
@@ -599,7 +601,7 @@ PASSIVE = {"clock": {"rise": 5, "fall": 4}, "data": {"rise": 2, "fall": 7}}
 CLOCK_LEAD_NS = 1.0
 
 # least step in ps of the clock run, above the step rule's at the fast clock slews: the rule's
-# 2 ps there costs four times the processor time and moves clock-to-Q and Q's transition by
+# 2 ps there costs 2.5 times the processor time and moves clock-to-Q and Q's transition by
 # less than 0.4 ps against this step
 CLOCK_STEP_LEAST_PS = 5.0
 
@@ -732,28 +734,42 @@ def instance(cell):
     return ["xdut %s %s" % (" ".join(nets[port] for port in cell.ports), cell.name)]
 
 
-def clock_period(slew_ns, load_pf, drive, process):
-    """Ramp and period in ns of the clock run at one grid point."""
+def clock_period(slew_ns, load_pf, drive, process, moves=True):
+    """Ramp and period in ns of an edge of the clock run at one grid point: an edge that can
+    move Q waits for Q to settle at that load, and one that holds Q only for the cell's own
+    nodes, as a load that Q does not drive."""
     ramp = ramp_of(slew_ns)
-    return ramp, ramp + math.ceil(100 * hold(process, load_pf, drive)) / 100 + CLOCK_LEAD_NS
+    settle = hold(process, load_pf, drive) if moves else HOLD_LEAST_NS
+    return ramp, ramp + math.ceil(100 * settle) / 100 + CLOCK_LEAD_NS
+
+
+def clock_edges(slew_ns, load_pf, drive, process, first):
+    """Ramp and start in ns of each edge of the clock run at one grid point, and its stop."""
+    starts, time = [], first
+    for k in range(len(CLOCK_EDGES)):
+        ramp, period = clock_period(slew_ns, load_pf, drive, process, k in MOVING)
+        starts.append(time)
+        time += period
+    return ramp, starts, time
 
 
 def clock_deck(cell, corner, slews_ns, loads_pf, share=1.0):
     """One ngspice run of the clock run at every load of each slew, the clock and data ramps
-    alike. The step follows the rule at the least load, as the flip-flop's inner nodes are
-    loaded no more than that, or that share of it."""
+    alike. The step follows the rule at each load, no finer than CLOCK_STEP_LEAST_PS, or that
+    share of it."""
     vdd, process = corner["vdd"], corner["process"]
-    ramp, period = clock_period(slews_ns[0], loads_pf[0], cell.drive, process)
     first = 0.2
+    ramp, starts, _ = clock_edges(slews_ns[0], loads_pf[0], cell.drive, process, first)
     lines = ["* %s %s clock run, slews %s ns" % (cell.name, corner["name"], " ".join("%g" % s for s in slews_ns))]
     lines += spice.models(corner)
-    lines += [".param tramp=%gn tperiod=%gn" % (ramp, period), ".include %s" % cell.netlist] + instance(cell)
+    lines += [".param tramp=%gn %s" % (ramp, " ".join("tedge%d=%.12gn" % (k, start) for k, start in enumerate(starts))),
+              ".include %s" % cell.netlist] + instance(cell)
     lines += ["vvdd vdd 0 %g" % vdd, "vvss vss 0 0"]
     for role, net in (("clock", constraint.CLOCK), ("data", constraint.DATA)):
         level, points = 0, ["0 0"]
         for k, (pin, new, _) in enumerate(CLOCK_EDGES):
             if pin == role:
-                points += ["{%gn+%d*tperiod} %g" % (first, k, level * vdd), "{%gn+%d*tperiod+tramp} %g" % (first, k, new * vdd)]
+                points += ["{tedge%d} %g" % (k, level * vdd), "{tedge%d+tramp} %g" % (k, new * vdd)]
                 level = new
         lines.append("v%s %s 0 pwl(%s)" % (net, net, " ".join(points)))
     lines.append("cload %s 0 %gp" % (constraint.OUTPUT, loads_pf[0]))
@@ -762,12 +778,12 @@ def clock_deck(cell, corner, slews_ns, loads_pf, share=1.0):
     times = []
     for slew in slews_ns:
         for load in loads_pf:
-            ramp, period = clock_period(slew, load, cell.drive, process)
-            step = max(point_step(process, slew, FIRST_LOAD, cell.drive), CLOCK_STEP_LEAST_PS) * share
-            stop = constraint.off_grid(first + len(CLOCK_EDGES) * period, step / 1000)
-            times.append((first, period, stop))
-            lines += ["alterparam tramp=%gn" % ramp, "alterparam tperiod=%gn" % period, "reset",
-                      "alter cload c=%gp" % load, "tran %gp %.12gn 0 %gp" % (step, stop, step), "wrdata waves.txt %s" % vectors]
+            ramp, starts, end = clock_edges(slew, load, cell.drive, process, first)
+            step = max(point_step(process, slew, load, cell.drive), CLOCK_STEP_LEAST_PS) * share
+            stop = constraint.off_grid(end, step / 1000)
+            times.append((starts, stop))
+            lines += ["alterparam tramp=%gn" % ramp] + ["alterparam tedge%d=%.12gn" % (k, start) for k, start in enumerate(starts)]
+            lines += ["reset", "alter cload c=%gp" % load, "tran %gp %.12gn 0 %gp" % (step, stop, step), "wrdata waves.txt %s" % vectors]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", times
 
@@ -775,8 +791,7 @@ def clock_deck(cell, corner, slews_ns, loads_pf, share=1.0):
 def measure_clock_point(t, columns, vdd, load_f, times, where):
     """Clock-to-Q, output transitions, and each edge's supply energy, window and pin charge."""
     vclock, _, vq, ivdd, iclock, idata = columns
-    first, period, stop = (value * 1e-9 for value in times)
-    starts = [first + k * period for k in range(len(CLOCK_EDGES))]
+    starts, stop = [value * 1e-9 for value in times[0]], times[1] * 1e-9
     ends = starts[1:] + [stop]
     for (_, _, level), end in zip(CLOCK_EDGES, ends):
         value = vq[max(k for k in range(len(t)) if t[k] <= end)]
@@ -809,7 +824,7 @@ def clock_job(cell, corner, slew_indices, load_indices, folder, usage=None):
     else:
         raise CharacteriseError("%s: ngspice aborted a transient at every step tried" % folder)
     waves = read_waves(folder / "waves.txt", 7, len(times))
-    check_ends(waves, [(0, 0, stop) for _, _, stop in times], folder)
+    check_ends(waves, [(0, 0, stop) for _, stop in times], folder)
     points = {}
     pairs = [(n, m) for n in slew_indices for m in load_indices]
     for (n, m), wave, load, point_times in zip(pairs, waves, loads * len(slews), times):

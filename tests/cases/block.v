@@ -131,11 +131,11 @@ module uvring_block (
   uvr_nor2_x2    gate_nor2_x2       (.A(gate_node_3), .B(mixed_node_1), .Y(gate_out));
 
   // Shift register on the leaves of the tree
-  uvr_dff_x1     shift_0            (.CLK(clock_left), .D(shift_in), .Q(shift_node_1));
-  uvr_dff_x1     shift_1            (.CLK(clock_right), .D(shift_node_1), .Q(shift_node_2));
-  uvr_dff_x1     shift_2            (.CLK(clock_leaf), .D(shift_node_2), .Q(shift_node_3));
-  uvr_dff_x1     shift_3            (.CLK(clock_left), .D(shift_node_3), .Q(shift_node_4));
-  uvr_dff_x1     shift_4            (.CLK(clock_right), .D(shift_node_4), .Q(shift_node_5));
-  uvr_dff_x1     shift_5            (.CLK(clock_leaf), .D(shift_node_5), .Q(shift_out));
+  uvr_dff_x1     shift_0            (.CLK(clock_leaf), .D(shift_in), .Q(shift_node_1));
+  uvr_dff_x1     shift_1            (.CLK(clock_leaf), .D(shift_node_1), .Q(shift_node_2));
+  uvr_dff_x1     shift_2            (.CLK(clock_right), .D(shift_node_2), .Q(shift_node_3));
+  uvr_dff_x1     shift_3            (.CLK(clock_right), .D(shift_node_3), .Q(shift_node_4));
+  uvr_dff_x1     shift_4            (.CLK(clock_left), .D(shift_node_4), .Q(shift_node_5));
+  uvr_dff_x1     shift_5            (.CLK(clock_left), .D(shift_node_5), .Q(shift_out));
 
 endmodule

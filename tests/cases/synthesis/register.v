@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// register.v    one D flip-flop, which the library cannot map
+// register.v    one D flip-flop on the rising clock edge
 // ----------------------------------------------------------------------------
 
 module register (

@@ -101,5 +101,5 @@ Its main lines are below, with paths relative to the clone where the file builds
 
 The platform folder platform/uvring hands the library to OpenROAD-flow-scripts, with its own site, tracks and power grid, both tie cells for the tie fan-out repair, uvr_fill4 and uvr_fill1 as fillers, uvr_tap for tap insertion and the three clock buffers for the clock tree builder, as the test block uses it. It reads the committed views unless UVRING_VIEWS names another folder that holds lef/ and lib/.
 
-Yosys maps combinational logic onto the library through its Liberty files, because the library now has two-input NAND and NOR gates beside its inverters and buffers. `python -m uvring.synthesis DESIGN.v TOP` runs Yosys on a Verilog file (`synth -top TOP -flatten`, then `abc -liberty` and `stat -liberty`) with the typical-corner Liberty that `make` builds, or with the file given by `--lib`, and prints the cells used and the chip area. With Yosys 0.69 and lib/uvring_typ_1p20V_25C.lib of commit 3b68c52 (the same file that `make` builds from that commit), the 4-bit ripple-carry adder tests/cases/adder4.v mapped to 51 cells (12 uvr_inv_x1, 13 uvr_nand2_x1 and 26 uvr_nor2_x1) with a chip area of 1077.149 um2 at the typical corner. The line of 16 inverters tests/cases/inverters16.v mapped to no cell at all, and its output is joined to its input by an assign statement, because sixteen inversions are none. tests/test_synthesis.py repeats both runs on build/lib/uvring_typ_1p20V_25C.lib. It checks that the adder uses library cells only, among them a NAND or NOR gate, and proves with Yosys that each mapped netlist computes what its source does. Flip-flops cannot be mapped yet, because the library has no sequential cell. dfflibmap finds no cell for them, and a design with registers still fails with an error that names its flip-flops. Until the hardened flip-flop exists, a design that must keep particular cells instantiates them by name, as tests/cases/block.v does, and keeps them from being removed (the test block sets dont_touch on every written instance but its flip-flops).
+Yosys maps combinational logic onto the library through its Liberty files, because the library now has two-input NAND and NOR gates beside its inverters and buffers. `python -m uvring.synthesis DESIGN.v TOP` runs Yosys on a Verilog file (`synth -top TOP -flatten`, then `abc -liberty` and `stat -liberty`) with the typical-corner Liberty that `make` builds, or with the file given by `--lib`, and prints the cells used and the chip area. With Yosys 0.69 and lib/uvring_typ_1p20V_25C.lib of commit 3b68c52 (the same file that `make` builds from that commit), the 4-bit ripple-carry adder tests/cases/adder4.v mapped to 51 cells (12 uvr_inv_x1, 13 uvr_nand2_x1 and 26 uvr_nor2_x1) with a chip area of 1077.149 um2 at the typical corner. The line of 16 inverters tests/cases/inverters16.v mapped to no cell at all, and its output is joined to its input by an assign statement, because sixteen inversions are none. tests/test_synthesis.py repeats both runs on build/lib/uvring_typ_1p20V_25C.lib. It checks that the adder uses library cells only, among them a NAND or NOR gate, and proves with Yosys that each mapped netlist computes what its source does. Flip-flops on a rising clock edge map onto uvr_dff_x1 through dfflibmap: tests/cases/synthesis/register.v maps to one uvr_dff_x1 of 445.536 um2. A flip-flop with a reset, of which the library has none, still fails with an error that names it (tests/cases/synthesis/register_reset.v). A design that must keep particular cells instantiates them by name, as tests/cases/block.v does, and keeps them from being removed (the test block sets dont_touch on every written instance but its flip-flops).
 
