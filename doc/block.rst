@@ -61,7 +61,7 @@ The sinks are every load of the leaf nets: the six flip-flops' clock pins, the n
 
 The tap cell step reported 28 tap cells (TAP-0005), placed after the flip-flops are fixed (block/registers.tcl). ``test_every_row_of_the_routed_block_holds_a_tap_cell`` reads the final DEF and finds a tap cell in each of the 14 rows, and ``test_routed_block_holds_fillers_of_both_widths`` finds both fillers that the platform names.
 
-The sign-off check routed of ``signoff run`` holds the routed block to the kit's DRC and LVS, and checks that it uses every row cell as now drawn. It passed in both CI runs of commit 7172aa1. The hardening deck also runs on 6_final.gds through ``make hardening``, with its rules checked in full on the rows as the flow placed and flipped them, and its worst reach not searched, as on the arrays. In the same run it found no marker, a least G0 of 0.400 um and a least drain spacing of 1.220 um.
+The sign-off check routed of ``signoff run`` holds the routed block to the kit's DRC and LVS, and checks that it uses every row cell as now drawn. The hardening deck also runs on 6_final.gds through ``make hardening``, with its rules checked in full on the rows as the flow placed and flipped them, and its worst reach not searched, as on the arrays. On the block of section 3 it found no marker, a least G0 of 0.400 um and a least drain spacing of 1.100 um.
 
 The picture of the routed block is made by ``make picture``, which runs ``klayout -b -r uvring/picture.py`` and writes build/block/uvring_block.png. It is not committed.
 
@@ -73,9 +73,9 @@ block/block.sdc puts a 10 ns clock on the port clock, an input delay of 2 ns on 
 =================  =================  ================  ================  ====================  ====================
 Corner             Worst path to      Setup slack (ns)  Hold slack (ns)   Leaves, spread (ns)   Flip-flops, skew (ns)
 =================  =================  ================  ================  ====================  ====================
-typ_1p20V_25C      buffer_x4_out      2.0314            0.2079            0.2673                0.2672
-slow_1p08V_125C    buffer_x4_out      1.4787            0.3738            0.4328                0.4326
-fast_1p32V_m40C    inverter_x1_out    2.3631            0.0970            0.1764                0.1762
+typ_1p20V_25C      buffer_x4_out      2.0314            0.3132            0.2673                0.2672
+slow_1p08V_125C    buffer_x4_out      1.4787            0.5137            0.4328                0.4326
+fast_1p32V_m40C    inverter_x1_out    2.3631            0.1870            0.1764                0.1762
 =================  =================  ================  ================  ====================  ====================
 
 The worst setup path starts at the clock's falling edge (5 ns), runs through the root and a branch, and ends at an output that the next rising edge captures, so its slack is half the period less the path and the output delay. The skew of the shift register is that of the written tree: the two flip-flops on clock_leaf see the leaf buffer's stage more than the four on the branches. The builder balances the loads of each leaf net, not the three nets against each other. The shift register therefore runs from the latest clock to the earliest: shift_0 and shift_1 on clock_leaf, shift_2 and shift_3 on clock_right, and shift_4 and shift_5 on clock_left, so that each flip-flop's clock arrives no later than that of the one that drives its D. In the first run, with the clocks in turn from the three nets, the flip-flops on clock_leaf took D from a flip-flop clocked 0.27 ns earlier, and the hold checks failed by 44 ps, 34 ps and 73 ps at the typical, slow and fast corners.

@@ -464,7 +464,7 @@ The tie-low's output holds within 1.5 mV of VSS, closer than the tie-high's to V
 
 The characteriser's sequential path writes, for a flip-flop at each corner, the ff group (next_state D, clocked_on CLK), CLK as a clock pin, clock-to-Q cell_rise, cell_fall, rise_transition and fall_transition tables on the rising edge of CLK over the kit's 7 x 7 grid of drive 1 (clock transition and Q load), setup_rising and hold_rising groups on D for both data edges, the least pulse width of CLK high and low, internal energy and leakage. The constraint tables take the grid of the kit's sg13g2_dfrbp_1 at the same corner, read from the kit's Liberty: data and clock transitions of 0.0186, 0.51636, 1.263 and 2.5074 ns at all three corners.
 
-Each constraint is found as the least passing value of a trial. A trial passes where three things hold: Q takes the intended value; for setup and hold, its clock-to-Q (from the clock's 50 % point to Q's last 50 % crossing, Q carrying 0.001 pF) is at most 1.1 times the reference clock-to-Q; and each of the master's four nodes, which the cell's entry names (m1 to m4), stays within 9 % of the supply from one rail from the 50 % point of the checked rising clock edge until Q is read, 1 ns and half the clock ramp later. The reference is the clock-to-Q of the same bench with the data edge 2 ns and both ramps from the clock edge, at the grid's first data transition, one for each check and clock transition, and it must hold the master too. The setup time is the least time from the data edge to the clock edge (50 % points) that passes, the hold time the least time from the clock edge to the data edge at which the old value is still captured, and the least pulse width the least clock pulse, between its 50 % points, after which the value that D held before the pulse is captured.
+Each constraint is found as the least passing value of a trial. A trial passes where Q takes the intended value and, for setup and hold, its clock-to-Q (from the clock's 50 % point to Q's last 50 % crossing, Q carrying 0.001 pF) is at most 1.1 times the reference clock-to-Q. For setup and the pulse widths, each of the master's four nodes, which the cell's entry names (m1 to m4), must also stay within 9 % of the supply from one rail from the 50 % point of the checked rising clock edge until Q is read, 1 ns and half the clock ramp later. The reference is the clock-to-Q of the same bench with the data edge 2 ns and both ramps from the clock edge, at the grid's first data transition, one for each check and clock transition, and for setup it must hold the master too. A hold check does not ask the master's condition: with it, the holds of a falling D came out more than 30 % above those at which the sign-off's arcs check found the cell capturing with under 1 % push-out (a table value of -0.1794 ns where the check's cell worked at -0.2332 ns at the typical corner, D transition 0.51636 ns and CLK transition 0.0186 ns, in the sign-off run of commit be169eb), because D's late edge moves the open master before it closes without changing what is captured. The setup time is the least time from the data edge to the clock edge (50 % points) that passes, the hold time the least time from the clock edge to the data edge at which the old value is still captured, and the least pulse width the least clock pulse, between its 50 % points, after which the value that D held before the pulse is captured.
 
 The master's condition is that of the write bench (benches/dff_write.sp), which holds the master's nodes to 10 % of their rails while the slave is written, with D changed at each corner's Liberty setup at the first grid point. With the push-out alone, the setup of the extracted cell at the typical corner and the first grid point was 0.2336 ns for a rising D, and with D that late the master was still being written as the clock rose, its nodes 70.6 % from their rails in the bench (design review, R30). The characteriser holds the master to 9 %, a point inside the bench's 10 %, because the bench's 1 ps step and its history gave 11.0 % at a setup found with 10 % and a 5 ps step, and because the slave's write alone moves the master 8.2 % at the fast corner (7.0 % at the typical and the slow corner), in the bench with D at twice those setups before the edge. At the committed setups, rounded up to the whole ps, the bench gives 9.09 %, 8.97 % and 9.02 % at the typical, slow and fast corners (its datasheet, section 8). A plain pass-or-fail capture would make setup plus hold about zero and let clock-to-Q grow without bound near the limit.
 
@@ -474,19 +474,19 @@ A search from a committed value, the committed Liberty's at the same cell, check
 
 The clock runs, one for each clock transition holding the seven loads, take the step rule's step but no finer than 5 ps. At the fastest clock transition the rule's 2 ps took 2.5 times the processor time (82 s against 33 s) and moved clock-to-Q by 0.2 ps at most and Q's transition by 0.4 ps, against a 5 ps step, in runs of all seven loads at the typical corner on the extraction of the cell with x1 clock inverters, as drawn at commit 175bce0.
 
-The table compares uvr_dff_x1 with the kit's sg13g2_dfrbp_1 (which also has a reset) at the first point of each table: clock-to-Q at the fastest clock transition and the least load, setup, hold and pulse width at both transitions 0.0186 ns. The figures are those of the committed Liberty, as ``make lib`` rebuilt it unchanged on the tree of commit cc7bab3 with the clock runs' step of the present code, and of the kit's Liberty.
+The table compares uvr_dff_x1 with the kit's sg13g2_dfrbp_1 (which also has a reset) at the first point of each table: clock-to-Q at the fastest clock transition and the least load, setup, hold and pulse width at both transitions 0.0186 ns. The figures are those of the committed Liberty, which ``make lib`` rebuilt unchanged from itself on the tree of the commit that holds this section, and of the kit's Liberty.
 
 ===============  ==============  ================  =================  ==============  ==============  =================  =================  ==============
 Corner           Cell            Clock-to-Q rise   Clock-to-Q fall    Setup, D rise   Setup, D fall   Hold, D rise       Hold, D fall       Pulse high/low
 ===============  ==============  ================  =================  ==============  ==============  =================  =================  ==============
-typ_1p20V_25C    uvr_dff_x1      0.2596            0.2223             0.3648          0.4587          0.1172             0.0385             0.1509/0.5279
+typ_1p20V_25C    uvr_dff_x1      0.2596            0.2223             0.3648          0.4587          0.0492             -0.3333            0.1509/0.5279
 typ_1p20V_25C    sg13g2_dfrbp_1  0.1899            0.1723             0.1125          0.1149          -0.0562            -0.0318            0.1118/0.1311
-slow_1p08V_125C  uvr_dff_x1      0.4201            0.3555             0.5781          0.6959          0.1586             0.0512             0.2447/0.8230
+slow_1p08V_125C  uvr_dff_x1      0.4201            0.3555             0.5781          0.6959          0.0868             -0.4886            0.2447/0.8230
 slow_1p08V_125C  sg13g2_dfrbp_1  0.2934            0.2699             0.1883          0.1834          -0.0929            -0.0465            0.1759/0.2144
-fast_1p32V_m40C  uvr_dff_x1      0.1689            0.1462             0.2655          0.3083          0.1203             0.0303             0.1000/0.3682
+fast_1p32V_m40C  uvr_dff_x1      0.1689            0.1462             0.2655          0.3083          0.0351             -0.2243            0.1000/0.3682
 fast_1p32V_m40C  sg13g2_dfrbp_1  0.1273            0.1187             0.0734          0.0685          -0.0391            -0.0220            0.0766/0.0862
 ===============  ==============  ================  =================  ==============  ==============  =================  =================  ==============
 
-All figures are in ns. At the typical corner uvr_dff_x1 takes 1.37 and 1.29 times the kit cell's clock-to-Q, 3.2 and 4.0 times its setup, and a positive hold where the kit's is negative, so its window from setup to hold is 0.48 ns for a rising D against 0.06 ns. Its area is 445.54 um2, 8.47 times the kit cell's 52.62 um2, its D capacitance 20.3 fF (the x6 data inverter) against 1.5 fF, its CLK capacitance 8.2 fF against 2.8 fF, its internal energy of a rise and a fall of Q at the middle point of the grid 0.246 pJ against 0.154 pJ, and its leakage 2015 pW against 567 pW. The slow setup and hold come from the master: its nodes carry 19 to 28 fF each of Metal2 and Metal3 across the 81.6 um cell, and the master must be within 9 % of its rails before the slave is written.
+All figures are in ns. At the typical corner uvr_dff_x1 takes 1.37 and 1.29 times the kit cell's clock-to-Q, 3.2 and 4.0 times its setup, and a positive hold for a rising D where the kit's is negative, so its window from setup to hold is 0.41 ns for a rising D against 0.06 ns. Its area is 445.54 um2, 8.47 times the kit cell's 52.62 um2, its D capacitance 20.3 fF (the x6 data inverter) against 1.5 fF, its CLK capacitance 8.2 fF against 2.8 fF, its internal energy of a rise and a fall of Q at the middle point of the grid 0.246 pJ against 0.154 pJ, and its leakage 1994 pW against 567 pW. The slow setup comes from the master: its nodes carry 19 to 28 fF each of Metal2 and Metal3 across the 81.6 um cell, and the master must be within 9 % of its rails before the slave is written.
 
 A characterisation of the flip-flop alone from the kit's starting values, before the master's condition, took 4763 s of processor time (862 s on six workers). From its own committed values, as CI runs it, ``make lib`` rebuilt the three files unchanged. CI's stage times are in uvring CI times, section 12.

@@ -39,7 +39,7 @@ The findings R1 to R11 come from the design review of the library architecture, 
    * - R5
      - Clock tree synthesis with no register sinks only warns (CTS-0083) and writes no tree.
      - high
-     - Clock tree synthesis stays open until the hardened flip-flop exists.
+     - The test block holds a shift register of six uvr_dff_x1 on the written tree's leaf nets, which the tree builder balances with uvr_clkbuf_x4 cells (16 sinks, nine buffers; uvring test block, section 3).
      - ``test_block_sink_count_is_not_zero`` of tests/test_block.py reads the test block's CTS log and fails on a count of 0 sinks, and ``test_clock_tree_row_has_left_pending`` fails while the row block:clock_tree_synthesis stands. A log without the count of clock nets found, or with nets found and no sink count, fails.
    * - R6
      - The paper's finger-type model gives 0.79 um2 for the uvr_inv_x1 NMOS where the ring encloses at least 2.61 um2, and AD differs for a single finger.
@@ -170,7 +170,7 @@ The findings R1 to R11 come from the design review of the library architecture, 
      - block/dont_touch.tcl marks every net and instance, and the clock tree builder walks through the written buffers to the leaf nets, which it cannot rewrite (ODB-0370). Skipping those nets leaves zero sinks, and any buffer it inserts breaks the final-netlist test.
      - high
      - The leaf nets and the flip-flops are left out of dont_touch, and the final-netlist test holds the written instances and nets unchanged and allows the builder's buffers.
-     - The CTS log test (a non-zero sink count) and the final-netlist test of tests/test_block.py on the block with its shift register. Not yet run: the block is routed with the flip-flop's Liberty once it is characterised (block:clock_tree_synthesis).
+     - The CTS log test (16 sinks on the three leaf nets) and the final-netlist test of tests/test_block.py on the block with its shift register of six flip-flops, with the tree builder's nine uvr_clkbuf_x4 beside the written instances (uvring test block, section 3).
    * - P9
      - The 2.24 um series PMOS of uvr_nor2_x2 has drains on both sides, so a tile keeps G0 to both tap columns and its centre drain lies 1.13 um from a contact, over tap.reach. The model's 0.21 um source gap also misdescribes such devices (1.61 um drawn against 1.42 um for the upper NMOS of uvr_nand2_x1).
      - high
@@ -224,5 +224,5 @@ The findings R1 to R11 come from the design review of the library architecture, 
    * - R30
      - On the extracted flip-flop, with D changed as late as a setup defined by the push-out of clock-to-Q alone (0.2336 ns for a rising D at the typical corner and the first grid point, from a characterisation of the extraction of the cell with x2 clock inverters), Q took D but the master's nodes stood 70.6 %, 70.1 % and 69.5 % from their rails at the typical, slow and fast corners while the slave was written, in the write bench with that corner's setups. The master was still being written at the clock edge, and its nodes reached the rails only with D 150 ps earlier (6.95 % at the typical corner). With the planned x1 clock inverters the extraction's clock phases, about 24 fF and 32 fF of wiring across the 80 um cell, gave a clock-to-Q of 334 ps at the fastest transitions and least load.
      - high
-     - Every constraint of the flip-flop's Liberty now also asks that each of the master's four nodes stay within 10 % of a rail from the checked rising clock edge to the reading, in the reference trial too (uvring characterisation, section 7), so the Liberty's setup is the one at which the write bench holds. The clock inverters are x2 (NMOS 1.48 um, PMOS 2.24 um), which made the cell one site wider, and the planted x1-throughout fault sets them back to x1 with the rest.
+     - The flip-flop's setup and pulse widths now also ask that each of the master's four nodes stay within 9 % of a rail from the checked rising clock edge to the reading, in the reference trial too (uvring characterisation, section 7), so the Liberty's setup is the one at which the write bench holds. The clock inverters are x2 (NMOS 1.48 um, PMOS 2.24 um), which made the cell one site wider, and the planted x1-throughout fault sets them back to x1 with the rest.
      - The sign-off's rows dff_write_master_held, dff_write_q_high and dff_write_q_low at every corner, with D at the committed Liberty's setups, ``test_bench_takes_each_corners_setup_from_the_liberty`` and ``test_extracted_cell_with_d_a_fifth_later_than_its_setup_fails`` of tests/test_dff.py, and the faults check's entry of tests/faults/dff_x1_throughout.patch.

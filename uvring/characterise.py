@@ -556,8 +556,8 @@ def leakage_after(leakage, inputs, arc, out_rising):
 # ----------------------------------------------------------------------------
 
 # push-out of clock-to-Q that defines setup and hold, and the share of the supply from its
-# rail within which each node of the master must stay while the slave is written, for every
-# constraint (see constraint_job); the write bench holds the master to 10 %, and HELD lies a
+# rail within which each node of the master must stay while the slave is written, for setup
+# and pulse width (see constraint_job); the write bench holds the master to 10 %, and HELD lies a
 # point inside it, as in the bench the master stood 11.0 % from its rail at a setup found with
 # 10 % and a 5 ps step, and the slave's write alone moves it 8.2 % at the fast corner. The
 # reference trial's data edge lies REFERENCE_NS and both ramps from the clock edge, where the
@@ -606,9 +606,11 @@ CLOCK_LEAD_NS = 1.0
 CLOCK_STEP_LEAST_PS = 5.0
 
 # leakage run: the clock and data levels held in turn, each state of clock, data and the
-# flip-flop's state reached at least once; the current is averaged over each hold's end
+# flip-flop's state reached at least once; the current is averaged over each hold's end. At
+# the slow corner a hold of 2 ns left the nodes settling, 21.6 nW against 12.3 nW at 10 ns
+# and 40 ns with CLK and D low and Q high.
 LEAKAGE_LEVELS    = ((1, 0), (0, 0), (0, 1), (1, 1), (1, 0), (0, 0), (0, 1), (0, 0), (1, 0), (1, 1))
-LEAKAGE_HOLD_NS   = 2.0
+LEAKAGE_HOLD_NS   = 10.0
 LEAKAGE_WINDOW_NS = 0.5
 LEAKAGE_STEP_PS   = 10.0
 
@@ -896,6 +898,7 @@ def reference_job(cell, corner, check, data_slew, clock_slew, folder, usage=None
     """The reference clock-to-Q in s of a setup or hold check at one clock transition: the data
     edge REFERENCE_NS and both ramps from the clock edge, at the data transition given."""
     circuit, data_ramp, clock_ramp, after, models, nodes = bench_of(cell, corner, data_slew, clock_slew)
+    nodes = [] if check.kind == "hold" else nodes
     value = REFERENCE_NS * 1e-9 + data_ramp + clock_ramp
     try:
         return constraint.reference_trial(check, circuit, corner["vdd"], value, folder, data_ramp, clock_ramp, PUSHOUT,
@@ -917,13 +920,15 @@ def constraint_job(cell, corner, check, point, data_slew, clock_slew, start, fol
     points of a clock transition, or this point's where none is given. The setup time is then
     the least time from the data edge to the clock edge, and the hold time the least time from
     the clock edge to the data edge, at which a trial passes. A pulse width is the least width
-    at which the value is captured, as uvring.constraint defines it. In every check, a trial
-    of a cell whose entry names its master's nodes passes only where each of them stays within
-    HELD of the supply from one rail, from the 50 % point of the last rising clock edge to the
-    reading, as the master must while the slave is written; the reference trial must hold them
-    too. Q bears the least load of the grid, and Q is read uvring.constraint.AFTER plus half the
+    at which the value is captured, as uvring.constraint defines it. In the setup and pulse
+    width checks, a trial of a cell whose entry names its master's nodes passes only where each
+    of them stays within HELD of the supply from one rail, from the 50 % point of the last
+    rising clock edge to the reading, as the master must while the slave is written; the
+    reference trial must hold them too. A hold check does not ask it: the master may be moved
+    by D's late edge and still capture, as the sign-off's arcs check takes it. Q bears the least load of the grid, and Q is read uvring.constraint.AFTER plus half the
     clock ramp after the clock edge, the end of its ramp."""
     circuit, data_ramp, clock_ramp, after, models, nodes = bench_of(cell, corner, data_slew, clock_slew)
+    nodes = [] if check.kind == "hold" else nodes
     where = "%s: %s at %s, data transition %g ns and clock transition %g ns (point %d, %d)" % (
         cell.name, check, corner["name"], data_slew, clock_slew, point[0], point[1])
     try:
