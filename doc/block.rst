@@ -43,7 +43,7 @@ The flip-flops and the leaf nets that clock them are left out of dont_touch, bec
 3. Results
 ==========
 
-The table gives the figures of ``make block`` on the tree of commit 98c7801 with the shift register's clocks as committed after it, from its floorplan, tap cell, placement, clock tree synthesis and detailed routing logs and the final DEF.
+The table gives the figures of ``make block`` on the tree of commit ca66212, from its floorplan, tap cell, placement, clock tree synthesis and detailed routing logs and the final DEF.
 
 ==========================  ==============================================
 Figure                      Value

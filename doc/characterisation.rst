@@ -474,7 +474,7 @@ A search from a committed value, the committed Liberty's at the same cell, check
 
 The clock runs, one for each clock transition holding the seven loads, take the step rule's step but no finer than 5 ps. At the fastest clock transition the rule's 2 ps took 2.5 times the processor time (82 s against 33 s) and moved clock-to-Q by 0.2 ps at most and Q's transition by 0.4 ps, against a 5 ps step, in runs of all seven loads at the typical corner on the extraction of the cell with x1 clock inverters, as drawn at commit 175bce0.
 
-The table compares uvr_dff_x1 with the kit's sg13g2_dfrbp_1 (which also has a reset) at the first point of each table: clock-to-Q at the fastest clock transition and the least load, setup, hold and pulse width at both transitions 0.0186 ns. The figures are those of the committed Liberty, which ``make lib`` rebuilt unchanged from itself on the tree of the commit that holds this section, and of the kit's Liberty.
+The table compares uvr_dff_x1 with the kit's sg13g2_dfrbp_1 (which also has a reset) at the first point of each table: clock-to-Q at the fastest clock transition and the least load, setup, hold and pulse width at both transitions 0.0186 ns. The figures are those of the Liberty committed at ca66212, which ``make lib`` rebuilt unchanged from itself on that tree, and of the kit's Liberty.
 
 ===============  ==============  ================  =================  ==============  ==============  =================  =================  ==============
 Corner           Cell            Clock-to-Q rise   Clock-to-Q fall    Setup, D rise   Setup, D fall   Hold, D rise       Hold, D fall       Pulse high/low

@@ -135,7 +135,7 @@ The clock cells of the second group are drawn by the same recipes. uvr_clkbuf_x4
 
 The two-input gates are drawn by one recipe (``two_input`` in uvring/cells.py), with the series stack in one band and the parallel pair in the other. The stack's device on the rail sits at the left, and its device off the rails one ring segment to its right, its drains keeping G0 at both ends. The inner node n1 is a drain on two islands, joined by a Metal1 plate across the NMOS ring segment, or in the PMOS gate row under the tap column, whose Metal1 starts at the band. The pair's drains face each other and are joined by a bar in their gate row, and the inputs join their gate contacts through wires on the tracks left and right of that bar. In Metal1 alone the output would have to cross an input: the pair's gate row holds the inputs on either side of the output, while the stack's gate row holds both inputs on the same side of it. The output therefore joins the two bands on Metal2, a 0.20 um wire on an M2 track through Via1 pads on the stack's output columns and on the pair's drain column or bar, and the LEF gives the pin Y on both metals. The holes of the stack and of the pair are moved right, in 10 nm steps, until every output column lies within 0.14 um of a track and each track lands on the pair's metal. The x2 gates differ in their forms: uvr_nand2_x2's off-rail NMOS is two 0.74 um fingers with the output at both ends and n1 in the middle, joined to the lower NMOS's middle column by a bar in the NMOS gate row, and uvr_nor2_x2's off-rail PMOS is two single 1.12 um fingers in holes of their own, the second mirrored, whose n1 columns are joined above the band over a tap column whose contacts stop at the top of the PMOS Activ. The B contacts of the two fingers are joined in the PMOS gate row.
 
-The hardened flip-flop uvr_dff_x1 is drawn by its own recipe (``dff`` in uvring/cells.py) and is in the library's list with its views. Its 42 MOS stand in 54 ring holes (the master's PMOS write gates each as two single 0.84 um fingers, and the clock inverters' NMOS and PMOS each as two single fingers of 0.74 um and 1.12 um), the clock and data inverters first, then for each node its master core device, master write gate, slave write gate and slave core device, and the output inverter last, the NMOS and PMOS of each group starting at the same x. In one metal, or in Metal1 and Metal2 as the gates use them, the clock phases, the data levels and the eight latch nodes cannot reach their 112 terminals, so every terminal lands through Via1 on a Metal2 track of its own, and Metal2 on that track runs to the net's Metal3 trunk. An NMOS and a PMOS terminal share a track only where the NMOS terminal's net has its trunk below the middle of the cell and the PMOS terminal's net above it, so that no two nets meet on Metal2, and the trunks share the twelve Metal3 tracks inside the cell where their spans do not overlap. A PMOS tap column between two holes is either the ring's 0.30 um or at least 0.64 um, wide enough for a contact row at each edge. The cell is 81.60 x 5.46 um (445.54 um2, 170 sites), 8.47 times sg13g2_dfrbp_1 (13.92 x 3.78 um, 52.62 um2, which also has a reset), against the 5.7 times of the plan, and its clock inverters are x2 (design review, R30), and the Metal3 trunks make it an obstruction on Metal3 to the block's router. Its layout passes the kit's DRC, LVS and LEF checks of ``signoff run``, the hardening deck (``make hardening`` and tests/test_dff.py, run on the tree of commit be169eb) and the area-model test, with a worst reach of 0.966 um (NMOS) and 0.945 um (PMOS), a least G0 of 0.400 um and a least drain spacing of 1.570 um.
+The hardened flip-flop uvr_dff_x1 is drawn by its own recipe (``dff`` in uvring/cells.py) and is in the library's list with its views. Its 42 MOS stand in 54 ring holes (the master's PMOS write gates each as two single 0.84 um fingers, and the clock inverters' NMOS and PMOS each as two single fingers of 0.74 um and 1.12 um), the clock and data inverters first, then for each node its master core device, master write gate, slave write gate and slave core device, and the output inverter last, the NMOS and PMOS of each group starting at the same x. In one metal, or in Metal1 and Metal2 as the gates use them, the clock phases, the data levels and the eight latch nodes cannot reach their 112 terminals, so every terminal lands through Via1 on a Metal2 track of its own, and Metal2 on that track runs to the net's Metal3 trunk. An NMOS and a PMOS terminal share a track only where the NMOS terminal's net has its trunk below the middle of the cell and the PMOS terminal's net above it, so that no two nets meet on Metal2, and the trunks share the twelve Metal3 tracks inside the cell where their spans do not overlap. A PMOS tap column between two holes is either the ring's 0.30 um or at least 0.64 um, wide enough for a contact row at each edge. The cell is 81.60 x 5.46 um (445.54 um2, 170 sites), 8.47 times sg13g2_dfrbp_1 (13.92 x 3.78 um, 52.62 um2, which also has a reset), against the 5.7 times of the plan, and its clock inverters are x2 (design review, R30), and the Metal3 trunks make it an obstruction on Metal3 to the block's router. Its layout passes the kit's DRC, LVS and LEF checks of ``signoff run``, the hardening deck (``make hardening`` and tests/test_dff.py, run on the tree of commit ca66212) and the area-model test, with a worst reach of 0.966 um (NMOS) and 0.945 um (PMOS), a least G0 of 0.400 um and a least drain spacing of 1.570 um.
 
 uvr_tap exists because the flow's tap insertion (``tapcell`` in OpenROAD) places a tap cell in every row and expects a master to place, although every uvring cell ties its own wells in its rings. It is one site wide. Both bands are solid tap diffusion of their ring's type, ptap from the bottom ring to the middle ptap segment and ntap from the middle ntap segment to the top ring, each with a column of contacts at the cell's middle and a Metal1 column, 0.09 um inside both edges, that joins the contacts, the middle strap and the rail. The platform (platform/uvring/tapcell.tcl) places it with ``tapcell -distance 20``, one tap every 40 um in a row and the next row offset by 20 um, 20 um being the kit's latch-up distance to a tie (LU.a and LU.b). The rings of every cell keep each point of diffusion within 1.00 um of a tying contact (tap.reach), so the rows' ties do not rest on the tap cells.
 
