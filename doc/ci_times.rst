@@ -165,3 +165,27 @@ Counted as in section 7, the flip-flop still adds about 340 s for its Liberty an
 With the flip-flop's schematic, write bench, layout, pair table, sequential characteriser and strikes in the tree, but the cell not yet in the library's list, the clean-clone run of commit a7c9a56 on two cores (``taskset -c 0,1``, empty HOME, its clone beside the shared folder, nothing else running) took 1676 s and ended in SIGNOFF PASS with lock compared. Its stages were install 13 s, build 60 s, characterise 248 s, block 39 s, seu 115 s, hardening 202 s, datasheets 36 s, test 576 s (740 tests) and signoff 387 s, with the sign-off's checks arcs 202 s, spec 184 s, faults 184 s and logic 169 s side by side. The test stage grew by the flip-flop's own tests, which build and check its layout, search its constraints and strikes on its schematic and run its write bench at three corners.
 
 At the loaded machine's factor of 1.69 this run comes to about 2,830 s, 47 minutes, under the 50 minutes of the library architecture (section 7). The flip-flop's Liberty and its typical strikes, counted as in section 7 at 340 s and 240 s, would bring it to about 3,810 s, 64 minutes, over the limit, and the measured cost of its constraint searches is far above the 340 s counted (uvring characterisation, section 7). Before the flip-flop enters the library, its searches must run inside one ngspice process with a step tied to the ramps, and its schematic tests, which the extraction's tests will replace, must leave the test stage.
+
+12. The flip-flop in the library
+================================
+
+With uvr_dff_x1 in the library (twenty-two cells), its Liberty characterised in CI from the committed values, the test block's shift register of six flip-flops and the test files run side by side (pytest-xdist, one worker a core), two clean-clone runs of commit 601781f with an empty HOME, each clone beside the shared folder, ran at the same time: one on two cores (``taskset -c 0,1``) and one on the other six. Both ended in SIGNOFF PASS with lock compared and 841 tests passed. The six-core run took 1302 s and ended after 22 minutes, so the two-core run shared the machine with it for about half of its time and counts as a loaded run. The table sets its stages beside the idle two-core run of commit a7c9a56 (section 11).
+
+============  ==========  ==========  ==========  ===========================================================================
+Stage         a7c9a56     601781f     6 cores     Grew with
+============  ==========  ==========  ==========  ===========================================================================
+install       13 s        15 s        13 s        pytest-xdist
+build         60 s        69 s        68 s        the flip-flop
+characterise  248 s       892 s       325 s       the flip-flop's Liberty: 21 clock runs of seven loads and 216 checks at three corners
+block         39 s        175 s       189 s       the shift register: the router's pin access of the flip-flop
+seu           115 s       100 s       43 s        nothing; the flip-flop's strikes are left to the named study
+hardening     202 s       284 s       252 s       the flip-flop, and its profile in the edge array, which runs as one job
+datasheets    36 s        55 s        35 s        one page
+test          576 s       366 s       167 s       the test files side by side, against 740 tests one after another
+signoff       387 s       392 s       210 s       arcs 247 s, logic 166 s, spec 160 s, faults 145 s, side by side
+Total         1676 s      2348 s      1302 s
+============  ==========  ==========  ==========  ===========================================================================
+
+In the characterise stage the flip-flop takes most of the time. In a run of the characteriser on eight busy cores from the committed values on the tree of commit cc7bab3, the flip-flop's ngspice runs took about 2070 s summed over the runs, of which its clock runs took 1265 s and its searches about 800 s. Its clock runs then stepped at the least load's rule and waited for Q at every edge. Those of commit 601781f wait for Q only at the edges that can move it, and step at each load's rule, which alone took the clock run of the slowest clock transition at the typical corner from 71 s to 44 s of processor time with clock-to-Q unchanged to four decimals. Each check costs one process of two trials where the cell has not changed. The stage's 892 s on two cores is over the 10 minutes that the library architecture (section 7) gives the characterisation.
+
+Taken as an idle run and scaled by the loaded machine's factor of 1.69, the run of commit 601781f comes to about 3,970 s, 66 minutes, over the 50 minutes of the library architecture (section 7) and over the 60 minutes that CI must end within. Because the run was itself loaded for half of its time, the factor counts part of the load twice, and the figure is an upper bound. signoff/pending holds the overrun (ci:two_core_time). The candidates for a cut are, by size: the flip-flop's clock runs, whose edges that move no measured figure (the first clock pulse and the clock's fall before the last edge) could take a fast ramp, and whose slowest transitions hold the ramp for nine edges; the edge array, whose 16 profiles now include the 81.6 um flip-flop in every row, and which runs as a single job; and the flow's pin access of the flip-flop, whose abstract carries 381 obstruction rectangles on Metal1 to Metal3.

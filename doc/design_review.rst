@@ -165,7 +165,7 @@ The findings R1 to R11 come from the design review of the library architecture, 
      - Counted as uvring CI times counts, the next release brings CI to about 67 minutes on two cores, and to 114 minutes at the loaded run's factor of 1.69.
      - high
      - CI runs the charge-injection study at the typical corner on the library's cells only. The kit cells' strikes, the slow corner, the flip-flop's pair strikes and the gcd block are named studies, the flip-flop's constraint searches start from the committed Liberty's values, and the projection is made from the slower of two runs and held under 50 minutes.
-     - uvring CI times, section 6, for the split of the charge-injection stage (R26). The flip-flop's constraint searches and the gcd study are not yet written, as their parts are not built (cell:uvr_dff_x1).
+     - uvring CI times, section 6, for the split of the charge-injection stage (R26), and section 12 for the flip-flop's Liberty, whose searches from the committed values verify each point in one ngspice process of two trials, and for the flip-flop's strikes, which make seu leaves to the named study (seu:uvr_dff_x1). The gcd study is not yet written (study:gcd_benchmark).
    * - P8
      - block/dont_touch.tcl marks every net and instance, and the clock tree builder walks through the written buffers to the leaf nets, which it cannot rewrite (ODB-0370). Skipping those nets leaves zero sinks, and any buffer it inserts breaks the final-netlist test.
      - high
