@@ -466,7 +466,7 @@ The characteriser's sequential path writes, for a flip-flop at each corner, the 
 
 Each constraint is found as the least passing value of a trial. A trial passes where Q takes the intended value and, for setup and hold, its clock-to-Q (from the clock's 50 % point to Q's last 50 % crossing, Q carrying 0.001 pF) is at most 1.1 times the reference clock-to-Q. For setup and the pulse widths, each of the master's four nodes, which the cell's entry names (m1 to m4), must also stay within 9 % of the supply from one rail from the 50 % point of the checked rising clock edge until Q is read, 1 ns and half the clock ramp later. The reference is the clock-to-Q of the same bench with the data edge 2 ns and both ramps from the clock edge, at the grid's first data transition, one for each check and clock transition, and for setup it must hold the master too. A hold check does not ask the master's condition: with it, the holds of a falling D came out more than 30 % above those at which the sign-off's arcs check found the cell capturing with under 1 % push-out (a table value of -0.1794 ns where the check's cell worked at -0.2332 ns at the typical corner, D transition 0.51636 ns and CLK transition 0.0186 ns, in the sign-off run of commit be169eb), because D's late edge moves the open master before it closes without changing what is captured. The setup time is the least time from the data edge to the clock edge (50 % points) that passes, the hold time the least time from the clock edge to the data edge at which the old value is still captured, and the least pulse width the least clock pulse, between its 50 % points, after which the value that D held before the pulse is captured.
 
-The master's condition is that of the write bench (benches/dff_write.sp), which holds the master's nodes to 10 % of their rails while the slave is written, with D changed at each corner's Liberty setup at the first grid point. With the push-out alone, the setup of the extracted cell at the typical corner and the first grid point was 0.2336 ns for a rising D, and with D that late the master was still being written as the clock rose, its nodes 70.6 % from their rails in the bench (design review, R30). The characteriser holds the master to 9 %, a point inside the bench's 10 %, because the bench's 1 ps step and its history gave 11.0 % at a setup found with 10 % and a 5 ps step, and because the slave's write alone moves the master 8.2 % at the fast corner (7.0 % at the typical and the slow corner), in the bench with D at twice those setups before the edge. At the committed setups, rounded up to the whole ps, the bench gives 9.09 %, 8.97 % and 9.02 % at the typical, slow and fast corners (its datasheet, section 8). A plain pass-or-fail capture would make setup plus hold about zero and let clock-to-Q grow without bound near the limit.
+The master's condition is that of the write bench (benches/dff_write.sp), which holds the master's nodes to 10 % of their rails while the slave is written, with D changed at each corner's Liberty setup at the first grid point. With the push-out alone, the setup of the extracted cell at the typical corner and the first grid point was 0.2336 ns for a rising D, and with D that late the master was still being written as the clock rose, its nodes 70.6 % from their rails in the bench (design review, R30). The characteriser holds the master to 9 %, a point inside the bench's 10 %, because the bench's 1 ps step and its history gave 11.0 % at a setup found with 10 % and a 5 ps step, and because the slave's write alone moves the master 8.2 % at the fast corner (7.0 % at the typical and the slow corner), in the bench with D at twice those setups before the edge (runs of the bench and the characteriser with the code of the working tree before commit 463e720). At the committed setups, rounded up to the whole ps, the bench gives 9.09 %, 8.97 % and 9.02 % at the typical, slow and fast corners (its datasheet, section 8). A plain pass-or-fail capture would make setup plus hold about zero and let clock-to-Q grow without bound near the limit.
 
 Only the checked edges of a trial take the grid's transitions. The first clock pulse, which sets Q to the value that the checked edges must change, and the data edge that prepares a hold check or a pulse take a ramp of 31 ps and lie 0.5 ns apart, and the checked edges follow the preparing data edge by 0.5 ns, or by 1.5 ns where the open master must first settle on it (hold, and a high pulse). The largest transient step is the slower of the two ramps over 200, within 1 and 20 ps, and every corner of the sources is a breakpoint. All trials of a search that run together, the two ends of its first bracket, run in one ngspice process, each a transient of its own whose source corners are parameters set again before it.
 

@@ -222,7 +222,7 @@ The findings R1 to R11 come from the design review of the library architecture, 
      - The master's transmission gates are widened to NMOS 0.80 um, the widest single finger of the NMOS band, and PMOS 1.68 um (x1.5). With them the master is written at all three corners and its nodes stay 5.5 %, 5.2 % and 5.6 % from their rails at the typical, slow and fast corners, in the bench on the schematic of commit aa49d39. x1.5 gates with a 1.11 um NMOS gave the same figures, and x8 data inverters with x1 gates also passed, at more area.
      - ``test_schematic_is_written_and_holds_its_master`` of tests/test_dff.py at the three corners, ``test_x1_throughout_is_never_written`` on the planted fault tests/faults/dff_x1_throughout.patch, and the bench's rows of the sign-off on the extracted cell with the faults check's entry of the same patch (R30).
    * - R30
-     - On the extracted flip-flop, with D changed as late as a setup defined by the push-out of clock-to-Q alone (0.2336 ns for a rising D at the typical corner and the first grid point, from a characterisation of the extraction of the cell with x2 clock inverters), Q took D but the master's nodes stood 70.6 %, 70.1 % and 69.5 % from their rails at the typical, slow and fast corners while the slave was written, in the write bench with that corner's setups. The master was still being written at the clock edge, and its nodes reached the rails only with D 150 ps earlier (6.95 % at the typical corner). With the planned x1 clock inverters the extraction's clock phases, about 24 fF and 32 fF of wiring across the 80 um cell, gave a clock-to-Q of 334 ps at the fastest transitions and least load.
+     - On the extracted flip-flop, with D changed as late as a setup defined by the push-out of clock-to-Q alone (0.2336 ns for a rising D at the typical corner and the first grid point, from a characterisation of the extraction of the cell with x2 clock inverters, run with the code of the working tree before commit 463e720), Q took D but the master's nodes stood 70.6 %, 70.1 % and 69.5 % from their rails at the typical, slow and fast corners while the slave was written, in the write bench with that corner's setups. The master was still being written at the clock edge, and its nodes reached the rails only with D 150 ps earlier (6.95 % at the typical corner). With the planned x1 clock inverters the extraction's clock phases, about 24 fF and 32 fF of wiring across the 80 um cell, gave a clock-to-Q of 334 ps at the fastest transitions and least load.
      - high
      - The flip-flop's setup and pulse widths now also ask that each of the master's four nodes stay within 9 % of a rail from the checked rising clock edge to the reading, in the reference trial too (uvring characterisation, section 7), so the Liberty's setup is the one at which the write bench holds. The clock inverters are x2 (NMOS 1.48 um, PMOS 2.24 um), which made the cell one site wider, and the planted x1-throughout fault sets them back to x1 with the rest.
      - The sign-off's rows dff_write_master_held, dff_write_q_high and dff_write_q_low at every corner, with D at the committed Liberty's setups, ``test_bench_takes_each_corners_setup_from_the_liberty`` and ``test_extracted_cell_with_d_a_fifth_later_than_its_setup_fails`` of tests/test_dff.py, and the faults check's entry of tests/faults/dff_x1_throughout.patch.
