@@ -99,6 +99,22 @@ def test_clock_run_edges_move_the_state_where_measured():
 # Constraint grid and starting values
 # ----------------------------------------------------------------------------
 
+@pytest.mark.parametrize("slew", [0, len(ch.SLEWS) - 1], ids=["fastest", "slowest"])
+def test_clock_run_waits_for_q_only_at_the_edges_that_move_it(slew):
+    """An edge that can move Q waits longer at the largest load than at the least; an edge that
+    holds Q waits the same at both, and no longer than a moving edge at the least load."""
+    process = ch.corner_named(TYPICAL)["process"]
+    least, most = ch.FIRST_LOAD, ch.LOADS[-1]
+    _, moving_least = ch.clock_period(ch.SLEWS[slew], least, 1, process, True)
+    _, moving_most = ch.clock_period(ch.SLEWS[slew], most, 1, process, True)
+    _, holding_least = ch.clock_period(ch.SLEWS[slew], least, 1, process, False)
+    _, holding_most = ch.clock_period(ch.SLEWS[slew], most, 1, process, False)
+    assert moving_most > moving_least >= holding_least == holding_most
+    _, starts, stop = ch.clock_edges(ch.SLEWS[slew], most, 1, process, 0.2)
+    periods = [b - a for a, b in zip(starts, starts[1:] + [stop])]
+    assert [k for k, period in enumerate(periods) if period == pytest.approx(moving_most)] == list(ch.MOVING)
+
+
 @pytest.mark.parametrize("corner", ["typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C"])
 def test_constraint_grid_is_the_kit_flip_flops(corner):
     path = ch.kit_liberty(ch.corner_named(corner))

@@ -886,19 +886,19 @@ def leakage_job(cell, corner, folder, usage=None):
     raise CharacteriseError("%s: ngspice aborted the leakage run at every stop tried; see run.log" % folder)
 
 
-def bench_of(cell, corner, data_slew, clock_slew):
-    """The circuit, ramps in s, reading time, models and held nodes of a flip-flop's trials."""
+def bench_of(cell, corner, check, data_slew, clock_slew):
+    """The circuit, ramps in s, reading time, models and held nodes of a flip-flop's trials of
+    a check; a hold check holds no node (see constraint_job)."""
     data_ramp, clock_ramp = ramp_of(data_slew) * 1e-9, ramp_of(clock_slew) * 1e-9
     circuit = [".include %s" % cell.netlist] + instance(cell) + ["cload %s 0 %gp" % (constraint.OUTPUT, FIRST_LOAD)]
-    nodes = ["xdut.%s" % node for node in cell.logic.get("master", ())]
+    nodes = [] if check.kind == "hold" else ["xdut.%s" % node for node in cell.logic.get("master", ())]
     return circuit, data_ramp, clock_ramp, constraint.AFTER + clock_ramp / 2, spice.models(corner), nodes
 
 
 def reference_job(cell, corner, check, data_slew, clock_slew, folder, usage=None):
     """The reference clock-to-Q in s of a setup or hold check at one clock transition: the data
     edge REFERENCE_NS and both ramps from the clock edge, at the data transition given."""
-    circuit, data_ramp, clock_ramp, after, models, nodes = bench_of(cell, corner, data_slew, clock_slew)
-    nodes = [] if check.kind == "hold" else nodes
+    circuit, data_ramp, clock_ramp, after, models, nodes = bench_of(cell, corner, check, data_slew, clock_slew)
     value = REFERENCE_NS * 1e-9 + data_ramp + clock_ramp
     try:
         return constraint.reference_trial(check, circuit, corner["vdd"], value, folder, data_ramp, clock_ramp, PUSHOUT,
@@ -927,8 +927,7 @@ def constraint_job(cell, corner, check, point, data_slew, clock_slew, start, fol
     reference trial must hold them too. A hold check does not ask it: the master may be moved
     by D's late edge and still capture, as the sign-off's arcs check takes it. Q bears the least load of the grid, and Q is read uvring.constraint.AFTER plus half the
     clock ramp after the clock edge, the end of its ramp."""
-    circuit, data_ramp, clock_ramp, after, models, nodes = bench_of(cell, corner, data_slew, clock_slew)
-    nodes = [] if check.kind == "hold" else nodes
+    circuit, data_ramp, clock_ramp, after, models, nodes = bench_of(cell, corner, check, data_slew, clock_slew)
     where = "%s: %s at %s, data transition %g ns and clock transition %g ns (point %d, %d)" % (
         cell.name, check, corner["name"], data_slew, clock_slew, point[0], point[1])
     try:

@@ -107,8 +107,9 @@ def timing(check, value, data_ramp, clock_ramp, after=AFTER):
     A first clock pulse sets Q to the value that the checked edges must change, so that a
     flip-flop that never captures fails. It and the data edge that prepares a hold check take
     the faster ramp PREPARE, as only the checked edges are measured. Every checked edge lies at
-    or after start, GAP after the end of the preparing data edge's time, or SETTLE after it
-    where the open master must settle on the prepared data."""
+    or after start, GAP after the end of the preparing data edge's ramp (a setup trial draws no
+    such edge but keeps its time), or SETTLE after it where the open master must settle on the
+    prepared data."""
     ramp = min(PREPARE, data_ramp, clock_ramp)
     step = GAP + ramp
     first = step
