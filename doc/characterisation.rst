@@ -30,6 +30,8 @@ The internal energy keeps the energy of each edge where the supply spends it. Wh
 
 The Verilog models (verilog/CELL.v, written by ``python -m uvring.verilog``) take their specify delays from the typical Liberty at input transition 0.0966 ns and load 0.0234 pF times the drive (the second index of each axis). Their power pins are declared under ``USE_POWER_PINS``.
 
+OpenSTA reads a table at any point inside its index range by straight lines between the index points on each axis, so the tables must hold the cell there too. ``python -m uvring.between CELL ...`` (uvring/between.py) re-simulates every delay arc of the named cells at each corner, with the Liberty's own input ramp, the side inputs at their non-controlling levels and an ideal capacitor as load, at points between the index points of the shipped tables lib/uvring_CORNER.lib: at 0.2 and 0.5 of the first load step and the middle of every later one, each at the middle of the first and of the last step of input transition, 14 points an arc. Each delay and transition must lie within 5 % or 2 ps (whichever is larger) of the value that the table gives there, the slowest side state's where an arc has several; the flip-flop's clock-to-Q arc runs in its clock run. ``test_shipped_tables_hold_between_index_points`` runs it on every cell of the library in CI, and ``test_table_value_is_the_one_opensta_reads`` holds the reading of a table against OpenSTA's own (``report_dcalc``) for uvr_inv_x1 at 0.05 ns and 4.1 fF.
+
 2. Step and parasitics
 ======================
 

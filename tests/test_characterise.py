@@ -382,7 +382,7 @@ def test_hold_lets_the_largest_load_settle(tmp_path, monkeypatch, share, settles
     monkeypatch.setattr(ch, "HOLD_SHARE", share)
     cell = ch.Cell("uvr_inv_x1", built("build/extracted/uvr_inv_x1.spice"))
     arc = cell.arcs[0]
-    job = lambda: ch.timing_job(cell, ch.corner_named("slow_1p08V_125C"), arc, arc.sides[0], [0], tmp_path,
+    job = lambda: ch.timing_job(cell, ch.corner_named("slow_1p08V_125C"), arc, arc.sides[0], ch.SLEWS[:1], tmp_path,
                                 loads=[cell.loads()[-1]])
     if settles:
         assert job()[0][0]["rise_transition"] > 0
@@ -401,7 +401,7 @@ def test_energy_does_not_follow_the_hold(tmp_path, monkeypatch):
     energies = []
     for share in (ch.HOLD_SHARE, 2 * ch.HOLD_SHARE):
         monkeypatch.setattr(ch, "HOLD_SHARE", share)
-        point = ch.timing_job(cell, corner, arc, arc.sides[0], [0], tmp_path / str(share), loads=[cell.loads()[-1]])[0][0]
+        point = ch.timing_job(cell, corner, arc, arc.sides[0], ch.SLEWS[:1], tmp_path / str(share), loads=[cell.loads()[-1]])[0][0]
         energies.append([ch.internal_energy(point[edge + "_energy"], leakage[edge] * 1e-12, point[edge + "_window"],
                                             point[edge + "_load"], corner["vdd"], point[edge + "_swing"]) for edge in ("rise", "fall")])
     for short, long in zip(*energies):

@@ -436,10 +436,10 @@ class Cell:
 RETRIES = (1.0, 0.5, 0.25)
 
 
-def timing_job(cell, corner, arc, side, slew_indices, folder, step_ps=None, loads=None, netlist=None, usage=None):
-    """Points of the given slews, each a list over the loads, from one ngspice run."""
+def timing_job(cell, corner, arc, side, slews, folder, step_ps=None, loads=None, netlist=None, usage=None):
+    """Points of the given input transitions (ns), each a list over the loads (pF, the cell's
+    index unless given), from one ngspice run."""
     loads = loads or cell.loads()
-    slews = [SLEWS[n] for n in slew_indices]
     for share in RETRIES:
         deck, outputs, times = timing_deck(netlist or cell.netlist, cell.name, cell.ports, corner, arc.pin, side,
                                            slews, loads, cell.drive, step_ps, share, input_rises_first(arc), cell.stack)
@@ -508,7 +508,7 @@ def submit_corner(cell, corner, folder, pool, usage=None):
         return jobs
     for a, arc in enumerate(cell.arcs):
         for s, side in enumerate(arc.sides):
-            jobs["timing"].append((a, pool.submit(timing_job, cell, corner, arc, side, range(len(SLEWS)),
+            jobs["timing"].append((a, pool.submit(timing_job, cell, corner, arc, side, SLEWS,
                                                   folder / ("arc%d_side%d" % (a, s)), usage=usage)))
     jobs["leakage"] = pool.submit(spice.run_ngspice, folder / "leakage",
                                   leakage_deck(cell.netlist, cell.name, cell.ports, cell.inputs, corner), usage)
@@ -816,8 +816,13 @@ def measure_clock_point(t, columns, vdd, load_f, times, where):
 
 def clock_job(cell, corner, slew_indices, load_indices, folder, usage=None):
     """Points of the given slews, each a dict over the given load indices, from one ngspice run."""
-    loads = [cell.loads()[m] for m in load_indices]
-    slews = [SLEWS[n] for n in slew_indices]
+    points = clock_points(cell, corner, [SLEWS[n] for n in slew_indices], [cell.loads()[m] for m in load_indices], folder, usage)
+    return dict(zip([(n, m) for n in slew_indices for m in load_indices], points))
+
+
+def clock_points(cell, corner, slews, loads, folder, usage=None):
+    """Points of the clock run at each clock transition (ns) and load (pF), the loads of the
+    first transition first, from one ngspice run."""
     for share in RETRIES:
         deck, times = clock_deck(cell, corner, slews, loads, share)
         log = spice.run_ngspice(folder, deck, usage)
@@ -827,11 +832,8 @@ def clock_job(cell, corner, slew_indices, load_indices, folder, usage=None):
         raise CharacteriseError("%s: ngspice aborted a transient at every step tried" % folder)
     waves = read_waves(folder / "waves.txt", 7, len(times))
     check_ends(waves, [(0, 0, stop) for _, stop in times], folder)
-    points = {}
-    pairs = [(n, m) for n in slew_indices for m in load_indices]
-    for (n, m), wave, load, point_times in zip(pairs, waves, loads * len(slews), times):
-        points[(n, m)] = measure_clock_point(wave[0], wave[1:], corner["vdd"], load * 1e-12, point_times, folder)
-    return points
+    return [measure_clock_point(wave[0], wave[1:], corner["vdd"], load * 1e-12, point_times, folder)
+            for wave, load, point_times in zip(waves, loads * len(slews), times)]
 
 
 def leakage_states(levels=LEAKAGE_LEVELS):
@@ -1446,7 +1448,7 @@ def compare_points(cell, corner, folder, points, pool, usage=None):
     for n in slews:
         wanted = [loads[m] for k, m in points if k == n]
         for name, step in (("rule", None), ("reference", REFERENCE_PS)):
-            jobs[(n, name)] = pool.submit(timing_job, cell, corner, arc, arc.sides[0], [n], folder / ("%s_slew%d" % (name, n)),
+            jobs[(n, name)] = pool.submit(timing_job, cell, corner, arc, arc.sides[0], [SLEWS[n]], folder / ("%s_slew%d" % (name, n)),
                                           step_ps=step, loads=wanted, usage=usage[name])
     rows = []
     for n in slews:
@@ -1466,7 +1468,7 @@ def step_study(names, extracted, work, pool):
             folder = Path(work) / "study" / "step" / name / corner_name
             usage = {"rule": [], "reference": [], "fixed": []}
             every = [(n, m) for n in range(len(SLEWS)) for m in range(len(cell.loads()))]
-            fixed = [pool.submit(timing_job, cell, corner, cell.arcs[0], cell.arcs[0].sides[0], [n], folder / ("fixed_slew%d" % n),
+            fixed = [pool.submit(timing_job, cell, corner, cell.arcs[0], cell.arcs[0].sides[0], [SLEWS[n]], folder / ("fixed_slew%d" % n),
                                  step_ps=STEP_LEAST_PS, usage=usage["fixed"]) for n in range(len(SLEWS))]
             rows = compare_points(cell, corner, folder, every, pool, usage)
             for future in fixed:
@@ -1498,8 +1500,8 @@ def parasitics_study(name, extracted, rc_netlist, work):
     arc = cell.arcs[0]
     load = [cell.loads()[m]]
     folder = Path(work) / "study" / "rc"
-    first = timing_job(cell, corner, arc, arc.sides[0], [n], folder / "first", loads=load)[0][0]
-    second = timing_job(cell, corner, arc, arc.sides[0], [n], folder / "second", loads=load,
+    first = timing_job(cell, corner, arc, arc.sides[0], [SLEWS[n]], folder / "first", loads=load)[0][0]
+    second = timing_job(cell, corner, arc, arc.sides[0], [SLEWS[n]], folder / "second", loads=load,
                         netlist=Path(rc_netlist).resolve())[0][0]
     return {key: (first[key], second[key], (second[key] - first[key]) / first[key]) for key in TIMING}
 

@@ -44,6 +44,7 @@ The project needs the tools below on the PATH or in the environment. `.ci/run` c
 | a Python 3.11 with the `klayout` module, named by `PYTHON_EXE` | `make` (LEF writer) and `make test` |
 | ngspice (`ngspice`) | `make` (the characteriser), the bench tests and the sign-off |
 | OpenROAD (`openroad`) | `make block`, and the test that loads the LEF abstracts |
+| OpenSTA (`sta`) | the test that holds the reading of a Liberty table between its index points against OpenSTA's own |
 | OpenROAD-flow-scripts, in the folder named by `FLOW_HOME` (its flow folder, which holds its Makefile) | `make block`, which places and routes the test block on the project's platform |
 | Yosys (`yosys`) | `make block`, whose first step reads the written netlist, and `python -m uvring.synthesis` with its test |
 | Icarus Verilog (`iverilog`) | the test that compiles the Verilog models |
