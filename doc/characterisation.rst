@@ -12,7 +12,7 @@ Item                   Method
 =====================  ==========================================================================================
 Netlist                build/extracted/CELL.spice, as written by ``signoff extract signoff/uvring.toml CELL``
 Models                 the kit's corner libraries for MOS (lv and hv), resistors, capacitors, HBT and diodes, the bondpad include and the kit's OSDI models, as the sign-off loads them, with seed 1
-Grid                   the kit's 7 x 7 grid: input transition 0.0186 to 2.5074 ns, and load 0.001 pF then 0.0234 to 0.3 pF times the drive
+Grid                   10 x 9: input transitions 0.0186, 0.032, 0.055, 0.0966, 0.174, 0.3294, 0.6408, 1.0, 1.6 and 2.5074 ns, and loads 0.001 pF, then 0.0015, 0.004, 0.0105, 0.0234, 0.039, 0.0648, 0.14 and 0.3 pF times the drive
 Thresholds             50 % for delay, 20 to 80 % for input and output transitions
 Input waveform         a straight ramp of 0 to 100 % in (input transition) / 0.6, first in the direction that makes the output fall
 Transient step         a tenth of the faster of the input ramp and the output edge expected at the grid point, from 2 ps to 20 ps (section 2)
@@ -22,13 +22,13 @@ Leakage                supply current times VDD at DC, in every input state; the
 Internal energy        energy drawn from VDD over the edge's window, less the leakage of the state after the edge over the window, and less C VDD times the output's rise over the window where the output rises
 =====================  ==========================================================================================
 
-Each side state of each arc at each corner is one ngspice process, one thread, in its own folder under build/characterise, and it runs the 49 grid points in turn, so that the kit's models are read once for all of them. Each grid point gets its own edges and step. After each input ramp the input holds for 0.25 ns plus 2.5 times the slowest output edge that the library's cells give at that load and corner (section 2), and the output must have settled within 2 % of a rail before the next edge. The processes run in a pool whose worker count is ``JOBS``, or the number of cores the process may run on where ``JOBS`` is not set, and the largest cells (by the MOS in their extracted netlists) start first. ngspice now and then gives up at the end of an input ramp ("timestep too small") at one step and not at another, so an aborted run is repeated at 0.5 and then 0.25 of the step, and a run that still aborts stops the characterisation. No table entry is written from a run with a missing or garbled measurement.
+Each side state of each arc at each corner is one ngspice process, one thread, in its own folder under build/characterise, and it runs the 90 grid points in turn, so that the kit's models are read once for all of them. Each grid point gets its own edges and step. After each input ramp the input holds for 0.25 ns plus 2.5 times the slowest output edge that the library's cells give at that load and corner (section 2), and the output must have settled within 2 % of a rail before the next edge. The processes run in a pool whose worker count is ``JOBS``, or the number of cores the process may run on where ``JOBS`` is not set, and the largest cells (by the MOS in their extracted netlists) start first. ngspice now and then gives up at the end of an input ramp ("timestep too small") at one step and not at another, so an aborted run is repeated at 0.5 and then 0.25 of the step, and a run that still aborts stops the characterisation. No table entry is written from a run with a missing or garbled measurement.
 
 The input edge that makes the output fall comes first, so the rising output is the last edge of every transient. The energy that the supply puts into the load is taken as C VDD times the output's rise over its window, whether or not the output has settled by the window's end, so the internal energy does not follow the length of the hold. Before this, the rising output's full C VDD^2 was taken off, and a rise that had not settled by the end of the transient left its tail out of the supply's energy. At the slow corner the old holds gave uvr_inv_x8 a rise energy of -0.0118 pJ at the fastest input and the largest load (lib/uvring_slow_1p08V_125C.lib as written at commit 7b560fa), and 0.0256 pJ with the present method.
 
 The internal energy keeps the energy of each edge where the supply spends it. When the input of uvr_inv_x1 rises, its coupling to VDD returns charge to the supply, so the output's fall energy is slightly negative at small input transitions (down to -0.0007 pJ at the typical corner). The sum of rise and fall energy is what the sign-off compares with its own simulation.
 
-The Verilog models (verilog/CELL.v, written by ``python -m uvring.verilog``) take their specify delays from the typical Liberty at input transition 0.0966 ns and load 0.0234 pF times the drive (the second index of each axis). Their power pins are declared under ``USE_POWER_PINS``.
+The Verilog models (verilog/CELL.v, written by ``python -m uvring.verilog``) take their specify delays from the typical Liberty at input transition 0.0966 ns and load 0.0234 pF times the drive (the fourth input transition and the fifth load). Their power pins are declared under ``USE_POWER_PINS``.
 
 OpenSTA reads a table at any point inside its index range by straight lines between the index points on each axis, so the tables must hold the cell there too. ``python -m uvring.between CELL ...`` (uvring/between.py) re-simulates every delay arc of the named cells at each corner, with the Liberty's own input ramp, the side inputs at their non-controlling levels and an ideal capacitor as load, at points between the index points of the shipped tables lib/uvring_CORNER.lib: at 0.2 and 0.5 of the first load step and the middle of every later one, each at the middle of the first and of the last step of input transition, 14 points an arc. Each delay and transition must lie within 5 % or 2 ps (whichever is larger) of the value that the table gives there, the slowest side state's where an arc has several; the flip-flop's clock-to-Q arc runs in its clock run. ``test_shipped_tables_hold_between_index_points`` runs it on every cell of the library in CI, and ``test_table_value_is_the_one_opensta_reads`` holds the reading of a table against OpenSTA's own (``report_dcalc``) for uvr_inv_x1 at 0.05 ns and 4.1 fF.
 
@@ -135,7 +135,7 @@ Input capacitance (pF)   all              0.02482          0.02245          1.11
 Leakage (pW)             mean of states   366.06           503.80           0.73             286.69           337.35
 =======================  ===============  ===============  ===============  ===============  ===============  ===============
 
-The smallest point is the first grid entry (0.0186 ns, 0.001 pF), the middle the fourth input transition and load (0.3294 ns, and 0.5184 pF or 0.2592 pF), and the largest the last of both. The ratios of uvr_buf_x4 to sg13g2_buf_4 are, in the order of the table, 0.90, 1.00, 0.96, 1.08, 0.95, 0.96, 1.00, 0.99, 0.98, 0.98, 0.98, 1.01, 0.99, 0.98, 1.00, 1.11 and 0.85. At the middle point uvr_inv_x8 is 9 to 18 % faster than sg13g2_inv_8, and uvr_buf_x4 lies within 4 % of sg13g2_buf_4. With the first stage of uvr_inv_x1 (commit 9a5cb5e) its small-load fall delay was 16 % longer than the kit buffer's; the wider first-stage PMOS brought it level (uvring charge injection, section 3).
+The smallest point is the first grid entry (0.0186 ns, 0.001 pF), the middle the sixth input transition and the seventh load (0.3294 ns, and 0.5184 pF or 0.2592 pF), and the largest the last of both. The ratios of uvr_buf_x4 to sg13g2_buf_4 are, in the order of the table, 0.90, 1.00, 0.96, 1.08, 0.95, 0.96, 1.00, 0.99, 0.98, 0.98, 0.98, 1.01, 0.99, 0.98, 1.00, 1.11 and 0.85. At the middle point uvr_inv_x8 is 9 to 18 % faster than sg13g2_inv_8, and uvr_buf_x4 lies within 4 % of sg13g2_buf_4. With the first stage of uvr_inv_x1 (commit 9a5cb5e) its small-load fall delay was 16 % longer than the kit buffer's; the wider first-stage PMOS brought it level (uvring charge injection, section 3).
 
 The clock buffer uvr_clkbuf_x16 compares with sg13g2_buf_16, the kit's nearest cell (the kit has no clock buffer), as below, from lib/uvring_typ_1p20V_25C.lib as written at commit f7b1434 and the kit's typical Liberty, on the grid for drive 16 (loads up to 4.8 pF). The middle point is input transition 0.3294 ns and load 1.0368 pF.
 
@@ -344,7 +344,7 @@ The rings cost 2.2 to 3.4 times the kit's area. At the middle point the delays l
 4. Time
 =======
 
-The time follows the number of MOS in the extracted netlist, because every cell runs the same 7 x 7 grid and Magic extracts each finger or tile as a device. Measured run by run on the code of commit f9767c2 with two workers, the processor time of one arc over the 49 grid points at the three corners was 6.9 s for uvr_inv_x1 (2 MOS), 26.4 s for uvr_buf_x4 (10 MOS), 38.9 s for uvr_inv_x8 (16 MOS) and 99.8 s for uvr_clkbuf_x16 (44 MOS), about 3.5 s a cell and 2.2 s a MOS. ``make lib verilog`` took 94 s in the CI run of commit f9767c2 on two cores and 29 s on eight, extraction and Verilog included. At commit 7172aa1, with a fixed 2 ps step, the longer holds and one ngspice run for each input transition, the same stage took 641 s on two cores.
+The time follows the number of MOS in the extracted netlist, because every cell runs the same grid and Magic extracts each finger or tile as a device. Measured run by run on the code of commit f9767c2 with two workers, the processor time of one arc over the 49 grid points at the three corners was 6.9 s for uvr_inv_x1 (2 MOS), 26.4 s for uvr_buf_x4 (10 MOS), 38.9 s for uvr_inv_x8 (16 MOS) and 99.8 s for uvr_clkbuf_x16 (44 MOS), about 3.5 s a cell and 2.2 s a MOS. ``make lib verilog`` took 94 s in the CI run of commit f9767c2 on two cores and 29 s on eight, extraction and Verilog included. At commit 7172aa1, with a fixed 2 ps step, the longer holds and one ngspice run for each input transition, the same stage took 641 s on two cores.
 
 The planned library has 14 cells with logic, 12 with one arc each and the two tie cells with none, and 203 extracted MOS in its cells with arcs. By the figures above its characterisation comes to about 490 s of processor time and 270 s on two cores (uvring CI times, section 2), within the characterisation's share of 10 minutes.
 
@@ -464,7 +464,7 @@ The tie-low's output holds within 1.5 mV of VSS, closer than the tie-high's to V
 7. Flip-flop
 ============
 
-The characteriser's sequential path writes, for a flip-flop at each corner, the ff group (next_state D, clocked_on CLK), CLK as a clock pin, clock-to-Q cell_rise, cell_fall, rise_transition and fall_transition tables on the rising edge of CLK over the kit's 7 x 7 grid of drive 1 (clock transition and Q load), setup_rising and hold_rising groups on D for both data edges, the least pulse width of CLK high and low, internal energy and leakage. The constraint tables take the grid of the kit's sg13g2_dfrbp_1 at the same corner, read from the kit's Liberty: data and clock transitions of 0.0186, 0.51636, 1.263 and 2.5074 ns at all three corners.
+The characteriser's sequential path writes, for a flip-flop at each corner, the ff group (next_state D, clocked_on CLK), CLK as a clock pin, clock-to-Q cell_rise, cell_fall, rise_transition and fall_transition tables on the rising edge of CLK over the grid of drive 1 (clock transition and Q load), setup_rising and hold_rising groups on D for both data edges, the least pulse width of CLK high and low, internal energy and leakage. The constraint tables take the grid of the kit's sg13g2_dfrbp_1 at the same corner, read from the kit's Liberty: data and clock transitions of 0.0186, 0.51636, 1.263 and 2.5074 ns at all three corners.
 
 Each constraint is found as the least passing value of a trial. A trial passes where Q takes the intended value and, for setup and hold, its clock-to-Q (from the clock's 50 % point to Q's last 50 % crossing, Q carrying 0.001 pF) is at most 1.1 times the reference clock-to-Q. For setup and the pulse widths, each of the master's four nodes, which the cell's entry names (m1 to m4), must also stay within 9 % of the supply from one rail from the 50 % point of the checked rising clock edge until Q is read, 1 ns and half the clock ramp later. The reference is the clock-to-Q of the same bench with the data edge 2 ns and both ramps from the clock edge, at the grid's first data transition, one for each check and clock transition, and for setup it must hold the master too. A hold check does not ask the master's condition: with it, the holds of a falling D came out more than 30 % above those at which the sign-off's arcs check found the cell capturing with under 1 % push-out (a table value of -0.1794 ns where the check's cell worked at -0.2332 ns at the typical corner, D transition 0.51636 ns and CLK transition 0.0186 ns, in the sign-off run of commit be169eb), because D's late edge moves the open master before it closes without changing what is captured. The setup time is the least time from the data edge to the clock edge (50 % points) that passes, the hold time the least time from the clock edge to the data edge at which the old value is still captured, and the least pulse width the least clock pulse, between its 50 % points, after which the value that D held before the pulse is captured.
 

@@ -217,6 +217,20 @@ def test_following_arc_starts_with_the_input_high():
     assert point["rise_swing"] == pytest.approx(VDD, rel=1e-6) and point["fall_swing"] == 0.0
 
 
+@pytest.mark.parametrize("slew", [0.032, 0.055, 1.0])
+def test_deck_stops_where_the_measurement_reads(slew):
+    """Each transient's stop and second edge stand in the deck to the digits of the edges the
+    measurement takes, also where the ramp of a transition has no short decimal form."""
+    corner = ch.corner_named("typ_1p20V_25C")
+    arc = ch.arcs(["A"], {"Y": "!A"})[0]
+    deck, _, times = ch.timing_deck("cell.spice", "uvr_inv_x1", ["A", "Y", "VDD", "VSS"], corner, "A", {}, [slew],
+                                    ch.LOADS, 1, first_rising=ch.input_rises_first(arc))
+    stops = [float(value) for value in re.findall(r"^tran \S+ (\S+)n 0 \S+$", deck, re.M)]
+    seconds = [float(value) for value in re.findall(r"^alterparam tsecond=(\S+)n$", deck, re.M)]
+    assert stops == pytest.approx([stop for _, _, stop in times], rel=1e-10, abs=0)
+    assert seconds == pytest.approx([second for _, second, _ in times], rel=1e-10, abs=0)
+
+
 def test_slowest_side_state_sets_the_entry_in_either_order():
     fast, slow = [{"cell_rise": 0.10}, {"cell_rise": 0.30}], [{"cell_rise": 0.20}, {"cell_rise": 0.25}]
     for order in ((fast, slow), (slow, fast)):
@@ -344,7 +358,7 @@ def test_worst_point_is_picked_in_either_order():
 
 def test_study_prints_the_worst_point_of_each_figure():
     import io
-    rows = [(0, 0, figures(0.0101, 0.010)), (6, 6, figures(0.504, 0.5))]
+    rows = [(0, 0, figures(0.0101, 0.010)), (len(ch.SLEWS) - 1, len(ch.LOADS), figures(0.504, 0.5))]
     out = io.StringIO()
     ch.print_step_study([("uvr_inv_x8", "typ_1p20V_25C", rows, {"rule": 10.0, "reference": 50.0, "fixed": 40.0})], out)
     text = out.getvalue()

@@ -14,10 +14,14 @@ from uvring import constraint, kit, schematic, spice
 
 TOP = Path(__file__).resolve().parent.parent
 
-# the kit's 7 x 7 grid: input transitions (ns, 20 to 80 %) and loads (pF per unit of drive)
-SLEWS      = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
+# the grid: input transitions (ns, 20 to 80 %) and loads (pF per unit of drive after the
+# first), the kit's 0.0186, 0.0966, 0.174, 0.3294, 0.6408 and 2.5074 ns and its 0.001, 0.0234,
+# 0.039, 0.0648 and 0.3 pF among them, with more points where delay and transition bend most,
+# at short and long transitions and below 0.0234 pF, so that straight lines between index
+# points hold the cell within 5 % or 2 ps (uvring characterisation, section 1)
+SLEWS      = (0.0186, 0.032, 0.055, 0.0966, 0.174, 0.3294, 0.6408, 1.0, 1.6, 2.5074)
 FIRST_LOAD = 0.001
-LOADS      = (0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
+LOADS      = (0.0015, 0.004, 0.0105, 0.0234, 0.039, 0.0648, 0.14, 0.3)
 
 SETTLE     = 0.02
 LOW, HIGH  = 0.2, 0.8
@@ -49,9 +53,9 @@ HOLD_SHARE    = 2.5
 
 # table points (slew index, load index): Verilog specify delays, and pin capacitance and
 # the parasitics study at the middle
-SPECIFY_POINT     = (1, 1)
-CAPACITANCE_POINT = (3, 3)
-MIDDLE_POINT      = (3, 3)
+SPECIFY_POINT     = (3, 4)
+CAPACITANCE_POINT = (5, 6)
+MIDDLE_POINT      = (5, 6)
 
 # constraint table point (data index, clock index) of the Verilog timing checks: the kit
 # grid's fastest transitions, the nearest to the specify delays' input transition
@@ -313,7 +317,7 @@ def timing_deck(netlist, cell, ports, corner, pin, side, slews_ns, loads_pf, dri
     ramp, first, second, _ = edges(slews_ns[0], loads_pf[0], drive, process, stack)
     lines = ["* %s %s arc from %s, slews %s ns" % (cell, corner["name"], pin, " ".join("%g" % s for s in slews_ns))]
     lines += spice.models(corner)
-    lines += [".param tramp=%gn tsecond=%gn" % (ramp, second),
+    lines += [".param tramp=%.12gn tsecond=%.12gn" % (ramp, second),
               ".include %s" % netlist,
               "xdut %s %s" % (" ".join(port.lower() for port in ports), cell),
               "vvdd vdd 0 %g" % vdd, "vvss vss 0 0"]
@@ -335,10 +339,10 @@ def timing_deck(netlist, cell, ports, corner, pin, side, slews_ns, loads_pf, dri
             ramp, first, second, stop = edges(slew, load, drive, process, stack)
             step = (step_ps or point_step(process, slew, load, drive)) * share
             times.append((first, second, stop))
-            lines += ["alterparam tramp=%gn" % ramp, "alterparam tsecond=%gn" % second, "reset"]
+            lines += ["alterparam tramp=%.12gn" % ramp, "alterparam tsecond=%.12gn" % second, "reset"]
             for output in outputs:
                 lines.append("alter cload_%s c=%gp" % (output.lower(), load))
-            lines.append("tran %gp %gn 0 %gp" % (step, stop, step))
+            lines.append("tran %gp %.12gn 0 %gp" % (step, stop, step))
             lines.append("wrdata waves.txt %s" % vectors)
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", outputs, times
@@ -764,7 +768,7 @@ def clock_deck(cell, corner, slews_ns, loads_pf, share=1.0):
     ramp, starts, _ = clock_edges(slews_ns[0], loads_pf[0], cell.drive, process, first)
     lines = ["* %s %s clock run, slews %s ns" % (cell.name, corner["name"], " ".join("%g" % s for s in slews_ns))]
     lines += spice.models(corner)
-    lines += [".param tramp=%gn %s" % (ramp, " ".join("tedge%d=%.12gn" % (k, start) for k, start in enumerate(starts))),
+    lines += [".param tramp=%.12gn %s" % (ramp, " ".join("tedge%d=%.12gn" % (k, start) for k, start in enumerate(starts))),
               ".include %s" % cell.netlist] + instance(cell)
     lines += ["vvdd vdd 0 %g" % vdd, "vvss vss 0 0"]
     for role, net in (("clock", constraint.CLOCK), ("data", constraint.DATA)):
@@ -784,7 +788,7 @@ def clock_deck(cell, corner, slews_ns, loads_pf, share=1.0):
             step = max(point_step(process, slew, load, cell.drive), CLOCK_STEP_LEAST_PS) * share
             stop = constraint.off_grid(end, step / 1000)
             times.append((starts, stop))
-            lines += ["alterparam tramp=%gn" % ramp] + ["alterparam tedge%d=%.12gn" % (k, start) for k, start in enumerate(starts)]
+            lines += ["alterparam tramp=%.12gn" % ramp] + ["alterparam tedge%d=%.12gn" % (k, start) for k, start in enumerate(starts)]
             lines += ["reset", "alter cload c=%gp" % load, "tran %gp %.12gn 0 %gp" % (step, stop, step), "wrdata waves.txt %s" % vectors]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", times
@@ -959,7 +963,7 @@ def submit_sequential(cell, corner, folder, pool, usage=None, slews=None, loads=
     """Start the runs of a flip-flop at one corner: one clock run for each slew holding every
     load, the leakage run, and a search for each check at each point of the constraint grid,
     started from the committed Liberty lib/uvring_CORNER.lib or the one given. slews and loads
-    index the 7 x 7 grid, points (data, clock) and pulses (clock) the kit's constraint grid;
+    index the grid of SLEWS and loads, points (data, clock) and pulses (clock) the kit's constraint grid;
     each is every index unless given, for a coarse run."""
     kit_path = kit_liberty(corner)
     kit_library = read_library(kit_path)
@@ -1144,7 +1148,7 @@ def liberty(corner, cells, results, lef_folder):
     for drive in templates:
         loads = [FIRST_LOAD] + [load * drive for load in LOADS]
         for kind, variable in (("lu_table_template", "input_net_transition"), ("power_lut_template", "input_transition_time")):
-            lines += ["  %s (%s_7x7_x%d) {" % (kind, "delay" if kind.startswith("lu") else "energy", drive),
+            lines += ["  %s (%s_x%d) {" % (kind, "delay" if kind.startswith("lu") else "energy", drive),
                       "    variable_1 : %s;" % variable,
                       "    variable_2 : total_output_net_capacitance;",
                       '    index_1 ("%s");' % numbers(SLEWS),
@@ -1274,7 +1278,7 @@ def liberty_flip_flop(cell, result, area):
 
     # output
     loads = cell.loads()
-    delay_template, energy_template = "delay_7x7_x%d" % cell.drive, "energy_7x7_x%d" % cell.drive
+    delay_template, energy_template = "delay_x%d" % cell.drive, "energy_x%d" % cell.drive
     lines += output_pin(output, cell.logic["functions"][output], loads)
     lines += ["      timing () {",
               '        related_pin : "%s";' % cell.clock,
@@ -1312,7 +1316,7 @@ def liberty_cell(cell, result, area):
         for arc, tables in result["arcs"]:
             if arc.output != output:
                 continue
-            delay_template, energy_template = "delay_7x7_x%d" % cell.drive, "energy_7x7_x%d" % cell.drive
+            delay_template, energy_template = "delay_x%d" % cell.drive, "energy_x%d" % cell.drive
             lines += ["      timing () {",
                       '        related_pin : "%s";' % arc.pin,
                       "        timing_sense : %s;" % arc.sense,

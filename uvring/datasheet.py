@@ -23,7 +23,8 @@ PAIRS  = TOP / "tech" / "pairs.csv"
 NEAREST = dict(seu.KIT, uvr_fill1="sg13g2_fill_1", uvr_fill4="sg13g2_fill_4", uvr_dff_x1="sg13g2_dfrbp_1")
 
 # the grid points of the timing table, as (slew index, load index)
-POINTS = (("smallest", (0, 0)), ("middle", (3, 3)), ("largest", (6, 6)))
+POINTS = (("smallest", (0, 0)), ("middle", characterise.MIDDLE_POINT),
+          ("largest", (len(characterise.SLEWS) - 1, len(characterise.LOADS))))
 TIMING = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 # the constraints of a flip-flop, in the columns' order, as (timing type, table)
