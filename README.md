@@ -83,7 +83,7 @@ OpenROAD and OpenSTA take the three Liberty files as three corners of one analys
 
     openroad -no_init -exit doc/flow_example.tcl
 
-Its main lines are below, with paths relative to the clone where the file builds them from its own folder. Tcl reads an environment variable as `$::env(PDK_ROOT)`, and a netlist needs a clock, port delays and a load before OpenSTA reports a path. With the Liberty of commit 3bbb904 it reported a data arrival of 0.346, 0.425 and 0.299 ns at the typical, slow and fast corner, of which 0.2 ns is the input delay (tests/test_flow_example.py runs it and holds the corners in that order). OpenSTA alone (sta) needs no LEF.
+Its main lines are below, with paths relative to the clone where the file builds them from its own folder. Tcl reads an environment variable as `$::env(PDK_ROOT)`, and a netlist needs a clock, port delays and a load before OpenSTA reports a path. With the Liberty of commit 44e58bb it reported a data arrival of 0.352, 0.429 and 0.306 ns at the typical, slow and fast corner, of which 0.2 ns is the input delay (tests/test_flow_example.py runs it and holds the corners in that order). OpenSTA alone (sta) needs no LEF.
 
     read_lef $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
     read_lef lef/uvr_site.lef
