@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_dff.py    write bench of the hardened flip-flop
+# test_dff.py    write and pulse benches of the hardened flip-flop
 # ----------------------------------------------------------------------------
 
 import re
@@ -12,6 +12,7 @@ from conftest import TOP, built
 from uvring import spice
 
 BENCH = TOP / "benches" / "dff_write.sp"
+PULSE = TOP / "benches" / "dff_pulse.sp"
 CASES = TOP / "tests" / "cases" / "bench"
 
 
@@ -26,10 +27,13 @@ def transistor_netlist(cdl, out):
     return out
 
 
-def run_bench(folder, cell_file, corner=None, vdd=1.2, share=1.0):
+def run_bench(folder, cell_file, corner=None, vdd=1.2, share=1.0, bench=BENCH, params=None):
     """The bench as signoff runs it: the cell included, {vdd} set and, with a corner, the kit's
-    models; share scales the setups that the bench takes from the Liberty."""
-    lines = BENCH.read_text().splitlines()
+    models; share scales the setups that the write bench takes from the Liberty, and params
+    gives other values to the bench's named parameters."""
+    lines = BENCH.read_text().splitlines() if bench is BENCH else bench.read_text().splitlines()
+    for name, value in (params or {}).items():
+        lines = [".param %s = %s" % (name, value) if line.startswith(".param %s " % name) else line for line in lines]
     if share != 1.0:
         lines = [re.sub(r"(tsetup_(?:rise|fall)) = \{(.*)\}$", lambda m: "%s = {(%s) * %g}" % (m.group(1), m.group(2), share), line)
                  for line in lines]
@@ -88,6 +92,46 @@ def test_bench_takes_each_corners_setup_from_the_liberty():
             value = constraint.starting_value(path, "uvr_dff_x1", constraint.Check("setup", rising), (0, 0), None)
             assert value is not None, (c["name"], edge)
             assert setups[c["vdd"]][edge] == pytest.approx(math.ceil(value * 1e12 - 1e-6) / 1000, abs=1e-9), (c["name"], edge)
+
+
+def bench_pulses():
+    """{vdd: {"high": ns, "low": ns}}, as the pulse bench's parameters choose them by the supply."""
+    found = {}
+    for edge, name in (("high", "thigh"), ("low", "tlow")):
+        line = next(line for line in PULSE.read_text().splitlines() if line.startswith(".param %s " % name))
+        for vdd, value in re.findall(r"abs\(vdd-([0-9.]+)\) < 1e-3 \? ([0-9.]+)n", line):
+            found.setdefault(float(vdd), {})[edge] = float(value)
+    return found
+
+
+def test_pulse_bench_takes_each_corners_least_widths_from_the_liberty():
+    """The least high and low pulses at the first point of the pulse table (clock transition
+    0.0186 ns, the bench's 31 ps ramps) in the committed Liberty of each corner."""
+    from uvring import constraint
+    pulses = bench_pulses()
+    assert sorted(pulses) == sorted(c["vdd"] for c in spice.corners())
+    for c in spice.corners():
+        path = TOP / "lib" / ("uvring_%s.lib" % c["name"])
+        for edge, rising in (("high", True), ("low", False)):
+            value = constraint.starting_value(path, "uvr_dff_x1", constraint.Check("pulse width", rising), (0, 0), None)
+            assert value is not None, (c["name"], edge)
+            assert pulses[c["vdd"]][edge] == pytest.approx(value * 1e9, abs=1e-9), (c["name"], edge)
+
+
+def test_pulse_bench_at_a_supply_of_no_corner_captures_nothing(tmp_path):
+    """A supply that no corner has takes pulses of 1 ps, which capture nothing: both figures
+    are 1000 and fail their rows."""
+    figures = run_bench(tmp_path, built("build/extracted/uvr_dff_x1.spice"), dict(corner("typ_1p20V_25C"), vdd=1.26), bench=PULSE)
+    assert figures["high_pushout_pct"] == 1000 and figures["low_pushout_pct"] == 1000
+
+
+def test_pulses_as_wide_as_the_reference_push_nothing_out(tmp_path):
+    """The bench's measurement against itself: pulses of the reference's 2 ns give the
+    reference's clock-to-Q, on the extracted cell at the typical corner."""
+    figures = run_bench(tmp_path, built("build/extracted/uvr_dff_x1.spice"), corner("typ_1p20V_25C"), bench=PULSE,
+                        params={"thigh": "2n", "tlow": "2n"})
+    assert figures["high_pushout_pct"] == pytest.approx(0.0, abs=0.01)
+    assert figures["low_pushout_pct"] == pytest.approx(0.0, abs=0.01)
 
 
 def test_supply_of_no_corner_takes_d_after_the_edge_and_fails(tmp_path):
