@@ -12,7 +12,7 @@
 
 * least high and low pulse in ns at the first point of the Liberty's pulse table, chosen by
 * the corner's supply; a supply of no locked corner takes pulses of 1 ps, and the bench fails
-.param thigh = {abs(vdd-1.20) < 1e-3 ? 0.15091n : (abs(vdd-1.08) < 1e-3 ? 0.244684n : (abs(vdd-1.32) < 1e-3 ? 0.100037n : 1p))}
+.param thigh = {abs(vdd-1.20) < 1e-3 ? 0.164191n : (abs(vdd-1.08) < 1e-3 ? 0.270465n : (abs(vdd-1.32) < 1e-3 ? 0.10785n : 1p))}
 .param tlow  = {abs(vdd-1.20) < 1e-3 ? 0.527948n : (abs(vdd-1.08) < 1e-3 ? 0.82298n : (abs(vdd-1.32) < 1e-3 ? 0.368244n : 1p))}
 .param twide = 2n
 

@@ -231,3 +231,8 @@ The findings R1 to R11 come from the design review of the library architecture, 
      - high
      - A 10 x 9 grid, denser at short and long transitions and small loads (uvring characterisation, section 1).
      - ``test_shipped_tables_hold_between_index_points``
+   * - R32
+     - The least high CLK pulse was the slave's metastable point: clock-to-Q 2.5 to 3 times a wide pulse's.
+     - high
+     - Pulse-width trials ask the 10 % push-out of setup and hold (uvring characterisation, section 7).
+     - Sign-off rows dff_pulse_high_pushout, dff_pulse_low_pushout.

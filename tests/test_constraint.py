@@ -504,9 +504,33 @@ def test_given_reference_must_stay_below_the_reading_pushed_out(tmp_path, monkey
         assert run().reference == reference
 
 
-def test_reference_of_a_pulse_width_fails(tmp_path):
-    with pytest.raises(constraint.ConstraintError, match="push-out judges setup and hold only"):
-        constraint.reference_trial(constraint.Check("pulse width", True), stand_in("slow_slave"), VDD, 1e-9, tmp_path, RAMP, RAMP, 0.10)
+def test_pushed_out_high_pulse_is_the_slave_charge(tmp_path):
+    """After a wide pulse the slave crosses half the supply ln 2 RC after the clock edge, and a
+    pulse shorter than that leaves it below half: the reference clock-to-q and the least pulse
+    that pushes it out by at most a tenth are both ln 2 RC."""
+    resistance, capacitance = SLOW_SLAVE
+    analytic = math.log(2) * resistance * capacitance
+    check = constraint.Check("pulse width", True)
+    found = constraint.search_pushed(check, stand_in("slow_slave"), VDD, 100e-12, tmp_path, RAMP, RAMP, 0.10, 2e-9)
+    assert found.reference == pytest.approx(analytic, abs=SIMULATION)
+    assert_found(found, analytic)
+
+
+def test_pushed_out_low_pulse_as_short_as_its_ramp_passes(tmp_path):
+    """The ideal master takes D in any low pulse, and the slave then charges as after a wide
+    one: the least is the ramp, and the bracket never goes below it."""
+    check = constraint.Check("pulse width", False)
+    found = constraint.search_pushed(check, stand_in("slow_slave"), VDD, 10e-12, tmp_path, RAMP, RAMP, 0.10, 2e-9)
+    assert found.status == "at the least" and found.value == RAMP
+    assert min(value for value, _ in found.trials) == RAMP
+
+
+@pytest.mark.parametrize("start, committed, bracket", [
+    (100e-12, False, (75e-12, 125e-12)), (10e-12, False, (RAMP, RAMP + 50e-12)),
+    (100e-12, True, (99e-12, 100e-12)), (1e-12, True, (RAMP, 1e-12)),
+])
+def test_first_bracket_never_lies_below_the_least(start, committed, bracket):
+    assert constraint.first_bracket(start, 25e-12, RAMP, committed) == pytest.approx(bracket, abs=1e-18)
 
 
 @pytest.mark.parametrize("share", [None, 0.0, 0.5])

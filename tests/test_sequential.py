@@ -186,7 +186,8 @@ def stand_in_runs(monkeypatch, reference_volts, trial_volts):
 @pytest.mark.parametrize("kind, rising, reference, trial, words", [
     ("setup",       True,  1.2, 0.0, "the search from 0.1 ns ends 'never passes' after 6 trials"),
     ("hold",        False, 0.0, 0.0, "hold falling reference at .* the reference trial does not capture"),
-    ("pulse width", False, 0.0, 0.0, "the search from 0.1 ns ends 'never passes' after 6 trials"),
+    ("pulse width", False, 0.0, 0.0, "pulse width low reference at .* the reference trial does not capture"),
+    ("pulse width", True,  1.2, 0.0, "the search from 0.1 ns ends 'never passes' after 6 trials"),
 ])
 def test_search_without_a_value_stops_naming_the_check(tmp_path, monkeypatch, cell, kind, rising, reference, trial, words):
     stand_in_runs(monkeypatch, reference, trial)
@@ -520,13 +521,10 @@ def test_searches_start_from_the_committed_case(cell, coarse, kit_library):
         assert found.trials[1][0] == pytest.approx(start, abs=1e-18)
 
 
-def test_setup_and_hold_push_clock_to_q_out_by_the_stated_share(coarse):
+def test_every_check_pushes_clock_to_q_out_by_the_stated_share(coarse):
     result, _, _ = coarse
     for (kind, rising, point), found in result["searches"].items():
-        if kind == "pulse width":
-            assert found.reference is None
-            continue
-        assert 0 < found.reference < 1e-9
+        assert 0 < found.reference < 1e-9, (kind, rising)
         assert (1 + ch.PUSHOUT) * found.reference < constraint.AFTER
 
 

@@ -559,13 +559,14 @@ def leakage_after(leakage, inputs, arc, out_rising):
 # Flip-flops
 # ----------------------------------------------------------------------------
 
-# push-out of clock-to-Q that defines setup and hold, and the share of the supply from its
-# rail within which each node of the master must stay while the slave is written, for setup
-# and pulse width (see constraint_job); the write bench holds the master to 10 %, and HELD lies a
-# point inside it, as in the bench the master stood 11.0 % from its rail at a setup found with
-# 10 % and a 5 ps step, and the slave's write alone moves it 8.2 % at the fast corner. The
-# reference trial's data edge lies REFERENCE_NS and both ramps from the clock edge, where the
-# master of the slow corner has settled.
+# push-out of clock-to-Q that defines setup, hold and pulse widths, and the share of the
+# supply from its rail within which each node of the master must stay while the slave is
+# written, for setup and pulse width (see constraint_job); the write bench holds the master to
+# 10 %, and HELD lies a point inside it, as in the bench the master stood 11.0 % from its rail
+# at a setup found with 10 % and a 5 ps step, and the slave's write alone moves it 8.2 % at the
+# fast corner. The reference trial's data edge lies REFERENCE_NS and both ramps from the clock
+# edge, where the master of the slow corner has settled, and its pulse is REFERENCE_NS and its
+# ramp wide.
 PUSHOUT, HELD = 0.10, 0.09
 REFERENCE_NS  = 2.0
 
@@ -902,10 +903,14 @@ def bench_of(cell, corner, check, data_slew, clock_slew):
 
 
 def reference_job(cell, corner, check, data_slew, clock_slew, folder, usage=None):
-    """The reference clock-to-Q in s of a setup or hold check at one clock transition: the data
-    edge REFERENCE_NS and both ramps from the clock edge, at the data transition given."""
+    """The reference clock-to-Q in s of a check at one clock transition, at the data transition
+    given: for setup and hold the data edge REFERENCE_NS and both ramps from the clock edge, and
+    for a pulse width a pulse REFERENCE_NS and its ramp wide."""
     circuit, data_ramp, clock_ramp, after, models, nodes = bench_of(cell, corner, check, data_slew, clock_slew)
-    value = REFERENCE_NS * 1e-9 + data_ramp + clock_ramp
+    if check.kind == "pulse width":
+        value = REFERENCE_NS * 1e-9 + clock_ramp
+    else:
+        value = REFERENCE_NS * 1e-9 + data_ramp + clock_ramp
     try:
         return constraint.reference_trial(check, circuit, corner["vdd"], value, folder, data_ramp, clock_ramp, PUSHOUT,
                                           models, usage, after, nodes, HELD)
@@ -917,36 +922,34 @@ def reference_job(cell, corner, check, data_slew, clock_slew, folder, usage=None
 def constraint_job(cell, corner, check, point, data_slew, clock_slew, start, folder, usage=None, committed=False, reference=None):
     """One check's search at one grid point; one that finds no value stops the characterisation.
 
-    Setup and hold are defined by the push-out of clock-to-Q. A trial passes where Q takes the
-    intended value and its clock-to-Q, from the 50 % point of the clock edge to the last 50 %
-    crossing of Q, is at most 1 + PUSHOUT times the reference. The reference is the clock-to-Q
-    of the same bench at the same clock transition with the data edge REFERENCE_NS and both
-    ramps before the clock edge for setup, or after it for hold, at the reference's own data
-    transition: the first of the grid where the characteriser shares one reference among the
-    points of a clock transition, or this point's where none is given. The setup time is then
-    the least time from the data edge to the clock edge, and the hold time the least time from
-    the clock edge to the data edge, at which a trial passes. A pulse width is the least width
-    at which the value is captured, as uvring.constraint defines it. In the setup and pulse
+    Every check is defined by the push-out of clock-to-Q. A trial passes where Q takes the
+    intended value and its clock-to-Q, from the 50 % point of the rising clock edge that
+    captures to the last 50 % crossing of Q, is at most 1 + PUSHOUT times the reference. The
+    reference is the clock-to-Q of the same bench at the same clock transition, far from the
+    limit: with the data edge REFERENCE_NS and both ramps before the clock edge for setup, or
+    after it for hold, and a pulse REFERENCE_NS and its ramp wide for a pulse width, at the
+    reference's own data transition: the first of the grid where the characteriser shares one
+    reference among the points of a clock transition, or this point's where none is given. The
+    setup time is then the least time from the data edge to the clock edge, the hold time the
+    least time from the clock edge to the data edge, and a pulse width the least width of the
+    pulse (50 % points, never below its ramp), at which a trial passes. In the setup and pulse
     width checks, a trial of a cell whose entry names its master's nodes passes only where each
     of them stays within HELD of the supply from one rail, from the 50 % point of the last
     rising clock edge to the reading, as the master must while the slave is written; the
     reference trial must hold them too. A hold check does not ask it: the master may be moved
-    by D's late edge and still capture, as the sign-off's arcs check takes it. Q bears the least load of the grid, and Q is read uvring.constraint.AFTER plus half the
-    clock ramp after the clock edge, the end of its ramp."""
+    by D's late edge and still capture, as the sign-off's arcs check takes it. Q bears the
+    least load of the grid, and Q is read uvring.constraint.AFTER plus half the clock ramp
+    after the last clock edge, the end of its ramp."""
     circuit, data_ramp, clock_ramp, after, models, nodes = bench_of(cell, corner, check, data_slew, clock_slew)
     where = "%s: %s at %s, data transition %g ns and clock transition %g ns (point %d, %d)" % (
         cell.name, check, corner["name"], data_slew, clock_slew, point[0], point[1])
     try:
-        if check.kind == "pulse width":
-            found = constraint.search_check(check, circuit, corner["vdd"], start, folder, data_ramp, clock_ramp, models, usage, after,
-                                            committed, nodes, HELD)
-        else:
-            if reference is None:
-                reference = reference_job(cell, corner, check, data_slew, clock_slew, Path(folder) / "reference", usage)
-            elif isinstance(reference, Future):
-                reference = reference.result()
-            found = constraint.search_pushed(check, circuit, corner["vdd"], start, folder, data_ramp, clock_ramp,
-                                             PUSHOUT, None, models, usage, after, committed, nodes, reference, HELD)
+        if reference is None:
+            reference = reference_job(cell, corner, check, data_slew, clock_slew, Path(folder) / "reference", usage)
+        elif isinstance(reference, Future):
+            reference = reference.result()
+        found = constraint.search_pushed(check, circuit, corner["vdd"], start, folder, data_ramp, clock_ramp,
+                                         PUSHOUT, None, models, usage, after, committed, nodes, reference, HELD)
     except (constraint.ConstraintError, spice.SpiceError) as error:
         raise CharacteriseError("%s: %s" % (where, error))
     if found.value is None:
@@ -979,11 +982,12 @@ def submit_sequential(cell, corner, folder, pool, usage=None, slews=None, loads=
         jobs["clock"].append(pool.submit(clock_job, cell, corner, [n], loads, folder / ("clock_slew%d" % n), usage))
     jobs["leakage"] = pool.submit(leakage_job, cell, corner, folder / "leakage", usage)
     references = {}
-    for kind, rising in CONSTRAINTS:
-        for m in sorted({point[1] for point in points}):
-            name = "reference_%s_%s_%d" % (kind, "rising" if rising else "falling", m)
-            references[(kind, rising, m)] = pool.submit(reference_job, cell, corner, constraint.Check(kind, rising), grid["data"][0],
-                                                        grid["clock"][m], folder / name, usage)
+    clocks = [(kind, rising, m, grid["clock"][m]) for kind, rising in CONSTRAINTS for m in sorted({point[1] for point in points})]
+    clocks += [(kind, rising, k, grid["pulse"][k]) for kind, rising in PULSES for k in pulses]
+    for kind, rising, m, clock_slew in clocks:
+        name = "reference_%s_%s_%d" % (kind.replace(" ", "_"), "rising" if rising else "falling", m)
+        references[(kind, rising, m)] = pool.submit(reference_job, cell, corner, constraint.Check(kind, rising), grid["data"][0],
+                                                    clock_slew, folder / name, usage)
     jobs["references"] = references
     searches = [(kind, rising, point, grid["data"][point[0]], grid["clock"][point[1]]) for kind, rising in CONSTRAINTS for point in points]
     searches += [(kind, rising, (0, k), grid["data"][0], grid["pulse"][k]) for kind, rising in PULSES for k in pulses]

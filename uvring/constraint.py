@@ -437,6 +437,18 @@ class Trials:
         return [self.texts[value] for value in values]
 
 
+def first_bracket(start, span, least, committed):
+    """The first bracket's (low, high) of a search: one TOLERANCE below a committed start, else
+    start less and plus span; a low end below least moves up to it, and a bracket from the
+    span then keeps at least twice span."""
+    if committed:
+        return (start - TOLERANCE if least is None else max(start - TOLERANCE, least)), start
+    low, high = start - span, start + span
+    if least is not None and low < least:
+        low, high = least, max(high, least + 2 * span)
+    return low, high
+
+
 def search(deck_of, judge, start, folder, span=SPAN, least=None, usage=None, batch_of=None, committed=False, trials=None, ahead=()):
     """The least passing value of a constraint, where a larger value passes and a smaller one
     fails: deck_of gives a trial's deck from its value in s, judge(text, folder) its verdict.
@@ -464,7 +476,7 @@ def search(deck_of, judge, start, folder, span=SPAN, least=None, usage=None, bat
 
     # a committed value: the bracket below it
     if committed:
-        low, high = floor(start - TOLERANCE), start
+        low, high = first_bracket(start, span, least, True)
         trials.run(list(ahead) + [low, high])
         if least is not None and low <= least and passes(low):
             return result.end("at the least", least, least)
@@ -473,9 +485,7 @@ def search(deck_of, judge, start, folder, span=SPAN, least=None, usage=None, bat
             return result.end("found", low, high)
         ahead = ()
 
-    low, high = start - span, start + span
-    if least is not None and low < least:
-        low, high = least, max(high, least + 2 * span)
+    low, high = first_bracket(start, span, least, False)
     trials.run(list(ahead) + [low, high])
 
     # failing end
@@ -535,28 +545,26 @@ def reference_clock_to_q(check, text, where, vdd, share, after, nodes=(), held_s
 def reference_trial(check, circuit, vdd, value, folder, data_ramp, clock_ramp, share, models=(), usage=None, after=AFTER, nodes=(),
                     held_share=None):
     """The clock-to-q in s of the reference trial at value, run alone in folder."""
-    if check.kind == "pulse width":
-        raise ConstraintError("%s: push-out judges setup and hold only" % check)
     text = run_trial(bench(check, value, circuit, vdd, data_ramp, clock_ramp, models, after, True, nodes), folder, usage)
     return reference_clock_to_q(check, text, folder, vdd, share, after, nodes, held_share)
 
 
 def search_pushed(check, circuit, vdd, start, folder, data_ramp, clock_ramp, share, reference_value,
                   models=(), usage=None, after=AFTER, committed=False, nodes=(), reference=None, held_share=None):
-    """The search of a setup or hold check judged by capture and the push-out of clock-to-q by
-    at most share, and the reference clock-to-q in s: the one given, or else that of the trial
-    at reference_value, far from the limit, which then runs in one process with the first
-    bracket's ends. Where nodes are given, each must also stay within held_share of a rail
-    after the clock edge, in the reference trial too."""
+    """The search of a check judged by capture and the push-out of clock-to-q by at most share,
+    and the reference clock-to-q in s: the one given, or else that of the trial at
+    reference_value, far from the limit, which then runs in one process with the first
+    bracket's ends. Clock-to-q runs from the last rising clock edge, which captures: a setup's
+    or hold's edge, a high pulse's first and a low pulse's last. Where nodes are given, each
+    must also stay within held_share of a rail after that edge, in the reference trial too. A
+    pulse is never shorter than its ramp."""
     if nodes and held_share is None:
         raise ConstraintError("%s: held nodes need the share of the supply they must stay within" % check)
-    if check.kind == "pulse width":
-        raise ConstraintError("%s: push-out judges setup and hold only" % check)
     deck_of = lambda value: bench(check, value, circuit, vdd, data_ramp, clock_ramp, models, after, True, nodes)
     batch_of = lambda values: batch(check, values, circuit, vdd, data_ramp, clock_ramp, models, after, True, nodes)
     trials = Trials(deck_of, folder, usage, batch_of)
-    half = span(data_ramp, clock_ramp)
-    first = [start - TOLERANCE, start] if committed else [start - half, start + half]
+    half, least = span(data_ramp, clock_ramp), check.least(clock_ramp)
+    first = list(first_bracket(start, half, least, committed))
     if reference is None:
         text = trials.run([reference_value] + first)[0]
         reference = reference_clock_to_q(check, text, trials.where(reference_value), vdd, share, after, nodes, held_share)
@@ -565,7 +573,7 @@ def search_pushed(check, circuit, vdd, start, folder, data_ramp, clock_ramp, sha
                               % (folder, reference, after * 1e12))
     judge = pushed_out(check, vdd, reference, share)
     judge = held(judge, vdd, nodes, held_share) if nodes else judge
-    found = search(deck_of, judge, start, folder, half, committed=committed, trials=trials)
+    found = search(deck_of, judge, start, folder, half, least, committed=committed, trials=trials)
     found.reference = reference
     return found
 

@@ -35,7 +35,7 @@ module uvr_dff_x1 (
     (posedge CLK => (Q +: D)) = (0.3656, 0.3355);
     $setuphold(posedge CLK, posedge D, 0.3648, 0.0492, notifier);
     $setuphold(posedge CLK, negedge D, 0.4587, -0.3333, notifier);
-    $width(posedge CLK, 0.1509, 0, notifier);
+    $width(posedge CLK, 0.1642, 0, notifier);
     $width(negedge CLK, 0.5279, 0, notifier);
   endspecify
 endmodule
