@@ -468,26 +468,26 @@ The tie-low's output holds within 1.5 mV of VSS, closer than the tie-high's to V
 
 The characteriser's sequential path writes, for a flip-flop at each corner, the ff group (next_state D, clocked_on CLK), CLK as a clock pin, clock-to-Q cell_rise, cell_fall, rise_transition and fall_transition tables on the rising edge of CLK over the grid of drive 1 (clock transition and Q load), setup_rising and hold_rising groups on D for both data edges, the least pulse width of CLK high and low, internal energy and leakage. The constraint tables take the grid of the kit's sg13g2_dfrbp_1 at the same corner, read from the kit's Liberty: data and clock transitions of 0.0186, 0.51636, 1.263 and 2.5074 ns at all three corners.
 
-Each constraint is found as the least passing value of a trial. A trial passes where Q takes the intended value and, for setup and hold, its clock-to-Q (from the clock's 50 % point to Q's last 50 % crossing, Q carrying 0.001 pF) is at most 1.1 times the reference clock-to-Q. For setup and the pulse widths, each of the master's four nodes, which the cell's entry names (m1 to m4), must also stay within 9 % of the supply from one rail from the 50 % point of the checked rising clock edge until Q is read, 1 ns and half the clock ramp later. The reference is the clock-to-Q of the same bench with the data edge 2 ns and both ramps from the clock edge, at the grid's first data transition, one for each check and clock transition, and for setup it must hold the master too. A hold check does not ask the master's condition: with it, the holds of a falling D came out more than 30 % above those at which the sign-off's arcs check found the cell capturing with under 1 % push-out (a table value of -0.1794 ns where the check's cell worked at -0.2332 ns at the typical corner, D transition 0.51636 ns and CLK transition 0.0186 ns, in the sign-off run of commit be169eb), because D's late edge moves the open master before it closes without changing what is captured. The setup time is the least time from the data edge to the clock edge (50 % points) that passes, the hold time the least time from the clock edge to the data edge at which the old value is still captured, and the least pulse width the least clock pulse, between its 50 % points, after which the value that D held before the pulse is captured.
+Each constraint is found as the least passing value of a trial. A trial passes where Q takes the intended value and its clock-to-Q (from the 50 % point of the rising clock edge that captures, a high pulse's first and a low pulse's last, to Q's last 50 % crossing, Q carrying 0.001 pF) is at most 1.1 times the reference clock-to-Q. For setup and the pulse widths, each of the master's four nodes, which the cell's entry names (m1 to m4), must also stay within 9 % of the supply from one rail from the 50 % point of the checked rising clock edge until Q is read, 1 ns and half the clock ramp later. The reference is the clock-to-Q of the same bench with the data edge 2 ns and both ramps from the clock edge, or for a pulse width a pulse 2 ns and its ramp wide, at the grid's first data transition, one for each check and clock transition, and for setup and the pulse widths it must hold the master too. A hold check does not ask the master's condition: with it, the holds of a falling D came out more than 30 % above those at which the sign-off's arcs check found the cell capturing with under 1 % push-out (a table value of -0.1794 ns where the check's cell worked at -0.2332 ns at the typical corner, D transition 0.51636 ns and CLK transition 0.0186 ns, in the sign-off run of commit be169eb), because D's late edge moves the open master before it closes without changing what is captured. The setup time is the least time from the data edge to the clock edge (50 % points) that passes, the hold time the least time from the clock edge to the data edge at which the old value is still captured, and the least pulse width the least clock pulse, between its 50 % points, after which the value that D held before the pulse is captured.
 
-The master's condition is that of the write bench (benches/dff_write.sp), which holds the master's nodes to 10 % of their rails while the slave is written, with D changed at each corner's Liberty setup at the first grid point. With the push-out alone, the setup of the extracted cell at the typical corner and the first grid point was 0.2336 ns for a rising D, and with D that late the master was still being written as the clock rose, its nodes 70.6 % from their rails in the bench (design review, R30). The characteriser holds the master to 9 %, a point inside the bench's 10 %, because the bench's 1 ps step and its history gave 11.0 % at a setup found with 10 % and a 5 ps step, and because the slave's write alone moves the master 8.2 % at the fast corner (7.0 % at the typical and the slow corner), in the bench with D at twice those setups before the edge (runs of the bench and the characteriser with the code of the working tree before commit 463e720). At the committed setups, rounded up to the whole ps, the bench gives 9.09 %, 8.97 % and 9.02 % at the typical, slow and fast corners (its datasheet, section 8). A plain pass-or-fail capture would make setup plus hold about zero and let clock-to-Q grow without bound near the limit.
+The master's condition is that of the write bench (benches/dff_write.sp), which holds the master's nodes to 10 % of their rails while the slave is written, with D changed at each corner's Liberty setup at the first grid point. With the push-out alone, the setup of the extracted cell at the typical corner and the first grid point was 0.2336 ns for a rising D, and with D that late the master was still being written as the clock rose, its nodes 70.6 % from their rails in the bench (design review, R30). The characteriser holds the master to 9 %, a point inside the bench's 10 %, because the bench's 1 ps step and its history gave 11.0 % at a setup found with 10 % and a 5 ps step, and because the slave's write alone moves the master 8.2 % at the fast corner (7.0 % at the typical and the slow corner), in the bench with D at twice those setups before the edge (runs of the bench and the characteriser with the code of the working tree before commit 463e720). At the committed setups, rounded up to the whole ps, the bench gives 9.09 %, 8.97 % and 9.02 % at the typical, slow and fast corners (its datasheet, section 8). A plain pass-or-fail capture would make setup plus hold about zero and let clock-to-Q grow without bound near the limit. The pulse bench (benches/dff_pulse.sp) holds the Liberty's least pulses to it in the sign-off: after a high and a low CLK pulse of the least width at the first point of the pulse table, clock-to-Q must lie within 15.5 % of that after a 2 ns pulse, the 10 % push-out and the 5 % within which the Liberty must re-simulate. On the Liberty committed at d9b2d91 it gave 9.998 %, 9.679 % and 9.363 % for the high pulse at the typical, slow and fast corner and -1.889 %, -1.839 % and -2.048 % for the low one (``signoff run --only spec`` on that tree). The least low pulses did not move when the push-out joined the master's condition.
 
 Only the checked edges of a trial take the grid's transitions. The first clock pulse, which sets Q to the value that the checked edges must change, and the data edge that prepares a hold check or a pulse take a ramp of 31 ps and lie 0.5 ns apart, and the checked edges follow the preparing data edge by 0.5 ns, or by 1.5 ns where the open master must first settle on it (hold, and a high pulse). The largest transient step is the slower of the two ramps over 200, within 1 and 20 ps, and every corner of the sources is a breakpoint. All trials of a search that run together, the two ends of its first bracket, run in one ngspice process, each a transient of its own whose source corners are parameters set again before it.
 
-A search from a committed value, the committed Liberty's at the same cell, check, corner and point, first tries the bracket of 1 ps below that value, so that a cell that has not changed costs one process of two trials a point. Where that bracket does not hold the limit, and from the kit's sg13g2_dfrbp_1 value where the committed Liberty does not hold the cell, the search brackets the start by 25 ps or a tenth of the slower ramp either side, widens the failing side twice its width at most four times, and bisects to 1 ps within 22 trials. A pulse as short as its ramp (a triangle) is the least the bench can draw; where it is captured, the ramp is written as the least pulse width, an upper bound, which is the case at the clock transitions of 0.51636 ns and more. A search that never passes, always passes or does not reach 1 ps stops the characterisation with the cell, check, corner and point, and no number is written for it.
+A search from a committed value, the committed Liberty's at the same cell, check, corner and point, first tries the bracket of 1 ps below that value, so that a cell that has not changed costs one process of two trials a point. Where that bracket does not hold the limit, and from the kit's sg13g2_dfrbp_1 value where the committed Liberty does not hold the cell, the search brackets the start by 25 ps or a tenth of the slower ramp either side, widens the failing side twice its width at most four times, and bisects to 1 ps within 22 trials. A pulse as short as its ramp (a triangle) is the least the bench can draw; where it passes, the ramp is written as the least pulse width, an upper bound, which is the case at the clock transitions of 0.51636 ns and more. A search that never passes, always passes or does not reach 1 ps stops the characterisation with the cell, check, corner and point, and no number is written for it.
 
-The clock runs, one for each clock transition holding the seven loads, take the step rule's step but no finer than 5 ps. At the fastest clock transition the rule's 2 ps took 2.5 times the processor time (82 s against 33 s) and moved clock-to-Q by 0.2 ps at most and Q's transition by 0.4 ps, against a 5 ps step, in runs of all seven loads at the typical corner on the extraction of the cell with x1 clock inverters, as drawn at commit 175bce0.
+The clock runs, one for each clock transition holding the nine loads, take the step rule's step but no finer than 5 ps. At the fastest clock transition the rule's 2 ps took 2.5 times the processor time (82 s against 33 s) and moved clock-to-Q by 0.2 ps at most and Q's transition by 0.4 ps, against a 5 ps step, in runs of all seven loads at the typical corner on the extraction of the cell with x1 clock inverters, as drawn at commit 175bce0.
 
-The table compares uvr_dff_x1 with the kit's sg13g2_dfrbp_1 (which also has a reset) at the first point of each table: clock-to-Q at the fastest clock transition and the least load, setup, hold and pulse width at both transitions 0.0186 ns. The figures are those of the Liberty committed at ca66212, which ``make lib`` rebuilt unchanged from itself on that tree, and of the kit's Liberty.
+The table compares uvr_dff_x1 with the kit's sg13g2_dfrbp_1 (which also has a reset) at the first point of each table: clock-to-Q at the fastest clock transition and the least load, setup, hold and pulse width at both transitions 0.0186 ns. The figures are those of the Liberty committed at ca66212, which ``make lib`` rebuilt unchanged from itself on that tree, but for the least high pulses, which are those of the Liberty committed at d9b2d91, and of the kit's Liberty.
 
 ===============  ==============  ================  =================  ==============  ==============  =================  =================  ==============
 Corner           Cell            Clock-to-Q rise   Clock-to-Q fall    Setup, D rise   Setup, D fall   Hold, D rise       Hold, D fall       Pulse high/low
 ===============  ==============  ================  =================  ==============  ==============  =================  =================  ==============
-typ_1p20V_25C    uvr_dff_x1      0.2596            0.2223             0.3648          0.4587          0.0492             -0.3333            0.1509/0.5279
+typ_1p20V_25C    uvr_dff_x1      0.2596            0.2223             0.3648          0.4587          0.0492             -0.3333            0.1642/0.5279
 typ_1p20V_25C    sg13g2_dfrbp_1  0.1899            0.1723             0.1125          0.1149          -0.0562            -0.0318            0.1118/0.1311
-slow_1p08V_125C  uvr_dff_x1      0.4201            0.3555             0.5781          0.6959          0.0868             -0.4886            0.2447/0.8230
+slow_1p08V_125C  uvr_dff_x1      0.4201            0.3555             0.5781          0.6959          0.0868             -0.4886            0.2705/0.8230
 slow_1p08V_125C  sg13g2_dfrbp_1  0.2934            0.2699             0.1883          0.1834          -0.0929            -0.0465            0.1759/0.2144
-fast_1p32V_m40C  uvr_dff_x1      0.1689            0.1462             0.2655          0.3083          0.0351             -0.2243            0.1000/0.3682
+fast_1p32V_m40C  uvr_dff_x1      0.1689            0.1462             0.2655          0.3083          0.0351             -0.2243            0.1079/0.3682
 fast_1p32V_m40C  sg13g2_dfrbp_1  0.1273            0.1187             0.0734          0.0685          -0.0391            -0.0220            0.0766/0.0862
 ===============  ==============  ================  =================  ==============  ==============  =================  =================  ==============
 
