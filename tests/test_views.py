@@ -277,6 +277,30 @@ def test_verilog_compiles(tmp_path):
     assert result.returncode == 0, result.stderr
 
 
+def listed_model_misses():
+    """Cells whose missing Verilog model signoff/pending lists, as verilog:model:CELL."""
+    rows = [line.split()[0] for line in (TOP / "signoff" / "pending").read_text().splitlines() if line.startswith("verilog:model:")]
+    return {row[len("verilog:model:"):] for row in rows}
+
+
+@pytest.mark.parametrize("power", [False, True], ids=["plain", "power_pins"])
+@pytest.mark.parametrize("cell", CELLS)
+def test_every_cell_has_a_model_that_compiles(tmp_path, cell, power):
+    """Each cell of the library's list has its model verilog/CELL.v, a module of its name that
+    Icarus Verilog compiles with and without USE_POWER_PINS. A missing model is a miss that
+    fails unless signoff/pending lists verilog:model:CELL, and a listed one that is there fails."""
+    source = TOP / "verilog" / ("%s.v" % cell)
+    if cell in listed_model_misses():
+        assert not source.is_file(), "verilog/%s.v is there; remove verilog:model:%s from signoff/pending" % (cell, cell)
+        print("listed miss verilog:model:%s: no verilog/%s.v" % (cell, cell))
+        return
+    assert source.is_file(), "no model verilog/%s.v" % cell
+    assert re.search(r"^module %s \($" % cell, source.read_text(), re.M), "verilog/%s.v holds no module %s" % (cell, cell)
+    options = ["-DUSE_POWER_PINS"] if power else []
+    result = subprocess.run(["iverilog"] + options + ["-o", str(tmp_path / "model"), str(source)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+
+
 def lef_pin(text, port):
     return text[text.index("  PIN %s\n" % port):text.index("  END %s\n" % port)]
 
