@@ -18,10 +18,6 @@ CELLS := $(shell $(PYTHON_EXE) -m uvring.library 2>&1)
 ifneq ($(.SHELLSTATUS),0)
 $(error $(CELLS))
 endif
-LOGIC := $(shell $(PYTHON_EXE) -m uvring.library --logic 2>&1)
-ifneq ($(.SHELLSTATUS),0)
-$(error $(LOGIC))
-endif
 
 # the locked corners, one Liberty file each
 CORNERS := $(shell $(PYTHON_EXE) -c "from uvring import spice; print(' '.join(c['name'] for c in spice.corners()))" 2>&1)
@@ -112,10 +108,11 @@ lib: $(LIBS)
 $(LIBS) &: $(CELLS:%=build/extracted/%.spice) $(LEFS) $(SOURCES) $(CELLS:%=cells/%.cdl) signoff/uvring.toml
 	$(PYTHON_EXE) -m uvring.characterise --out build/lib $(CELLS)
 
-verilog: $(LOGIC:%=build/verilog/%.v)
+verilog: $(CELLS:%=build/verilog/%.v)
 
-$(LOGIC:%=build/verilog/%.v): $(TYPICAL) uvring/verilog.py
-	$(PYTHON_EXE) -m uvring.verilog --lib $(TYPICAL) --out build/verilog $(LOGIC)
+# every cell has a model: those without devices (fillers and the tap cell) only their rails
+$(CELLS:%=build/verilog/%.v): $(TYPICAL) uvring/verilog.py $(CELLS:%=cells/%.cdl)
+	$(PYTHON_EXE) -m uvring.verilog --lib $(TYPICAL) --out build/verilog $(CELLS)
 
 # step and parasitics study; the rc extraction is kept apart, as signoff extract writes one file a cell
 study: $(TYPICAL)

@@ -277,6 +277,13 @@ def test_verilog_compiles(tmp_path):
     assert result.returncode == 0, result.stderr
 
 
+def test_model_of_a_cell_with_devices_and_no_function_fails(monkeypatch):
+    from uvring import characterise, verilog
+    monkeypatch.delitem(characterise.LOGIC, "uvr_inv_x1")
+    with pytest.raises(verilog.VerilogError, match="uvr_inv_x1 has no Liberty function"):
+        verilog.model("uvr_inv_x1", verilog.read_liberty(TOP / "lib" / "uvring_typ_1p20V_25C.lib"), "lib/uvring_typ_1p20V_25C.lib")
+
+
 def listed_model_misses():
     """Cells whose missing Verilog model signoff/pending lists, as verilog:model:CELL."""
     rows = [line.split()[0] for line in (TOP / "signoff" / "pending").read_text().splitlines() if line.startswith("verilog:model:")]

@@ -77,7 +77,7 @@ The characteriser, the ratio sweep and the hardening runner start their ngspice 
 
 ## 5. Using the library in a design flow
 
-The committed views are what a design flow takes: the site and cell abstracts lef/uvr_site.lef and lef/CELL.lef, the Liberty files lib/uvring_typ_1p20V_25C.lib, lib/uvring_slow_1p08V_125C.lib and lib/uvring_fast_1p32V_m40C.lib, and the Verilog models verilog/CELL.v. The GDS of the cells is built by `make` under build/gds and is not committed. The kit's technology LEF (sg13g2_tech.lef of the kit's sg13g2_stdcell) comes first, then the site LEF, then the cells.
+The committed views are what a design flow takes: the site and cell abstracts lef/uvr_site.lef and lef/CELL.lef, the Liberty files lib/uvring_typ_1p20V_25C.lib, lib/uvring_slow_1p08V_125C.lib and lib/uvring_fast_1p32V_m40C.lib, and the Verilog models verilog/CELL.v of every cell, those of the fillers uvr_fill1 and uvr_fill4 and of the tap cell uvr_tap with their rails VDD and VSS alone, declared under `USE_POWER_PINS` as in every model, and no logic or timing. The GDS of the cells is built by `make` under build/gds and is not committed. The kit's technology LEF (sg13g2_tech.lef of the kit's sg13g2_stdcell) comes first, then the site LEF, then the cells.
 
 OpenROAD and OpenSTA take the three Liberty files as three corners of one analysis. doc/flow_example.tcl is a complete example: it reads the views in the order above and a netlist of uvr_inv_x1 driving uvr_buf_x4 (doc/flow_example.v), sets a 2 ns virtual clock, input and output delays of 0.2 ns, an input transition of 0.05 ns and a load of 0.05 pF on the output, and reports the slowest path at each corner. It finds the clone from its own folder and the kit from the environment, so it runs from any working folder:
 
