@@ -189,3 +189,27 @@ Total         1676 s      2348 s      1302 s
 In the characterise stage the flip-flop takes most of the time. In a run of the characteriser on eight busy cores from the committed values on the tree of commit cc7bab3, the flip-flop's ngspice runs took about 2070 s summed over the runs, of which its clock runs took 1265 s and its searches about 800 s. Its clock runs then stepped at the least load's rule and waited for Q at every edge. Those of commit 601781f wait for Q only at the edges that can move it, and step at each load's rule, which alone took the clock run of the slowest clock transition at the typical corner from 71 s to 44 s of processor time with clock-to-Q unchanged to four decimals. Each check costs one process of two trials where the cell has not changed. The stage's 892 s on two cores is over the 10 minutes that the library architecture (section 7) gives the characterisation.
 
 Taken as an idle run and scaled by the loaded machine's factor of 1.69, the run of commit 601781f comes to about 3,970 s, 66 minutes, over the 50 minutes of the library architecture (section 7) and over the 60 minutes that CI must end within. Because the run was itself loaded for half of its time, the factor counts part of the load twice, and the figure is an upper bound. signoff/pending holds the overrun (ci:two_core_time). The candidates for a cut are, by size: the flip-flop's clock runs, whose edges that move no measured figure (the first clock pulse and the clock's fall before the last edge) could take a fast ramp, and whose slowest transitions hold the ramp for nine edges; the edge array, whose 16 profiles now include the 81.6 um flip-flop in every row, and which runs as a single job; and the flow's pin access of the flip-flop, whose abstract carries 381 obstruction rectangles on Metal1 to Metal3.
+
+13. Tables between index points
+===============================
+
+With the grid of 10 input transitions and 9 loads (uvring characterisation, section 1), the bench between index points among the tests, the flip-flop's pulse widths judged by the push-out of clock-to-Q with the pulse bench in the sign-off (section 7 there), and the Verilog models of the fillers and the tap cell, two clean-clone runs of commit 1892224 with an empty HOME, each clone beside the shared folder, ran at the same time: one on two cores (``taskset -c 0,1``) and one on the other six (``taskset -c 2-7``). Both ended in SIGNOFF PASS with lock compared and 938 tests passed. The six-core run took 1342 s, so the two-core run shared the machine with it for its install, build and characterise stages and the start of block, and counts as a loaded run. The table sets its stages beside the two-core run of commit 601781f (section 12), which was loaded for about half of its time in the same way.
+
+============  ==========  ==========  ==========  ================================================================================
+Stage         601781f     1892224     6 cores     Grew with
+============  ==========  ==========  ==========  ================================================================================
+install       15 s        10 s        10 s        nothing
+build         69 s        51 s        53 s        nothing
+characterise  892 s       1190 s      416 s       the grid: 90 points a table in place of 49, every arc and clock run
+block         175 s       142 s       144 s       nothing
+seu           100 s       88 s        34 s        nothing
+hardening     284 s       236 s       203 s       nothing
+datasheets    55 s        95 s        47 s        the pulse bench, run with the other benches for the pages (not timed apart)
+test          366 s       577 s       237 s       the bench between index points, the pulse bench's tests and 97 more tests
+signoff       392 s       431 s       198 s       arcs 292 s, spec 212 s, logic 199 s, faults 138 s, side by side
+Total         2348 s      2820 s      1342 s
+============  ==========  ==========  ==========  ================================================================================
+
+The bench between index points (``test_shipped_tables_hold_between_index_points``) took 124 s alone on two cores at commit 272ba9a, where it ran 14 points an arc; on the present grid it runs 18. On eight cores, ``make -j8`` on a clean build of commit 9f12dcd, on the kit's 7 x 7 grid, took 196 s and 25.4 minutes of processor time, and ``make -j8 lib verilog`` on the tree of commit 44e58bb, on the present grid, 330 s and 42.8 minutes, both with the GDS, LEF and extraction, as the edited characteriser rebuilt them.
+
+Taken as an idle run and scaled by the loaded machine's factor of 1.69 (section 12), the run of commit 1892224 comes to about 4,770 s, 79 minutes, over the 50 minutes of the library architecture (section 7) and over the 60 minutes that CI must end within. Because the run was loaded for its first 1342 s, the figure is an upper bound. The library is complete, so this run is also the projection to the full library. The characterise stage alone, 1190 s, is twice its 10 minutes. signoff/pending holds the overrun (ci:two_core_time), and the cuts named in section 12 stand.
