@@ -1,12 +1,6 @@
 # ----------------------------------------------------------------------------
 # between.py    the Liberty's delay tables against the cells between index points
 # ----------------------------------------------------------------------------
-#
-# OpenSTA reads a table at any input transition and load inside its index range, by
-# straight lines between the index points on each axis. This re-simulates every delay arc
-# of every cell, with the Liberty's own input ramp and an ideal capacitor as load, at
-# points between the index points of the shipped tables, and holds each delay and
-# transition to 5 % or 2 ps of the value read from the table there.
 
 import argparse
 import sys
@@ -18,7 +12,8 @@ from uvring import characterise, kit, schematic, spice, verilog
 
 TOP = Path(__file__).resolve().parent.parent
 
-# the bound: the larger of a share of the table's value and a time in ns
+# bound of a simulated figure against the table's value there, as OpenSTA reads it between
+# index points: the larger of a share of that value and a time in ns
 SHARE, LEAST_NS = 0.05, 0.002
 
 # the points: shares of the first load step, the middle of every later load step, and the
