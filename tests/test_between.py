@@ -117,6 +117,7 @@ def test_tables_are_read_with_their_own_index_or_their_templates():
 
 @pytest.mark.parametrize("case, words", [
     ("garbled_values.lib", "cell_rise values not understood"),
+    ("garbled_index.lib", "index_1 of cell_fall .* not understood"),
     ("short_row.lib", "rise_transition: 2 rows of 3/2 values"),
     ("no_index.lib", "cell_rise has no index_2"),
     ("no_table.lib", "0 fall_transition tables"),

@@ -31,7 +31,7 @@ def run_bench(folder, cell_file, corner=None, vdd=1.2, share=1.0, bench=BENCH, p
     """The bench as signoff runs it: the cell included, {vdd} set and, with a corner, the kit's
     models; share scales the setups that the write bench takes from the Liberty, and params
     gives other values to the bench's named parameters."""
-    lines = BENCH.read_text().splitlines() if bench is BENCH else bench.read_text().splitlines()
+    lines = bench.read_text().splitlines()
     for name, value in (params or {}).items():
         lines = [".param %s = %s" % (name, value) if line.startswith(".param %s " % name) else line for line in lines]
     if share != 1.0:
@@ -68,13 +68,14 @@ def test_bench_without_the_cell_fails(tmp_path):
         run_bench(tmp_path, None)
 
 
-def bench_setups():
-    """{vdd: (rise, fall)} in ns, as the bench's parameters choose them by the supply."""
+def bench_values(bench, params):
+    """{vdd: {key: ns}}, as the bench's parameters, named by params {key: name}, choose them by
+    the supply."""
     found = {}
-    for edge in ("rise", "fall"):
-        line = next(line for line in BENCH.read_text().splitlines() if line.startswith(".param tsetup_%s = " % edge))
+    for key, name in params.items():
+        line = next(line for line in bench.read_text().splitlines() if line.startswith(".param %s " % name))
         for vdd, value in re.findall(r"abs\(vdd-([0-9.]+)\) < 1e-3 \? ([0-9.]+)n", line):
-            found.setdefault(float(vdd), {})[edge] = float(value)
+            found.setdefault(float(vdd), {})[key] = float(value)
     return found
 
 
@@ -84,7 +85,7 @@ def test_bench_takes_each_corners_setup_from_the_liberty():
     rounded up to the whole ps."""
     import math
     from uvring import constraint
-    setups = bench_setups()
+    setups = bench_values(BENCH, {"rise": "tsetup_rise", "fall": "tsetup_fall"})
     assert sorted(setups) == sorted(c["vdd"] for c in spice.corners())
     for c in spice.corners():
         path = TOP / "lib" / ("uvring_%s.lib" % c["name"])
@@ -94,21 +95,11 @@ def test_bench_takes_each_corners_setup_from_the_liberty():
             assert setups[c["vdd"]][edge] == pytest.approx(math.ceil(value * 1e12 - 1e-6) / 1000, abs=1e-9), (c["name"], edge)
 
 
-def bench_pulses():
-    """{vdd: {"high": ns, "low": ns}}, as the pulse bench's parameters choose them by the supply."""
-    found = {}
-    for edge, name in (("high", "thigh"), ("low", "tlow")):
-        line = next(line for line in PULSE.read_text().splitlines() if line.startswith(".param %s " % name))
-        for vdd, value in re.findall(r"abs\(vdd-([0-9.]+)\) < 1e-3 \? ([0-9.]+)n", line):
-            found.setdefault(float(vdd), {})[edge] = float(value)
-    return found
-
-
 def test_pulse_bench_takes_each_corners_least_widths_from_the_liberty():
     """The least high and low pulses at the first point of the pulse table (clock transition
     0.0186 ns, the bench's 31 ps ramps) in the committed Liberty of each corner."""
     from uvring import constraint
-    pulses = bench_pulses()
+    pulses = bench_values(PULSE, {"high": "thigh", "low": "tlow"})
     assert sorted(pulses) == sorted(c["vdd"] for c in spice.corners())
     for c in spice.corners():
         path = TOP / "lib" / ("uvring_%s.lib" % c["name"])

@@ -106,10 +106,13 @@ def read_table(group, templates, where):
     template = templates.get(group.args[0] if group.args else None)
     axes = []
     for key in ("index_1", "index_2"):
-        words = group.attributes.get(key) or (template.attributes.get(key) if template else None)
-        if not words:
+        try:
+            axis = characterise.axis(group, key, template)
+        except characterise.CharacteriseError as error:
+            raise BetweenError("%s: %s" % (where, error))
+        if axis is None:
             raise BetweenError("%s %s has no %s" % (where, group.kind, key))
-        axes.append(numbers(words, "%s %s %s" % (where, group.kind, key)))
+        axes.append(axis)
     rows = group.attributes.get("values")
     if not rows:
         raise BetweenError("%s %s has no values" % (where, group.kind))
