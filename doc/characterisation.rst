@@ -32,7 +32,7 @@ The Verilog models (verilog/CELL.v, written by ``python -m uvring.verilog``) tak
 
 OpenSTA reads a table at any point inside its index range by straight lines between the index points on each axis, so the tables must hold the cell there too. ``python -m uvring.between CELL ...`` (uvring/between.py) re-simulates every delay arc of the named cells at each corner, with the Liberty's own input ramp, the side inputs at their non-controlling levels and an ideal capacitor as load, at points between the index points of the shipped tables lib/uvring_CORNER.lib: at 0.2 and 0.5 of the first load step and the middle of every later one, each at the middle of the first and of the last step of input transition, 14 points an arc. Each delay and transition must lie within 5 % or 2 ps (whichever is larger) of the value that the table gives there, the slowest side state's where an arc has several; the flip-flop's clock-to-Q arc runs in its clock run. ``test_shipped_tables_hold_between_index_points`` runs it on every cell of the library in CI, and ``test_table_value_is_the_one_opensta_reads`` holds the reading of a table against OpenSTA's own (``report_dcalc``) for uvr_inv_x1 at 0.05 ns and 4.1 fF.
 
-The grid is denser than the kit's where the cells' delay and transition bend most, so that those straight lines hold: below the kit's second transition (0.032 and 0.055 ns), toward the slowest (1.0 and 1.6 ns in place of the kit's 1.263 ns), and at small loads (0.0015, 0.004 and 0.0105 pF times the drive below 0.0234, and 0.039 and 0.14 above it). It keeps the kit's transitions and loads that the Verilog models, the pin capacitance, the datasheets and the comparisons of section 3 read, and at those points the Liberty of commit 44e58bb holds the same values as that of commit 9f12dcd, on the kit's 7 x 7 grid. On the Liberty of commit 44e58bb the bench, run on every cell at the three corners, found all of its 4536 figures within the bound. The worst lay at 0.80 of it, the rise of uvr_clkinv_x8 at the fast corner, 2.0537 ns and 0.058 pF (0.1087 ns against the table's 0.1045 ns), and the flip-flop's clock-to-Q at 0.14 of it. On the kit's grid (the Liberty of commit 9f12dcd) 563 of 3528 figures lay past it, every one at a load below 0.0234 pF times the drive.
+The grid is denser than the kit's where the cells' delay and transition bend most, so that those straight lines hold: below the kit's second transition (0.032 and 0.055 ns), toward the slowest (1.0 and 1.6 ns in place of the kit's 1.263 ns), and at small loads (0.0015, 0.004 and 0.0105 pF times the drive below 0.0234, and 0.039 and 0.14 above it). It keeps the kit's transitions and loads that the Verilog models, the pin capacitance, the datasheets and the comparisons of section 3 read, and at those points the Liberty of commit 44e58bb holds the same values as that of commit 9f12dcd, on the kit's 7 x 7 grid. On the Liberty of commit 44e58bb the bench, run on every cell at the three corners, found all of its 4536 figures within the bound. The worst lay at 0.80 of it, the rise of uvr_clkinv_x8 at the fast corner, 2.0537 ns and 0.058 pF (0.1087 ns against the table's 0.1045 ns), and the flip-flop's clock-to-Q at 0.14 of it. On the kit's grid (the Liberty of commit 9f12dcd) 563 of 3528 figures lay past it, every one at a load below 0.0234 pF times the drive, and delays up to 51 % later than the tables.
 
 2. Step and parasitics
 ======================

@@ -227,12 +227,12 @@ The findings R1 to R11 come from the design review of the library architecture, 
      - The flip-flop's setup and pulse widths now also ask that each of the master's four nodes stay within 9 % of a rail from the checked rising clock edge to the reading, in the reference trial too (uvring characterisation, section 7), so the Liberty's setup is the one at which the write bench holds. The clock inverters are x2 (NMOS 1.48 um, PMOS 2.24 um), which made the cell one site wider, and the planted x1-throughout fault sets them back to x1 with the rest.
      - The sign-off's rows dff_write_master_held, dff_write_q_high and dff_write_q_low at every corner, with D at the committed Liberty's setups, ``test_bench_takes_each_corners_setup_from_the_liberty`` and ``test_extracted_cell_with_d_a_fifth_later_than_its_setup_fails`` of tests/test_dff.py, and the faults check's entry of tests/faults/dff_x1_throughout.patch.
    * - R31
-     - Straight lines between the tables' index points missed the cells by up to 50 % below 0.0234 pF times the drive.
+     - Tables of 9f12dcd read by straight lines missed the cells by up to 51 % below 0.0234 pF per drive.
      - high
      - A 10 x 9 grid, denser at short and long transitions and small loads (uvring characterisation, section 1).
      - ``test_shipped_tables_hold_between_index_points``
    * - R32
-     - The least high CLK pulse was the slave's metastable point: clock-to-Q 2.5 to 3 times a wide pulse's.
+     - At 2bd2ca2 the least high CLK pulse was the slave's metastable point: clock-to-Q 2.5 to 3 times a wide pulse's.
      - high
      - Pulse-width trials ask the 10 % push-out of setup and hold (uvring characterisation, section 7).
      - Sign-off rows dff_pulse_high_pushout, dff_pulse_low_pushout.
