@@ -14,7 +14,7 @@ Netlist                build/extracted/CELL.spice, as written by ``signoff extra
 Models                 the kit's corner libraries for MOS (lv and hv), resistors, capacitors, HBT and diodes, the bondpad include and the kit's OSDI models, as the sign-off loads them, with seed 1
 Grid                   10 x 9: input transitions 0.0186, 0.032, 0.055, 0.0966, 0.174, 0.3294, 0.6408, 1.0, 1.6 and 2.5074 ns, and loads 0.001 pF, then 0.0015, 0.004, 0.0105, 0.0234, 0.039, 0.0648, 0.14 and 0.3 pF times the drive
 Thresholds             50 % for delay, 20 to 80 % for input and output transitions
-Input waveform         a straight ramp of 0 to 100 % in (input transition) / 0.6, first in the direction that makes the output fall
+Input waveform         a straight ramp of 0 to 100 % in (input transition) / 0.6, each edge in a transient of its own that starts from the DC operating point
 Transient step         a tenth of the faster of the input ramp and the output edge expected at the grid point, from 2 ps to 20 ps (section 2)
 Side states            every state of the other inputs that lets an arc through; each entry is the slowest of them
 Pin capacitance        charge drawn from the input source over an edge, divided by the swing, at input transition 0.3294 ns and load 0.0648 pF times the drive; the range covers every grid point
@@ -22,15 +22,17 @@ Leakage                supply current times VDD at DC, in every input state; the
 Internal energy        energy drawn from VDD over the edge's window, less the leakage of the state after the edge over the window, and less C VDD times the output's rise over the window where the output rises
 =====================  ==========================================================================================
 
-Each side state of each arc at each corner is one ngspice process, one thread, in its own folder under build/characterise, and it runs the 90 grid points in turn, so that the kit's models are read once for all of them. Each grid point gets its own edges and step. After each input ramp the input holds for 0.25 ns plus 2.5 times the slowest output edge that the library's cells give at that load and corner (section 2), and the output must have settled within 2 % of a rail before the next edge. The processes run in a pool whose worker count is ``JOBS``, or the number of cores the process may run on where ``JOBS`` is not set, and the largest cells (by the MOS in their extracted netlists) start first. ngspice now and then gives up at the end of an input ramp ("timestep too small") at one step and not at another, so an aborted run is repeated at 0.5 and then 0.25 of the step, and a run that still aborts stops the characterisation. No table entry is written from a run with a missing or garbled measurement.
+Each side state of each arc at each corner is one ngspice process, one thread, in its own folder under build/characterise, and it runs the 90 grid points in turn, so that the kit's models are read once for all of them. Each grid point gets its own edges and step, and two transients, the input rising and then falling, each of which starts from the DC operating point with the input at its first level, so that each edge is timed on the cell at rest. The ramp starts at 0.2 ns, and the transient runs on for 0.25 ns plus 2.5 times the slowest output edge that the library's cells give at that load and corner after the ramp ends (the hold, section 2). The output must lie within 2 % of one rail as the ramp starts and within 2 % of the other at the end. The processes run in a pool whose worker count is ``JOBS``, or the number of cores the process may run on where ``JOBS`` is not set, and the largest cells (by the MOS in their extracted netlists) start first. ngspice now and then gives up at the end of an input ramp ("timestep too small") at one step and not at another, so an aborted run is repeated at 0.5 and then 0.25 of the step, and a run that still aborts stops the characterisation. No table entry is written from a run with a missing or garbled measurement.
 
-The input edge that makes the output fall comes first, so the rising output is the last edge of every transient. The energy that the supply puts into the load is taken as C VDD times the output's rise over its window, whether or not the output has settled by the window's end, so the internal energy does not follow the length of the hold. Before this, the rising output's full C VDD^2 was taken off, and a rise that had not settled by the end of the transient left its tail out of the supply's energy. At the slow corner the old holds gave uvr_inv_x8 a rise energy of -0.0118 pJ at the fastest input and the largest load (lib/uvring_slow_1p08V_125C.lib as written at commit 7b560fa), and 0.0256 pJ with the present method.
+A cell's inner nodes can keep a charge after an edge that they lose only slowly, and a delay then depends on how long the input has held its level. In uvr_nor2_x1 and uvr_nor2_x2, with A high and B low, the node between the two PMOS is pulled towards the low output only through B's PMOS. It stands well above its DC value after the output has fallen and drains towards it by subthreshold conduction over microseconds, and A's PMOS must charge it again when A falls. The rise from A of a cell at rest is the slower case, so the tables hold it, and where A falls within 0.3 ns of its rise the output rises up to 6.9 % sooner than they give. For uvr_nor2_x2 at the typical corner, 0.174 ns and 0.001 pF, the table gives 0.0836 ns, and with A falling 0.27 ns after its rising ramp had ended the rise took 0.0778 ns (the Liberty of commit dc32363, whose transients ran both edges in turn). The energy that the supply puts into the load is taken as C VDD times the output's rise over its window, whether or not the output has settled by the window's end, so the internal energy does not follow the length of the hold.
 
 The internal energy keeps the energy of each edge where the supply spends it. When the input of uvr_inv_x1 rises, its coupling to VDD returns charge to the supply, so the output's fall energy is slightly negative at small input transitions (down to -0.0007 pJ at the typical corner). The sum of rise and fall energy is what the sign-off compares with its own simulation.
 
 The Verilog models (verilog/CELL.v, written by ``python -m uvring.verilog``) take their specify delays from the typical Liberty at input transition 0.0966 ns and load 0.0234 pF times the drive (the fourth input transition and the fifth load). Their power pins are declared under ``USE_POWER_PINS``.
 
 OpenSTA reads a table at any point inside its index range by straight lines between the index points on each axis, so the tables must hold the cell there too. ``python -m uvring.between CELL ...`` (uvring/between.py) re-simulates every delay arc of the named cells at each corner, with the Liberty's own input ramp, the side inputs at their non-controlling levels and an ideal capacitor as load, at points between the index points of the shipped tables lib/uvring_CORNER.lib: at 0.2 and 0.5 of the first load step and the middle of every later one, each at the middle of the first and of the last step of input transition, 14 points an arc. Each delay and transition must lie within 5 % or 2 ps (whichever is larger) of the value that the table gives there, the slowest side state's where an arc has several; the flip-flop's clock-to-Q arc runs in its clock run. ``test_shipped_tables_hold_between_index_points`` runs it on every cell of the library in CI, and ``test_table_value_is_the_one_opensta_reads`` holds the reading of a table against OpenSTA's own (``report_dcalc``) for uvr_inv_x1 at 0.05 ns and 4.1 fF.
+
+The sign-off holds the tables to the cells at rest with decks of the project's own that share nothing with the characteriser's. ``python -m uvring.settled`` (uvring/settled.py), which it runs at each corner as the command bench settled (row settled_arcs), applies each input edge of every combinational arc and side state in a transient of its own from the DC operating point, on the sign-off's models and extracted cells, with the Liberty's ramp and an ideal capacitor as load, at every input transition and the first three loads of the shipped index. ngspice's own measure times each edge, and each delay and transition must lie within 5 % or 2 ps of the table at the same grid point.
 
 The grid is denser than the kit's where the cells' delay and transition bend most, so that those straight lines hold: below the kit's second transition (0.032 and 0.055 ns), toward the slowest (1.0 and 1.6 ns in place of the kit's 1.263 ns), and at small loads (0.0015, 0.004 and 0.0105 pF times the drive below 0.0234, and 0.039 and 0.14 above it). It keeps the kit's transitions and loads that the Verilog models, the pin capacitance, the datasheets and the comparisons of section 3 read, and at those points the Liberty of commit 44e58bb holds the same values as that of commit 9f12dcd, on the kit's 7 x 7 grid. On the Liberty of commit 44e58bb the bench, run on every cell at the three corners, found all of its 4536 figures within the bound. The worst lay at 0.80 of it, the rise of uvr_clkinv_x8 at the fast corner, 2.0537 ns and 0.058 pF (0.1087 ns against the table's 0.1045 ns), and the flip-flop's clock-to-Q at 0.14 of it. On the kit's grid (the Liberty of commit 9f12dcd) 563 of 3528 figures lay past it, every one at a load below 0.0234 pF times the drive, and delays up to 51 % later than the tables.
 
@@ -39,7 +41,7 @@ The grid is denser than the kit's where the cells' delay and transition bend mos
 
 The largest step of each transient follows its grid point. It is a tenth of the faster of the input ramp (the input transition over 0.6) and the output edge expected at that point, and lies between 2 ps and 20 ps. The expected edge is the fastest 20 to 80 % output transition that the library's cells give there, the larger of two lower bounds read from the Liberty of commit 7b560fa. The first is a slope times the load per unit of drive, the least slope over the cells at the fastest input (2.9 ns/pF at typ_1p20V_25C, 4.5 ns/pF at slow_1p08V_125C and 1.85 ns/pF at fast_1p32V_m40C, the last from the rise of uvr_clkbuf_x16). The second is 0.03 times the input transition, because a buffer's first stage sharpens a slow input (0.031 for uvr_buf_x4 at the fast corner and the smallest load). A step tied to the input ramp alone moved a fall transition of uvr_inv_x8 by 5.3 % at input transition 2.5074 ns and load 0.001 pF, where the output switches far faster than the input ramp, and the fast corner's edges are the library's fastest, so both bounds and the corner enter the rule.
 
-The hold after each input ramp is 0.25 ns plus 2.5 times the most slope over the cells (4.6, 7.0 and 2.95 ns/pF at the three corners) times the load per unit of drive. In the runs of commit 7b560fa the output of every cell settled within 2 % of a rail no later than 2.1 times that slope times the load after the end of the ramp (uvr_buf_x4 at the fastest input and its largest load, at all three corners), and the settle check still stops a run whose output has not settled.
+The hold, the time that each transient runs on after its input ramp, is 0.25 ns plus 2.5 times the most slope over the cells (4.6, 7.0 and 2.95 ns/pF at the three corners) times the load per unit of drive. In the runs of commit 7b560fa the output of every cell settled within 2 % of a rail no later than 2.1 times that slope times the load after the end of the ramp (uvr_buf_x4 at the fastest input and its largest load, at all three corners), and the settle check still stops a run whose output has not settled.
 
 ``make study`` (``python -m uvring.characterise --step-study uvr_inv_x8 uvr_clkbuf_x16``) runs every grid point of both cells at the typical and the fast corner with the rule, again at a fixed 0.4 ps and again at a fixed 2 ps, with the same edges. Every timing figure must lie within 1 % or 1 ps (whichever is larger) of the 0.4 ps run, and the sum of rise and fall internal energy within 2 %. The run on the code of commit f9767c2 (four workers) found no point past the bound. The table gives the worst point of each figure, as a share of its bound, with the input transition and load where it lies.
 

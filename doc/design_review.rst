@@ -236,3 +236,8 @@ The findings R1 to R11 come from the design review of the library architecture, 
      - high
      - Pulse-width trials ask the 10 % push-out of setup and hold (uvring characterisation, section 7).
      - Sign-off rows dff_pulse_high_pushout, dff_pulse_low_pushout.
+   * - R33
+     - At dc32363 a NOR2's A rise from rest was up to 7.4 % later than the Liberty.
+     - high
+     - Each edge is characterised from the DC operating point (uvring characterisation, section 1).
+     - Sign-off row settled_arcs.

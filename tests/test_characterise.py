@@ -110,13 +110,6 @@ def test_value_past_the_waveform_fails():
         ch.value_at(t, t, 1e-9 * (1 + 2e-6))
 
 
-def test_output_falls_first_in_every_arc():
-    """An inverting arc's input rises first and a following arc's falls first, so that the
-    rising output, whose swing counts the load's charge, is the last edge of each run."""
-    assert ch.input_rises_first(ch.arcs(["A"], {"Y": "!A"})[0])
-    assert not ch.input_rises_first(ch.arcs(["A"], {"X": "A"})[0])
-
-
 # ----------------------------------------------------------------------------
 # Bad inputs
 # ----------------------------------------------------------------------------
@@ -182,53 +175,66 @@ def test_transient_that_stops_short_fails(end, fails):
     waves = [[[0.0, end]]]
     if fails:
         with pytest.raises(ch.CharacteriseError, match="ended at"):
-            ch.check_ends(waves, [(0.2, 5.0, 10.0)], "run")
+            ch.check_ends(waves, [(0.2, 10.0)], "run")
     else:
-        ch.check_ends(waves, [(0.2, 5.0, 10.0)], "run")
+        ch.check_ends(waves, [(0.2, 10.0)], "run")
 
 
-@pytest.mark.parametrize("left, fails", [(0.019 * VDD, False), (0.021 * VDD, True)])
-def test_output_must_settle_within_two_percent(left, fails):
-    """An inverting arc whose output falls to `left` volts, short of VSS, before the input falls."""
+@pytest.mark.parametrize("start, left, words", [
+    (0.019 * VDD, VDD, None), (0.021 * VDD, VDD, "not settled to VSS"),
+    (0.0, 0.981 * VDD, None), (0.0, 0.979 * VDD, "not settled to VDD"),
+])
+def test_output_must_start_and_end_within_two_percent_of_its_rails(start, left, words):
+    """An inverting arc's input falls at 0.2 ns: its output starts at `start` volts and rises to
+    `left` volts, each past or short of 2 % of its rail."""
     arc = ch.arcs(["A"], {"Y": "!A"})[0]
-    t = grid(4e-9, 1e-12)
-    vin = [ramp(x, 0.2e-9, 0.3e-9, True) if x < 2e-9 else ramp(x, 2e-9, 2.1e-9, False) for x in t]
-    vout = [max(left, ramp(x, 0.25e-9, 0.35e-9, False)) if x <= 2e-9 else ramp(x, 2.05e-9, 2.15e-9, True) for x in t]
+    t = grid(2e-9, 1e-12)
+    vin = [ramp(x, 0.2e-9, 0.3e-9, False) for x in t]
+    vout = [start + (left - start) * ramp(x, 0.25e-9, 0.35e-9, True) / VDD for x in t]
     zero = [0.0] * len(t)
-    times = (0.2e-9, 2e-9, t[-1])
-    if fails:
-        with pytest.raises(ch.CharacteriseError, match="has not settled to VSS"):
-            ch.measure_point(t, vin, vout, zero, zero, VDD, arc, 1e-15, times, "run")
+    if words:
+        with pytest.raises(ch.CharacteriseError, match=words):
+            ch.measure_edge(t, vin, vout, zero, zero, VDD, arc, False, 1e-15, (0.2e-9, t[-1]), "run")
     else:
-        point = ch.measure_point(t, vin, vout, zero, zero, VDD, arc, 1e-15, times, "run")
-        assert point["cell_fall"] > 0 and point["cell_rise"] > 0
+        point = ch.measure_edge(t, vin, vout, zero, zero, VDD, arc, False, 1e-15, (0.2e-9, t[-1]), "run")
+        assert sorted(point) == ["cap_fall", "cell_rise", "rise_energy", "rise_load", "rise_swing", "rise_transition", "rise_window"]
 
 
-def test_following_arc_starts_with_the_input_high():
-    """A following arc: the input falls first and the output falls with it."""
+@pytest.mark.parametrize("in_rising", [True, False])
+def test_following_arc_is_timed_on_each_edge_of_its_own(in_rising):
+    """A following arc: the output moves with the input, 0.15 ns later at 50 %, in 0.12 ns from
+    20 to 80 %, and only a rising output counts its swing."""
     arc = ch.arcs(["A"], {"X": "A"})[0]
-    t = grid(4e-9, 1e-12)
-    vin = [ramp(x, 0.2e-9, 0.3e-9, False) if x < 2e-9 else ramp(x, 2e-9, 2.1e-9, True) for x in t]
-    vout = [ramp(x, 0.3e-9, 0.5e-9, False) if x <= 2e-9 else ramp(x, 2.1e-9, 2.4e-9, True) for x in t]
+    t = grid(2e-9, 1e-12)
+    vin = [ramp(x, 0.2e-9, 0.3e-9, in_rising) for x in t]
+    vout = [ramp(x, 0.3e-9, 0.5e-9, in_rising) for x in t]
     zero = [0.0] * len(t)
-    point = ch.measure_point(t, vin, vout, zero, zero, VDD, arc, 1e-15, (0.2e-9, 2e-9, t[-1]), "run")
-    assert point["cell_fall"] == pytest.approx(0.15e-9 * 1e9, rel=1e-3)
-    assert point["cell_rise"] == pytest.approx(0.20e-9 * 1e9, rel=1e-3)
-    assert point["rise_swing"] == pytest.approx(VDD, rel=1e-6) and point["fall_swing"] == 0.0
+    point = ch.measure_edge(t, vin, vout, zero, zero, VDD, arc, in_rising, 1e-15, (0.2e-9, t[-1]), "run")
+    edge = "rise" if in_rising else "fall"
+    assert point["cell_" + edge] == pytest.approx(0.15, rel=1e-3)
+    assert point[edge + "_transition"] == pytest.approx(0.12, rel=1e-3)
+    assert point[edge + "_swing"] == pytest.approx(VDD if in_rising else 0.0, abs=1e-9)
+    assert point[edge + "_window"] == pytest.approx(t[-1] - 0.2e-9)
 
 
 @pytest.mark.parametrize("slew", [0.032, 0.055, 1.0])
-def test_deck_stops_where_the_measurement_reads(slew):
-    """Each transient's stop and second edge stand in the deck to the digits of the edges the
-    measurement takes, also where the ramp of a transition has no short decimal form."""
+def test_each_edge_runs_from_rest_and_stops_where_the_measurement_reads(slew):
+    """Each grid point has two transients, the input rising and then falling, each from the DC
+    operating point with the input at its first level, with no second edge; each ramp and stop
+    stands in the deck to the digits of the edges the measurement takes, also where the ramp of
+    a transition has no short decimal form."""
     corner = ch.corner_named("typ_1p20V_25C")
-    arc = ch.arcs(["A"], {"Y": "!A"})[0]
     deck, _, times = ch.timing_deck("cell.spice", "uvr_inv_x1", ["A", "Y", "VDD", "VSS"], corner, "A", {}, [slew],
-                                    ch.LOADS, 1, first_rising=ch.input_rises_first(arc))
+                                    ch.LOADS, 1)
+    assert re.search(r"^va a 0 pwl\(0 \{vbefore\} 0.2n \{vbefore\} \{0.2n\+tramp\} \{vafter\}\)$", deck, re.M)
+    assert "uic" not in deck
+    levels = re.findall(r"^alterparam vbefore=(\S+)\nalterparam vafter=(\S+)\nreset$", deck, re.M)
+    assert levels == [("0", "1.2"), ("1.2", "0")] * len(ch.LOADS)
     stops = [float(value) for value in re.findall(r"^tran \S+ (\S+)n 0 \S+$", deck, re.M)]
-    seconds = [float(value) for value in re.findall(r"^alterparam tsecond=(\S+)n$", deck, re.M)]
-    assert stops == pytest.approx([stop for _, _, stop in times], rel=1e-10, abs=0)
-    assert seconds == pytest.approx([second for _, second, _ in times], rel=1e-10, abs=0)
+    ramps = [float(value) for value in re.findall(r"^alterparam tramp=(\S+)n$", deck, re.M)]
+    assert len(times) == 2 * len(ch.LOADS)
+    assert stops == pytest.approx([stop for _, stop in times], rel=1e-10, abs=0)
+    assert ramps == pytest.approx([ch.edges(slew, 0.001, 1, "tt")[0]] * len(times), rel=1e-10, abs=0)
 
 
 def test_slowest_side_state_sets_the_entry_in_either_order():

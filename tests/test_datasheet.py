@@ -184,6 +184,12 @@ def test_benches_are_found_by_the_cell_they_hold():
     assert [bench for bench, _, _ in found["uvr_clkinv_x8"]] == ["clkinv_x8"]
     assert [spec["name"] for spec in found["uvr_tap"][0][2]] == ["tap_rail_current", "tap_rail_capacitance"]
     assert "uvr_inv_x1" not in found
+    assert not [bench for benches in found.values() for bench, _, _ in benches if bench == "settled"]
+
+
+def test_bench_with_neither_deck_nor_command_fails():
+    with pytest.raises(datasheet.DatasheetError, match="bench inverter has neither a deck nor a command"):
+        datasheet.bench_cells(CASES / "datasheet" / "no_deck.toml")
 
 
 def test_missing_plotting_package_fails_in_one_line(tmp_path):

@@ -117,12 +117,19 @@ def test_slowest_side_state_is_kept_in_either_order():
     ([], {}, "no corner"),
     (["--corner", "nokit_1p20V_25C", "--header", __file__, "--netlist", __file__, "--work", "."], {}, "no corner nokit_1p20V_25C"),
     (["--corner", TYPICAL, "--header", __file__, "--netlist", __file__, "--work", "."], {"SIGNOFF_VDD": "1.08"}, "at 1.2 V, not 1.08 V"),
+    (["--corner", TYPICAL, "--header", __file__, "--netlist", __file__, "--work", "."], {"SIGNOFF_VDD": "1,2"}, "supply '1,2' is not understood"),
     (["--corner", TYPICAL, "--header", "absent.spice", "--netlist", __file__, "--work", "."], {}, "no file absent.spice"),
     (["--corner", TYPICAL, "--header", __file__, "--netlist", __file__, "--work", ".", "--lib", str(SETTLED)], {}, "no Liberty"),
 ])
 def test_missing_input_fails_with_a_message(argv, environ, words, capsys):
     assert settled.main(argv, environ) == 1
     assert words in capsys.readouterr().err
+
+
+def test_bench_takes_the_cells_with_delay_arcs_and_no_clock():
+    library = {"uvr_nor2_x1": {("A", "Y"): {}, ("B", "Y"): {}}, "uvr_inv_x1": {("A", "Y"): {}}, "uvr_tiehi": {},
+               "uvr_dff_x1": {("CLK", "Q"): {}}}
+    assert settled.combinational(library) == ["uvr_inv_x1", "uvr_nor2_x1"]
 
 
 # ----------------------------------------------------------------------------
@@ -166,3 +173,4 @@ def test_nor2_rise_from_rest_holds_the_table(tmp_path):
         assert bad, "nothing is past the bound; remove %s from signoff/pending" % MISS
     else:
         assert not bad, bad
+

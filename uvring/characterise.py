@@ -260,12 +260,6 @@ def load_swing(t, v, start, end, out_rising):
     return value_at(t, v, end) - value_at(t, v, start)
 
 
-def input_rises_first(arc):
-    """The input edge that makes the output fall first: the rising output then comes last, and
-    its swing holds all the charge that the supply puts into the load."""
-    return arc.sense == "negative_unate"
-
-
 # ----------------------------------------------------------------------------
 # ngspice runs
 # ----------------------------------------------------------------------------
@@ -294,12 +288,11 @@ def hold(process, load_pf, drive):
 
 
 def edges(slew_ns, load_pf, drive, process, stack=1):
-    """Ramp, start of the input's first and second edge, and stop time in ns, for one grid point."""
+    """Ramp, start of the input's edge, and stop time in ns, for one grid point."""
     ramp = round(slew_ns / (HIGH - LOW), 6)
     after = math.ceil(100 * hold(process, load_pf, drive / stack)) / 100
     first = 0.2
-    second = first + ramp + after
-    return ramp, first, second, second + ramp + after
+    return ramp, first, first + ramp + after
 
 
 def point_step(process, slew_ns, load_pf, drive):
@@ -307,25 +300,24 @@ def point_step(process, slew_ns, load_pf, drive):
     return step_rule(ramp, expected_transition(process, slew_ns, load_pf, drive))
 
 
-def timing_deck(netlist, cell, ports, corner, pin, side, slews_ns, loads_pf, drive, step_ps=None, share=1.0, first_rising=True, stack=1):
+def timing_deck(netlist, cell, ports, corner, pin, side, slews_ns, loads_pf, drive, step_ps=None, share=1.0, stack=1):
     """One ngspice run of every load at each of the given input slews.
 
-    Each transient gets edges and a step for its own grid point, or the fixed step_ps. The
-    input rises first, then falls, or the reverse where first_rising is false."""
+    Each grid point gets two transients, the input rising and then falling, each from the DC
+    operating point with the input at its first level, and edges and a step of its own or the
+    fixed step_ps."""
     vdd = corner["vdd"]
     process = corner["process"]
-    ramp, first, second, _ = edges(slews_ns[0], loads_pf[0], drive, process, stack)
+    ramp, first, _ = edges(slews_ns[0], loads_pf[0], drive, process, stack)
     lines = ["* %s %s arc from %s, slews %s ns" % (cell, corner["name"], pin, " ".join("%g" % s for s in slews_ns))]
     lines += spice.models(corner)
-    lines += [".param tramp=%.12gn tsecond=%.12gn" % (ramp, second),
+    lines += [".param tramp=%.12gn vbefore=0 vafter=%g" % (ramp, vdd),
               ".include %s" % netlist,
               "xdut %s %s" % (" ".join(port.lower() for port in ports), cell),
               "vvdd vdd 0 %g" % vdd, "vvss vss 0 0"]
-    low, high = (0, vdd) if first_rising else (vdd, 0)
     for port in ports:
         if port == pin:
-            lines.append("v%s %s 0 pwl(0 %g %gn %g {%gn+tramp} %g {tsecond} %g {tsecond+tramp} %g)" % (
-                port.lower(), port.lower(), low, first, low, first, high, high, low))
+            lines.append("v%s %s 0 pwl(0 {vbefore} %gn {vbefore} {%gn+tramp} {vafter})" % (port.lower(), port.lower(), first, first))
         elif port in side:
             lines.append("v%s %s 0 %g" % (port.lower(), port.lower(), vdd * side[port]))
     outputs = [port for port in ports if port not in side and port != pin and port not in ("VDD", "VSS")]
@@ -336,14 +328,15 @@ def timing_deck(netlist, cell, ports, corner, pin, side, slews_ns, loads_pf, dri
     times = []
     for slew in slews_ns:
         for load in loads_pf:
-            ramp, first, second, stop = edges(slew, load, drive, process, stack)
+            ramp, first, stop = edges(slew, load, drive, process, stack)
             step = (step_ps or point_step(process, slew, load, drive)) * share
-            times.append((first, second, stop))
-            lines += ["alterparam tramp=%.12gn" % ramp, "alterparam tsecond=%.12gn" % second, "reset"]
-            for output in outputs:
-                lines.append("alter cload_%s c=%gp" % (output.lower(), load))
-            lines.append("tran %gp %.12gn 0 %gp" % (step, stop, step))
-            lines.append("wrdata waves.txt %s" % vectors)
+            for before, after in ((0, vdd), (vdd, 0)):
+                times.append((first, stop))
+                lines += ["alterparam tramp=%.12gn" % ramp, "alterparam vbefore=%g" % before, "alterparam vafter=%g" % after, "reset"]
+                for output in outputs:
+                    lines.append("alter cload_%s c=%gp" % (output.lower(), load))
+                lines.append("tran %gp %.12gn 0 %gp" % (step, stop, step))
+                lines.append("wrdata waves.txt %s" % vectors)
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", outputs, times
 
@@ -446,7 +439,7 @@ def timing_job(cell, corner, arc, side, slews, folder, step_ps=None, loads=None,
     loads = loads or cell.loads()
     for share in RETRIES:
         deck, outputs, times = timing_deck(netlist or cell.netlist, cell.name, cell.ports, corner, arc.pin, side,
-                                           slews, loads, cell.drive, step_ps, share, input_rises_first(arc), cell.stack)
+                                           slews, loads, cell.drive, step_ps, share, cell.stack)
         log = spice.run_ngspice(folder, deck, usage)
         if "simulation(s) aborted" not in log:
             break
@@ -458,39 +451,40 @@ def timing_job(cell, corner, arc, side, slews, folder, step_ps=None, loads=None,
     vdd = corner["vdd"]
     k = outputs.index(arc.output)
     points = []
-    for load, wave, (first, second, stop) in zip(loads * len(slews), waves, times):
-        t, vin, vout, ivdd, iin = wave[0], wave[1], wave[2 + k], wave[2 + len(outputs)], wave[3 + len(outputs)]
-        points.append(measure_point(t, vin, vout, ivdd, iin, vdd, arc, load * 1e-12,
-                                    (first * 1e-9, second * 1e-9, stop * 1e-9), folder))
+    for n, load in enumerate(loads * len(slews)):
+        point = {}
+        for in_rising, wave, (first, stop) in zip((True, False), waves[2 * n:2 * n + 2], times[2 * n:2 * n + 2]):
+            t, vin, vout, ivdd, iin = wave[0], wave[1], wave[2 + k], wave[2 + len(outputs)], wave[3 + len(outputs)]
+            point.update(measure_edge(t, vin, vout, ivdd, iin, vdd, arc, in_rising, load * 1e-12, (first * 1e-9, stop * 1e-9), folder))
+        points.append(point)
     return [points[j * len(loads):(j + 1) * len(loads)] for j in range(len(slews))]
 
 
 def check_ends(waves, times, where):
     """Every transient reached its stop time (ns); one that ngspice gave up stops short."""
-    for wave, (_, _, stop) in zip(waves, times):
+    for wave, (_, stop) in zip(waves, times):
         if wave[0][-1] < stop * 1e-9 * (1 - 1e-6):
             raise CharacteriseError("%s: a transient ended at %.4g s before its stop at %.4g s" % (where, wave[0][-1], stop * 1e-9))
 
 
-def measure_point(t, vin, vout, ivdd, iin, vdd, arc, load_f, times, where):
-    first, second, stop = times
-    first_rising = input_rises_first(arc)
-    for at, level in ((second, arc.out_rising(first_rising)), (stop, arc.out_rising(not first_rising))):
+def measure_edge(t, vin, vout, ivdd, iin, vdd, arc, in_rising, load_f, times, where):
+    """Figures of one input edge in a transient of its own, whose output must start settled at
+    one rail and end settled at the other."""
+    start, stop = times
+    out_rising = arc.out_rising(in_rising)
+    for at, level in ((start, not out_rising), (stop, out_rising)):
         value = vout[max(k for k in range(len(t)) if t[k] <= at)]
         if abs(value - vdd * level) > SETTLE * vdd:
             raise CharacteriseError("%s: output %.3f V at %.3g s has not settled to %s" % (where, value, at, "VDD" if level else "VSS"))
-    point = {}
-    for in_rising, start, end in ((first_rising, first, second), (not first_rising, second, stop)):
-        out_rising = arc.out_rising(in_rising)
-        edge = "rise" if out_rising else "fall"
-        point["cell_" + edge] = delay(t, vin, vout, vdd, in_rising, out_rising, start) * 1e9
-        point[edge + "_transition"] = transition(t, vout, vdd, out_rising, start) * 1e9
-        point[edge + "_energy"] = supply_energy(t, ivdd, vdd, start, end)
-        point[edge + "_window"] = end - start
-        point[edge + "_load"] = load_f
-        point[edge + "_swing"] = load_swing(t, vout, start, end, out_rising)
-        charge = integral(t, [-i for i in iin], start, end)
-        point["cap_" + ("rise" if in_rising else "fall")] = abs(charge) / vdd * 1e12
+    edge = "rise" if out_rising else "fall"
+    point = {"cell_" + edge: delay(t, vin, vout, vdd, in_rising, out_rising, start) * 1e9,
+             edge + "_transition": transition(t, vout, vdd, out_rising, start) * 1e9,
+             edge + "_energy": supply_energy(t, ivdd, vdd, start, stop),
+             edge + "_window": stop - start,
+             edge + "_load": load_f,
+             edge + "_swing": load_swing(t, vout, start, stop, out_rising)}
+    charge = integral(t, [-i for i in iin], start, stop)
+    point["cap_" + ("rise" if in_rising else "fall")] = abs(charge) / vdd * 1e12
     return point
 
 
@@ -836,7 +830,7 @@ def clock_points(cell, corner, slews, loads, folder, usage=None):
     else:
         raise CharacteriseError("%s: ngspice aborted a transient at every step tried" % folder)
     waves = read_waves(folder / "waves.txt", 7, len(times))
-    check_ends(waves, [(0, 0, stop) for _, stop in times], folder)
+    check_ends(waves, [(0, stop) for _, stop in times], folder)
     return [measure_clock_point(wave[0], wave[1:], corner["vdd"], load * 1e-12, point_times, folder)
             for wave, load, point_times in zip(waves, loads * len(slews), times)]
 

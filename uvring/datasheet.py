@@ -219,14 +219,17 @@ def pair_figures(name, path=PAIRS):
 
 
 def bench_cells(config=CONFIG):
-    """The benches of the configuration, apart from the critical-charge ones, by the library cell
-    that each deck instantiates: cell -> [(bench, deck, [spec rows])]."""
+    """The benches of the configuration, apart from the critical-charge ones and the commands that
+    judge the whole library, by the library cell that each deck instantiates:
+    cell -> [(bench, deck, [spec rows])]."""
     data = tomllib.loads(Path(config).read_text())
     names = set(library.cells(config))
     found = {}
     for bench in data.get("bench", []):
-        if bench["name"].startswith("seu_"):
+        if bench["name"].startswith("seu_") or ("command" in bench and "deck" not in bench):
             continue
+        if "deck" not in bench:
+            raise DatasheetError("bench %s has neither a deck nor a command" % bench["name"])
         deck = (TOP / bench["deck"]).read_text().splitlines()
         cells = {line.split()[-1] for line in deck if line[:1] in ("X", "x") and line.split()[-1] in names}
         if len(cells) != 1:

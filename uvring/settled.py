@@ -159,7 +159,7 @@ def slowest(rows):
 # ----------------------------------------------------------------------------
 
 def combinational(library):
-    """Cells of a Liberty's delay tables that have inputs, but no clock."""
+    """Cells of a Liberty's delay tables that have delay arcs, but no clock."""
     return sorted(name for name, arcs in library.items()
                   if arcs and not (characterise.logic_of(name) or {}).get("ff"))
 
@@ -217,6 +217,8 @@ def corner_of(name, vdd):
     corners = {corner["name"]: corner for corner in spice.corners()}
     if name not in corners:
         raise SettledError("no corner %s in %s" % (name, spice.LIMITS))
+    if vdd is not None and not re.fullmatch(r"[0-9]+(\.[0-9]*)?", vdd.strip()):
+        raise SettledError("supply '%s' is not understood" % vdd)
     if vdd is not None and abs(float(vdd) - corners[name]["vdd"]) > 1e-6:
         raise SettledError("corner %s is at %g V, not %s V" % (name, corners[name]["vdd"], vdd))
     return corners[name]

@@ -26,7 +26,7 @@ module uvr_nor2_x1 (
   assign Y = ~(A|B);
 
   specify
-    (A => Y) = (0.2031, 0.1108);
+    (A => Y) = (0.2065, 0.1108);
     (B => Y) = (0.1972, 0.1071);
   endspecify
 endmodule

@@ -26,7 +26,7 @@ module uvr_nor2_x2 (
   assign Y = ~(A|B);
 
   specify
-    (A => Y) = (0.1991, 0.1094);
+    (A => Y) = (0.2022, 0.1094);
     (B => Y) = (0.1944, 0.1061);
   endspecify
 endmodule
