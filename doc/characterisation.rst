@@ -32,9 +32,9 @@ The Verilog models (verilog/CELL.v, written by ``python -m uvring.verilog``) tak
 
 OpenSTA reads a table at any point inside its index range by straight lines between the index points on each axis, so the tables must hold the cell there too. ``python -m uvring.between CELL ...`` (uvring/between.py) re-simulates every delay arc of the named cells at each corner, with the Liberty's own input ramp, the side inputs at their non-controlling levels and an ideal capacitor as load, at points between the index points of the shipped tables lib/uvring_CORNER.lib: at 0.2 and 0.5 of the first load step and the middle of every later one, each at the middle of the first and of the last step of input transition, 14 points an arc. Each delay and transition must lie within 5 % or 2 ps (whichever is larger) of the value that the table gives there, the slowest side state's where an arc has several; the flip-flop's clock-to-Q arc runs in its clock run. ``test_shipped_tables_hold_between_index_points`` runs it on every cell of the library in CI, and ``test_table_value_is_the_one_opensta_reads`` holds the reading of a table against OpenSTA's own (``report_dcalc``) for uvr_inv_x1 at 0.05 ns and 4.1 fF.
 
-The sign-off holds the tables to the cells at rest with decks of the project's own that share nothing with the characteriser's. ``python -m uvring.settled`` (uvring/settled.py), which it runs at each corner as the command bench settled (row settled_arcs), applies each input edge of every combinational arc and side state in a transient of its own from the DC operating point, on the sign-off's models and extracted cells, with the Liberty's ramp and an ideal capacitor as load, at every input transition and the first three loads of the shipped index. ngspice's own measure times each edge, and each delay and transition must lie within 5 % or 2 ps of the table at the same grid point.
+The sign-off holds the tables to the cells at rest with decks of the project's own that share nothing with the characteriser's. ``python -m uvring.settled`` (uvring/settled.py), which it runs at each corner as the command bench settled (row settled_arcs), applies each input edge of every combinational arc and side state in a transient of its own from the DC operating point, on the sign-off's models and extracted cells, with the Liberty's ramp and an ideal capacitor as load, at every input transition and the first three loads of the shipped index. ngspice's own measure times each edge, and each delay and transition must lie within 5 % or 2 ps of the table at the same grid point. In the sign-off run on the tree of commit 2526de6 none of the 2400 figures of a corner lay past the bound. The worst lay at 0.06, 0.05 and 0.11 of it at the typical, slow and fast corners, each the rise transition of uvr_buf_x2 at 2.5074 ns and 0.001 pF, and the A to Y rise of the NOR2 gates at 0.02 of it at the most.
 
-The grid is denser than the kit's where the cells' delay and transition bend most, so that those straight lines hold: below the kit's second transition (0.032 and 0.055 ns), toward the slowest (1.0 and 1.6 ns in place of the kit's 1.263 ns), and at small loads (0.0015, 0.004 and 0.0105 pF times the drive below 0.0234, and 0.039 and 0.14 above it). It keeps the kit's transitions and loads that the Verilog models, the pin capacitance, the datasheets and the comparisons of section 3 read, and at those points the Liberty of commit 44e58bb holds the same values as that of commit 9f12dcd, on the kit's 7 x 7 grid. On the Liberty of commit 44e58bb the bench, run on every cell at the three corners, found all of its 4536 figures within the bound. The worst lay at 0.80 of it, the rise of uvr_clkinv_x8 at the fast corner, 2.0537 ns and 0.058 pF (0.1087 ns against the table's 0.1045 ns), and the flip-flop's clock-to-Q at 0.14 of it. On the kit's grid (the Liberty of commit 9f12dcd) 563 of 3528 figures lay past it, every one at a load below 0.0234 pF times the drive, and delays up to 51 % later than the tables.
+The grid is denser than the kit's where the cells' delay and transition bend most, so that those straight lines hold: below the kit's second transition (0.032 and 0.055 ns), toward the slowest (1.0 and 1.6 ns in place of the kit's 1.263 ns), and at small loads (0.0015, 0.004 and 0.0105 pF times the drive below 0.0234, and 0.039 and 0.14 above it). It keeps the kit's transitions and loads that the Verilog models, the pin capacitance, the datasheets and the comparisons of section 3 read, and at those points the Liberty of commit 44e58bb holds the same values as that of commit 9f12dcd, on the kit's 7 x 7 grid. On the Liberty of commit 44e58bb, and again on that of commit 2526de6, the bench, run on every cell at the three corners, found all of its 4536 figures within the bound. The worst lay at 0.80 of it, the rise of uvr_clkinv_x8 at the fast corner, 2.0537 ns and 0.058 pF (0.1087 ns against the table's 0.1045 ns), and the flip-flop's clock-to-Q at 0.14 of it. On the kit's grid (the Liberty of commit 9f12dcd) 563 of 3528 figures lay past it, every one at a load below 0.0234 pF times the drive, and delays up to 51 % later than the tables.
 
 2. Step and parasitics
 ======================
@@ -231,7 +231,7 @@ Least critical charge, typ (fC)     29.51          29.50          22.59
 
 The wider PMOS makes the rising output 3.2 % faster at the middle point and the falling output 0.6 % slower, and it fits the cell's existing width, so the area and the input capacitance do not move.
 
-The two-input gates compare with the kit's gates of the same drive as below, from lib/uvring_typ_1p20V_25C.lib as written at commit 3b68c52 and the kit's typical Liberty, at the three points named above, for the arc from each input (A and B) to Y. Energy is the sum of rise and fall internal energy of that arc. The kit's sg13g2_nor2_2 is tabulated on the load grid of drive 1 (up to 0.3 pF), so uvr_nor2_x2 is read at the kit's loads (0.0648 pF and 0.3 pF at the middle and largest points), interpolated linearly in load between its own grid points. The other three kit gates share their uvring cell's grid.
+The two-input gates compare with the kit's gates of the same drive as below, from lib/uvring_typ_1p20V_25C.lib as written at commit 3b68c52 (the NOR2 gates at commit 2526de6) and the kit's typical Liberty, at the three points named above, for the arc from each input (A and B) to Y. Energy is the sum of rise and fall internal energy of that arc. The kit's sg13g2_nor2_2 is tabulated on the load grid of drive 1 (up to 0.3 pF), so uvr_nor2_x2 is read at the kit's loads (0.0648 pF and 0.3 pF at the middle and largest points), interpolated linearly in load between its own grid points. The other three kit gates share their uvring cell's grid.
 
 ======================  =========  ===========  =========  ======  ===========  =========  ======
 Figure                  Point      A nand2_x1   A kit      Ratio   B nand2_x1   B kit      Ratio
@@ -280,50 +280,50 @@ Leakage (pW)            mean       110.97       160.60     0.69
 ======================  =========  ===========  =========  ======  ===========  =========  ======
 Figure                  Point      A nor2_x1    A kit      Ratio   B nor2_x1    B kit      Ratio
 ======================  =========  ===========  =========  ======  ===========  =========  ======
-Cell rise (ns)          smallest   0.0464       0.0419     1.11    0.0393       0.0354     1.11
+Cell rise (ns)          smallest   0.0491       0.0419     1.17    0.0393       0.0354     1.11
 Cell fall (ns)          smallest   0.0246       0.0251     0.98    0.0219       0.0219     1.00
 Rise transition (ns)    smallest   0.0368       0.0272     1.36    0.0367       0.0274     1.34
 Fall transition (ns)    smallest   0.0172       0.0146     1.18    0.0132       0.0114     1.16
-Energy (pJ)             smallest   0.00808      0.00635    1.27    0.00583      0.00400    1.46
-Cell rise (ns)          middle     0.5151       0.5289     0.97    0.5209       0.5492     0.95
+Energy (pJ)             smallest   0.00836      0.00635    1.32    0.00583      0.00400    1.46
+Cell rise (ns)          middle     0.5183       0.5289     0.98    0.5209       0.5492     0.95
 Cell fall (ns)          middle     0.3088       0.3438     0.90    0.3045       0.3395     0.90
-Rise transition (ns)    middle     0.5480       0.5501     1.00    0.5478       0.5565     0.98
+Rise transition (ns)    middle     0.5479       0.5501     1.00    0.5478       0.5565     0.98
 Fall transition (ns)    middle     0.2211       0.2615     0.85    0.2173       0.2579     0.84
-Energy (pJ)             middle     0.00831      0.00618    1.34    0.00616      0.00431    1.43
-Cell rise (ns)          largest    2.5574       2.6819     0.95    2.6851       2.8965     0.93
+Energy (pJ)             middle     0.00850      0.00618    1.38    0.00616      0.00431    1.43
+Cell rise (ns)          largest    2.5592       2.6819     0.95    2.6851       2.8965     0.93
 Cell fall (ns)          largest    1.8009       1.9318     0.93    1.7948       1.9266     0.93
-Rise transition (ns)    largest    2.4877       2.6049     0.96    2.4981       2.6959     0.93
+Rise transition (ns)    largest    2.4873       2.6049     0.95    2.4981       2.6959     0.93
 Fall transition (ns)    largest    1.1776       1.4353     0.82    1.1749       1.4309     0.82
-Energy (pJ)             largest    0.01082      0.00803    1.35    0.00891      0.00640    1.39
-Input capacitance (pF)  all        0.00338      0.00304    1.11    0.00370      0.00292    1.27
+Energy (pJ)             largest    0.01089      0.00803    1.36    0.00891      0.00640    1.39
+Input capacitance (pF)  all        0.00341      0.00304    1.12    0.00370      0.00292    1.27
 Leakage (pW)            mean       51.63        82.92      0.62
 ======================  =========  ===========  =========  ======  ===========  =========  ======
 
 ======================  =========  ===========  =========  ======  ===========  =========  ======
 Figure                  Point      A nor2_x2    A kit      Ratio   B nor2_x2    B kit      Ratio
 ======================  =========  ===========  =========  ======  ===========  =========  ======
-Cell rise (ns)          smallest   0.0396       0.0394     1.00    0.0333       0.0311     1.07
+Cell rise (ns)          smallest   0.0420       0.0394     1.06    0.0333       0.0311     1.07
 Cell fall (ns)          smallest   0.0219       0.0236     0.92    0.0196       0.0198     0.99
 Rise transition (ns)    smallest   0.0286       0.0221     1.29    0.0285       0.0225     1.27
 Fall transition (ns)    smallest   0.0138       0.0132     1.04    0.0105       0.0096     1.09
-Energy (pJ)             smallest   0.01413      0.01278    1.11    0.01005      0.00716    1.40
-Cell rise (ns)          middle     0.3243       0.3380     0.96    0.3327       0.3543     0.94
+Energy (pJ)             smallest   0.01470      0.01278    1.15    0.01005      0.00716    1.40
+Cell rise (ns)          middle     0.3274       0.3380     0.97    0.3327       0.3543     0.94
 Cell fall (ns)          middle     0.2302       0.2462     0.94    0.2253       0.2398     0.94
-Rise transition (ns)    middle     0.2937       0.3038     0.97    0.2974       0.3186     0.93
+Rise transition (ns)    middle     0.2929       0.3038     0.96    0.2974       0.3186     0.93
 Fall transition (ns)    middle     0.1468       0.1752     0.84    0.1449       0.1716     0.84
-Energy (pJ)             middle     0.01452      0.01266    1.15    0.01078      0.00811    1.33
-Cell rise (ns)          largest    1.6604       1.7275     0.96    1.7987       1.9020     0.95
-Cell fall (ns)          largest    1.3077       1.3616     0.96    1.2988       1.3526     0.96
-Rise transition (ns)    largest    1.4181       1.5102     0.94    1.4870       1.6438     0.90
-Fall transition (ns)    largest    0.8909       1.0017     0.89    0.8891       1.0032     0.89
-Energy (pJ)             largest    0.02283      0.01966    1.16    0.01991      0.01633    1.22
-Input capacitance (pF)  all        0.00639      0.00580    1.10    0.00729      0.00560    1.30
+Energy (pJ)             middle     0.01493      0.01266    1.18    0.01078      0.00811    1.33
+Cell rise (ns)          largest    1.6653       1.7275     0.96    1.8053       1.9020     0.95
+Cell fall (ns)          largest    1.3100       1.3616     0.96    1.3012       1.3526     0.96
+Rise transition (ns)    largest    1.4171       1.5102     0.94    1.4871       1.6438     0.90
+Fall transition (ns)    largest    0.8930       1.0017     0.89    0.8912       1.0032     0.89
+Energy (pJ)             largest    0.02279      0.01966    1.16    0.01983      0.01633    1.21
+Input capacitance (pF)  all        0.00646      0.00580    1.11    0.00729      0.00560    1.30
 Leakage (pW)            mean       103.25       165.86     0.62
 ======================  =========  ===========  =========  ======  ===========  =========  ======
 
-The gates have the kit's widths (uvr_nand2_x2 has 1.48 um NMOS against 1.44 um in sg13g2_nand2_2), and at the middle and largest points they are 3 to 12 % faster than the kit's gates in every arc and edge, as the inverters are. At the smallest point the output's own capacitance dominates, and the split stack's inner node and the output's Metal2 make them up to 10 % slower with transitions up to 41 % longer. Each cycle costs 11 to 56 % more energy, most in uvr_nand2_x1, whose off-rail NMOS drains and wiring double the kit's small output capacitance, and the inputs carry 10 to 30 % more capacitance. They leak 31 to 38 % less than the kit's gates.
+The gates have the kit's widths (uvr_nand2_x2 has 1.48 um NMOS against 1.44 um in sg13g2_nand2_2), and at the middle and largest points they are 2 to 12 % faster than the kit's gates in every arc and edge, as the inverters are. At the smallest point the output's own capacitance dominates, and the split stack's inner node and the output's Metal2 make them up to 17 % slower (the rise of uvr_nor2_x1 from A, whose inner node a cell at rest must charge first) with transitions up to 41 % longer. Each cycle costs 11 to 56 % more energy, most in uvr_nand2_x1, whose off-rail NMOS drains and wiring double the kit's small output capacitance, and the inputs carry 10 to 30 % more capacitance. They leak 31 to 38 % less than the kit's gates.
 
-The table below sets every sized cell beside its kit cell: the area ratio, and the ratio of the cell rise and fall delay and of the sum of rise and fall energy at the middle point, from the Liberty of commit d301e6f (uvr_buf_x2 from that of commit 3bbb904).
+The table below sets every sized cell beside its kit cell: the area ratio, and the ratio of the cell rise and fall delay and of the sum of rise and fall energy at the middle point, from the Liberty of commit d301e6f (uvr_buf_x2 from that of commit 3bbb904, and the NOR2 gates from that of commit 2526de6).
 
 ==============  ==============  ==========  ==========  ======  =======  =======  ======
 Cell            Kit cell        Area (um2)  Kit (um2)   Area    Rise     Fall     Energy
@@ -338,12 +338,12 @@ uvr_buf_x8      sg13g2_buf_8    70.76       23.59       3.00    0.97     0.89   
 uvr_buf_x16     sg13g2_buf_16   115.32      45.36       2.54    0.97     0.88     1.01
 uvr_nand2_x1    sg13g2_nand2_1  23.59       7.26        3.25    0.92     0.92     1.53
 uvr_nand2_x2    sg13g2_nand2_2  28.83       10.89       2.65    0.92     0.88     1.31
-uvr_nor2_x1     sg13g2_nor2_1   23.59       7.26        3.25    0.97     0.90     1.34
-uvr_nor2_x2     sg13g2_nor2_2   36.69       10.89       3.37    0.96     0.94     1.15
+uvr_nor2_x1     sg13g2_nor2_1   23.59       7.26        3.25    0.98     0.90     1.38
+uvr_nor2_x2     sg13g2_nor2_2   36.69       10.89       3.37    0.97     0.94     1.18
 uvr_clkbuf_x16  sg13g2_buf_16   136.28      45.36       3.00    0.93     0.99     1.13
 ==============  ==============  ==========  ==========  ======  =======  =======  ======
 
-The rings cost 2.2 to 3.4 times the kit's area. At the middle point the delays lie within 12 % below and none above the kit's, and the energy from 2 % below to 53 % above. The gates' rows are those of the arc from A, from the Liberty of commit 3b68c52.
+The rings cost 2.2 to 3.4 times the kit's area. At the middle point the delays lie within 12 % below and none above the kit's, and the energy from 2 % below to 53 % above. The gates' rows are those of the arc from A, from the Liberty of commit 3b68c52, and the NOR2 gates' from that of commit 2526de6.
 
 4. Time
 =======
