@@ -213,3 +213,27 @@ Total         2348 s      2820 s      1342 s
 The bench between index points (``test_shipped_tables_hold_between_index_points``) took 124 s alone on two cores at commit 272ba9a, where it ran 14 points an arc; on the present grid it runs 18. On eight cores, ``make -j8`` on a clean build of commit 9f12dcd, on the kit's 7 x 7 grid, took 196 s and 25.4 minutes of processor time, and ``make -j8 lib verilog`` on the tree of commit 44e58bb, on the present grid, 330 s and 42.8 minutes, both with the GDS, LEF and extraction, as the edited characteriser rebuilt them.
 
 Taken as an idle run and scaled by the loaded machine's factor of 1.69 (section 12), the run of commit 1892224 comes to about 4,770 s, 79 minutes, over the 50 minutes of the library architecture (section 7) and over the 60 minutes that CI must end within. Because the run was loaded for its first 1342 s, the figure is an upper bound. The library is complete, so this run is also the projection to the full library. The characterise stage alone, 1190 s, is twice its 10 minutes. signoff/pending holds the overrun (ci:two_core_time), and the cuts named in section 12 stand.
+
+14. Each edge from rest
+=======================
+
+With each input edge of the characteriser in a transient of its own from the DC operating point (uvring characterisation, section 1) and the sign-off's command bench settled, two clean-clone runs of commit 17e1d43 with an empty HOME, each clone beside the shared folder, ran side by side as in section 13: one on two cores (``taskset -c 0,1``) and one on the other six (``taskset -c 2-7``), started 2 minutes later. Both ended in SIGNOFF PASS with lock compared and 965 tests passed. The six-core run took 1538 s, so the two-core run shared the machine with it up to the end of its seu stage. For the next 7 minutes or so, its hardening and datasheets stages and the start of test, it shared the machine with a run of the bench settled alone on two of the other cores and then a trial of the bench's step on six. The table sets its stages beside the two-core run of commit 1892224 (section 13).
+
+============  ==========  ==========  ==========  ================================================================================
+Stage         1892224     17e1d43     6 cores     Grew with
+============  ==========  ==========  ==========  ================================================================================
+install       10 s        12 s        12 s        nothing
+build         51 s        55 s        58 s        nothing
+characterise  1190 s      1338 s      464 s       two transients a grid point, each with its own DC operating point
+block         142 s       120 s       122 s       nothing
+seu           88 s        91 s        42 s        nothing
+hardening     236 s       255 s       216 s       nothing
+datasheets    95 s        114 s       56 s        nothing
+test          577 s       627 s       255 s       27 more tests, 23 of them the bench's
+signoff       431 s       714 s       313 s       the bench settled in spec (485 s), beside logic 461 s and arcs 562 s
+Total         2820 s      3326 s      1538 s
+============  ==========  ==========  ==========  ================================================================================
+
+The bench settled alone (``signoff sim signoff/uvring.toml settled``, ``taskset -c 2,3``) took 301 s on two cores for the three corners, 2400 figures a corner, while the two-core run used cores 0 and 1. Its largest step is 2 ps. In a trial at the typical corner, a largest step of a hundredth or a two-hundredth of the input ramp where that is longer moved the rise and fall transition of uvr_buf_x2 at 2.5074 ns and a load of 0.001 pF or 0.003 pF by 2.38 and 0.50 of the bound, because the buffer's output is far sharper than its input, so the bench keeps 2 ps throughout.
+
+Taken as an idle run and scaled by the loaded machine's factor of 1.69 (section 12), the run of commit 17e1d43 comes to about 5,620 s, 94 minutes, over the 50 minutes of the library architecture (section 7) and over the 60 minutes that CI must end within. Because the run was loaded for about its first 2090 s, the figure is an upper bound. The library is complete, so this run is also the projection to the full library. The characterise stage alone, 1338 s, is over twice its 10 minutes. signoff/pending holds the overrun (ci:two_core_time), and the cuts named in section 12 stand.
