@@ -26,13 +26,13 @@ Each side state of each arc at each corner is one ngspice process, one thread, i
 
 A cell's inner nodes can keep a charge after an edge that they lose only slowly, and a delay then depends on how long the input has held its level. In uvr_nor2_x1 and uvr_nor2_x2, with A high and B low, the node between the two PMOS is pulled towards the low output only through B's PMOS. It stands well above its DC value after the output has fallen and drains towards it by subthreshold conduction over microseconds, and A's PMOS must charge it again when A falls. The rise from A of a cell at rest is the slower case, so the tables hold it, and where A falls within 0.3 ns of its rise the output rises up to 6.9 % sooner than they give. For uvr_nor2_x2 at the typical corner, 0.174 ns and 0.001 pF, the table gives 0.0836 ns, and with A falling 0.27 ns after its rising ramp had ended the rise took 0.0778 ns (the Liberty of commit dc32363, whose transients ran both edges in turn). The energy that the supply puts into the load is taken as C VDD times the output's rise over its window, whether or not the output has settled by the window's end, so the internal energy does not follow the length of the hold.
 
-The internal energy keeps the energy of each edge where the supply spends it. When the input of uvr_inv_x1 rises, its coupling to VDD returns charge to the supply, so the output's fall energy is slightly negative at small input transitions (down to -0.0007 pJ at the typical corner). The sum of rise and fall energy is what the sign-off compares with its own simulation.
+The internal energy keeps the energy of each edge where the supply spends it. When the input of uvr_inv_x1 rises, its coupling to VDD returns charge to the supply, so the output's fall energy is slightly negative at small input transitions (down to -0.0007 pJ at the typical corner in lib/uvring_typ_1p20V_25C.lib of commit 2526de6). The sum of rise and fall energy is what the sign-off compares with its own simulation.
 
 The Verilog models (verilog/CELL.v, written by ``python -m uvring.verilog``) take their specify delays from the typical Liberty at input transition 0.0966 ns and load 0.0234 pF times the drive (the fourth input transition and the fifth load). Their power pins are declared under ``USE_POWER_PINS``.
 
 OpenSTA reads a table at any point inside its index range by straight lines between the index points on each axis, so the tables must hold the cell there too. ``python -m uvring.between CELL ...`` (uvring/between.py) re-simulates every delay arc of the named cells at each corner, with the Liberty's own input ramp, the side inputs at their non-controlling levels and an ideal capacitor as load, at points between the index points of the shipped tables lib/uvring_CORNER.lib: at 0.2 and 0.5 of the first load step and the middle of every later one, each at the middle of the first and of the last step of input transition, 14 points an arc. Each delay and transition must lie within 5 % or 2 ps (whichever is larger) of the value that the table gives there, the slowest side state's where an arc has several; the flip-flop's clock-to-Q arc runs in its clock run. ``test_shipped_tables_hold_between_index_points`` runs it on every cell of the library in CI, and ``test_table_value_is_the_one_opensta_reads`` holds the reading of a table against OpenSTA's own (``report_dcalc``) for uvr_inv_x1 at 0.05 ns and 4.1 fF.
 
-The sign-off holds the tables to the cells at rest with decks of the project's own that share nothing with the characteriser's. ``python -m uvring.settled`` (uvring/settled.py), which it runs at each corner as the command bench settled (row settled_arcs), applies each input edge of every combinational arc and side state in a transient of its own from the DC operating point, on the sign-off's models and extracted cells, with the Liberty's ramp and an ideal capacitor as load, at every input transition and the first three loads of the shipped index. ngspice's own measure times each edge, and each delay and transition must lie within 5 % or 2 ps of the table at the same grid point. In the sign-off run on the tree of commit 2526de6 none of the 2400 figures of a corner lay past the bound. The worst lay at 0.06, 0.05 and 0.11 of it at the typical, slow and fast corners, each the rise transition of uvr_buf_x2 at 2.5074 ns and 0.001 pF, and the A to Y rise of the NOR2 gates at 0.02 of it at the most.
+The sign-off holds the tables to the cells at rest with decks written apart from the characteriser's, which take from it only the thresholds, the input ramp and the cells' functions. ``python -m uvring.settled`` (uvring/settled.py), which it runs at each corner as the command bench settled (row settled_arcs), applies each input edge of every combinational arc and side state in a transient of its own from the DC operating point, on the sign-off's models and extracted cells, with the Liberty's ramp and an ideal capacitor as load, at every input transition and the first three loads of the shipped index. ngspice's own measure times each edge, and each delay and transition must lie within 5 % or 2 ps of the table at the same grid point. In the sign-off run on the tree of commit 2526de6 none of the 2400 figures of a corner lay past the bound. The worst lay at 0.06, 0.05 and 0.11 of it at the typical, slow and fast corners, each the rise transition of uvr_buf_x2 at 2.5074 ns and 0.001 pF, and the A to Y rise of the NOR2 gates at 0.02 of it at the most.
 
 The grid is denser than the kit's where the cells' delay and transition bend most, so that those straight lines hold: below the kit's second transition (0.032 and 0.055 ns), toward the slowest (1.0 and 1.6 ns in place of the kit's 1.263 ns), and at small loads (0.0015, 0.004 and 0.0105 pF times the drive below 0.0234, and 0.039 and 0.14 above it). It keeps the kit's transitions and loads that the Verilog models, the pin capacitance, the datasheets and the comparisons of section 3 read, and at those points the Liberty of commit 44e58bb holds the same values as that of commit 9f12dcd, on the kit's 7 x 7 grid. On the Liberty of commit 44e58bb, and again on that of commit 2526de6, the bench, run on every cell at the three corners, found all of its 4536 figures within the bound. The worst lay at 0.80 of it, the rise of uvr_clkinv_x8 at the fast corner, 2.0537 ns and 0.058 pF (0.1087 ns against the table's 0.1045 ns), and the flip-flop's clock-to-Q at 0.14 of it. On the kit's grid (the Liberty of commit 9f12dcd) 563 of 3528 figures lay past it, every one at a load below 0.0234 pF times the drive, and delays up to 51 % later than the tables.
 

@@ -26,6 +26,11 @@ def cases():
     return CASES
 
 
+def listed(key):
+    """signoff/pending holds a row of this key, a listed miss."""
+    return any(line.split()[:1] == [key] for line in (TOP / "signoff" / "pending").read_text().splitlines())
+
+
 def built(path):
     """A built file that a test reads; a missing one fails the test."""
     path = TOP / path

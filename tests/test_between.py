@@ -7,15 +7,11 @@ import subprocess
 
 import pytest
 
-from conftest import CASES, CELLS, TOP, built
+from conftest import CASES, CELLS, TOP, built, listed
 from uvring import between, spice
 
 BETWEEN = CASES / "between"
 MISS = "liberty:between_points"
-
-
-def listed(key):
-    return any(line.split()[:1] == [key] for line in (TOP / "signoff" / "pending").read_text().splitlines())
 
 
 def row(simulated, table, cell="uvr_inv_x1"):

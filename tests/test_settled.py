@@ -6,17 +6,13 @@ import re
 
 import pytest
 
-from conftest import CASES, TOP, built
+from conftest import CASES, TOP, built, listed
 from uvring import between, characterise, settled, spice
 
 SETTLED = CASES / "settled"
 MISS = "uvring:spec:settled_arcs"
 TYPICAL = "typ_1p20V_25C"
 VDD = 1.2
-
-
-def listed(key):
-    return any(line.split()[:1] == [key] for line in (TOP / "signoff" / "pending").read_text().splitlines())
 
 
 def nor2_arc(pin="A"):

@@ -289,14 +289,14 @@ def hold(process, load_pf, drive):
 
 def edges(slew_ns, load_pf, drive, process, stack=1):
     """Ramp, start of the input's edge, and stop time in ns, for one grid point."""
-    ramp = round(slew_ns / (HIGH - LOW), 6)
+    ramp = ramp_of(slew_ns)
     after = math.ceil(100 * hold(process, load_pf, drive / stack)) / 100
     first = 0.2
     return ramp, first, first + ramp + after
 
 
 def point_step(process, slew_ns, load_pf, drive):
-    ramp = round(slew_ns / (HIGH - LOW), 6)
+    ramp = ramp_of(slew_ns)
     return step_rule(ramp, expected_transition(process, slew_ns, load_pf, drive))
 
 

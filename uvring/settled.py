@@ -37,12 +37,8 @@ class SettledError(Exception):
 # Decks
 # ----------------------------------------------------------------------------
 
-def ramp_of(slew_ns):
-    return round(slew_ns / (characterise.HIGH - characterise.LOW), 6)
-
-
 def stop_of(slew_ns):
-    return START_NS + ramp_of(slew_ns) + SETTLE_NS
+    return START_NS + characterise.ramp_of(slew_ns) + SETTLE_NS
 
 
 def arc_deck(header, netlist, cell, ports, vdd, arc, side, in_rising, slews, loads):
@@ -56,7 +52,7 @@ def arc_deck(header, netlist, cell, ports, vdd, arc, side, in_rising, slews, loa
     lines = ["* %s" % title,
              ".include %s" % header,
              ".include %s" % netlist,
-             ".param tramp=%.12gn" % ramp_of(slews[0]),
+             ".param tramp=%.12gn" % characterise.ramp_of(slews[0]),
              "xdut %s %s" % (" ".join(port.lower() for port in ports), cell),
              "vvdd vdd 0 %g" % vdd,
              "vvss vss 0 0",
@@ -69,7 +65,7 @@ def arc_deck(header, netlist, cell, ports, vdd, arc, side, in_rising, slews, loa
     points = []
     for n, slew in enumerate(slews):
         for m, load in enumerate(loads):
-            lines += ["alterparam tramp=%.12gn" % ramp_of(slew), "reset"]
+            lines += ["alterparam tramp=%.12gn" % characterise.ramp_of(slew), "reset"]
             lines += ["alter c%s c=%gp" % (name.lower(), load) for name in outputs]
             lines += ["tran %dp %.12gn 0 %dp" % (STEP_PS, stop_of(slew), MOST_PS),
                       "meas tran delay trig v(%s) val=%g %s=1 targ v(%s) val=%g %s=1" % (
