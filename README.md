@@ -41,7 +41,7 @@ The project needs the tools below on the PATH or in the environment. `.ci/run` c
 |---|---|
 | the IHP SG13G2 kit, in the folder named by `PDK_ROOT` (such as `export PDK_ROOT=/opt/pdk`, which holds `ihp-sg13g2`) | the drivers, for the PCells, rule values and layers, and the tests |
 | KLayout (`klayout`), run as `klayout -zz` with the kit's PCells | `make`, and the tests of the build driver |
-| a Python 3.11 with the `klayout` module, named by `PYTHON_EXE` | `make` (LEF writer), `make test` and the sign-off's bench settled (`python -m uvring.settled`) |
+| a Python 3.11 with the `klayout` module, named by `PYTHON_EXE` | `make` (LEF writer), `make test` and the sign-off's benches settled and held (`python -m uvring.settled`, with `--held` for held) |
 | ngspice (`ngspice`) | `make` (the characteriser), the bench tests and the sign-off |
 | OpenROAD (`openroad`) | `make block`, and the test that loads the LEF abstracts |
 | OpenSTA (`sta`) | the test that holds the reading of a Liberty table between its index points against OpenSTA's own |
