@@ -233,8 +233,40 @@ def test_each_edge_runs_from_rest_and_stops_where_the_measurement_reads(slew):
     stops = [float(value) for value in re.findall(r"^tran \S+ (\S+)n 0 \S+$", deck, re.M)]
     ramps = [float(value) for value in re.findall(r"^alterparam tramp=(\S+)n$", deck, re.M)]
     assert len(times) == 2 * len(ch.LOADS)
-    assert stops == pytest.approx([stop for _, stop in times], rel=1e-10, abs=0)
+    assert all(len(spans) == 1 for spans in times)
+    assert stops == pytest.approx([spans[-1][1] for spans in times], rel=1e-10, abs=0)
     assert ramps == pytest.approx([ch.edges(slew, 0.001, 1, "tt")[0]] * len(times), rel=1e-10, abs=0)
+
+
+def test_a_cell_with_a_series_stack_makes_the_opposite_edge_after_the_hold():
+    """Each transient of a two-input gate makes its input's first edge from the DC operating
+    point and then the opposite edge at the end of the first window, whose hold it has again
+    after its ramp; the stop is the end of the second window."""
+    corner = ch.corner_named("typ_1p20V_25C")
+    deck, _, times = ch.timing_deck("cell.spice", "uvr_nor2_x1", ["A", "B", "Y", "VDD", "VSS"], corner, "A", {"B": 0},
+                                    [0.174], [0.001, 0.3], 1, stack=2)
+    assert re.search(r"^va a 0 pwl\(0 \{vbefore\} 0.2n \{vbefore\} \{0.2n\+tramp\} \{vafter\} \{tback\} \{vafter\} "
+                     r"\{tback\+tramp\} \{vbefore\}\)$", deck, re.M)
+    backs = [float(value) for value in re.findall(r"^alterparam tback=(\S+)n$", deck, re.M)]
+    stops = [float(value) for value in re.findall(r"^tran \S+ (\S+)n 0 \S+$", deck, re.M)]
+    assert len(times) == 4 and all(len(spans) == 2 for spans in times)
+    for spans, back, stop, load in zip(times, backs, stops, (0.001, 0.001, 0.3, 0.3)):
+        ramp, first, end = ch.edges(0.174, load, 1, "tt", 2)
+        assert spans == [(first, end), (end, 2 * end - first)]
+        assert back == pytest.approx(end, rel=1e-10, abs=0)
+        assert stop == pytest.approx(2 * end - first, rel=1e-10, abs=0)
+        assert back - first - ramp >= ch.HOLD_LEAST_NS
+
+
+@pytest.mark.parametrize("rest, held, middle", [(0.08, 0.07, 0.075), (0.07, 0.08, 0.075)])
+def test_the_table_takes_the_middle_of_the_edge_from_rest_and_after_the_hold(rest, held, middle):
+    """Delay and transition are the middle of the two edges whichever is the larger; energy and
+    capacitance, and every figure of a cell with no edge after the hold, are those from rest."""
+    point = ch.centred({"cell_rise": rest, "rise_transition": 2 * rest, "rise_energy": 1.0, "cap_fall": 2.0},
+                       {"cell_rise": held, "rise_transition": 2 * held, "rise_energy": 3.0, "cap_fall": 4.0})
+    assert point == {"cell_rise": pytest.approx(middle), "rise_transition": pytest.approx(2 * middle),
+                     "rise_energy": 1.0, "cap_fall": 2.0}
+    assert ch.centred({"cell_rise": rest}, {}) == {"cell_rise": rest}
 
 
 def test_slowest_side_state_sets_the_entry_in_either_order():

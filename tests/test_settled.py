@@ -247,6 +247,25 @@ def test_nor2_rise_from_rest_holds_the_table(tmp_path):
 
 
 
+def test_bench_and_characteriser_agree_on_the_middle_of_rest_and_hold(tmp_path):
+    """A second simulation: uvr_nor2_x2's A to Y rise at 0.174 ns and 0.001 pF, the typical corner.
+    The characteriser's delay and transition lie within 0.5 % or 0.2 ps of the middle of the
+    bench's edge from rest and its edge after the characteriser's hold, and that hold moves the
+    edge by more than 3 %, which taking either edge alone would miss."""
+    netlist = built("build/extracted/uvr_nor2_x2.spice")
+    corner = characterise.corner_named(TYPICAL)
+    cell = characterise.Cell("uvr_nor2_x2", netlist)
+    arc = nor2_arc()
+    ours = characterise.timing_job(cell, corner, arc, {"B": 0}, [0.174], tmp_path / "characterise", loads=[0.001])[0][0]
+    ramp, first, end = characterise.edges(0.174, 0.001, cell.drive, corner["process"], cell.stack)
+    edges = [settled.job(header(tmp_path, corner), netlist, cell, corner, arc, {"B": 0}, False, (0.174,), (0.001,),
+                         tmp_path / str(hold), hold)[(0, 0)] for hold in (None, end - first - ramp)]
+    for key, figure in (("delay", "cell_rise"), ("slope", "rise_transition")):
+        rest, held = (edge[key] * 1e9 for edge in edges)
+        assert abs(held - rest) > 0.03 * rest, figure
+        assert ours[figure] == pytest.approx((rest + held) / 2, rel=0.005, abs=0.0002), figure
+
+
 @pytest.mark.parametrize("name, pin, side, in_rising", [("uvr_nor2_x2", "A", {"B": 0}, False),
                                                         ("uvr_nand2_x2", "B", {"A": 1}, True)])
 def test_stacked_edge_after_a_short_hold_holds_the_table(tmp_path, name, pin, side, in_rising):

@@ -62,7 +62,8 @@ MIDDLE_POINT      = (5, 6)
 SPECIFY_CONSTRAINT_POINT = (0, 0)
 
 # output functions in Liberty syntax, the drive in multiples of uvr_inv_x1 and, for a gate,
-# the devices in series in its stack, which slow the output's settling by that much
+# the devices in series in its stack, which slow the output's settling by that much and give
+# each transient the opposite edge after the hold
 LOGIC = {
     "uvr_inv_x1":     {"drive": 1,  "functions": {"Y": "!A"}},
     "uvr_inv_x2":     {"drive": 2,  "functions": {"Y": "!A"}},
@@ -295,6 +296,16 @@ def edges(slew_ns, load_pf, drive, process, stack=1):
     return ramp, first, first + ramp + after
 
 
+def windows(slew_ns, load_pf, drive, process, stack=1):
+    """(start, end) in ns of each input edge of one transient at one grid point: the edge from
+    the DC operating point and, for a cell with a series stack, the opposite edge after the hold."""
+    ramp, first, stop = edges(slew_ns, load_pf, drive, process, stack)
+    spans = [(first, stop)]
+    if stack > 1:
+        spans.append((stop, stop + stop - first))
+    return spans
+
+
 def point_step(process, slew_ns, load_pf, drive):
     ramp = ramp_of(slew_ns)
     return step_rule(ramp, expected_transition(process, slew_ns, load_pf, drive))
@@ -305,19 +316,22 @@ def timing_deck(netlist, cell, ports, corner, pin, side, slews_ns, loads_pf, dri
 
     Each grid point gets two transients, the input rising and then falling, each from the DC
     operating point with the input at its first level, and edges and a step of its own or the
-    fixed step_ps."""
+    fixed step_ps. For a cell with a series stack, each transient then makes the opposite edge
+    at the end of the hold, in which the output has settled. Returns the deck, the outputs and
+    the windows of each transient."""
     vdd = corner["vdd"]
     process = corner["process"]
-    ramp, first, _ = edges(slews_ns[0], loads_pf[0], drive, process, stack)
+    ramp, first, stop = edges(slews_ns[0], loads_pf[0], drive, process, stack)
     lines = ["* %s %s arc from %s, slews %s ns" % (cell, corner["name"], pin, " ".join("%g" % s for s in slews_ns))]
     lines += spice.models(corner)
-    lines += [".param tramp=%.12gn vbefore=0 vafter=%g" % (ramp, vdd),
+    lines += [".param tramp=%.12gn tback=%.12gn vbefore=0 vafter=%g" % (ramp, stop, vdd),
               ".include %s" % netlist,
               "xdut %s %s" % (" ".join(port.lower() for port in ports), cell),
               "vvdd vdd 0 %g" % vdd, "vvss vss 0 0"]
+    back = " {tback} {vafter} {tback+tramp} {vbefore}" if stack > 1 else ""
     for port in ports:
         if port == pin:
-            lines.append("v%s %s 0 pwl(0 {vbefore} %gn {vbefore} {%gn+tramp} {vafter})" % (port.lower(), port.lower(), first, first))
+            lines.append("v%s %s 0 pwl(0 {vbefore} %gn {vbefore} {%gn+tramp} {vafter}%s)" % (port.lower(), port.lower(), first, first, back))
         elif port in side:
             lines.append("v%s %s 0 %g" % (port.lower(), port.lower(), vdd * side[port]))
     outputs = [port for port in ports if port not in side and port != pin and port not in ("VDD", "VSS")]
@@ -328,14 +342,16 @@ def timing_deck(netlist, cell, ports, corner, pin, side, slews_ns, loads_pf, dri
     times = []
     for slew in slews_ns:
         for load in loads_pf:
-            ramp, first, stop = edges(slew, load, drive, process, stack)
+            ramp, first, _ = edges(slew, load, drive, process, stack)
+            spans = windows(slew, load, drive, process, stack)
             step = (step_ps or point_step(process, slew, load, drive)) * share
             for before, after in ((0, vdd), (vdd, 0)):
-                times.append((first, stop))
-                lines += ["alterparam tramp=%.12gn" % ramp, "alterparam vbefore=%g" % before, "alterparam vafter=%g" % after, "reset"]
+                times.append(spans)
+                lines += ["alterparam tramp=%.12gn" % ramp, "alterparam tback=%.12gn" % spans[0][1],
+                          "alterparam vbefore=%g" % before, "alterparam vafter=%g" % after, "reset"]
                 for output in outputs:
                     lines.append("alter cload_%s c=%gp" % (output.lower(), load))
-                lines.append("tran %gp %.12gn 0 %gp" % (step, stop, step))
+                lines.append("tran %gp %.12gn 0 %gp" % (step, spans[-1][1], step))
                 lines.append("wrdata waves.txt %s" % vectors)
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", outputs, times
@@ -447,17 +463,30 @@ def timing_job(cell, corner, arc, side, slews, folder, step_ps=None, loads=None,
         raise CharacteriseError("%s: ngspice aborted a transient at every step tried" % folder)
     columns = 3 + len(outputs) + 1
     waves = read_waves(folder / "waves.txt", columns, len(times))
-    check_ends(waves, times, folder)
+    check_ends(waves, [(spans[0][0], spans[-1][1]) for spans in times], folder)
     vdd = corner["vdd"]
     k = outputs.index(arc.output)
     points = []
     for n, load in enumerate(loads * len(slews)):
-        point = {}
-        for in_rising, wave, (first, stop) in zip((True, False), waves[2 * n:2 * n + 2], times[2 * n:2 * n + 2]):
+        point, held = {}, {}
+        for in_rising, wave, spans in zip((True, False), waves[2 * n:2 * n + 2], times[2 * n:2 * n + 2]):
             t, vin, vout, ivdd, iin = wave[0], wave[1], wave[2 + k], wave[2 + len(outputs)], wave[3 + len(outputs)]
-            point.update(measure_edge(t, vin, vout, ivdd, iin, vdd, arc, in_rising, load * 1e-12, (first * 1e-9, stop * 1e-9), folder))
-        points.append(point)
+            for rising, (start, stop), found in zip((in_rising, not in_rising), spans, (point, held)):
+                found.update(measure_edge(t, vin, vout, ivdd, iin, vdd, arc, rising, load * 1e-12, (start * 1e-9, stop * 1e-9), folder))
+        points.append(centred(point, held))
     return [points[j * len(loads):(j + 1) * len(loads)] for j in range(len(slews))]
+
+
+def centred(rest, held):
+    """Figures of one grid point: with edges after the hold, each delay and transition the middle
+    of the edge from rest and the same edge after the hold, the two ends of the spread that the
+    charge of a stack's inner node gives (uvring characterisation, section 1); energy and
+    capacitance those of the edge from rest."""
+    point = dict(rest)
+    for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        if key in held:
+            point[key] = (rest[key] + held[key]) / 2
+    return point
 
 
 def check_ends(waves, times, where):

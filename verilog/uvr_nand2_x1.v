@@ -27,7 +27,7 @@ module uvr_nand2_x1 (
 
   specify
     (A => Y) = (0.1212, 0.1554);
-    (B => Y) = (0.1249, 0.1599);
+    (B => Y) = (0.1249, 0.1590);
   endspecify
 endmodule
 `endcelldefine

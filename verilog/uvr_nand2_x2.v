@@ -27,7 +27,7 @@ module uvr_nand2_x2 (
 
   specify
     (A => Y) = (0.1188, 0.1518);
-    (B => Y) = (0.1224, 0.1560);
+    (B => Y) = (0.1224, 0.1551);
   endspecify
 endmodule
 `endcelldefine

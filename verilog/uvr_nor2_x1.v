@@ -26,8 +26,8 @@ module uvr_nor2_x1 (
   assign Y = ~(A|B);
 
   specify
-    (A => Y) = (0.2065, 0.1108);
-    (B => Y) = (0.1972, 0.1071);
+    (A => Y) = (0.2048, 0.1108);
+    (B => Y) = (0.1972, 0.1070);
   endspecify
 endmodule
 `endcelldefine

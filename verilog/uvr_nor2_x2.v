@@ -26,8 +26,8 @@ module uvr_nor2_x2 (
   assign Y = ~(A|B);
 
   specify
-    (A => Y) = (0.2022, 0.1094);
-    (B => Y) = (0.1944, 0.1061);
+    (A => Y) = (0.2007, 0.1093);
+    (B => Y) = (0.1944, 0.1060);
   endspecify
 endmodule
 `endcelldefine
