@@ -68,14 +68,14 @@ The picture of the routed block is made by ``make picture``, which runs ``klayou
 4. Timing
 =========
 
-block/block.sdc puts a 10 ns clock on the port clock, an input delay of 2 ns on shift_in and an output delay of 2 ns on every output, against that clock, with 0.01 pF on each. ``make sta`` runs OpenSTA (block/sta.tcl, in OpenROAD) on the routed block at each corner: the LEF and the corner's Liberty that ``make`` built, the final DEF, and the parasitics that the flow extracted with the kit platform's OpenRCX rules (6_final.spef). The clock is propagated through the written tree and on through the chains, so each output's path starts at the clock port. sta.tcl reports the worst setup path and the worst hold check. The leaves of the tree are the inputs, other than clock cells, that the two branches and the leaf buffer drive, through the buffers that the tree builder adds, nine in all. The six flip-flops' clock pins are printed apart, with the spread of their arrival, which is the skew of the shift register, and so is the inverted branch's one input. The table gives the worst setup path, the worst hold check and the spread of the rising edge's arrival at the nine leaves and at the six flip-flops' clock pins, the skew of the shift register, in the run of ``make sta`` on the tree of commit 2526de6, whose ``make views`` routed the block again.
+block/block.sdc puts a 10 ns clock on the port clock, an input delay of 2 ns on shift_in and an output delay of 2 ns on every output, against that clock, with 0.01 pF on each. ``make sta`` runs OpenSTA (block/sta.tcl, in OpenROAD) on the routed block at each corner: the LEF and the corner's Liberty that ``make`` built, the final DEF, and the parasitics that the flow extracted with the kit platform's OpenRCX rules (6_final.spef). The clock is propagated through the written tree and on through the chains, so each output's path starts at the clock port. sta.tcl reports the worst setup path and the worst hold check. The leaves of the tree are the inputs, other than clock cells, that the two branches and the leaf buffer drive, through the buffers that the tree builder adds, nine in all. The six flip-flops' clock pins are printed apart, with the spread of their arrival, which is the skew of the shift register, and so is the inverted branch's one input. The table gives the worst setup path, the worst hold check and the spread of the rising edge's arrival at the nine leaves and at the six flip-flops' clock pins, the skew of the shift register, in the run of ``make sta`` on the tree of commit b75bd31, whose ``make views`` routed the block again.
 
 =================  =================  ================  ================  ====================  ====================
 Corner             Worst path to      Setup slack (ns)  Hold slack (ns)   Leaves, spread (ns)   Flip-flops, skew (ns)
 =================  =================  ================  ================  ====================  ====================
-typ_1p20V_25C      gate_out           1.9926            0.3119            0.2762                0.2761
-slow_1p08V_125C    gate_out           1.4264            0.5119            0.4469                0.4468
-fast_1p32V_m40C    gate_out           2.3354            0.1868            0.1833                0.1831
+typ_1p20V_25C      gate_out           1.9965            0.3119            0.2762                0.2761
+slow_1p08V_125C    gate_out           1.4324            0.5119            0.4469                0.4468
+fast_1p32V_m40C    gate_out           2.3377            0.1868            0.1833                0.1831
 =================  =================  ================  ================  ====================  ====================
 
 The worst setup path starts at the clock's falling edge (5 ns), runs through the root, the left branch and the leaf buffer to the chain of two-input gates, and ends at its output gate_out, which the next rising edge captures, so its slack is half the period less the path and the output delay. The skew of the shift register is that of the written tree: the two flip-flops on clock_leaf see the leaf buffer's stage more than the four on the branches. The builder balances the loads of each leaf net, not the three nets against each other. The shift register therefore runs from the latest clock to the earliest: shift_0 and shift_1 on clock_leaf, shift_2 and shift_3 on clock_right, and shift_4 and shift_5 on clock_left, so that each flip-flop's clock arrives no later than that of the one that drives its D. In the first run, with the clocks in turn from the three nets, the flip-flops on clock_leaf took D from a flip-flop clocked 0.27 ns earlier, and the hold checks failed by 44 ps, 34 ps and 73 ps at the typical, slow and fast corners.

@@ -14,7 +14,7 @@ Netlist                build/extracted/CELL.spice, as written by ``signoff extra
 Models                 the kit's corner libraries for MOS (lv and hv), resistors, capacitors, HBT and diodes, the bondpad include and the kit's OSDI models, as the sign-off loads them, with seed 1
 Grid                   10 x 9: input transitions 0.0186, 0.032, 0.055, 0.0966, 0.174, 0.3294, 0.6408, 1.0, 1.6 and 2.5074 ns, and loads 0.001 pF, then 0.0015, 0.004, 0.0105, 0.0234, 0.039, 0.0648, 0.14 and 0.3 pF times the drive
 Thresholds             50 % for delay, 20 to 80 % for input and output transitions
-Input waveform         a straight ramp of 0 to 100 % in (input transition) / 0.6, each edge in a transient of its own that starts from the DC operating point
+Input waveform         a straight ramp of 0 to 100 % in (input transition) / 0.6, each edge in a transient of its own that starts from the DC operating point, and in a two-input gate the opposite edge after the hold too
 Transient step         a tenth of the faster of the input ramp and the output edge expected at the grid point, from 2 ps to 20 ps (section 2)
 Side states            every state of the other inputs that lets an arc through; each entry is the slowest of them
 Pin capacitance        charge drawn from the input source over an edge, divided by the swing, at input transition 0.3294 ns and load 0.0648 pF times the drive; the range covers every grid point
@@ -22,19 +22,21 @@ Leakage                supply current times VDD at DC, in every input state; the
 Internal energy        energy drawn from VDD over the edge's window, less the leakage of the state after the edge over the window, and less C VDD times the output's rise over the window where the output rises
 =====================  ==========================================================================================
 
-Each side state of each arc at each corner is one ngspice process, one thread, in its own folder under build/characterise, and it runs the 90 grid points in turn, so that the kit's models are read once for all of them. Each grid point gets its own edges and step, and two transients, the input rising and then falling, each of which starts from the DC operating point with the input at its first level, so that each edge is timed on the cell at rest. The ramp starts at 0.2 ns, and the transient runs on for 0.25 ns plus 2.5 times the slowest output edge that the library's cells give at that load and corner after the ramp ends (the hold, section 2). The output must lie within 2 % of one rail as the ramp starts and within 2 % of the other at the end. The processes run in a pool whose worker count is ``JOBS``, or the number of cores the process may run on where ``JOBS`` is not set, and the largest cells (by the MOS in their extracted netlists) start first. ngspice now and then gives up at the end of an input ramp ("timestep too small") at one step and not at another, so an aborted run is repeated at 0.5 and then 0.25 of the step, and a run that still aborts stops the characterisation. No table entry is written from a run with a missing or garbled measurement.
+Each side state of each arc at each corner is one ngspice process, one thread, in its own folder under build/characterise, and it runs the 90 grid points in turn, so that the kit's models are read once for all of them. Each grid point gets its own edges and step, and two transients, the input rising and then falling, each of which starts from the DC operating point with the input at its first level, so that each edge is timed on the cell at rest. The ramp starts at 0.2 ns, and the transient runs on for 0.25 ns plus 2.5 times the slowest output edge that the library's cells give at that load and corner after the ramp ends (the hold, section 2). In a cell with devices in series (the NAND2 and NOR2 gates, whose ``stack`` in uvring/characterise.py is 2), each transient then makes the opposite edge at the end of the hold and runs the hold again after that ramp, so that each edge is timed a second time just after the output has settled (next paragraph). The output must lie within 2 % of one rail as each ramp starts and within 2 % of the other at the end of its hold. The processes run in a pool whose worker count is ``JOBS``, or the number of cores the process may run on where ``JOBS`` is not set, and the largest cells (by the MOS in their extracted netlists) start first. ngspice now and then gives up at the end of an input ramp ("timestep too small") at one step and not at another, so an aborted run is repeated at 0.5 and then 0.25 of the step, and a run that still aborts stops the characterisation. No table entry is written from a run with a missing or garbled measurement.
 
-A cell's inner nodes can keep a charge after an edge that they lose only slowly, and a delay then depends on how long the input has held its level. In uvr_nor2_x1 and uvr_nor2_x2, with A high and B low, the node between the two PMOS is pulled towards the low output only through B's PMOS. It stands well above its DC value after the output has fallen and drains towards it by subthreshold conduction over microseconds, and A's PMOS must charge it again when A falls. The rise from A of a cell at rest is the slower case, so the tables hold it, and where A falls within 0.3 ns of its rise the output rises up to 6.9 % sooner than they give. For uvr_nor2_x2 at the typical corner, 0.174 ns and 0.001 pF, the table gives 0.0836 ns, and with A falling 0.27 ns after its rising ramp had ended the rise took 0.0778 ns (the Liberty of commit dc32363, whose transients ran both edges in turn). The energy that the supply puts into the load is taken as C VDD times the output's rise over its window, whether or not the output has settled by the window's end, so the internal energy does not follow the length of the hold.
+A cell's inner nodes can keep a charge after an edge that they lose only slowly, and a delay then depends on how long the input has held its level. In uvr_nor2_x1 and uvr_nor2_x2, with A high and B low, the node between the two PMOS is pulled towards the low output only through B's PMOS. It stands well above its DC value after the output has fallen and drains towards it by subthreshold conduction over microseconds, and A's PMOS must charge it again when A falls. The node between the NAND2's two NMOS, with A high, keeps the charge of B's last edge in the same way. The output's edge through the stack, the NOR2's rise from A and the NAND2's fall from B, is therefore latest, with the shortest transition, in a cell at rest, and soonest, with the longest transition, when the input makes it just after the output has settled from the opposite edge. With the input held 0.3 ns after that edge's ramp, the rise of uvr_nor2_x2 from A came up to 6.8 % sooner than at rest and its transition up to 8.8 % longer, and the fall of uvr_nand2_x2 from B up to 4.8 % sooner with its transition up to 7.4 % longer, over the three corners, every input transition and the first three loads (the runs of the benches held and settled below, on the tree of commit b75bd31). The tables of the two-input gates take the middle of the two ends: each delay and transition is the mean of the edge from rest and the same edge after the characteriser's hold, so that the edges after holds of 0.3, 1, 3 and 10 ns and from rest all lie within the 5 % or 2 ps of the tables (the two benches below). For uvr_nor2_x2 at the typical corner, 0.174 ns and 0.001 pF, the table gives 0.0807 ns, between 0.0836 ns from rest and 0.0779 ns with A held high 0.3 ns. Energy and input capacitance are those of the edge from rest. The energy that the supply puts into the load is taken as C VDD times the output's rise over its window, whether or not the output has settled by the window's end, so the internal energy does not follow the length of the hold.
 
 The internal energy keeps the energy of each edge where the supply spends it. When the input of uvr_inv_x1 rises, its coupling to VDD returns charge to the supply, so the output's fall energy is slightly negative at small input transitions (down to -0.0007 pJ at the typical corner in lib/uvring_typ_1p20V_25C.lib of commit 2526de6). The sum of rise and fall energy is what the sign-off compares with its own simulation.
 
 The Verilog models (verilog/CELL.v, written by ``python -m uvring.verilog``) take their specify delays from the typical Liberty at input transition 0.0966 ns and load 0.0234 pF times the drive (the fourth input transition and the fifth load). Their power pins are declared under ``USE_POWER_PINS``.
 
-OpenSTA reads a table at any point inside its index range by straight lines between the index points on each axis, so the tables must hold the cell there too. ``python -m uvring.between CELL ...`` (uvring/between.py) re-simulates every delay arc of the named cells at each corner, with the Liberty's own input ramp, the side inputs at their non-controlling levels and an ideal capacitor as load, at points between the index points of the shipped tables lib/uvring_CORNER.lib: at 0.2 and 0.5 of the first load step and the middle of every later one, each at the middle of the first and of the last step of input transition, 14 points an arc. Each delay and transition must lie within 5 % or 2 ps (whichever is larger) of the value that the table gives there, the slowest side state's where an arc has several; the flip-flop's clock-to-Q arc runs in its clock run. ``test_shipped_tables_hold_between_index_points`` runs it on every cell of the library in CI, and ``test_table_value_is_the_one_opensta_reads`` holds the reading of a table against OpenSTA's own (``report_dcalc``) for uvr_inv_x1 at 0.05 ns and 4.1 fF.
+OpenSTA reads a table at any point inside its index range by straight lines between the index points on each axis, so the tables must hold the cell there too. ``python -m uvring.between CELL ...`` (uvring/between.py) re-simulates every delay arc of the named cells at each corner, with the Liberty's own input ramp, the side inputs at their non-controlling levels and an ideal capacitor as load, at points between the index points of the shipped tables lib/uvring_CORNER.lib: at 0.2 and 0.5 of the first load step and the middle of every later one, each at the middle of the first and of the last step of input transition, 14 points an arc. Each delay and transition must lie within 5 % or 2 ps (whichever is larger) of the value that the table gives there, the slowest side state's where an arc has several; the flip-flop's clock-to-Q arc runs in its clock run. It runs the characteriser's own transients, so for the two-input gates each figure is the same middle of the edge from rest and after the hold, which the benches settled and held below re-simulate apart. ``test_shipped_tables_hold_between_index_points`` runs it on every cell of the library in CI, and ``test_table_value_is_the_one_opensta_reads`` holds the reading of a table against OpenSTA's own (``report_dcalc``) for uvr_inv_x1 at 0.05 ns and 4.1 fF.
 
-The sign-off holds the tables to the cells at rest with decks written apart from the characteriser's, which take from it only the thresholds, the input ramp and the cells' functions. ``python -m uvring.settled`` (uvring/settled.py), which it runs at each corner as the command bench settled (row settled_arcs), applies each input edge of every combinational arc and side state in a transient of its own from the DC operating point, on the sign-off's models and extracted cells, with the Liberty's ramp and an ideal capacitor as load, at every input transition and the first three loads of the shipped index. ngspice's own measure times each edge, and each delay and transition must lie within 5 % or 2 ps of the table at the same grid point. In the sign-off run on the tree of commit 2526de6 none of the 2400 figures of a corner lay past the bound. The worst lay at 0.06, 0.05 and 0.11 of it at the typical, slow and fast corners, each the rise transition of uvr_buf_x2 at 2.5074 ns and 0.001 pF, and the A to Y rise of the NOR2 gates at 0.02 of it at the most.
+The sign-off holds the tables to the cells at rest with decks written apart from the characteriser's, which take from it only the thresholds, the input ramp, the cells' functions and the shares of the step at which a run that ngspice gave up is repeated. ``python -m uvring.settled`` (uvring/settled.py), which it runs at each corner as the command bench settled (row settled_arcs), applies each input edge of every combinational arc and side state in a transient of its own from the DC operating point, on the sign-off's models and extracted cells, with the Liberty's ramp and an ideal capacitor as load, at every input transition and the first three loads of the shipped index. ngspice's own measure times each edge, and each delay and transition must lie within 5 % or 2 ps of the table at the same grid point. In the run of the bench (``signoff sim signoff/uvring.toml settled``) on the tree of commit b75bd31 none of the 2400 figures of a corner lay past the bound. The worst lay at 0.82, 0.85 and 0.63 of it at the typical, slow and fast corners, each in the A to Y rise of uvr_nor2_x2 at 0.001 pF, whose tables lie half way to the edge after a short hold: its transition at 0.3294 ns and 0.6408 ns and its delay at 0.0966 ns.
 
-The grid is denser than the kit's where the cells' delay and transition bend most, so that those straight lines hold: below the kit's second transition (0.032 and 0.055 ns), toward the slowest (1.0 and 1.6 ns in place of the kit's 1.263 ns), and at small loads (0.0015, 0.004 and 0.0105 pF times the drive below 0.0234, and 0.039 and 0.14 above it). It keeps the kit's transitions and loads that the Verilog models, the pin capacitance, the datasheets and the comparisons of section 3 read, and at those points the Liberty of commit 44e58bb holds the same values as that of commit 9f12dcd, on the kit's 7 x 7 grid. On the Liberty of commit 44e58bb, and again on that of commit 2526de6, the bench, run on every cell at the three corners, found all of its 4536 figures within the bound. The worst lay at 0.80 of it, the rise of uvr_clkinv_x8 at the fast corner, 2.0537 ns and 0.058 pF (0.1087 ns against the table's 0.1045 ns), and the flip-flop's clock-to-Q at 0.14 of it. On the kit's grid (the Liberty of commit 9f12dcd) 563 of 3528 figures lay past it, every one at a load below 0.0234 pF times the drive, and delays up to 51 % later than the tables.
+``python -m uvring.settled --held``, which the sign-off runs at each corner as the command bench held (row held_arcs), holds the same tables to the edges through a series stack after a short hold. It takes every arc of the four two-input gates whose output edge runs through devices in series, the NAND2's fall and the NOR2's rise from either input, and finds them in the cell's schematic: a device in series is one whose drain or source is a net that is neither a port nor any device's gate. Each transient starts from the DC operating point with the input at the level that the timed edge ends at, makes the opposite edge, holds 0.3, 1, 3 or 10 ns after its ramp and then makes the timed edge, at every input transition and the first three loads, with the step, the load and the bound of the bench settled. ngspice's measure reads the delay, the transition and the output's level from the timed edge on, and the output must start the edge within 2 % of its rail. ngspice gives up ("timestep too small") at the end of the slowest ramp in some of the 10 ns runs, so in both benches a point whose transient aborted is run again alone at 0.5 and then 0.25 of the step, and a point that aborts at every step fails. In the run of the bench (``signoff sim signoff/uvring.toml held``) on the tree of commit b75bd31 none of the 1920 figures of a corner lay past the bound. The worst lay at 0.80, 0.83 and 0.61 of it at the typical, slow and fast corners, each in the A to Y rise of uvr_nor2_x2 0.3 ns after A's rise at 0.001 pF: its transition at 0.3294 ns and 0.6408 ns, 0.0688 ns and 0.1249 ns against the tables' 0.0662 ns and 0.1199 ns, and its delay at 0.0966 ns.
+
+The grid is denser than the kit's where the cells' delay and transition bend most, so that those straight lines hold: below the kit's second transition (0.032 and 0.055 ns), toward the slowest (1.0 and 1.6 ns in place of the kit's 1.263 ns), and at small loads (0.0015, 0.004 and 0.0105 pF times the drive below 0.0234, and 0.039 and 0.14 above it). It keeps the kit's transitions and loads that the Verilog models, the pin capacitance, the datasheets and the comparisons of section 3 read, and at those points the Liberty of commit 44e58bb holds the same values as that of commit 9f12dcd, on the kit's 7 x 7 grid. On the Liberty of commit 44e58bb, and again on those of commits 2526de6 and b75bd31, the bench, run on every cell at the three corners, found all of its 4536 figures within the bound. The worst lay at 0.80 of it, the rise of uvr_clkinv_x8 at the fast corner, 2.0537 ns and 0.058 pF (0.1087 ns against the table's 0.1045 ns), and the flip-flop's clock-to-Q at 0.14 of it. On the kit's grid (the Liberty of commit 9f12dcd) 563 of 3528 figures lay past it, every one at a load below 0.0234 pF times the drive, and delays up to 51 % later than the tables.
 
 2. Step and parasitics
 ======================
@@ -231,25 +233,25 @@ Least critical charge, typ (fC)     29.51          29.50          22.59
 
 The wider PMOS makes the rising output 3.2 % faster at the middle point and the falling output 0.6 % slower, and it fits the cell's existing width, so the area and the input capacitance do not move.
 
-The two-input gates compare with the kit's gates of the same drive as below, from lib/uvring_typ_1p20V_25C.lib as written at commit 3b68c52 (the NOR2 gates at commit 2526de6) and the kit's typical Liberty, at the three points named above, for the arc from each input (A and B) to Y. Energy is the sum of rise and fall internal energy of that arc. The kit's sg13g2_nor2_2 is tabulated on the load grid of drive 1 (up to 0.3 pF), so uvr_nor2_x2 is read at the kit's loads (0.0648 pF and 0.3 pF at the middle and largest points), interpolated linearly in load between its own grid points. The other three kit gates share their uvring cell's grid.
+The two-input gates compare with the kit's gates of the same drive as below, from lib/uvring_typ_1p20V_25C.lib as written at commit b75bd31 and the kit's typical Liberty, at the three points named above, for the arc from each input (A and B) to Y. Energy is the sum of rise and fall internal energy of that arc. The kit's sg13g2_nor2_2 is tabulated on the load grid of drive 1 (up to 0.3 pF), so uvr_nor2_x2 is read at the kit's loads (0.0648 pF and 0.3 pF at the middle and largest points), interpolated linearly in load between its own grid points. The other three kit gates share their uvring cell's grid.
 
 ======================  =========  ===========  =========  ======  ===========  =========  ======
 Figure                  Point      A nand2_x1   A kit      Ratio   B nand2_x1   B kit      Ratio
 ======================  =========  ===========  =========  ======  ===========  =========  ======
 Cell rise (ns)          smallest   0.0250       0.0227     1.10    0.0283       0.0265     1.07
-Cell fall (ns)          smallest   0.0328       0.0301     1.09    0.0385       0.0351     1.10
+Cell fall (ns)          smallest   0.0328       0.0301     1.09    0.0377       0.0351     1.07
 Rise transition (ns)    smallest   0.0190       0.0143     1.32    0.0227       0.0176     1.29
 Fall transition (ns)    smallest   0.0259       0.0190     1.36    0.0259       0.0183     1.41
 Energy (pJ)             smallest   0.00627      0.00402    1.56    0.00788      0.00601    1.31
 Cell rise (ns)          middle     0.3369       0.3654     0.92    0.3410       0.3698     0.92
-Cell fall (ns)          middle     0.4172       0.4555     0.92    0.4139       0.4382     0.94
+Cell fall (ns)          middle     0.4172       0.4555     0.92    0.4131       0.4382     0.94
 Rise transition (ns)    middle     0.2844       0.3119     0.91    0.2882       0.3155     0.91
-Fall transition (ns)    middle     0.3733       0.3991     0.94    0.3730       0.3877     0.96
+Fall transition (ns)    middle     0.3733       0.3991     0.94    0.3731       0.3877     0.96
 Energy (pJ)             middle     0.00656      0.00429    1.53    0.00809      0.00597    1.36
 Cell rise (ns)          largest    1.9296       2.0565     0.94    1.9346       2.0621     0.94
-Cell fall (ns)          largest    2.2562       2.4716     0.91    2.1732       2.3178     0.94
+Cell fall (ns)          largest    2.2562       2.4716     0.91    2.1727       2.3178     0.94
 Rise transition (ns)    largest    1.4507       1.6709     0.87    1.4537       1.6734     0.87
-Fall transition (ns)    largest    1.7691       2.0401     0.87    1.7404       1.9194     0.91
+Fall transition (ns)    largest    1.7691       2.0401     0.87    1.7406       1.9194     0.91
 Energy (pJ)             largest    0.00943      0.00625    1.51    0.01070      0.00770    1.39
 Input capacitance (pF)  all        0.00369      0.00289    1.28    0.00338      0.00298    1.14
 Leakage (pW)            mean       55.48        81.25      0.68
@@ -259,19 +261,19 @@ Leakage (pW)            mean       55.48        81.25      0.68
 Figure                  Point      A nand2_x2   A kit      Ratio   B nand2_x2   B kit      Ratio
 ======================  =========  ===========  =========  ======  ===========  =========  ======
 Cell rise (ns)          smallest   0.0211       0.0204     1.03    0.0242       0.0246     0.98
-Cell fall (ns)          smallest   0.0269       0.0278     0.97    0.0323       0.0335     0.96
+Cell fall (ns)          smallest   0.0269       0.0278     0.97    0.0316       0.0335     0.94
 Rise transition (ns)    smallest   0.0138       0.0122     1.13    0.0171       0.0155     1.11
 Fall transition (ns)    smallest   0.0187       0.0164     1.14    0.0187       0.0156     1.20
 Energy (pJ)             smallest   0.00986      0.00736    1.34    0.01296      0.01165    1.11
 Cell rise (ns)          middle     0.3346       0.3656     0.92    0.3384       0.3703     0.91
-Cell fall (ns)          middle     0.4137       0.4675     0.88    0.4100       0.4509     0.91
+Cell fall (ns)          middle     0.4137       0.4675     0.88    0.4093       0.4509     0.91
 Rise transition (ns)    middle     0.2814       0.3126     0.90    0.2849       0.3162     0.90
-Fall transition (ns)    middle     0.3690       0.4135     0.89    0.3686       0.4021     0.92
+Fall transition (ns)    middle     0.3690       0.4135     0.89    0.3687       0.4021     0.92
 Energy (pJ)             middle     0.01073      0.00820    1.31    0.01353      0.01168    1.16
 Cell rise (ns)          largest    1.9271       2.0593     0.94    1.9318       2.0649     0.94
-Cell fall (ns)          largest    2.2527       2.5331     0.89    2.1692       2.3782     0.91
+Cell fall (ns)          largest    2.2527       2.5331     0.89    2.1688       2.3782     0.91
 Rise transition (ns)    largest    1.4483       1.6748     0.86    1.4510       1.6772     0.87
-Fall transition (ns)    largest    1.7653       2.1056     0.84    1.7365       1.9857     0.87
+Fall transition (ns)    largest    1.7653       2.1056     0.84    1.7367       1.9857     0.87
 Energy (pJ)             largest    0.01649      0.01197    1.38    0.01877      0.01482    1.27
 Input capacitance (pF)  all        0.00669      0.00559    1.20    0.00629      0.00571    1.10
 Leakage (pW)            mean       110.97       160.60     0.69
@@ -280,20 +282,20 @@ Leakage (pW)            mean       110.97       160.60     0.69
 ======================  =========  ===========  =========  ======  ===========  =========  ======
 Figure                  Point      A nor2_x1    A kit      Ratio   B nor2_x1    B kit      Ratio
 ======================  =========  ===========  =========  ======  ===========  =========  ======
-Cell rise (ns)          smallest   0.0491       0.0419     1.17    0.0393       0.0354     1.11
+Cell rise (ns)          smallest   0.0478       0.0419     1.14    0.0393       0.0354     1.11
 Cell fall (ns)          smallest   0.0246       0.0251     0.98    0.0219       0.0219     1.00
 Rise transition (ns)    smallest   0.0368       0.0272     1.36    0.0367       0.0274     1.34
 Fall transition (ns)    smallest   0.0172       0.0146     1.18    0.0132       0.0114     1.16
 Energy (pJ)             smallest   0.00836      0.00635    1.32    0.00583      0.00400    1.46
-Cell rise (ns)          middle     0.5183       0.5289     0.98    0.5209       0.5492     0.95
+Cell rise (ns)          middle     0.5167       0.5289     0.98    0.5209       0.5492     0.95
 Cell fall (ns)          middle     0.3088       0.3438     0.90    0.3045       0.3395     0.90
 Rise transition (ns)    middle     0.5479       0.5501     1.00    0.5478       0.5565     0.98
-Fall transition (ns)    middle     0.2211       0.2615     0.85    0.2173       0.2579     0.84
+Fall transition (ns)    middle     0.2212       0.2615     0.85    0.2173       0.2579     0.84
 Energy (pJ)             middle     0.00850      0.00618    1.38    0.00616      0.00431    1.43
-Cell rise (ns)          largest    2.5592       2.6819     0.95    2.6851       2.8965     0.93
-Cell fall (ns)          largest    1.8009       1.9318     0.93    1.7948       1.9266     0.93
-Rise transition (ns)    largest    2.4873       2.6049     0.95    2.4981       2.6959     0.93
-Fall transition (ns)    largest    1.1776       1.4353     0.82    1.1749       1.4309     0.82
+Cell rise (ns)          largest    2.5583       2.6819     0.95    2.6851       2.8965     0.93
+Cell fall (ns)          largest    1.8006       1.9318     0.93    1.7946       1.9266     0.93
+Rise transition (ns)    largest    2.4875       2.6049     0.95    2.4981       2.6959     0.93
+Fall transition (ns)    largest    1.1778       1.4353     0.82    1.1752       1.4309     0.82
 Energy (pJ)             largest    0.01089      0.00803    1.36    0.00891      0.00640    1.39
 Input capacitance (pF)  all        0.00341      0.00304    1.12    0.00370      0.00292    1.27
 Leakage (pW)            mean       51.63        82.92      0.62
@@ -302,28 +304,28 @@ Leakage (pW)            mean       51.63        82.92      0.62
 ======================  =========  ===========  =========  ======  ===========  =========  ======
 Figure                  Point      A nor2_x2    A kit      Ratio   B nor2_x2    B kit      Ratio
 ======================  =========  ===========  =========  ======  ===========  =========  ======
-Cell rise (ns)          smallest   0.0420       0.0394     1.06    0.0333       0.0311     1.07
+Cell rise (ns)          smallest   0.0408       0.0394     1.03    0.0333       0.0311     1.07
 Cell fall (ns)          smallest   0.0219       0.0236     0.92    0.0196       0.0198     0.99
 Rise transition (ns)    smallest   0.0286       0.0221     1.29    0.0285       0.0225     1.27
 Fall transition (ns)    smallest   0.0138       0.0132     1.04    0.0105       0.0096     1.09
 Energy (pJ)             smallest   0.01470      0.01278    1.15    0.01005      0.00716    1.40
-Cell rise (ns)          middle     0.3274       0.3380     0.97    0.3327       0.3543     0.94
-Cell fall (ns)          middle     0.2302       0.2462     0.94    0.2253       0.2398     0.94
-Rise transition (ns)    middle     0.2929       0.3038     0.96    0.2974       0.3186     0.93
-Fall transition (ns)    middle     0.1468       0.1752     0.84    0.1449       0.1716     0.84
+Cell rise (ns)          middle     0.3258       0.3380     0.96    0.3327       0.3543     0.94
+Cell fall (ns)          middle     0.2302       0.2462     0.94    0.2252       0.2398     0.94
+Rise transition (ns)    middle     0.2933       0.3038     0.97    0.2974       0.3186     0.93
+Fall transition (ns)    middle     0.1469       0.1752     0.84    0.1449       0.1716     0.84
 Energy (pJ)             middle     0.01493      0.01266    1.18    0.01078      0.00811    1.33
-Cell rise (ns)          largest    1.6653       1.7275     0.96    1.8053       1.9020     0.95
+Cell rise (ns)          largest    1.6645       1.7275     0.96    1.8053       1.9020     0.95
 Cell fall (ns)          largest    1.3100       1.3616     0.96    1.3012       1.3526     0.96
-Rise transition (ns)    largest    1.4171       1.5102     0.94    1.4871       1.6438     0.90
+Rise transition (ns)    largest    1.4176       1.5102     0.94    1.4871       1.6438     0.90
 Fall transition (ns)    largest    0.8930       1.0017     0.89    0.8912       1.0032     0.89
 Energy (pJ)             largest    0.02279      0.01966    1.16    0.01983      0.01633    1.21
 Input capacitance (pF)  all        0.00646      0.00580    1.11    0.00729      0.00560    1.30
 Leakage (pW)            mean       103.25       165.86     0.62
 ======================  =========  ===========  =========  ======  ===========  =========  ======
 
-The gates have the kit's widths (uvr_nand2_x2 has 1.48 um NMOS against 1.44 um in sg13g2_nand2_2), and at the middle and largest points they are 2 to 12 % faster than the kit's gates in every arc and edge, as the inverters are. At the smallest point the output's own capacitance dominates, and the split stack's inner node and the output's Metal2 make them up to 17 % slower (the rise of uvr_nor2_x1 from A, whose inner node a cell at rest must charge first) with transitions up to 41 % longer. Each cycle costs 11 to 56 % more energy, most in uvr_nand2_x1, whose off-rail NMOS drains and wiring double the kit's small output capacitance, and the inputs carry 10 to 30 % more capacitance. They leak 31 to 38 % less than the kit's gates.
+The gates have the kit's widths (uvr_nand2_x2 has 1.48 um NMOS against 1.44 um in sg13g2_nand2_2), and at the middle and largest points they are 2 to 12 % faster than the kit's gates in every arc and edge, as the inverters are. At the smallest point the output's own capacitance dominates, and the split stack's inner node and the output's Metal2 make them up to 14 % slower (the rise of uvr_nor2_x1 from A, whose inner node must be charged first) with transitions up to 41 % longer. Each cycle costs 11 to 56 % more energy, most in uvr_nand2_x1, whose off-rail NMOS drains and wiring double the kit's small output capacitance, and the inputs carry 10 to 30 % more capacitance. They leak 31 to 38 % less than the kit's gates.
 
-The table below sets every sized cell beside its kit cell: the area ratio, and the ratio of the cell rise and fall delay and of the sum of rise and fall energy at the middle point, from the Liberty of commit d301e6f (uvr_buf_x2 from that of commit 3bbb904, and the NOR2 gates from that of commit 2526de6).
+The table below sets every sized cell beside its kit cell: the area ratio, and the ratio of the cell rise and fall delay and of the sum of rise and fall energy at the middle point, from the Liberty of commit d301e6f (uvr_buf_x2 from that of commit 3bbb904, and the two-input gates from that of commit b75bd31).
 
 ==============  ==============  ==========  ==========  ======  =======  =======  ======
 Cell            Kit cell        Area (um2)  Kit (um2)   Area    Rise     Fall     Energy
@@ -339,11 +341,11 @@ uvr_buf_x16     sg13g2_buf_16   115.32      45.36       2.54    0.97     0.88   
 uvr_nand2_x1    sg13g2_nand2_1  23.59       7.26        3.25    0.92     0.92     1.53
 uvr_nand2_x2    sg13g2_nand2_2  28.83       10.89       2.65    0.92     0.88     1.31
 uvr_nor2_x1     sg13g2_nor2_1   23.59       7.26        3.25    0.98     0.90     1.38
-uvr_nor2_x2     sg13g2_nor2_2   36.69       10.89       3.37    0.97     0.94     1.18
+uvr_nor2_x2     sg13g2_nor2_2   36.69       10.89       3.37    0.96     0.94     1.18
 uvr_clkbuf_x16  sg13g2_buf_16   136.28      45.36       3.00    0.93     0.99     1.13
 ==============  ==============  ==========  ==========  ======  =======  =======  ======
 
-The rings cost 2.2 to 3.4 times the kit's area. At the middle point the delays lie within 12 % below and none above the kit's, and the energy from 2 % below to 53 % above. The gates' rows are those of the arc from A, from the Liberty of commit 3b68c52, and the NOR2 gates' from that of commit 2526de6.
+The rings cost 2.2 to 3.4 times the kit's area. At the middle point the delays lie within 12 % below and none above the kit's, and the energy from 2 % below to 53 % above. The gates' rows are those of the arc from A.
 
 4. Time
 =======

@@ -241,3 +241,8 @@ The findings R1 to R11 come from the design review of the library architecture, 
      - high
      - Each edge is characterised from the DC operating point (uvring characterisation, section 1).
      - Sign-off row settled_arcs.
+   * - R34
+     - At e608983 stacked NOR2 rises and NAND2 falls after 0.3 to 10 ns holds missed the Liberty by up to 8.8 %.
+     - high
+     - Tables take the middle of rest and short-hold edges (uvring characterisation, section 1).
+     - Sign-off row held_arcs.
