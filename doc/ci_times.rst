@@ -237,3 +237,27 @@ Total         2820 s      3326 s      1538 s
 The bench settled alone (``signoff sim signoff/uvring.toml settled``, ``taskset -c 2,3``) took 301 s on two cores for the three corners, 2400 figures a corner, while the two-core run used cores 0 and 1. Its largest step is 2 ps. In a trial at the typical corner, a largest step of a hundredth or a two-hundredth of the input ramp where that is longer moved the rise and fall transition of uvr_buf_x2 at 2.5074 ns and a load of 0.001 pF or 0.003 pF by 2.38 and 0.50 of the bound, because the buffer's output is far sharper than its input, so the bench keeps 2 ps throughout.
 
 Taken as an idle run and scaled by the loaded machine's factor of 1.69 (section 12), the run of commit 17e1d43 comes to about 5,620 s, 94 minutes, over the 50 minutes of the library architecture (section 7) and over the 60 minutes that CI must end within. Because the run was loaded for about its first 2090 s, the figure is an upper bound. The library is complete, so this run is also the projection to the full library. The characterise stage alone, 1338 s, is over twice its 10 minutes. signoff/pending holds the overrun (ci:two_core_time), and the cuts named in section 12 stand.
+
+15. Two-input gates after a short hold
+======================================
+
+With the characteriser's second edge in the two-input gates' transients (uvring characterisation, section 1) and the sign-off's command bench held, two clean-clone runs of commit db67d99 with an empty HOME, each clone beside the shared folder, ran side by side as in section 14: one on two cores (``taskset -c 0,1``) and one on the other six (``taskset -c 2-7``), started 90 s later. Both ended in SIGNOFF PASS with lock compared and 985 tests passed. The six-core run took 1690 s, so the two-core run shared the machine with it up to about 1780 s, through its characterise, block and seu stages and into hardening; from there on nothing else ran. The table sets its stages beside the two-core run of commit 17e1d43 (section 14).
+
+============  ==========  ==========  ==========  ================================================================================
+Stage         17e1d43     db67d99     6 cores     Grew with
+============  ==========  ==========  ==========  ================================================================================
+install       12 s        11 s        13 s        nothing
+build         55 s        51 s        52 s        nothing
+characterise  1338 s      1393 s      498 s       the two-input gates' second edge a transient
+block         120 s       137 s       133 s       nothing
+seu           91 s        100 s       39 s        nothing
+hardening     255 s       246 s       218 s       nothing
+datasheets    114 s       104 s       47 s        nothing
+test          627 s       624 s       254 s       20 more tests, 17 of them the bench's
+signoff       714 s       1096 s      436 s       the bench held in spec (863 s), beside logic 818 s and arcs 947 s
+Total         3326 s      3762 s      1690 s
+============  ==========  ==========  ==========  ================================================================================
+
+The bench held alone (``signoff sim signoff/uvring.toml held``, ``taskset -c 0,1``) took 374 s on two cores for the three corners, 1920 figures a corner, on the tree before commit 2fd2d3b while the characteriser ran on the other six cores. Its holds of 10 ns take almost half of its time, because the bench's largest step is 2 ps throughout, as the bench settled's is (section 14). A largest step of 5 ps moved the fall transition of uvr_nand2_x1 at 0.0186 ns and 0.001 pF by 0.65 %, and 10 ps by 3.2 %, against a step of 0.25 ps with a largest of 0.5 ps (typical corner, 10 ns hold, one-off decks not in the repository), so the bench keeps 2 ps.
+
+Taken as an idle run and scaled by the loaded machine's factor of 1.69 (section 12), the run of commit db67d99 comes to about 6,360 s, 106 minutes, over the 50 minutes of the library architecture (section 7) and over the 60 minutes that CI must end within. Because the run was loaded for about its first 1780 s, the figure is an upper bound. The library is complete, so this run is also the projection to the full library. The characterise stage alone, 1393 s, is over twice its 10 minutes. signoff/pending holds the overrun (ci:two_core_time), and the cuts named in section 12 stand.
